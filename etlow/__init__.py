@@ -1,0 +1,1 @@
+"""Near-threshold characterisation of sky130 cells."""

@@ -1,0 +1,47 @@
+import argparse
+import sys
+
+from . import kit, spice
+
+
+def _cells(args) -> int:
+    from . import cells
+    if args.action == "build":
+        cells.build()
+    return 0
+
+
+def _lib(args) -> int:
+    from . import liberty
+    return liberty.command(args)
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="etlow", description="Near-threshold characterisation of sky130 cells")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    cells = sub.add_parser("cells", help="cell netlists and functional models")
+    cells.add_argument("action", choices=["build"])
+    cells.set_defaults(run=_cells)
+
+    lib = sub.add_parser("lib", help="characterise and write Liberty")
+    which = lib.add_mutually_exclusive_group(required=True)
+    which.add_argument("--supply", choices=["nom", "near"], help="supply point of etlow/supplies.toml")
+    which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
+    lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
+    lib.add_argument("--kit", default="sky130")
+    lib.set_defaults(run=_lib)
+    return top
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except (kit.KitError, spice.SpiceError) as error:
+        print(f"etlow: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

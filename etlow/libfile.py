@@ -1,0 +1,233 @@
+"""Liberty text: the header taken from the kit's library, and the writer."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import kit
+
+# attributes whose values the written header takes from the kit's typical library
+HEADER_ATTRIBUTES = [
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+COMPLEX_ATTRIBUTES = ["capacitive_load_unit"]
+TIME_SCALE = 1e9          # seconds to ns
+CAP_SCALE = 1e12          # farads to pF
+
+
+class LibertyError(Exception):
+    pass
+
+
+def header_text(path) -> str:
+    text = open(path).read()
+    end = text.find("\n    cell (")
+    if end < 0:
+        end = text.find("cell (")
+    if end < 0:
+        raise LibertyError(f"{path} holds no cell, so its header cannot be cut out")
+    return text[:end] + "\n}\n"
+
+
+def read_header(path=None) -> dict:
+    """The header attributes of a Liberty file, as written there (strings keep their quotes)."""
+    path = path or kit.twin_liberty()
+    try:
+        library = parse_liberty(header_text(path))
+    except Exception as error:
+        raise LibertyError(f"cannot parse the header of {path}: {error}") from None
+    found = {}
+    for name in HEADER_ATTRIBUTES:
+        value = library.get(name)
+        if value is None:
+            raise LibertyError(f"{path} has no {name}")
+        found[name] = value
+    for name in COMPLEX_ATTRIBUTES:
+        values = library.get(name)
+        if values is None:
+            raise LibertyError(f"{path} has no {name}")
+        found[name] = values
+    return found
+
+
+def _attribute(value) -> str:
+    if isinstance(value, float):
+        return number(value)
+    return str(value)
+
+
+def number(value: float) -> str:
+    text = np.format_float_positional(float(value), precision=6, unique=False, fractional=False, trim="-")
+    return text.rstrip(".") if "." in text else text
+
+
+def row(values, scale=1.0) -> str:
+    return ", ".join(number(value * scale) for value in values)
+
+
+# WRITER
+
+@dataclass
+class Table:
+    name: str                     # cell_rise, cell_fall, rise_transition, fall_transition
+    slews: list                   # s
+    loads: list                   # F
+    values: np.ndarray            # s
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    sense: str
+    tables: list
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float = 0.0
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    max_transition: float = 0.0
+    function: str = ""
+    max_capacitance: float = 0.0
+    timings: list = field(default_factory=list)
+
+
+@dataclass
+class CellView:
+    name: str
+    area: float
+    pins: list
+
+
+def template_name(table: Table) -> str:
+    return f"delay_template_{len(table.slews)}x{len(table.loads)}"
+
+
+def write(path, library: str, corner: str, process: float, vdd: float, temp: float,
+          driver_slews: list, cells: list, generator: str, header: dict):
+    lines = [f"/* Written by {generator}. */", f'library ("{library}") {{', '    technology (cmos);']
+    for name in HEADER_ATTRIBUTES:
+        lines.append(f"    {name} : {_attribute(header[name])};")
+    scale, unit = header["capacitive_load_unit"]
+    lines.append(f"    capacitive_load_unit ({number(scale)}, {unit});")
+    lines += [
+        f"    nom_process : {number(process)};",
+        f"    nom_voltage : {number(vdd)};",
+        f"    nom_temperature : {number(temp)};",
+        f'    operating_conditions ("{corner}") {{',
+        f"        process : {number(process)};",
+        f"        voltage : {number(vdd)};",
+        f"        temperature : {number(temp)};",
+        "        tree_type : balanced_tree;",
+        "    }",
+        f'    default_operating_conditions : "{corner}";',
+        f'    voltage_map ("VPWR", {number(vdd)});',
+        '    voltage_map ("VGND", 0);',
+        f'    voltage_map ("VPB", {number(vdd)});',
+        '    voltage_map ("VNB", 0);',
+        f"    default_max_transition : {number(max(driver_slews) * TIME_SCALE)};",
+    ]
+
+    # DRIVER WAVEFORM
+    # a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6
+    lines += [
+        '    lu_table_template ("driver_waveform_template") {',
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : normalized_voltage;",
+        '        index_1 ("1, 2");',
+        '        index_2 ("1, 2");',
+        "    }",
+        '    normalized_driver_waveform ("driver_waveform_template") {',
+        f'        index_1 ("{row(driver_slews, TIME_SCALE)}");',
+        '        index_2 ("0, 0.5, 1");',
+        "        values ( \\",
+    ]
+    waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
+    lines.append(", \\\n".join(waveform) + ");")
+    lines.append("    }")
+
+    # TEMPLATES
+    shapes = sorted({template_name(table): (len(table.slews), len(table.loads))
+                     for cell in cells for pin in cell.pins for timing in pin.timings
+                     for table in timing.tables}.items())
+    for name, (rows, columns) in shapes:
+        lines += [
+            f'    lu_table_template ("{name}") {{',
+            "        variable_1 : input_net_transition;",
+            "        variable_2 : total_output_net_capacitance;",
+            f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+            f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+            "    }",
+        ]
+
+    for cell in cells:
+        lines += _cell(cell)
+    lines.append("}")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def _cell(cell: CellView) -> list[str]:
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
+    for name, kind, bias in [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                             ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]:
+        lines.append(f'        pg_pin ("{name}") {{')
+        lines.append(f"            pg_type : {kind};")
+        lines.append(f'            voltage_name : "{name}";')
+        if bias:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        else:
+            lines.append("            physical_connection : device_layer;")
+        lines.append("        }")
+    for pin in cell.pins:
+        lines.append(f'        pin ("{pin.name}") {{')
+        lines.append(f"            direction : {pin.direction};")
+        lines.append('            related_power_pin : "VPWR";')
+        lines.append('            related_ground_pin : "VGND";')
+        if pin.direction == "input":
+            lines.append(f"            capacitance : {number(pin.capacitance * CAP_SCALE)};")
+            lines.append(f"            rise_capacitance : {number(pin.rise_capacitance * CAP_SCALE)};")
+            lines.append(f"            fall_capacitance : {number(pin.fall_capacitance * CAP_SCALE)};")
+            lines.append(f"            max_transition : {number(pin.max_transition * TIME_SCALE)};")
+        else:
+            lines.append(f'            function : "{pin.function}";')
+            lines.append(f"            max_capacitance : {number(pin.max_capacitance * CAP_SCALE)};")
+            for timing in pin.timings:
+                lines += _timing(timing)
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def _timing(timing: Timing) -> list[str]:
+    lines = ["            timing () {",
+             f'                related_pin : "{timing.related_pin}";',
+             f"                timing_sense : {timing.sense};",
+             "                timing_type : combinational;"]
+    for table in timing.tables:
+        lines.append(f'                {table.name} ("{template_name(table)}") {{')
+        lines.append(f'                    index_1 ("{row(table.slews, TIME_SCALE)}");')
+        lines.append(f'                    index_2 ("{row(table.loads, CAP_SCALE)}");')
+        body = [f'                        "{row(values, TIME_SCALE)}"' for values in table.values]
+        lines.append("                    values ( \\\n" + ", \\\n".join(body) + ");")
+        lines.append("                }")
+    lines.append("            }")
+    return lines
