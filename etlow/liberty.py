@@ -21,8 +21,8 @@ PER_DECK = 24
 FIGURES = ("delay", "slew")
 TABLE_NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
                ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
-LIBRARY_CELLS = ["etlow_inv_1", "etlow_nand2_1"]
-TWIN_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+LIBRARY_CELLS = ["etlow_inv_1", "etlow_buf_1", "etlow_nand2_1"]
+TWIN_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"]
 
 
 class CharacterisationError(Exception):
@@ -43,9 +43,9 @@ class Condition:
 
 
 def corner_name(process: str, temp: float, vdd: float) -> str:
-    sign = "n" if temp < 0 else ""
+    degrees = f"n{abs(round(temp)):02d}" if temp < 0 else f"{round(temp):03d}"
     volts = f"{vdd:.2f}".replace(".", "v")
-    return f"{process}_{sign}{abs(round(temp)):03d}C_{volts}"
+    return f"{process}_{degrees}C_{volts}"
 
 
 def supplies(path=SUPPLIES) -> dict:
@@ -99,25 +99,25 @@ class Arc:
 
 def arcs_of(subject: Subject) -> list[Arc]:
     """One arc for each input, with the side state that lets it switch the output."""
-    found = []
+    states = {}
     for pin in subject.inputs:
         others = [name for name in subject.inputs if name != pin]
-        states = []
+        states[pin] = []
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
             low = evaluate(subject.function, {**side, pin: 0})
             high = evaluate(subject.function, {**side, pin: 1})
             if low != high:
-                states.append((tuple(side.items()), "positive_unate" if high else "negative_unate"))
-        if not states:
+                states[pin].append((tuple(side.items()), "positive_unate" if high else "negative_unate"))
+    for pin, found in states.items():
+        if not found:
             raise CharacterisationError(f"{subject.name}: input {pin} never changes the output")
-        if len(states) > 1:
+    for pin, found in states.items():
+        if len(found) > 1:
             raise CharacterisationError(
-                f"{subject.name}: input {pin} switches the output in {len(states)} side states, "
+                f"{subject.name}: input {pin} switches the output in {len(found)} side states, "
                 "and state-dependent arcs are not built yet")
-        side, sense = states[0]
-        found.append(Arc(subject, pin, side, sense))
-    return found
+    return [Arc(subject, pin, *found[0]) for pin, found in states.items()]
 
 
 def own_subjects(names) -> list[Subject]:
@@ -344,6 +344,39 @@ def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: f
                 f"{point.arc.key}: a {in_edge} input drew {values['charge']:.4g} C, of the wrong sign")
         found[(point.arc.pin, in_edge)] = charge / condition.vdd
     return found
+
+
+# VERILOG DELAYS
+
+def near_library(root=".") -> Path:
+    return Path(root) / "lib" / f"etlow_{Condition('tt', 25, supplies()['near']).name}.lib"
+
+
+def verilog_delays(path: Path, cell: str) -> dict | None:
+    """cell_rise and cell_fall in ns of each arc at the geometric middle of its slew and load index.
+
+    The base index is geometric and refinement only adds points, so that entry is one of the first grid.
+    """
+    from liberty.parser import parse_liberty
+    library = parse_liberty(Path(path).read_text())
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if not groups:
+        return None
+    delays = {}
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            delays[related] = tuple(_middle_entry(timing.get_groups(name)[0]) for name in ("cell_rise", "cell_fall"))
+    return delays
+
+
+def _middle_entry(table) -> float:
+    values = table.get_array("values")
+    entry = []
+    for axis in ("index_1", "index_2"):
+        index = np.array(table.get_array(axis)).ravel()
+        entry.append(int(np.argmin(abs(np.log(index) - np.log(np.sqrt(index[0] * index[-1]))))))
+    return float(values[entry[0], entry[1]])
 
 
 # LIBRARY

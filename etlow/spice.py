@@ -87,15 +87,29 @@ def spice_number(value: float) -> str:
 
 # CACHE KEY
 
-@lru_cache(maxsize=None)
-def ngspice_version() -> str:
+def ngspice_executable() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
-    out = subprocess.run([exe, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return exe
+
+
+def ngspice_version() -> str:
+    """The version, asked once for each executable and kept beside the cache, so a warm run starts no process."""
+    exe = Path(ngspice_executable()).resolve()
+    stat = exe.stat()
+    stamp = f"{exe} {stat.st_size} {stat.st_mtime_ns}"
+    store = build_dir() / "cache" / "ngspice-version"
+    if store.is_file():
+        lines = store.read_text().splitlines()
+        if len(lines) == 2 and lines[0] == stamp:
+            return lines[1]
+    out = subprocess.run([str(exe), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     match = re.search(r"ngspice-(\S+)", out.stdout + out.stderr)
     if not match:
         raise SpiceError(f"cannot read the ngspice version from: {out.stdout.strip()!r}")
+    store.parent.mkdir(parents=True, exist_ok=True)
+    store.write_text(f"{stamp}\n{match.group(1)}\n")
     return match.group(1)
 
 
@@ -115,12 +129,12 @@ def build_dir() -> Path:
 
 # RUNS
 
-def _run_ngspice(key: str, text: str, name: str, run_root: str) -> str:
+def _run_ngspice(key: str, text: str, name: str, run_root: str, exe: str) -> str:
     folder = Path(run_root) / key[:24]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     output = proc.stdout + proc.stderr
     (folder / "deck.log").write_text(output)
@@ -141,9 +155,9 @@ def _memory(location: str) -> Memory:
     return Memory(location, verbose=0)
 
 
-def _cached_run(key: str, text: str, name: str, build: str) -> str:
-    runner = _memory(str(Path(build) / "cache")).cache(_run_ngspice, ignore=["text", "name", "run_root"])
-    return runner(key, text, name, str(Path(build) / "runs"))
+def _cached_run(key: str, text: str, name: str, build: str, exe: str) -> str:
+    runner = _memory(str(Path(build) / "cache")).cache(_run_ngspice, ignore=["text", "name", "run_root", "exe"])
+    return runner(key, text, name, str(Path(build) / "runs"), exe)
 
 
 def parse(deck: Deck, output: str) -> Result:
@@ -184,10 +198,11 @@ def simulate(decks: list[Deck], jobs: int | None = None) -> list[Result]:
     if not decks:
         return []
     build = str(build_dir())
+    exe = ngspice_executable()
     keys = [cache_key(deck) for deck in decks]
     jobs = jobs or int(os.environ.get("ETLOW_JOBS", os.cpu_count() or 1))
     outputs = Parallel(n_jobs=min(jobs, len(decks)))(
-        delayed(_cached_run)(key, deck.text, deck.name, build) for key, deck in zip(keys, decks))
+        delayed(_cached_run)(key, deck.text, deck.name, build, exe) for key, deck in zip(keys, decks))
     return [parse(deck, output) for deck, output in zip(decks, outputs)]
 
 

@@ -1,0 +1,210 @@
+Design review
+=============
+
+etlow characterises six sky130 cells from 1.8 V down to near threshold with
+ngspice and writes Liberty for OpenSTA and Yosys. Before the first stage was
+built, the plan (etlow architecture) was examined for faults in normal
+operation, at its limits and mode changes, and in its budgets. Twelve distinct
+faults were found and the plan was changed to fix each one (Design review of
+the etlow plan). We keep our own record of them here, with the test or CI step
+that covers each fix.
+
+The project is built in stages. The first stage holds:
+
+- the simulation layer and ``etlow cells build``;
+- ``etlow lib --supply nom|near`` for ``etlow_inv_1`` and ``etlow_nand2_1``
+  with NLDM tables, index refinement and the unseen-point gate;
+- ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
+- the pending list and its check in CI;
+- the sample and twins libraries that CI writes for its ``[[rebuilt]]`` pairs.
+
+A finding whose part is not built yet names the row of the pending list
+(``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
+comes with the part, and the row leaves the list at the same time.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The early and late LVF sigma were quantile distances. Their standard
+       error is 1.13/√n (16 % at 50 samples, 8 % at 200), so a correct sampler
+       would miss the 20 % bound on about a quarter of the entries.
+     - serious
+     - Sigma is the sample standard deviation (ddof 1), written as one
+       ``early_and_late`` table. Every reference reports its own bootstrap
+       standard error.
+     - Not built: ``plan:lvf``, ``plan:boot``. The test of the estimator's
+       spread on Gaussian samples of known sigma and the LVF check of
+       ``etlow_inv_1`` at ``near`` in CI come with these parts.
+   * - DR2
+     - A ``--variation both`` run was judged against a reference that held
+       mismatch only. On the rising output of a 1.0 × 0.15 um ``pfet_01v8``
+       the process term roughly doubles sigma, so every sampler would miss.
+       The plan also took ``MC_PR_SWITCH`` to move no continuous FET, although
+       it moves ``sw_polycd``, ``sw_activecd``, the junction capacitances and
+       ``sw_nldd``.
+     - serious
+     - Each variation mode gets its own reference drawn by the kit's
+       ``AGAUSS``, and a comparison across modes is refused. Sampled decks
+       keep ``MC_PR_SWITCH`` at 0 and set every process variable themselves,
+       so no spread is counted twice. The plan's section on the statistical
+       switches of the kit lists what the switch moves.
+     - Not built: ``plan:kit_statistics``, ``plan:sampler_random``,
+       ``plan:sampler_lhs``, ``plan:sampler_sobol``. The test that refuses a
+       ``both`` run against a ``mismatch`` reference and the test that a
+       sampled deck sets each process variable once come with these parts.
+   * - DR3
+     - The planted fault ``mismatch_off`` could not fail on a value. A miss
+       only drops arcs, and a Pelgrom derivative taken through ``mm_z`` is
+       zeroed by the same switch, which gives 0 against 0 or a division by
+       zero.
+     - serious
+     - The delay derivative is taken with a DC source in series with each
+       gate on the unmodified kit models, and each threshold sigma is computed
+       in Python. A zero or non-finite sigma fails the check. The fault runs
+       this check at ``near`` as its command.
+     - Not built: ``plan:fault_mismatch_off``. The ``[[fault]]`` entry with
+       ``command`` and ``says`` comes with it.
+   * - DR4
+     - When only the arc that missed was dropped, Yosys still mapped the cell
+       while OpenSTA had no arc through that pin, so paths fell out of the
+       timing reports without a warning.
+     - serious
+     - A cell is written whole or left out whole at each supply. A cell left
+       out is listed as ``etlow:liberty:CELL/CORNER/present`` with its
+       measured error.
+     - Built. ``tests/test_liberty.py::test_every_input_has_arc``.
+   * - DR5
+     - The pending list accepted accuracy misses, so a 12 % path error would
+       have become a printed row instead of a failure.
+     - serious
+     - Accuracy gates never stand on the list, and a miss fails CI. Cells and
+       corners left out of a library and sampler misses of the study stay on
+       the list. The rule for keys is given below the table.
+     - Built. ``python -m etlow.pending signoff/pending`` in ``.ci/run``,
+       with ``tests/test_pending.py``.
+   * - DR6
+     - CI rebuilt two cells while its ``[[rebuilt]]`` entries compared them
+       with committed six-cell libraries, so it failed on every landing.
+       Rebuilding the whole LVF instead would take 62 minutes on 2 cores.
+     - serious
+     - CI writes its own sample library under ``lib/sample/`` and the twins
+       library, each paired with its committed copy in a ``[[rebuilt]]``
+       entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
+       tool's own reruns, and their LVF in the release run.
+     - Built. CI itself, timed on 2 cores. The sample holds ``etlow_inv_1``
+       and ``etlow_nand2_1`` at ``near`` for now. The other four cells and the
+       LVF of ``etlow_inv_1`` join it with ``plan:cells_other_four`` and
+       ``plan:lvf``.
+   * - DR7
+     - Refinement looked only at the edge midpoints of a grid cell. A table
+       shaped like √((a·s)² + (b·C)²) on an index spaced by a factor of 3
+       misses by 2.3 % at an edge midpoint but by 5.9 % at the centre.
+     - serious
+     - Refinement simulates both edge midpoints and the centre of every grid
+       cell, including the last interval of each axis, and splits an interval
+       where bilinear interpolation misses by more than 2.5 % or 1 ps.
+     - Built. ``tests/test_liberty.py::test_refinement_splits_centre_miss``,
+       on that analytic table.
+   * - DR8
+     - The worst error at unseen points went into a report and gated
+       nothing, while the sign-off tool tries one point between the grid
+       points of each table.
+     - serious
+     - After refinement, fresh points at one and two thirds of every
+       interval in both axes, which no split decision used, are compared with
+       bilinear interpolation of the written table. The worst error of every
+       written arc must lie within 5 % or 2 ps, and a miss fails CI.
+     - Built. ``tests/test_liberty.py::test_unseen_gate_limits``, and the
+       gate that runs inside ``etlow lib`` in CI.
+   * - DR9
+     - No command wrote the twins library, and the plan set no gate between
+       our own cells and their twins.
+     - serious
+     - ``etlow lib --twins`` writes the twins library, CI regenerates it and
+       ``signoff/twins.toml`` gates its median against the kit's tables. Our
+       own cells use other devices and sizes, so the kit's tables are no
+       reference for their values. Their distance from the twins is reported
+       and not gated.
+     - Built. ``signoff run signoff/twins.toml`` in CI. The report of our
+       cells' distance from their twins waits for ``plan:compare``.
+   * - DR10
+     - The ``near`` rule (0.1 to 0.2 V above the highest threshold over
+       temperature) gave about 1.1 V, which lies above the
+       temperature-inversion region that the study is about.
+     - serious
+     - ``near`` is the highest linear-region threshold of the cell devices at
+       tt and 25 C, rounded up to the next 50 mV. We expect 0.80 V for
+       ``near`` and 1.20 V for ``mid``.
+     - Not built: ``plan:vth``, ``plan:corners_factorial``. The test that
+       pins the proposed values comes with ``etlow vth``, and the corner run
+       that shows every cell switching at ``near`` at ss, -40 C and 10 % low
+       comes with the factorial search. Until then the supply points are set
+       by hand.
+   * - DR11
+     - ``etlow lib`` read whatever ``etlow mc`` had left behind. ``etlow mc``
+       defaults to process plus mismatch, so sigma came out about twice too
+       large on rising arcs.
+     - serious
+     - ``etlow lib`` runs its own mismatch-only Monte Carlo with the sampler,
+       n and seed of ``etlow/lvf.toml``. Its result files are named by cell,
+       supply, variation, sampler, n and seed, and any other file is refused.
+     - Not built: ``plan:lvf``. The test that feeds it a ``both`` file, which
+       must fail, comes with it.
+   * - DR12
+     - At 50 samples the bootstrap tail flag had little power (a log-normal
+       delay with σ(ln t) = 0.3 was flagged in 29 % of trials). The 0.1 % hit
+       band for corners was narrower than the 0.5 % run-to-run tolerance, so
+       a correct OFAT pick could count as a miss.
+     - moderate
+     - The flag reads the 200-sample runs and also fires when the skewness
+       interval excludes zero. Corners are scored by their value in the
+       factorial table, and picks within 0.5 % or 0.2 ps of the worst count as
+       hits.
+     - Not built: ``plan:boot``, ``plan:corners_factorial``,
+       ``plan:corners_ofat``, ``plan:corners_adaptive``. The test with a
+       log-normal sample that must be flagged comes with ``etlow boot``, and
+       the corner test with near-equal delays in both orders with the corner
+       search.
+
+Keys refused on the pending list
+--------------------------------
+
+``python -m etlow.pending`` prints the list and exits 1 when a row names an
+accuracy gate, 2 when the file is missing or garbled, and 0 otherwise. A key
+names an accuracy gate when it contains one of these words, in any case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Words in the key
+   * - Kit median of the twins (signoff check ``reference``)
+     - ``reference``
+   * - Unseen points
+     - ``unseen``
+   * - Timed paths
+     - ``paths``, ``timed_path``
+   * - LVF sigma of a written cell
+     - ``lvf``
+
+A key of the bare form ``plan:PART``, where PART holds only letters, digits
+and underscores, names a part of the plan that is not built. Such a part has
+no measurement that could miss, so ``plan:timed_paths`` and ``plan:lvf`` may
+stand on the list. A ``plan:`` key that carries anything more, such as a cell
+or corner after a slash or colon, is judged like every other key.
+
+Second review
+-------------
+
+The cases of the second review, which reached us as an issue, will be entered
+here as each one is run.

@@ -1,0 +1,14 @@
+// Four-bit unsigned magnitude comparator.
+module cmp4 (
+    input  wire [3:0] a,
+    input  wire [3:0] b,
+    output wire       lt,
+    output wire       eq,
+    output wire       gt
+);
+
+    assign lt = a < b;
+    assign eq = a == b;
+    assign gt = a > b;
+
+endmodule

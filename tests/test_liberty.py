@@ -1,0 +1,182 @@
+import glob
+import re
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from etlow import cli, kit, libfile, liberty
+
+LIBRARIES = sorted(glob.glob("lib/*.lib") + glob.glob("lib/sample/*.lib"))
+
+
+# HEADER
+
+def small_library(path):
+    table = libfile.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
+    pin_a = libfile.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
+    pin_y = libfile.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
+                        timings=[libfile.Timing("A", "negative_unate", [table])])
+    view = libfile.CellView("probe_inv", 1.0, [pin_a, pin_y])
+    libfile.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
+                  libfile.read_header())
+
+
+def test_written_header_equals_the_kit_header(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path)
+    assert libfile.read_header(path) == libfile.read_header(kit.twin_liberty())
+
+
+def test_header_reader_fails_on_a_missing_field(tmp_path):
+    path = tmp_path / "short.lib"
+    small_library(path)
+    path.write_text(path.read_text().replace("slew_derate_from_library", "slew_derate_elsewhere"))
+    with pytest.raises(libfile.LibertyError, match="slew_derate_from_library"):
+        libfile.read_header(path)
+
+
+def test_header_reader_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library ("x") {\n time_unit : ;\n cell ("a") {\n')
+    with pytest.raises(libfile.LibertyError):
+        libfile.read_header(path)
+
+
+def test_driver_waveform_is_our_ramp(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path)
+    text = path.read_text()
+    assert '"0, 0.00833333, 0.0166667"' in text          # 10 ps: full swing in 10 / 0.6 ps
+
+
+# ARCS OF WRITTEN LIBRARIES
+
+def test_every_input_has_arc():
+    assert LIBRARIES, "no Liberty file under lib/"
+    for path in LIBRARIES:
+        check_arcs(path)
+
+
+def test_arc_check_fails_on_a_missing_arc(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path)
+    text = path.read_text().replace("function : \"(!A)\"", "function : \"(!(A&B))\"")
+    text = text.replace('pin ("A") {', 'pin ("B") {\n            direction : input;\n        }\n        pin ("A") {')
+    path.write_text(text)
+    with pytest.raises(AssertionError, match="no arc from B"):
+        check_arcs(path)
+
+
+def check_arcs(path):
+    library = parse_liberty(open(path).read())
+    for cell in library.get_groups("cell"):
+        pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+        inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+        outputs = [name for name, pin in pins.items() if pin["direction"] == "output"]
+        assert len(outputs) == 1
+        output = pins[outputs[0]]
+        function = str(output["function"]).strip('"')
+        arcs = {str(timing["related_pin"]).strip('"'): str(timing["timing_sense"])
+                for timing in output.get_groups("timing")}
+        for pin in inputs:
+            assert pin in arcs, f"{cell.args[0]}: no arc from {pin}"
+            assert arcs[pin] == expected_sense(function, inputs, pin), f"{cell.args[0]}: {pin}"
+
+
+def expected_sense(function, inputs, pin):
+    senses = set()
+    others = [name for name in inputs if name != pin]
+    for state in range(2 ** len(others)):
+        side = {name: (state >> k) & 1 for k, name in enumerate(others)}
+        low = liberty.evaluate(function, {**side, pin: 0})
+        high = liberty.evaluate(function, {**side, pin: 1})
+        if low != high:
+            senses.add("positive_unate" if high else "negative_unate")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+# FUNCTIONS AND ARCS
+
+def subject(function, inputs):
+    return liberty.Subject("probe", tuple(inputs), "Y", function, "", 1.0, 1e-14)
+
+
+def test_arcs_of_nand_are_negative_with_side_high():
+    arcs = liberty.arcs_of(subject("(!(A&B))", "AB"))
+    assert [(arc.pin, arc.side, arc.sense) for arc in arcs] == [
+        ("A", (("B", 1),), "negative_unate"), ("B", (("A", 1),), "negative_unate")]
+
+
+def test_arcs_refuse_an_input_that_never_matters():
+    with pytest.raises(liberty.CharacterisationError, match="never changes"):
+        liberty.arcs_of(subject("(!A)", "AB"))
+
+
+def test_arcs_refuse_state_dependent_inputs_until_built():
+    with pytest.raises(liberty.CharacterisationError, match="state-dependent"):
+        liberty.arcs_of(subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"]))
+
+
+def test_evaluate_refuses_unknown_names():
+    with pytest.raises(liberty.CharacterisationError):
+        liberty.evaluate("(!C)", {"A": 1})
+
+
+def test_corner_names():
+    assert liberty.corner_name("tt", 25, 0.8) == "tt_025C_0v80"
+    assert liberty.corner_name("ss", -40, 0.72) == "ss_n40C_0v72"
+    assert liberty.corner_name("ff", 125, 1.8) == "ff_125C_1v80"
+
+
+# KITS
+
+def test_unknown_kit_fails_clearly():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.kit_root("nokit")
+
+
+def test_unknown_kit_fails_the_command(tmp_path, capsys):
+    assert cli.main(["lib", "--twins", "--kit", "nokit", "--out", str(tmp_path)]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_model_section_is_read_file_by_file():
+    block = kit.model_block("tt")
+    assert ".lib" not in block.split()
+    assert re.search(r"^\.include \S+/continuous/models_fet\.spice$", block, re.MULTILINE)
+    with pytest.raises(kit.KitError, match="no model section"):
+        kit.corner_section("nocorner")
+
+
+# VERILOG DELAYS
+
+def test_verilog_delays_are_the_middle_entries_of_the_near_library():
+    from etlow import cells
+    path = liberty.near_library()
+    library = parse_liberty(path.read_text())
+    written = [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")]
+    assert written
+    for name in written:
+        text = open(f"verilog/{name}.v").read()
+        found = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+):[\d.]+:[\d.]+, ([\d.]+):[\d.]+:[\d.]+\);", text)
+        delays = liberty.verilog_delays(path, name)
+        assert {pin for pin, *_ in found} == set(cells.CELLS[name].inputs) == set(delays)
+        for pin, output, rise, fall in found:
+            assert float(rise) == pytest.approx(delays[pin][0], rel=1e-3)
+            assert float(fall) == pytest.approx(delays[pin][1], rel=1e-3)
+
+
+def test_middle_entry_is_taken_from_the_geometric_middle(tmp_path):
+    path = tmp_path / "probe.lib"
+    table = libfile.Table("cell_rise", [1e-11, 1e-10, 2e-10, 1e-9], [1e-15, 3e-15, 1e-14],
+                          np.arange(12.0).reshape(4, 3) * 1e-11)
+    fall = libfile.Table("cell_fall", table.slews, table.loads, table.values * 2)
+    pin_a = libfile.Pin("A", "input", 1e-15, 1e-15, 1e-15, 1e-9)
+    pin_y = libfile.Pin("Y", "output", function="(!A)", max_capacitance=1e-14,
+                        timings=[libfile.Timing("A", "negative_unate", [table, fall])])
+    libfile.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 1e-9], [libfile.CellView("probe", 1.0, [pin_a, pin_y])],
+                  "a test", libfile.read_header())
+    rise, fall_delay = liberty.verilog_delays(path, "probe")["A"]
+    assert (rise, fall_delay) == (pytest.approx(0.04), pytest.approx(0.08))     # slew 100 ps, load 3 fF
+    assert liberty.verilog_delays(path, "absent") is None

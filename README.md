@@ -1,0 +1,32 @@
+# etlow
+
+etlow characterises sky130 standard cells from the nominal 1.8 V supply down to near threshold, where a sensor chip runs its always-on logic. It builds its own cells from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` devices sized for low supply, simulates them with ngspice 45 and writes Liberty (NLDM) that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs.
+
+## Set-up and use
+
+Run from a clone of this repository on a machine with the sky130A kit under `$PDK_ROOT`, ngspice 45, Yosys and OpenSTA:
+
+    python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
+
+This writes `lib/etlow_tt_025C_0v80.lib`. The tests run with:
+
+    python -m pytest -q
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `etlow cells build` | `netlists/CELL.spice`, `verilog/CELL.v`, `reports/sizing.md` |
+| `etlow lib --supply nom\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_0v80.lib` |
+| `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
+
+The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
+
+## Sign-off
+
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, regenerates every library into `build/lib`, runs both sign-off configurations and prints the pending list.
+
+## Documents
+
+- `doc/cells.md`: the cells, their sizes and the on-currents behind them
+- `doc/design_review.rst`: the faults found in the plan and what covers each

@@ -1,0 +1,85 @@
+# etlow cells
+
+Six cells built from `sky130_fd_pr__nfet_01v8` (L = 0.30 um) and `sky130_fd_pr__pfet_01v8` (L = 0.15 um) only. Pin names and subcircuit pin order are those of the sky130_fd_sc_hd twin: inputs, VGND, VNB, VPB, VPWR, output. NMOS bodies go to VNB, PMOS bodies to VPB. The sizing table is `CELLS` in `etlow/cells.py`. `etlow cells build` writes `netlists/CELL.spice`, `verilog/CELL.v` and `reports/sizing.md` from it.
+
+| Cell | Function | Twin | Instances | Area (um²) | max_capacitance |
+|---|---|---|---|---|---|
+| `etlow_inv_1` | `(!A)` | `sky130_fd_sc_hd__inv_1` | 5 | 5.00 | 20 fF |
+| `etlow_inv_4` | `(!A)` | `sky130_fd_sc_hd__inv_4` | 20 | 16.27 | 80 fF |
+| `etlow_nand2_1` | `(!(A&B))` | `sky130_fd_sc_hd__nand2_1` | 14 | 11.26 | 20 fF |
+| `etlow_nor3_1` | `(!((A\|B)\|C))` | `sky130_fd_sc_hd__nor3_1` | 33 | 38.79 | 20 fF |
+| `etlow_a21oi_1` | `(!((A1&A2)\|B1))` | `sky130_fd_sc_hd__a21oi_1` | 20 | 20.02 | 20 fF |
+| `etlow_mux2_1` | `((A0&!S)\|(A1&S))` | `sky130_fd_sc_hd__mux2_1` | 50 | 38.79 | 20 fF |
+
+## Devices
+
+Each transistor is written as parallel fingers, one instance a finger, no finger wider than 0.65 um (NMOS) or 1.00 um (PMOS). These are the widest fingers in the kit's sky130_fd_sc_hd netlists, so a finger fits the 2.72 um row. The model's current per um depends strongly on the finger width, so one wide instance is not the same device. In single-instance runs at |VGS| = |VDS| = 0.80 V, tt, 25 C, a 3.00/0.15 PMOS carried 10.1 uA against 14.0 uA for three 1.00/0.15 fingers (the `etlow_inv_1` pull-up). A 1.00/0.30 NMOS carried 8.9 uA against 13.8 uA for two 0.50/0.30 fingers. The mismatch figures in the architecture were measured on single instances (1.0/0.30 and 3.0/0.15), so they do not carry over to these cells unchanged.
+
+| Cell | Instances | Type | Drain | Gate | Source | Fingers × W/L (um) |
+|---|---|---|---|---|---|---|
+| inv_1 | X0-X1 | nfet | Y | A | VGND | 2 × 0.50/0.30 |
+| | X2-X4 | pfet | Y | A | VPWR | 3 × 1.00/0.15 |
+| inv_4 | X0-X7 | nfet | Y | A | VGND | 8 × 0.50/0.30 |
+| | X8-X19 | pfet | Y | A | VPWR | 12 × 1.00/0.15 |
+| nand2_1 | X0-X3 | nfet | Y | A | n0 | 4 × 0.50/0.30 |
+| | X4-X7 | nfet | n0 | B | VGND | 4 × 0.50/0.30 |
+| | X8-X10 | pfet | Y | A | VPWR | 3 × 0.85/0.15 |
+| | X11-X13 | pfet | Y | B | VPWR | 3 × 0.85/0.15 |
+| nor3_1 | X0, X1, X2 | nfet | Y | A, B, C | VGND | 1 × 0.65/0.30 each |
+| | X3-X12 | pfet | Y | A | p0 | 10 × 1.00/0.15 |
+| | X13-X22 | pfet | p0 | B | p1 | 10 × 1.00/0.15 |
+| | X23-X32 | pfet | p1 | C | VPWR | 10 × 1.00/0.15 |
+| a21oi_1 | X0-X1 | nfet | Y | A1 | n0 | 2 × 0.65/0.30 |
+| | X2-X3 | nfet | n0 | A2 | VGND | 2 × 0.65/0.30 |
+| | X4 | nfet | Y | B1 | VGND | 1 × 0.65/0.30 |
+| | X5-X9 | pfet | Y | B1 | p0 | 5 × 1.00/0.15 |
+| | X10-X14 | pfet | p0 | A1 | VPWR | 5 × 1.00/0.15 |
+| | X15-X19 | pfet | p0 | A2 | VPWR | 5 × 1.00/0.15 |
+| mux2_1 | X0-X1 | nfet | sb | S | VGND | 2 × 0.50/0.30 |
+| | X2-X4 | pfet | sb | S | VPWR | 3 × 1.00/0.15 |
+| | X5-X8, X15-X18 | nfet | a0b, a1b | A0, A1 | VGND | 4 × 0.50/0.30 each |
+| | X9-X14, X19-X24 | pfet | a0b, a1b | A0, A1 | VPWR | 6 × 1.00/0.15 each |
+| | X25-X28 | nfet | m | sb | a0b | 4 × 0.50/0.30 |
+| | X29-X34 | pfet | m | S | a0b | 6 × 1.00/0.15 |
+| | X35-X38 | nfet | m | S | a1b | 4 × 0.50/0.30 |
+| | X39-X44 | pfet | m | sb | a1b | 6 × 1.00/0.15 |
+| | X45-X46 | nfet | X | m | VGND | 2 × 0.50/0.30 |
+| | X47-X49 | pfet | X | m | VPWR | 3 × 1.00/0.15 |
+
+The MUX2 inverts A0 and A1 (a0b, a1b), passes one of them through a transmission gate onto m (the A0 side for S = 0, the A1 side for S = 1, with sb the internal complement of S), and the output inverter gives X. No cell input reaches a channel terminal; `Cell` refuses one.
+
+## Sizing rule
+
+At 0.80 V, tt and 25 C the worst pull-up and the worst pull-down network of every stage carry about the same on-current (Liu, Pineda de Gyvez and Ashouei, 2013). The bound is a ratio between 1/1.2 and 1.2.
+
+The unit is the `etlow_inv_1` stage: two 0.50/0.30 NMOS fingers against three 1.00/0.15 PMOS fingers. A transistor in a series chain of n transistors of its type gets n times the fingers. In the MUX2 the data inverter and its transmission gate form such a chain of two. Depth alone does not balance the PMOS stacks near threshold. Runs of the on-state deck with trial sizes gave, relative to the single transistor of the unit:
+
+| Chain | Fingers per transistor | Current |
+|---|---|---|
+| 2 NMOS in series (nand2) | 4 × 0.50 | 0.84 |
+| 2 PMOS in series (a21oi) | 6 × 1.00 | 0.57 |
+| 3 PMOS in series (nor3) | 9 × 1.00 | 0.48 |
+
+A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 NMOS fingers. So `etlow_nor3_1` and `etlow_a21oi_1` take 0.65 um NMOS fingers, one for a single transistor and two in the A1-A2 stack, and the PMOS finger count that balances them. Their worst currents are about half those of `etlow_inv_1`. Their single NMOS (0.65/0.30) has less gate area than the 1.0/0.30 device of the mismatch study, so their falling edges are the first to check against the 10 % σ/μ aim at `near`. `etlow_nand2_1` keeps the depth rule in the NMOS and narrows its PMOS fingers to 0.85 um.
+
+## On-currents
+
+`etlow/decks/onstate.sp` loads the cell netlist itself. One voltage source holds the balanced node at the opposite rail, and the inputs select one single conducting path of the pull-up or the pull-down network at a time. An `.op` gives the current through that source, printed as `mN_up` or `mN_down`. The single-path states come from a switch-level analysis of the device list. Fingers with one gate and the two halves of a transmission gate count as one switch. For the MUX2 three nodes are balanced: X (output inverter), m (data inverter and transmission gate) and sb (select inverter). Internal nodes are held through ngspice's flattened name (`xdut.m`). A source that missed the node would carry no current, and a current that is not positive fails the run. Measured by `etlow cells build` (`reports/sizing.md`):
+
+| Cell | Node | Worst pull-up (uA) | Worst pull-down (uA) | Ratio |
+|---|---|---|---|---|
+| `etlow_inv_1` | Y | 14.01 | 13.80 | 1.015 |
+| `etlow_inv_4` | Y | 56.03 | 55.22 | 1.015 |
+| `etlow_nand2_1` | Y | 12.14 | 11.64 | 1.043 |
+| `etlow_nor3_1` | Y | 7.40 | 7.55 | 0.979 |
+| `etlow_a21oi_1` | Y | 6.64 | 6.48 | 1.024 |
+| `etlow_mux2_1` | X | 14.01 | 13.80 | 1.015 |
+| `etlow_mux2_1` | m | 21.76 | 21.92 | 0.992 |
+| `etlow_mux2_1` | sb | 14.01 | 13.80 | 1.015 |
+
+`tests/test_cells.py` reruns these decks in one batch and holds every ratio to the bound. It also runs one transient per cell through `etlow/decks/arc.sp` that applies every input vector for 20 ns at 0.80 V and reads the output 1 ns before the next vector. The output must lie within 10 % of the supply from the rail of the function.
+
+## max_capacitance and area
+
+- **max_capacitance**: 20 fF per unit of drive, where the drive is the number in the cell name (20 fF for the x1 cells, 80 fF for `etlow_inv_4`). `etlow_nor3_1` and `etlow_a21oi_1` carry about half the current of `etlow_inv_1`, so their output slews at 20 fF are the longest of the x1 cells.
+- **area**: NMOS and PMOS fingers share poly columns, one 0.46 um site each, plus one site for the cell edges. The area is (max(NMOS instances, PMOS instances) + 1) × 0.46 um × 2.72 um. This is an estimate from the device list. No layout was drawn.
