@@ -12,11 +12,13 @@ that covers each fix.
 The project is built in stages. The first stage holds:
 
 - the simulation layer and ``etlow cells build``;
-- ``etlow lib --supply nom|near`` for ``etlow_inv_1`` and ``etlow_nand2_1``
-  with NLDM tables, index refinement and the unseen-point gate;
+- ``etlow lib --supply nom|near`` for ``etlow_inv_1``, ``etlow_buf_1`` and
+  ``etlow_nand2_1`` with NLDM tables, index refinement and the unseen-point
+  gate;
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
-- the sample and twins libraries that CI writes for its ``[[rebuilt]]`` pairs.
+- CI, which regenerates every library into ``build/lib`` for its
+  ``[[rebuilt]]`` pairs.
 
 A finding whose part is not built yet names the row of the pending list
 (``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
@@ -101,10 +103,11 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built. CI itself, timed on 2 cores. The sample holds ``etlow_inv_1``
-       and ``etlow_nand2_1`` at ``near`` for now. The other four cells and the
-       LVF of ``etlow_inv_1`` join it with ``plan:cells_other_four`` and
-       ``plan:lvf``.
+     - Built in part. The three libraries of the first stage are small, so CI
+       regenerates each of them whole and pairs it with its committed copy,
+       timed on 2 cores. The sample library takes over when the other four
+       cells (``plan:cells_other_four``) and LVF (``plan:lvf``) no longer fit
+       the CI budget.
    * - DR7
      - Refinement looked only at the edge midpoints of a grid cell. A table
        shaped like √((a·s)² + (b·C)²) on an index spaced by a factor of 3
@@ -113,7 +116,7 @@ Findings
      - Refinement simulates both edge midpoints and the centre of every grid
        cell, including the last interval of each axis, and splits an interval
        where bilinear interpolation misses by more than 2.5 % or 1 ps.
-     - Built. ``tests/test_liberty.py::test_refinement_splits_centre_miss``,
+     - Built. ``tests/test_tables.py::test_refinement_splits_centre_miss``,
        on that analytic table.
    * - DR8
      - The worst error at unseen points went into a report and gated
@@ -124,7 +127,7 @@ Findings
        interval in both axes, which no split decision used, are compared with
        bilinear interpolation of the written table. The worst error of every
        written arc must lie within 5 % or 2 ps, and a miss fails CI.
-     - Built. ``tests/test_liberty.py::test_unseen_gate_limits``, and the
+     - Built. ``tests/test_tables.py::test_unseen_gate_limits``, and the
        gate that runs inside ``etlow lib`` in CI.
    * - DR9
      - No command wrote the twins library, and the plan set no gate between

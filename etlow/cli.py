@@ -11,6 +11,11 @@ def _cells(args) -> int:
     return 0
 
 
+def _vth(args) -> int:
+    from . import vth
+    return vth.command(args)
+
+
 def _lib(args) -> int:
     from . import liberty
     return liberty.command(args)
@@ -23,6 +28,11 @@ def parser() -> argparse.ArgumentParser:
     cells = sub.add_parser("cells", help="cell netlists and functional models")
     cells.add_argument("action", choices=["build"])
     cells.set_defaults(run=_cells)
+
+    vth = sub.add_parser("vth", help="device thresholds and the proposed supply points")
+    vth.add_argument("--temps", type=float, nargs="+", default=[-40.0, 25.0, 125.0], help="temperatures in C")
+    vth.add_argument("--out", default=".", help="project root to write etlow/supplies.toml and reports/vth.md in")
+    vth.set_defaults(run=_vth)
 
     lib = sub.add_parser("lib", help="characterise and write Liberty")
     which = lib.add_mutually_exclusive_group(required=True)

@@ -1,11 +1,12 @@
 # etlow cells
 
-Six cells built from `sky130_fd_pr__nfet_01v8` (L = 0.30 um) and `sky130_fd_pr__pfet_01v8` (L = 0.15 um) only. Pin names and subcircuit pin order are those of the sky130_fd_sc_hd twin: inputs, VGND, VNB, VPB, VPWR, output. NMOS bodies go to VNB, PMOS bodies to VPB. The sizing table is `CELLS` in `etlow/cells.py`. `etlow cells build` writes `netlists/CELL.spice`, `verilog/CELL.v` and `reports/sizing.md` from it.
+Seven cells built from `sky130_fd_pr__nfet_01v8` (L = 0.30 um) and `sky130_fd_pr__pfet_01v8` (L = 0.15 um) only. Pin names and subcircuit pin order are those of the sky130_fd_sc_hd twin: inputs, VGND, VNB, VPB, VPWR, output. NMOS bodies go to VNB, PMOS bodies to VPB. The sizing table is `CELLS` in `etlow/cells.py`. `etlow cells build` writes `netlists/CELL.spice`, `verilog/CELL.v` and `reports/sizing.md` from it.
 
 | Cell | Function | Twin | Instances | Area (um²) | max_capacitance |
 |---|---|---|---|---|---|
 | `etlow_inv_1` | `(!A)` | `sky130_fd_sc_hd__inv_1` | 5 | 5.00 | 20 fF |
 | `etlow_inv_4` | `(!A)` | `sky130_fd_sc_hd__inv_4` | 20 | 16.27 | 80 fF |
+| `etlow_buf_1` | `(A)` | `sky130_fd_sc_hd__buf_1` | 10 | 8.76 | 20 fF |
 | `etlow_nand2_1` | `(!(A&B))` | `sky130_fd_sc_hd__nand2_1` | 14 | 11.26 | 20 fF |
 | `etlow_nor3_1` | `(!((A\|B)\|C))` | `sky130_fd_sc_hd__nor3_1` | 33 | 38.79 | 20 fF |
 | `etlow_a21oi_1` | `(!((A1&A2)\|B1))` | `sky130_fd_sc_hd__a21oi_1` | 20 | 20.02 | 20 fF |
@@ -21,6 +22,10 @@ Each transistor is written as parallel fingers, one instance a finger, no finger
 | | X2-X4 | pfet | Y | A | VPWR | 3 × 1.00/0.15 |
 | inv_4 | X0-X7 | nfet | Y | A | VGND | 8 × 0.50/0.30 |
 | | X8-X19 | pfet | Y | A | VPWR | 12 × 1.00/0.15 |
+| buf_1 | X0-X1 | nfet | ab | A | VGND | 2 × 0.50/0.30 |
+| | X2-X4 | pfet | ab | A | VPWR | 3 × 1.00/0.15 |
+| | X5-X6 | nfet | X | ab | VGND | 2 × 0.50/0.30 |
+| | X7-X9 | pfet | X | ab | VPWR | 3 × 1.00/0.15 |
 | nand2_1 | X0-X3 | nfet | Y | A | n0 | 4 × 0.50/0.30 |
 | | X4-X7 | nfet | n0 | B | VGND | 4 × 0.50/0.30 |
 | | X8-X10 | pfet | Y | A | VPWR | 3 × 0.85/0.15 |
@@ -46,6 +51,8 @@ Each transistor is written as parallel fingers, one instance a finger, no finger
 | | X45-X46 | nfet | X | m | VGND | 2 × 0.50/0.30 |
 | | X47-X49 | pfet | X | m | VPWR | 3 × 1.00/0.15 |
 
+`etlow_buf_1` is not one of the six cells of the study. It is two `etlow_inv_1` stages, and it is in the libraries because Yosys's ABC refuses a Liberty file with fewer than three cell functions ("Library with only 2 cell classes cannot be used") and stops on a library without a buffer. With it, every library written maps a design.
+
 The MUX2 inverts A0 and A1 (a0b, a1b), passes one of them through a transmission gate onto m (the A0 side for S = 0, the A1 side for S = 1, with sb the internal complement of S), and the output inverter gives X. No cell input reaches a channel terminal; `Cell` refuses one.
 
 ## Sizing rule
@@ -70,6 +77,8 @@ A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 N
 |---|---|---|---|---|
 | `etlow_inv_1` | Y | 14.01 | 13.80 | 1.015 |
 | `etlow_inv_4` | Y | 56.03 | 55.22 | 1.015 |
+| `etlow_buf_1` | X | 14.01 | 13.80 | 1.015 |
+| `etlow_buf_1` | ab | 14.01 | 13.80 | 1.015 |
 | `etlow_nand2_1` | Y | 12.14 | 11.64 | 1.043 |
 | `etlow_nor3_1` | Y | 7.40 | 7.55 | 0.979 |
 | `etlow_a21oi_1` | Y | 6.64 | 6.48 | 1.024 |
@@ -83,3 +92,7 @@ A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 N
 
 - **max_capacitance**: 20 fF per unit of drive, where the drive is the number in the cell name (20 fF for the x1 cells, 80 fF for `etlow_inv_4`). `etlow_nor3_1` and `etlow_a21oi_1` carry about half the current of `etlow_inv_1`, so their output slews at 20 fF are the longest of the x1 cells.
 - **area**: NMOS and PMOS fingers share poly columns, one 0.46 um site each, plus one site for the cell edges. The area is (max(NMOS instances, PMOS instances) + 1) × 0.46 um × 2.72 um. This is an estimate from the device list. No layout was drawn.
+
+## Verilog delays
+
+Each functional model carries a `specify` path for every input, because the sign-off tool requires a delay there and holds it to the range of the Liberty tables. The rise and fall delays are `cell_rise` and `cell_fall` of the `near` library (`lib/etlow_tt_025C_0v80.lib`) at the geometric middle of the arc's slew and load index, the fourth point of the seven-point base index. `etlow cells build` reads them from that file, so it is run again after the library changes. A cell that the library does not hold gets no `specify` block. `tests/test_liberty.py` checks every written delay against its table entry.
