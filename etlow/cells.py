@@ -60,33 +60,37 @@ class Device:
     body: str
     w: float           # um
     l: float           # um
+    fingers: int = 1
 
     @property
     def model(self) -> str:
         return MODELS[self.type]
 
     def line(self) -> str:
+        # m multiplies the fingers; mult scales the kit's mismatch term by 1/sqrt(fingers), as for
+        # independent fingers in parallel
+        multiple = f" m={self.fingers} mult={self.fingers}" if self.fingers > 1 else ""
         return (f"{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"w={self.w:g} l={self.l:g}")
+                f"w={self.w:g} l={self.l:g}{multiple}")
 
     def conducts(self, gate: int) -> bool:
         return gate == (1 if self.type == "nfet" else 0)
 
 
 def _n(drain, gate, source, w, fingers=1):
-    """An NMOS of `fingers` parallel instances of width w each."""
-    return [Device("", "nfet", drain, gate, source, "VNB", w, L_NFET)] * fingers
+    """An NMOS of `fingers` parallel fingers of width w each."""
+    return [Device("", "nfet", drain, gate, source, "VNB", w, L_NFET, fingers)]
 
 
 def _p(drain, gate, source, w, fingers=1):
-    """A PMOS of `fingers` parallel instances of width w each."""
-    return [Device("", "pfet", drain, gate, source, "VPB", w, L_PFET)] * fingers
+    """A PMOS of `fingers` parallel fingers of width w each."""
+    return [Device("", "pfet", drain, gate, source, "VPB", w, L_PFET, fingers)]
 
 
 def _devices(*groups) -> tuple:
     """Flattens the groups and names the instances X0, X1, ... in order."""
     flat = [device for group in groups for device in group]
-    return tuple(Device(f"X{i}", d.type, d.drain, d.gate, d.source, d.body, d.w, d.l)
+    return tuple(Device(f"X{i}", d.type, d.drain, d.gate, d.source, d.body, d.w, d.l, d.fingers)
                  for i, d in enumerate(flat))
 
 
@@ -139,7 +143,7 @@ class Cell:
     @property
     def sites(self) -> int:
         """One site per finger column (NMOS and PMOS fingers share columns), plus one."""
-        return max(sum(1 for d in self.devices if d.type == kind) for kind in MODELS) + 1
+        return max(sum(d.fingers for d in self.devices if d.type == kind) for kind in MODELS) + 1
 
     @property
     def area(self) -> float:
@@ -549,11 +553,11 @@ def balance_misses(balances: list[Balance]) -> list[str]:
             for b in balances if not b.within]
 
 
-def onstate_currents(cells=None, jobs: int | None = None) -> list[Balance]:
+def onstate_currents(cells=None) -> list[Balance]:
     """Measures every balanced node of every cell in one batch of decks."""
     cells = [cell(name) if isinstance(name, str) else name for name in (cells or CELLS)]
     plans = [(c, node, *onstate_deck(c, node)) for c in cells for node in c.balanced_nodes]
-    results = spice.measure([deck for _, _, deck, _ in plans], jobs)
+    results = spice.measure([deck for _, _, deck, _ in plans])
     return [balance(c.name, node, read_currents(deck.name, states, values))
             for (c, node, deck, states), values in zip(plans, results)]
 

@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from . import kit, spice
+from . import kit, libfile, spice
+from .liberty import CharacterisationError
+from .report import ReportError
 
 
 def _cells(args) -> int:
@@ -14,6 +16,11 @@ def _cells(args) -> int:
 def _vth(args) -> int:
     from . import vth
     return vth.command(args)
+
+
+def _report(args) -> int:
+    from . import report
+    return report.command(args)
 
 
 def _lib(args) -> int:
@@ -36,11 +43,15 @@ def parser() -> argparse.ArgumentParser:
 
     lib = sub.add_parser("lib", help="characterise and write Liberty")
     which = lib.add_mutually_exclusive_group(required=True)
-    which.add_argument("--supply", choices=["nom", "near"], help="supply point of etlow/supplies.toml")
+    which.add_argument("--supply", choices=["nom", "mid", "near"], help="supply point of etlow/supplies.toml")
     which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)
+
+    report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
+    report.add_argument("--root", default=".")
+    report.set_defaults(run=_report)
     return top
 
 
@@ -48,7 +59,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, libfile.LibertyError, ReportError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

@@ -76,13 +76,20 @@ def model_block(process: str, kit: str = "sky130") -> str:
 
 
 def _nested_includes(path: Path) -> list[Path]:
+    stat = path.stat()
+    return list(_includes_in(str(path), stat.st_size, stat.st_mtime_ns))
+
+
+@lru_cache(maxsize=None)
+def _includes_in(path: str, size: int, mtime: int) -> tuple[Path, ...]:
+    path = Path(path)
     found = []
     for line in path.read_text(errors="replace").splitlines():
         match = re.match(r"\s*\.include\s+\"?([^\s\"]+)", line, re.IGNORECASE)
         if match:
             child = (path.parent / match.group(1)).resolve()
             found.append(child)
-    return found
+    return tuple(found)
 
 
 def file_digest(path: Path) -> str:

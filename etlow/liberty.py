@@ -2,6 +2,7 @@
 
 import itertools
 import re
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -18,11 +19,15 @@ LOAD_POINTS = 7
 MAX_ADDED = 6
 PILOT_SLEW = 1e-12
 PER_DECK = 24
+LEAKAGE_GMIN = 1e-15      # S; the default 1e-12 adds pA to every node, as much as the leakage itself
 FIGURES = ("delay", "slew")
 TABLE_NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
                ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
-LIBRARY_CELLS = ["etlow_inv_1", "etlow_buf_1", "etlow_nand2_1"]
-TWIN_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"]
+LIBRARY_CELLS = ["etlow_inv_1", "etlow_inv_4", "etlow_buf_1", "etlow_nand2_1", "etlow_nor3_1", "etlow_a21oi_1",
+                 "etlow_mux2_1"]
+TWIN_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_1",
+              "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a21oi_1",
+              "sky130_fd_sc_hd__mux2_1"]
 
 
 class CharacterisationError(Exception):
@@ -88,36 +93,51 @@ class Arc:
     sense: str
 
     @property
+    def when(self) -> str:
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return " && ".join(f"{name} == 1'b{level}" for name, level in self.side)
+
+    @property
     def key(self) -> str:
-        return f"{self.subject.name}/{self.pin}"
+        return f"{self.subject.name}/{self.pin}" + (f"/{self.when}" if self.side else "")
 
     def input_edge(self, output_edge: str) -> str:
         if self.sense == "positive_unate":
             return output_edge
         return "fall" if output_edge == "rise" else "rise"
 
+    def vector(self, input_level: int) -> tuple:
+        levels = dict(self.side)
+        levels[self.pin] = input_level
+        return tuple((name, levels[name]) for name in self.subject.inputs)
+
 
 def arcs_of(subject: Subject) -> list[Arc]:
-    """One arc for each input, with the side state that lets it switch the output."""
-    states = {}
+    """One arc for each input and each state of the other inputs in which it switches the output."""
+    found = []
     for pin in subject.inputs:
         others = [name for name in subject.inputs if name != pin]
-        states[pin] = []
+        states = []
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
             low = evaluate(subject.function, {**side, pin: 0})
             high = evaluate(subject.function, {**side, pin: 1})
             if low != high:
-                states[pin].append((tuple(side.items()), "positive_unate" if high else "negative_unate"))
-    for pin, found in states.items():
-        if not found:
+                states.append(Arc(subject, pin, tuple(side.items()), "positive_unate" if high else "negative_unate"))
+        if not states:
             raise CharacterisationError(f"{subject.name}: input {pin} never changes the output")
-    for pin, found in states.items():
-        if len(found) > 1:
-            raise CharacterisationError(
-                f"{subject.name}: input {pin} switches the output in {len(found)} side states, "
-                "and state-dependent arcs are not built yet")
-    return [Arc(subject, pin, *found[0]) for pin, found in states.items()]
+        found += states
+    return found
+
+
+def pins_of(arcs: list[Arc]) -> dict:
+    grouped = {}
+    for arc in arcs:
+        grouped.setdefault((arc.subject.name, arc.pin), []).append(arc)
+    return grouped
 
 
 def own_subjects(names) -> list[Subject]:
@@ -164,6 +184,7 @@ class Point:
     edge: str            # output edge
     stop: float          # s
     charge: bool = False
+    resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
 
 
 def ramp(slew: float) -> tuple[float, float]:
@@ -181,7 +202,8 @@ def _steps(points: list[Point], vdd: float, step_scale: float) -> tuple[list[str
         first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
         start, end = ramp(point.slew)
         source = f"vin_{arc.pin.lower()}"
-        step = point.stop / 400 * step_scale
+        # a slow input ramp sets a long stop time, while the restored output can still switch sharply
+        step = min(point.stop / 400, point.resolve / 25 if point.resolve else point.stop) * step_scale
         lines += [
             f"alter @{source}[pwl] = [ 0 {first} {spice.spice_number(start)} {first} "
             f"{spice.spice_number(end)} {last} 1 {last} ]",
@@ -201,7 +223,9 @@ def _steps(points: list[Point], vdd: float, step_scale: float) -> tuple[list[str
                 f"meas tran m{j}_slew trig v({out}) val={first_level:.6g} {point.edge}=1 "
                 f"targ v({out}) val={second_level:.6g} {point.edge}=1",
             ]
-            measures += [f"m{j}_delay", f"m{j}_slew"]
+            window = f"from={spice.spice_number(start)} to={spice.spice_number(point.stop)}"
+            lines += [f"meas tran m{j}_qpwr integ i(vvpwr) {window}", f"meas tran m{j}_qpb integ i(vvpb) {window}"]
+            measures += [f"m{j}_delay", f"m{j}_slew", f"m{j}_qpwr", f"m{j}_qpb"]
         lines.append("destroy all")
     return lines, measures
 
@@ -247,15 +271,21 @@ def first_stop(vdd: float, load: float) -> float:
 
 @dataclass
 class Pilot:
-    """Delay plus output slew at the smallest and the largest load, per arc and output edge."""
-    response: dict = field(default_factory=dict)    # (arc key, edge) -> ((load, time), (load, time))
+    """Delay and output slew at the smallest and the largest load, per arc and output edge."""
+    response: dict = field(default_factory=dict)    # (arc key, edge) -> [(load, delay, slew), (load, delay, slew)]
+
+    def _at(self, arc: Arc, edge: str, load: float) -> tuple[float, float]:
+        (low_load, *low), (high_load, *high) = self.response[(arc.key, edge)]
+        fraction = (load - low_load) / (high_load - low_load)
+        return tuple(a + fraction * (b - a) for a, b in zip(low, high))
 
     def stop(self, arc: Arc, edge: str, slew: float, load: float) -> float:
-        (low_load, low_time), (high_load, high_time) = self.response[(arc.key, edge)]
-        fraction = (load - low_load) / (high_load - low_load)
-        estimate = low_time + fraction * (high_time - low_time)
+        delay, output = self._at(arc, edge, load)
         start, end = ramp(slew)
-        return end + 0.5 * (end - start) + 3 * max(estimate, 1e-12)
+        return end + 0.5 * (end - start) + 3 * max(delay + output, 1e-12)
+
+    def point(self, arc: Arc, slew: float, load: float, edge: str, charge: bool = False) -> "Point":
+        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self._at(arc, edge, load)[1])
 
 
 def pilot(arcs: list[Arc], condition: Condition) -> tuple[Pilot, list[float]]:
@@ -266,7 +296,7 @@ def pilot(arcs: list[Arc], condition: Condition) -> tuple[Pilot, list[float]]:
     found = Pilot()
     for point, values in zip(points, results):
         key = (point.arc.key, point.edge)
-        found.response.setdefault(key, []).append((point.load, values["delay"] + values["slew"]))
+        found.response.setdefault(key, []).append((point.load, values["delay"], values["slew"]))
     slowest = max(values["slew"] for point, values in zip(points, results) if point.load != MIN_LOAD)
     fastest = min(values["slew"] for point, values in zip(points, results) if point.load == MIN_LOAD)
     return found, tables.geometric_index(tables.round_down(fastest), tables.round_up(slowest), SLEW_POINTS)
@@ -275,29 +305,51 @@ def pilot(arcs: list[Arc], condition: Condition) -> tuple[Pilot, list[float]]:
 # CHARACTERISATION
 
 @dataclass
-class ArcResult:
-    arc: Arc
+class PinResult:
+    arcs: list               # the side states of one input, in order
     grid: tables.Grid
-    tables: dict
-    worst: dict             # figure name -> tables.Worst at unseen points
-    convergence: list
+    tables: dict             # "k_edge_figure" -> array, k the state's place in arcs
+    worst: dict              # gated figure name -> tables.Worst at unseen points
 
     @property
     def passed(self) -> bool:
         return all(worst.ratio <= 1 for worst in self.worst.values())
 
+    @property
+    def key(self) -> str:
+        return f"{self.arcs[0].subject.name}/{self.arcs[0].pin}"
 
-def _measure_fn(arc: Arc, condition: Condition, guide: Pilot):
+
+def gated(name: str) -> bool:
+    return name.endswith(("_delay", "_slew"))
+
+
+def internal_energy(point: "Point", figures: dict, vdd: float, leakage: dict) -> float:
+    """Energy from the supplies less leakage over the window, and less the load's C V^2 when it charges."""
+    supplied = -vdd * (figures["qpwr"] + figures["qpb"])
+    in_edge = point.arc.input_edge(point.edge)
+    before = leakage[point.arc.vector(0 if in_edge == "rise" else 1)]
+    after = leakage[point.arc.vector(1 if in_edge == "rise" else 0)]
+    start, _ = ramp(point.slew)
+    energy = supplied - 0.5 * (before + after) * (point.stop - start)
+    if point.edge == "rise":
+        energy -= point.load * vdd ** 2
+    return energy
+
+
+def _measure_fn(arcs: list[Arc], condition: Condition, guide: Pilot, leakage: dict):
     def measure(pairs):
-        points = [Point(arc, slew, load, edge, guide.stop(arc, edge, slew, load))
-                  for slew, load in pairs for edge in ("rise", "fall")]
-        results = run_points(points, condition)
+        points = [guide.point(arc, slew, load, edge) for slew, load in pairs for arc in arcs for edge in ("rise", "fall")]
+        results = iter(run_points(points, condition))
         merged = []
-        for k in range(len(pairs)):
+        for pair_points in (points[i:i + 2 * len(arcs)] for i in range(0, len(points), 2 * len(arcs))):
             values = {}
-            for point, figures in zip(points[2 * k:2 * k + 2], results[2 * k:2 * k + 2]):
-                for figure in FIGURES:
-                    values[f"{point.edge}_{figure}"] = figures[figure]
+            for point in pair_points:
+                figures = next(results)
+                state = arcs.index(point.arc)
+                values[f"{state}_{point.edge}_delay"] = figures["delay"]
+                values[f"{state}_{point.edge}_slew"] = figures["slew"]
+                values[f"{state}_{point.edge}_energy"] = internal_energy(point, figures, condition.vdd, leakage)
             merged.append(values)
         return merged
     return measure
@@ -306,24 +358,25 @@ def _measure_fn(arc: Arc, condition: Condition, guide: Pilot):
 def convergence_check(arc: Arc, condition: Condition, guide: Pilot, slews, loads) -> list[str]:
     """The four grid corners of both edges again at half the step and reltol=1e-4."""
     pairs = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
-    points = [Point(arc, slew, load, edge, guide.stop(arc, edge, slew, load))
-              for slew, load in pairs for edge in ("rise", "fall")]
-    coarse = run_points(points, condition)
-    fine = run_points(points, condition, fine=True)
-    return spice.convergence_misses(coarse, fine, arc.key)
+    points = [guide.point(arc, slew, load, edge) for slew, load in pairs for edge in ("rise", "fall")]
+    timing = [{name: values[name] for name in FIGURES} for values in run_points(points, condition)]
+    fine = [{name: values[name] for name in FIGURES} for values in run_points(points, condition, fine=True)]
+    return spice.convergence_misses(timing, fine, arc.key)
 
 
-def characterise_arc(arc: Arc, condition: Condition, guide: Pilot, slews: list) -> ArcResult:
-    loads = tables.geometric_index(MIN_LOAD, arc.subject.max_capacitance, LOAD_POINTS)
-    measure = _measure_fn(arc, condition, guide)
-    grid = tables.refine(tables.Grid(list(slews), loads, measure), MAX_ADDED)
+def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews: list, leakage: dict) -> PinResult:
+    loads = tables.geometric_index(MIN_LOAD, arcs[0].subject.max_capacitance, LOAD_POINTS)
+    measure = _measure_fn(arcs, condition, guide, leakage)
+    grid = tables.refine(tables.Grid(list(slews), loads, measure, gated), MAX_ADDED)
     final = grid.tables()
     points = tables.unseen_points(grid.xs, grid.ys)
-    worst = tables.unseen_worst(grid.xs, grid.ys, final, points, measure(points))
-    convergence = convergence_check(arc, condition, guide, grid.xs, grid.ys)
-    if convergence:
-        raise spice.SpiceError(f"{arc.key} at {condition.name} is not converged: {convergence[0]}")
-    return ArcResult(arc, grid, final, worst, convergence)
+    checked = {name: table for name, table in final.items() if gated(name)}
+    worst = tables.unseen_worst(grid.xs, grid.ys, checked, points, measure(points))
+    for arc in arcs:
+        misses = convergence_check(arc, condition, guide, grid.xs, grid.ys)
+        if misses:
+            raise spice.SpiceError(f"{arc.key} at {condition.name} is not converged: {misses[0]}")
+    return PinResult(arcs, grid, final, worst)
 
 
 def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
@@ -332,7 +385,7 @@ def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: f
     for arc in arcs:
         for edge in ("rise", "fall"):
             load = MIN_LOAD
-            points.append(Point(arc, slew, load, edge, guide.stop(arc, edge, slew, load), charge=True))
+            points.append(guide.point(arc, slew, load, edge, charge=True))
     results = run_points(points, condition)
     found = {}
     for point, values in zip(points, results):
@@ -342,7 +395,53 @@ def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: f
         if charge <= 0:
             raise CharacterisationError(
                 f"{point.arc.key}: a {in_edge} input drew {values['charge']:.4g} C, of the wrong sign")
-        found[(point.arc.pin, in_edge)] = charge / condition.vdd
+        key = (point.arc.subject.name, point.arc.pin, in_edge)
+        found[key] = max(found.get(key, 0.0), charge / condition.vdd)
+    return found
+
+
+# LEAKAGE
+
+def leakage_deck(subject: Subject, condition: Condition, gmin: float) -> tuple[spice.Deck, list]:
+    vdd = condition.vdd
+    vectors = list(itertools.product((0, 1), repeat=len(subject.inputs)))
+    steps, measures = [], []
+    for j, vector in enumerate(vectors):
+        for pin, level in zip(subject.inputs, vector):
+            steps.append(f"alter vin_{pin.lower()} dc={spice.spice_number(level * vdd)}")
+        # power delivered by every source; VGND and VNB sit at 0 V
+        terms = [f"{vdd}*i(vvpwr)", f"{vdd}*i(vvpb)"]
+        terms += [f"{level * vdd}*i(vin_{pin.lower()})" for pin, level in zip(subject.inputs, vector) if level]
+        steps += ["op", f"let m{j}_power = -({' + '.join(terms)})", f"print m{j}_power", "destroy all"]
+        measures.append(f"m{j}_power")
+    values = {
+        "cell": subject.name,
+        "corner": condition.name,
+        "models": kit.model_block(condition.process),
+        "temp": spice.spice_number(condition.temp),
+        "options": f"{spice.OPTIONS} gmin={spice.spice_number(gmin)}",
+        "netlist": subject.netlist.strip(),
+        "ports": " ".join(subject.ports),
+        "vdd": spice.spice_number(vdd),
+        "inputs": "\n".join(f"vin_{pin.lower()} {pin} 0 0" for pin in subject.inputs),
+        "steps": "\n".join(steps),
+    }
+    name = f"{subject.name}/leakage/{condition.name}/gmin {gmin:g}"
+    text = spice.render(spice.template("leakage.sp"), values, name)
+    return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures)), vectors
+
+
+def leakage(subjects: list[Subject], condition: Condition, gmin: float = LEAKAGE_GMIN) -> dict:
+    """Static power of every input vector of every cell, by cell name and vector."""
+    decks = [leakage_deck(subject, condition, gmin) for subject in subjects]
+    found = {}
+    for subject, (deck, vectors), values in zip(subjects, decks, spice.measure([deck for deck, _ in decks])):
+        found[subject.name] = {}
+        for j, vector in enumerate(vectors):
+            power = values[f"m{j}_power"]
+            if power <= 0:
+                raise CharacterisationError(f"deck {deck.name}: vector {vector} draws {power:.4g} W")
+            found[subject.name][tuple(zip(subject.inputs, vector))] = power
     return found
 
 
@@ -394,52 +493,132 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
                          generator: str) -> LibraryResult:
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
     guide, slews = pilot(arcs, condition)
-    results = [characterise_arc(arc, condition, guide, slews) for arc in arcs]
+    static = leakage(subjects, condition)
+    # every input refines its own grid, so the inputs run side by side and keep the cores busy
+    with ThreadPoolExecutor(max_workers=len(pins_of(arcs))) as pool:
+        results = list(pool.map(lambda states: characterise_pin(states, condition, guide, slews,
+                                                                static[states[0].subject.name]),
+                                pins_of(arcs).values()))
     capacitance = pin_capacitance(arcs, condition, guide, slews[len(slews) // 2])
 
     views, left_out = [], {}
     for subject in subjects:
-        own = [result for result in results if result.arc.subject is subject]
+        own = [result for result in results if result.arcs[0].subject is subject]
         misses = [result for result in own if not result.passed]
         if misses:
             worst = max((w for result in misses for w in result.worst.values()), key=lambda w: w.ratio)
             left_out[subject.name] = (f"unseen-point error {worst.error_pct:+.1f}% ({worst.name} at slew "
                                       f"{worst.x * 1e12:.4g} ps, load {worst.y * 1e15:.4g} fF)")
             continue
-        views.append(_view(subject, own, capacitance, slews))
+        views.append(_view(subject, own, capacitance, slews,
+                           static[subject.name]))
     header = libfile.read_header()
     libfile.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
                   slews, views, generator, header)
     return LibraryResult(library, path, [view.name for view in views], left_out, results)
 
 
-def _view(subject: Subject, results: list[ArcResult], capacitance: dict, slews: list) -> libfile.CellView:
+TIMING_ORDER = [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]
+
+
+def _timing_tables(grid, delays: dict, slews: dict) -> list:
+    """Tables of one group: delays and slews by output edge."""
+    found = {("delay", edge): delays[edge] for edge in delays} | {("slew", edge): slews[edge] for edge in slews}
+    return [libfile.Table(TABLE_NAMES[(edge, figure)], grid.xs, grid.ys, found[(figure, edge)])
+            for edge, figure in TIMING_ORDER]
+
+
+def _power_tables(grid, energy: dict) -> list:
+    return [libfile.Table(f"{edge}_power", grid.xs, grid.ys, energy[edge]) for edge in ("rise", "fall")]
+
+
+def pin_groups(result: PinResult) -> tuple[list, list]:
+    """Timing and internal power groups of one input: one per side state with when, and a default
+    group per sense that holds, point by point, the slowest state of that sense."""
+    grid, arcs, found = result.grid, result.arcs, result.tables
+    pin = arcs[0].pin
+    edges = ("rise", "fall")
+
+    def state(k):
+        return ({edge: found[f"{k}_{edge}_delay"] for edge in edges},
+                {edge: found[f"{k}_{edge}_slew"] for edge in edges},
+                {edge: found[f"{k}_{edge}_energy"] for edge in edges})
+
+    if len(arcs) == 1:
+        delays, slews, energy = state(0)
+        return ([libfile.Timing(pin, arcs[0].sense, _timing_tables(grid, delays, slews))],
+                [libfile.InternalPower(pin, _power_tables(grid, energy))])
+
+    timings, powers = [], []
+    for k, arc in enumerate(arcs):
+        delays, slews, energy = state(k)
+        timings.append(libfile.Timing(pin, arc.sense, _timing_tables(grid, delays, slews), arc.when, arc.sdf_cond))
+        powers.append(libfile.InternalPower(pin, _power_tables(grid, energy), arc.when))
+    for sense in dict.fromkeys(arc.sense for arc in arcs):
+        members = [k for k, arc in enumerate(arcs) if arc.sense == sense]
+        delays, slews = {}, {}
+        for edge in edges:
+            stacked = np.stack([found[f"{k}_{edge}_delay"] for k in members])
+            slowest = stacked.argmax(axis=0)[None]
+            delays[edge] = np.take_along_axis(stacked, slowest, axis=0)[0]
+            transitions = np.stack([found[f"{k}_{edge}_slew"] for k in members])
+            slews[edge] = np.take_along_axis(transitions, slowest, axis=0)[0]
+        timings.append(libfile.Timing(pin, sense, _timing_tables(grid, delays, slews)))
+    mean = {edge: np.mean([found[f"{k}_{edge}_energy"] for k in range(len(arcs))], axis=0) for edge in edges}
+    powers.append(libfile.InternalPower(pin, _power_tables(grid, mean)))
+    return timings, powers
+
+
+def _view(subject: Subject, results: list[PinResult], capacitance: dict, slews: list,
+          static: dict) -> libfile.CellView:
     pins = []
     for pin in subject.inputs:
-        rise, fall = capacitance[(pin, "rise")], capacitance[(pin, "fall")]
+        rise, fall = capacitance[(subject.name, pin, "rise")], capacitance[(subject.name, pin, "fall")]
         pins.append(libfile.Pin(pin, "input", (rise + fall) / 2, rise, fall, max_transition=max(slews)))
-    timings = []
+    timings, powers = [], []
     for result in results:
-        grid = result.grid
-        built = [libfile.Table(TABLE_NAMES[(edge, figure)], grid.xs, grid.ys, result.tables[f"{edge}_{figure}"])
-                 for edge, figure in [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]]
-        timings.append(libfile.Timing(result.arc.pin, result.arc.sense, built))
+        found = pin_groups(result)
+        timings += found[0]
+        powers += found[1]
     pins.append(libfile.Pin(subject.output, "output", function=subject.function,
-                            max_capacitance=subject.max_capacitance, timings=timings))
-    return libfile.CellView(subject.name, subject.area, pins)
+                            max_capacitance=subject.max_capacitance, timings=timings, powers=powers))
+    states = [("&".join(name if level else f"!{name}" for name, level in vector), power)
+              for vector, power in static.items()]
+    return libfile.CellView(subject.name, subject.area, pins, states)
 
 
 def report_lines(result: LibraryResult, condition: Condition) -> list[str]:
     lines = []
-    for arc_result in result.arcs:
-        worst = max(arc_result.worst.values(), key=lambda w: w.ratio)
-        grid = arc_result.grid
-        lines.append(f"{condition.name} {arc_result.arc.key}: grid {len(grid.xs)}x{len(grid.ys)} "
-                     f"({len(grid.splits)} splits), worst unseen {worst.name} {worst.error_pct:+.2f}% "
-                     f"({abs(worst.table - worst.simulated) * 1e12:.3g} ps, {worst.ratio:.2f} of its bound)")
+    for pin_result in result.arcs:
+        worst = max(pin_result.worst.values(), key=lambda w: w.ratio)
+        grid = pin_result.grid
+        lines.append(f"{condition.name} {pin_result.key}: {len(pin_result.arcs)} states, grid "
+                     f"{len(grid.xs)}x{len(grid.ys)} ({len(grid.splits)} splits), worst unseen {worst.name} "
+                     f"{worst.error_pct:+.2f}% ({abs(worst.table - worst.simulated) * 1e12:.3g} ps, "
+                     f"{worst.ratio:.2f} of its bound)")
     for cell, reason in result.left_out.items():
         lines.append(f"left out: etlow:liberty:{cell}/{condition.name}/present  {reason}")
     return lines
+
+
+SUMMARY_FIELDS = ["cell", "pin", "states", "slews", "loads", "splits", "figure", "error_pct", "error_ps", "ratio",
+                  "written"]
+
+
+def write_summary(result: LibraryResult, path: Path):
+    """The worst unseen-point error of every table, one row each, for reports/cells.md."""
+    import csv
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(SUMMARY_FIELDS)
+        for pin_result in result.arcs:
+            arc = pin_result.arcs[0]
+            grid = pin_result.grid
+            for worst in sorted(pin_result.worst.values(), key=lambda w: w.name):
+                writer.writerow([arc.subject.name, arc.pin, len(pin_result.arcs), len(grid.xs), len(grid.ys),
+                                 len(grid.splits), worst.name, f"{worst.error_pct:.3f}",
+                                 f"{abs(worst.table - worst.simulated) * 1e12:.4g}", f"{worst.ratio:.4f}",
+                                 int(arc.subject.name in result.written)])
 
 
 def command(args) -> int:
@@ -452,12 +631,16 @@ def command(args) -> int:
         library = f"twins_{condition.name}"
         generator = "etlow lib --twins"
     else:
-        condition = Condition("tt", 25, supplies()[args.supply])
+        points = supplies()
+        if args.supply not in points:
+            raise CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
+        condition = Condition("tt", 25, points[args.supply])
         subjects = own_subjects(LIBRARY_CELLS)
         library = f"etlow_{condition.name}"
         generator = f"etlow lib --supply {args.supply}"
     result = characterise_library(subjects, condition, library, out / f"{library}.lib", generator)
     print("\n".join(report_lines(result, condition)))
+    write_summary(result, out / f"{library}.csv")
     if result.left_out:
         print(f"etlow: {len(result.left_out)} cells left out of {library}", file=sys.stderr)
     return 0

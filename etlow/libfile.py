@@ -28,6 +28,9 @@ HEADER_ATTRIBUTES = [
 COMPLEX_ATTRIBUTES = ["capacitive_load_unit"]
 TIME_SCALE = 1e9          # seconds to ns
 CAP_SCALE = 1e12          # farads to pF
+ENERGY_SCALE = 1e12       # joules to pF V^2
+POWER_SCALE = 1e9         # watts to nW
+UNITS = {"time_unit": '"1ns"', "voltage_unit": '"1V"', "leakage_power_unit": '"1nW"'}
 
 
 class LibertyError(Exception):
@@ -65,6 +68,16 @@ def read_header(path=None) -> dict:
     return found
 
 
+def check_units(header: dict):
+    """The writer scales to ns, pF, V and nW, so a header in other units is refused."""
+    for name, unit in UNITS.items():
+        if str(header[name]) != unit:
+            raise LibertyError(f"the header's {name} is {header[name]}, and the writer needs {unit}")
+    scale, unit = header["capacitive_load_unit"]
+    if float(scale) != 1.0 or str(unit).strip('"').lower() != "pf":
+        raise LibertyError(f"the header's capacitive_load_unit is {scale}, {unit}, and the writer needs 1, pf")
+
+
 def _attribute(value) -> str:
     if isinstance(value, float):
         return number(value)
@@ -95,6 +108,15 @@ class Timing:
     related_pin: str
     sense: str
     tables: list
+    when: str = ""
+    sdf_cond: str = ""
+
+
+@dataclass
+class InternalPower:
+    related_pin: str
+    tables: list                  # rise_power and fall_power, values in J
+    when: str = ""
 
 
 @dataclass
@@ -108,6 +130,7 @@ class Pin:
     function: str = ""
     max_capacitance: float = 0.0
     timings: list = field(default_factory=list)
+    powers: list = field(default_factory=list)
 
 
 @dataclass
@@ -115,14 +138,17 @@ class CellView:
     name: str
     area: float
     pins: list
+    leakage: list = field(default_factory=list)       # (when, W) for every input state
 
 
 def template_name(table: Table) -> str:
-    return f"delay_template_{len(table.slews)}x{len(table.loads)}"
+    kind = "energy" if table.name.endswith("_power") else "delay"
+    return f"{kind}_template_{len(table.slews)}x{len(table.loads)}"
 
 
 def write(path, library: str, corner: str, process: float, vdd: float, temp: float,
           driver_slews: list, cells: list, generator: str, header: dict):
+    check_units(header)
     lines = [f"/* Written by {generator}. */", f'library ("{library}") {{', '    technology (cmos);']
     for name in HEADER_ATTRIBUTES:
         lines.append(f"    {name} : {_attribute(header[name])};")
@@ -166,12 +192,13 @@ def write(path, library: str, corner: str, process: float, vdd: float, temp: flo
 
     # TEMPLATES
     shapes = sorted({template_name(table): (len(table.slews), len(table.loads))
-                     for cell in cells for pin in cell.pins for timing in pin.timings
-                     for table in timing.tables}.items())
+                     for cell in cells for pin in cell.pins for group in pin.timings + pin.powers
+                     for table in group.tables}.items())
     for name, (rows, columns) in shapes:
+        energy = name.startswith("energy")
         lines += [
-            f'    lu_table_template ("{name}") {{',
-            "        variable_1 : input_net_transition;",
+            f'    {"power_lut_template" if energy else "lu_table_template"} ("{name}") {{',
+            f"        variable_1 : {'input_transition_time' if energy else 'input_net_transition'};",
             "        variable_2 : total_output_net_capacitance;",
             f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
             f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
@@ -187,6 +214,12 @@ def write(path, library: str, corner: str, process: float, vdd: float, temp: flo
 
 def _cell(cell: CellView) -> list[str]:
     lines = [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
+    for when, power in cell.leakage:
+        lines += ["        leakage_power () {", f"            value : {number(power * POWER_SCALE)};",
+                  f'            when : "{when}";', "        }"]
+    if cell.leakage:
+        mean = sum(power for _, power in cell.leakage) / len(cell.leakage)
+        lines.append(f"        cell_leakage_power : {number(mean * POWER_SCALE)};")
     for name, kind, bias in [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
                              ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]:
         lines.append(f'        pg_pin ("{name}") {{')
@@ -212,6 +245,8 @@ def _cell(cell: CellView) -> list[str]:
             lines.append(f"            max_capacitance : {number(pin.max_capacitance * CAP_SCALE)};")
             for timing in pin.timings:
                 lines += _timing(timing)
+            for power in pin.powers:
+                lines += _power(power)
         lines.append("        }")
     lines.append("    }")
     return lines
@@ -222,12 +257,29 @@ def _timing(timing: Timing) -> list[str]:
              f'                related_pin : "{timing.related_pin}";',
              f"                timing_sense : {timing.sense};",
              "                timing_type : combinational;"]
-    for table in timing.tables:
+    if timing.when:
+        lines += [f'                when : "{timing.when}";', f'                sdf_cond : "{timing.sdf_cond}";']
+    lines += _tables(timing.tables, TIME_SCALE)
+    lines.append("            }")
+    return lines
+
+
+def _power(power: InternalPower) -> list[str]:
+    lines = ["            internal_power () {", f'                related_pin : "{power.related_pin}";']
+    if power.when:
+        lines.append(f'                when : "{power.when}";')
+    lines += _tables(power.tables, ENERGY_SCALE)
+    lines.append("            }")
+    return lines
+
+
+def _tables(tables: list, scale: float) -> list[str]:
+    lines = []
+    for table in tables:
         lines.append(f'                {table.name} ("{template_name(table)}") {{')
         lines.append(f'                    index_1 ("{row(table.slews, TIME_SCALE)}");')
         lines.append(f'                    index_2 ("{row(table.loads, CAP_SCALE)}");')
-        body = [f'                        "{row(values, TIME_SCALE)}"' for values in table.values]
+        body = [f'                        "{row(values, scale)}"' for values in table.values]
         lines.append("                    values ( \\\n" + ", \\\n".join(body) + ");")
         lines.append("                }")
-    lines.append("            }")
     return lines

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
@@ -123,6 +124,21 @@ def cache_key(deck: Deck) -> str:
     return digest.hexdigest()
 
 
+def jobs() -> int:
+    return int(os.environ.get("ETLOW_JOBS", os.cpu_count() or 1))
+
+
+_slots = {}
+
+
+def _slot() -> threading.BoundedSemaphore:
+    """One ngspice process a core, however many threads ask for runs at once."""
+    count = jobs()
+    if count not in _slots:
+        _slots[count] = threading.BoundedSemaphore(count)
+    return _slots[count]
+
+
 def build_dir() -> Path:
     return Path(os.environ.get("ETLOW_BUILD", "build")).resolve()
 
@@ -134,8 +150,9 @@ def _run_ngspice(key: str, text: str, name: str, run_root: str, exe: str) -> str
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    with _slot():
+        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
     output = proc.stdout + proc.stderr
     (folder / "deck.log").write_text(output)
     if proc.returncode != 0:
@@ -193,22 +210,25 @@ def parse(deck: Deck, output: str) -> Result:
     return result
 
 
-def simulate(decks: list[Deck], jobs: int | None = None) -> list[Result]:
-    """Runs every deck once (or reads it from the cache), one ngspice process a deck."""
+def simulate(decks: list[Deck]) -> list[Result]:
+    """Runs every deck once (or reads it from the cache), one ngspice process a deck.
+
+    Threads wait on the ngspice processes, and a semaphore holds them to one a core, so callers
+    in several threads share the cores.
+    """
     if not decks:
         return []
     build = str(build_dir())
     exe = ngspice_executable()
     keys = [cache_key(deck) for deck in decks]
-    jobs = jobs or int(os.environ.get("ETLOW_JOBS", os.cpu_count() or 1))
-    outputs = Parallel(n_jobs=min(jobs, len(decks)))(
+    outputs = Parallel(n_jobs=min(len(decks), 4 * jobs()), backend="threading")(
         delayed(_cached_run)(key, deck.text, deck.name, build, exe) for key, deck in zip(keys, decks))
     return [parse(deck, output) for deck, output in zip(decks, outputs)]
 
 
-def measure(decks: list[Deck], jobs: int | None = None) -> list[dict]:
+def measure(decks: list[Deck]) -> list[dict]:
     """Like simulate, but a failed measure is an error."""
-    results = simulate(decks, jobs)
+    results = simulate(decks)
     for result in results:
         if result.failed:
             raise SpiceError(f"deck {result.deck.name}: measure {sorted(result.failed)[0]} failed")
@@ -218,18 +238,14 @@ def measure(decks: list[Deck], jobs: int | None = None) -> list[dict]:
 # POINTS WITH A GROWING STOP TIME
 
 def _chunks(todo: list[int], points: list, per_deck: int, group) -> list[list[int]]:
-    chunks: list[list[int]] = []
+    """Points of one group share decks, up to per_deck each, whatever order they come in."""
+    buckets: dict = {}
     for index in todo:
-        last = chunks[-1] if chunks else None
-        if last and len(last) < per_deck and group(points[last[0]]) == group(points[index]):
-            last.append(index)
-        else:
-            chunks.append([index])
-    return chunks
+        buckets.setdefault(group(points[index]), []).append(index)
+    return [members[i:i + per_deck] for members in buckets.values() for i in range(0, len(members), per_deck)]
 
 
-def measure_points(points: list, make_deck, per_deck: int = 24, jobs: int | None = None,
-                   group=lambda point: None) -> list[dict]:
+def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda point: None) -> list[dict]:
     """Measures every point; a point whose output has not crossed is rerun with four times the stop time.
 
     make_deck(points, tag) returns a Deck whose measures are named m{j}_{what} for the j-th point.
@@ -243,7 +259,7 @@ def measure_points(points: list, make_deck, per_deck: int = 24, jobs: int | None
         chunks = _chunks(todo, points, per_deck, group)
         decks = [make_deck([points[i] for i in chunk], f"g{attempt}") for chunk in chunks]
         failed = []
-        for chunk, result in zip(chunks, simulate(decks, jobs)):
+        for chunk, result in zip(chunks, simulate(decks)):
             for j, index in enumerate(chunk):
                 prefix = f"m{j}_"
                 names = [name for name in result.deck.measures if name.startswith(prefix)]

@@ -69,6 +69,7 @@ class Grid:
     xs: list
     ys: list
     measure: object                       # callable: list of (x, y) -> list of {name: value}
+    gated: object = None                  # callable: name -> True where refinement and gates apply
     seen: dict = field(default_factory=dict)
     splits: list = field(default_factory=list)
 
@@ -85,6 +86,9 @@ class Grid:
         self.fill([(x, y) for x in self.xs for y in self.ys])
         return {name: np.array([[self.seen[(x, y)][name] for y in self.ys] for x in self.xs])
                 for name in self.names()}
+
+    def gated_tables(self) -> dict:
+        return {name: table for name, table in self.tables().items() if self.gated is None or self.gated(name)}
 
 
 def probes(xs, ys) -> list[tuple]:
@@ -132,7 +136,7 @@ def refine(grid: Grid, max_added: int = 6, pct=REFINE_PCT, absolute=REFINE_ABS) 
     """Splits the intervals whose probes miss bilinear interpolation, worst first, up to max_added points an axis."""
     added_x = added_y = 0
     while True:
-        tables = grid.tables()
+        tables = grid.gated_tables()
         grid.fill([(x, y) for _, _, _, x, y in probes(grid.xs, grid.ys)])
         split_x, split_y = split_choice(grid.xs, grid.ys, tables, grid.seen, pct, absolute)
         new_x = [midpoint(grid.xs[i], grid.xs[i + 1]) for i in sorted(split_x, key=split_x.get, reverse=True)]

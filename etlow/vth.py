@@ -1,5 +1,3 @@
-"""Constant-current thresholds of the cell devices, their cross-check and the supply points proposed from them."""
-
 import math
 import subprocess
 import sys
@@ -354,8 +352,7 @@ class Study:
         return found
 
 
-def run(temps=TEMPS, processes=PROCESSES, devices=None, kit_name: str = "sky130",
-        jobs: int | None = None) -> Study:
+def run(temps=TEMPS, processes=PROCESSES, devices=None, kit_name: str = "sky130") -> Study:
     """Thresholds over the requested grid, plus tt, 25 C of every cell device for the checks and the proposal."""
     everyone = cell_devices()
     chosen = everyone if devices is None else list(devices)
@@ -372,7 +369,7 @@ def run(temps=TEMPS, processes=PROCESSES, devices=None, kit_name: str = "sky130"
     points = list(dict.fromkeys(grid + [(device, *REFERENCE) for device in everyone]))
     decks = [extraction_deck(*point, kit_name=kit_name) for point in points]
     sweeps = [gm_deck(device, *REFERENCE, kit_name=kit_name) for device in everyone]
-    results = spice.simulate(decks + sweeps, jobs)
+    results = spice.simulate(decks + sweeps)
     found = {point: read_threshold(*point, result) for point, result in zip(points, results)}
     reference = [found[(device, *REFERENCE)] for device in everyone]
 
@@ -386,7 +383,7 @@ def run(temps=TEMPS, processes=PROCESSES, devices=None, kit_name: str = "sky130"
     # operating point at each extracted voltage
     checks = [current_deck(t.device, t.linear, *REFERENCE, kit_name=kit_name) for t in reference]
     currents = [CurrentCheck(t.device.label, t.linear, t.device.criterion, values["m0_id"])
-                for t, values in zip(reference, spice.measure(checks, jobs))]
+                for t, values in zip(reference, spice.measure(checks))]
 
     return Study(everyone, processes, temps, [found[point] for point in grid], reference, currents, gms,
                  propose(found.values(), everyone))
@@ -430,7 +427,7 @@ def report(study: Study, command_line: str = COMMAND, origin: str = "no commit")
         f"and every table gives magnitudes. One deck (template `etlow/decks/vth.sp`) holds both sweeps of one "
         f"device at one process corner and temperature.",
         "",
-        f"These figures were written by `{command_line}` at {origin} with ngspice-{version}.",
+        f"`{command_line}` wrote these figures with ngspice-{version} ({origin}).",
         "",
     ]
     if study.extrapolated:

@@ -64,9 +64,12 @@ def test_written_views(tmp_path):
         twin = kit.twin_netlist(cells.cell(name).twin).splitlines()[0].split()[2:]
         assert lines[1].split()[2:] == twin
         for line in lines[2:-1]:
-            _, _, _, _, body, model, w, l = line.split()
+            _, _, _, _, body, model, w, l, *multiple = line.split()
             assert (model, body) in {("sky130_fd_pr__nfet_01v8", "VNB"), ("sky130_fd_pr__pfet_01v8", "VPB")}
             assert re.fullmatch(r"w=[0-9.]+", w) and re.fullmatch(r"l=0\.(3|15)", l)
+            if multiple:
+                m, mult = multiple
+                assert re.fullmatch(r"m=\d+", m) and mult == "mult=" + m[2:]
         assert lines[-1] == f".ends {name}"
         verilog = (tmp_path / "verilog" / f"{name}.v").read_text()
         assert verilog.startswith("// etlow cells build wrote this file")

@@ -77,14 +77,16 @@ def check_arcs(path):
         assert len(outputs) == 1
         output = pins[outputs[0]]
         function = str(output["function"]).strip('"')
-        arcs = {str(timing["related_pin"]).strip('"'): str(timing["timing_sense"])
-                for timing in output.get_groups("timing")}
+        arcs = {}
+        for timing in output.get_groups("timing"):
+            arcs.setdefault(str(timing["related_pin"]).strip('"'), set()).add(str(timing["timing_sense"]))
         for pin in inputs:
             assert pin in arcs, f"{cell.args[0]}: no arc from {pin}"
-            assert arcs[pin] == expected_sense(function, inputs, pin), f"{cell.args[0]}: {pin}"
+            assert arcs[pin] == expected_senses(function, inputs, pin), f"{cell.args[0]}: {pin}"
 
 
-def expected_sense(function, inputs, pin):
+def expected_senses(function, inputs, pin):
+    """The senses of a pin over the side states in which it switches the output."""
     senses = set()
     others = [name for name in inputs if name != pin]
     for state in range(2 ** len(others)):
@@ -93,7 +95,7 @@ def expected_sense(function, inputs, pin):
         high = liberty.evaluate(function, {**side, pin: 1})
         if low != high:
             senses.add("positive_unate" if high else "negative_unate")
-    return senses.pop() if len(senses) == 1 else "non_unate"
+    return senses
 
 
 # FUNCTIONS AND ARCS
@@ -113,9 +115,16 @@ def test_arcs_refuse_an_input_that_never_matters():
         liberty.arcs_of(subject("(!A)", "AB"))
 
 
-def test_arcs_refuse_state_dependent_inputs_until_built():
-    with pytest.raises(liberty.CharacterisationError, match="state-dependent"):
-        liberty.arcs_of(subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"]))
+def test_arcs_of_a21oi_b1_take_every_side_state():
+    arcs = [arc for arc in liberty.arcs_of(subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"])) if arc.pin == "B1"]
+    assert [arc.when for arc in arcs] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert arcs[1].sdf_cond == "A1 == 1'b0 && A2 == 1'b1"
+    assert {arc.sense for arc in arcs} == {"negative_unate"}
+
+
+def test_arcs_of_mux_select_split_by_sense():
+    arcs = [arc for arc in liberty.arcs_of(subject("((A0&!S)|(A1&S))", ["A0", "A1", "S"])) if arc.pin == "S"]
+    assert [(arc.when, arc.sense) for arc in arcs] == [("!A0&A1", "positive_unate"), ("A0&!A1", "negative_unate")]
 
 
 def test_evaluate_refuses_unknown_names():

@@ -184,3 +184,9 @@ def test_convergence_refuses_garbled_input():
         spice.convergence_misses([{"d": 1.0}], [])
     with pytest.raises(spice.SpiceError):
         spice.convergence_misses([{"d": 1.0}], [{"s": 1.0}])
+
+
+def test_chunks_gather_each_group_whatever_the_order():
+    points = ["a", "b", "a", "b", "a"]
+    chunks = spice._chunks(list(range(5)), points, 2, lambda point: point)
+    assert chunks == [[0, 2], [4], [1, 3]]

@@ -26,7 +26,7 @@ module etlow_buf_1 (
     assign X = (A);
 
     specify
-        (A => X) = (0.8515:0.8515:0.8515, 0.9867:0.9867:0.9867);
+        (A => X) = (0.8596:0.8596:0.8596, 0.9947:0.9947:0.9947);
     endspecify
 endmodule
 `endcelldefine

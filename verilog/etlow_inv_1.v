@@ -26,7 +26,7 @@ module etlow_inv_1 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.4282:0.4282:0.4282, 0.4138:0.4138:0.4138);
+        (A => Y) = (0.4362:0.4362:0.4362, 0.422:0.422:0.422);
     endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,10 @@ module etlow_inv_4 (
 `endif
 
     assign Y = (~A);
+
+    specify
+        (A => Y) = (0.3726:0.3726:0.3726, 0.3691:0.3691:0.3691);
+    endspecify
 endmodule
 `endcelldefine
 

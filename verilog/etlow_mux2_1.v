@@ -28,6 +28,12 @@ module etlow_mux2_1 (
 `endif
 
     assign X = ((A0&~S)|(A1&S));
+
+    specify
+        (A0 => X) = (1.512:1.512:1.512, 1.877:1.877:1.877);
+        (A1 => X) = (1.401:1.401:1.401, 1.934:1.934:1.934);
+        (S => X) = (1.951:1.951:1.951, 2.115:2.115:2.115);
+    endspecify
 endmodule
 `endcelldefine
 

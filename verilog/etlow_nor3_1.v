@@ -28,6 +28,12 @@ module etlow_nor3_1 (
 `endif
 
     assign Y = (~((A|B)|C));
+
+    specify
+        (A => Y) = (0.6677:0.6677:0.6677, 0.8118:0.8118:0.8118);
+        (B => Y) = (1.169:1.169:1.169, 1.223:1.223:1.223);
+        (C => Y) = (1.356:1.356:1.356, 1.42:1.42:1.42);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -1,0 +1,129 @@
+"""reports/cells.md: unseen-point errors per cell and supply, and the distance of our cells from their twins."""
+
+import csv
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import cells, tables
+from .liberty import TABLE_NAMES, Condition, supplies
+
+COMMAND = "etlow report"
+
+
+class ReportError(Exception):
+    pass
+
+
+def _commit(root: Path) -> str:
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise ReportError(f"cannot read the commit of {root}: {run.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "lib", "etlow", "netlists"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    return run.stdout.strip() + (", with uncommitted changes" if dirty else "")
+
+
+def read_summary(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run etlow lib first")
+    with open(path, newline="") as source:
+        rows = list(csv.DictReader(source))
+    if not rows:
+        raise ReportError(f"{path} holds no row")
+    for row in rows:
+        try:
+            float(row["error_pct"]), float(row["ratio"])
+        except (KeyError, ValueError):
+            raise ReportError(f"{path}: garbled row {row}") from None
+    return rows
+
+
+def default_tables(path: Path) -> dict:
+    """The tables of the groups without when, by (cell, related pin, sense, table name)."""
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if timing.get("when") is not None:
+                    continue
+                related = str(timing["related_pin"]).strip('"')
+                sense = str(timing["timing_sense"])
+                for table_name in TABLE_NAMES.values():
+                    group = timing.get_groups(table_name)[0]
+                    found[(name, related, sense, table_name)] = (
+                        np.array(group.get_array("index_1")).ravel(), np.array(group.get_array("index_2")).ravel(),
+                        group.get_array("values"))
+    return found
+
+
+def twin_distance(own_path: Path, twin_path: Path) -> dict:
+    """Median relative distance of each cell's tables from its twin's, at our grid points inside both ranges."""
+    own, twins = default_tables(own_path), default_tables(twin_path)
+    distances = {}
+    for (cell, pin, sense, table_name), (xs, ys, values) in own.items():
+        twin = cells.CELLS[cell].twin
+        key = (twin, pin, sense, table_name)
+        if key not in twins:
+            raise ReportError(f"{twin_path} has no {table_name} of {twin} from {pin} ({sense})")
+        twin_xs, twin_ys, twin_values = twins[key]
+        for i, x in enumerate(xs):
+            for j, y in enumerate(ys):
+                if twin_xs[0] <= x <= twin_xs[-1] and twin_ys[0] <= y <= twin_ys[-1]:
+                    reference = tables.bilinear(twin_xs, twin_ys, twin_values, x, y)
+                    distances.setdefault(cell, []).append(abs(values[i, j] - reference) / abs(reference))
+    return {cell: 100 * float(np.median(found)) for cell, found in distances.items()}
+
+
+def write(root=".") -> Path:
+    root = Path(root)
+    points = supplies()
+    libraries = {name: root / "lib" / f"etlow_{Condition('tt', 25, vdd).name}" for name, vdd in points.items()}
+    lines = [f"<!-- {COMMAND} wrote this report from lib/ (commit {_commit(root)}) -->",
+             "# Cell accuracy",
+             "",
+             "Every table of every arc is compared with fresh ngspice runs at one and two thirds of every interval "
+             "of its index in both axes, after refinement. The bound is 5 % or 2 ps, whichever is larger. "
+             "The figure below is the worst of the four tables (delay and slew, rise and fall) of each input, "
+             "over all its side states.",
+             ""]
+    for name in ("nom", "mid", "near"):
+        if name not in libraries:
+            raise ReportError(f"etlow/supplies.toml has no supply point '{name}'")
+        rows = read_summary(libraries[name].with_suffix(".csv"))
+        lines += [f"## {name}, {libraries[name].stem}", "",
+                  "| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |",
+                  "|---|---|---|---|---|---|---|---|"]
+        worst = {}
+        for row in rows:
+            key = (row["cell"], row["pin"])
+            if key not in worst or float(row["ratio"]) > float(worst[key]["ratio"]):
+                worst[key] = row
+        for (cell, pin), row in worst.items():
+            lines.append(f"| `{cell}` | {pin} | {row['states']} | {row['slews']} x {row['loads']} | {row['figure']} | "
+                         f"{float(row['error_pct']):+.2f} % ({float(row['error_ps']):.3g} ps) | "
+                         f"{float(row['ratio']):.2f} | {'yes' if row['written'] == '1' else 'no'} |")
+        lines.append("")
+    twin_library = root / "lib" / f"twins_{Condition('tt', 25, 1.8).name}.lib"
+    distance = twin_distance(libraries["nom"].with_suffix(".lib"), twin_library)
+    lines += ["## Distance from the twins at 1.8 V", "",
+              "Our cells use other devices and sizes than their sky130_fd_sc_hd twins, so this distance is reported "
+              "and not gated. It is the median of |ours - twin| / twin over the delay and slew entries of the "
+              "groups without `when`, at our grid points inside the twin's range, with the twin's table "
+              f"(`{twin_library.name}`, characterised by our own decks) interpolated bilinearly.", "",
+              "| Cell | Twin | Median distance |", "|---|---|---|"]
+    for cell, value in distance.items():
+        lines.append(f"| `{cell}` | `{cells.CELLS[cell].twin}` | {value:.1f} % |")
+    path = root / "reports" / "cells.md"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def command(args) -> int:
+    print(f"{COMMAND}: wrote {write(args.root)}")
+    return 0

@@ -8,7 +8,7 @@ Run from a clone of this repository on a machine with the sky130A kit under `$PD
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
 
-This writes `lib/etlow_tt_025C_0v80.lib`. The tests run with:
+This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`. The tests run with:
 
     python -m pytest -q
 
@@ -16,9 +16,13 @@ This writes `lib/etlow_tt_025C_0v80.lib`. The tests run with:
 
 | Command | Writes |
 |---|---|
-| `etlow cells build` | `netlists/CELL.spice`, `verilog/CELL.v`, `reports/sizing.md` |
-| `etlow lib --supply nom\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_0v80.lib` |
+| `etlow cells build` | `netlists/CELL.spice`, `verilog/CELL.v` (delays from the `near` library), `reports/sizing.md` |
+| `etlow vth` | `etlow/supplies.toml`, `reports/vth.md` |
+| `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
+| `etlow report` | `reports/cells.md`, from the libraries in `lib/` |
+
+A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, and `etlow report`.
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
@@ -29,4 +33,5 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 ## Documents
 
 - `doc/cells.md`: the cells, their sizes and the on-currents behind them
+- `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library
 - `doc/design_review.rst`: the faults found in the plan and what covers each
