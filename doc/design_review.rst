@@ -9,12 +9,12 @@ faults were found and the plan was changed to fix each one (Design review of
 the etlow plan). We keep our own record of them here, with the test or CI step
 that covers each fix.
 
-The project is built in stages. The first stage holds:
+The project is built in stages. Built so far:
 
-- the simulation layer and ``etlow cells build``;
-- ``etlow lib --supply nom|near`` for ``etlow_inv_1``, ``etlow_buf_1`` and
-  ``etlow_nand2_1`` with NLDM tables, index refinement and the unseen-point
-  gate;
+- the simulation layer, ``etlow cells build`` and ``etlow vth``;
+- ``etlow lib --supply nom|mid|near`` for all six cells of the study and
+  ``etlow_buf_1``, with NLDM tables, an arc for every side state, leakage and
+  internal power, index refinement and the unseen-point gate;
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
 - CI, which regenerates every library into ``build/lib`` for its
@@ -103,11 +103,10 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built in part. The three libraries of the first stage are small, so CI
+     - Built in part. Without LVF the four libraries fit the CI budget, so CI
        regenerates each of them whole and pairs it with its committed copy,
-       timed on 2 cores. The sample library takes over when the other four
-       cells (``plan:cells_other_four``) and LVF (``plan:lvf``) no longer fit
-       the CI budget.
+       timed on 2 cores. The sample library takes over when LVF
+       (``plan:lvf``) no longer fits.
    * - DR7
      - Refinement looked only at the edge midpoints of a grid cell. A table
        shaped like √((a·s)² + (b·C)²) on an index spaced by a factor of 3
@@ -148,11 +147,10 @@ Findings
      - ``near`` is the highest linear-region threshold of the cell devices at
        tt and 25 C, rounded up to the next 50 mV. We expect 0.80 V for
        ``near`` and 1.20 V for ``mid``.
-     - Not built: ``plan:vth``, ``plan:corners_factorial``. The test that
-       pins the proposed values comes with ``etlow vth``, and the corner run
-       that shows every cell switching at ``near`` at ss, -40 C and 10 % low
-       comes with the factorial search. Until then the supply points are set
-       by hand.
+     - Built in part. ``tests/test_vth.py::test_proposal_of_the_cells`` pins
+       0.80 V and 1.20 V. The corner run that shows every cell switching at
+       ``near`` at ss, -40 C and 10 % low comes with the factorial search
+       (``plan:corners_factorial``).
    * - DR11
      - ``etlow lib`` read whatever ``etlow mc`` had left behind. ``etlow mc``
        defaults to process plus mismatch, so sigma came out about twice too
@@ -209,5 +207,56 @@ or corner after a slash or colon, is judged like every other key.
 Second review
 -------------
 
-The cases of the second review, which reached us as an issue, will be entered
-here as each one is run.
+A second review of the plan reached us as an issue with four cases. Each was
+run at one point where a run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Case
+     - What was run or read
+     - Outcome
+     - Covered by
+   * - 1
+     - Libraries exist at tt and 25 C only. The pilot runs of
+       ``etlow_inv_1`` (fast input, 0.5 fF and 20 fF) gave a rising output
+       delay of 111 ps and 851 ps at ``tt_025C_0v80``, and 14.1 ns and 123 ns
+       at ``ss_n40C_0v72``. The falling output went from 116 ps and 718 ps to
+       935 ps and 7.1 ns. The slow corner is more than a hundred times slower
+       on the rising edge, because the PMOS threshold at ss and -40 C lies
+       well above 0.72 V.
+     - Holds. Fixed for NLDM, and LVF is not built yet.
+     - ``etlow lib --supply NAME --corner slow|fast`` writes ss at 10 % below
+       and ff at 10 % above each supply point, at the end of the temperature
+       range that the pilot runs find slowest or fastest, with the same
+       refinement and unseen-point gate. ``signoff/etlow.toml`` judges all
+       nine libraries. The check of the picked corners against the factorial
+       search stands under ``plan:corners_factorial``, and LVF at the
+       corners under ``plan:lvf``.
+   * - 2
+     - One ``non_unate`` group for S of the MUX2 would hold two delays. In
+       ``lib/etlow_tt_025C_0v80.lib`` at the middle of the index, X rises
+       after 1.16 ns when S rises with A0 = 0 and A1 = 1, and after 1.95 ns
+       when S falls with A0 = 1 and A1 = 0.
+     - Holds. Fixed.
+     - S is written as a ``positive_unate`` group ``when "!A0&A1"`` and a
+       ``negative_unate`` group ``when "A0&!A1"``, each with its own tables
+       and gated at unseen points, plus one default group of each sense. No
+       merged group is written. ``tests/test_liberty.py::test_arcs_of_mux_select_split_by_sense``
+       and ``signoff run signoff/etlow.toml`` (arcs).
+   * - 3
+     - A single 200-sample reference cannot rank the samplers. Read against
+       the plan, because no sampler is built.
+     - Not built yet.
+     - ``plan:compare`` carries the rule of at least 30 seeds for each
+       sampler and sample count against a reference of several thousand
+       samples.
+   * - 4
+     - CI checks LVF for one inverter only, and the unseen-point gate only
+       at ``near``. CI now regenerates every library at every supply, so the
+       unseen-point gate runs on every written arc. LVF is not built.
+     - Unseen points already handled. LVF not built yet.
+     - ``plan:lvf`` carries the rule that CI compares every written LVF
+       entry with committed reference sigmas that carry their netlist and
+       model digests.

@@ -480,7 +480,7 @@ def onstate_deck(cell: Cell, node: str, vdd: float = SIZING_VDD, process: str = 
                   f"let {name} = {sign}i(vhold)", f"print {name}", "destroy all"]
         measures.append(name)
     deck_name = f"onstate_{cell.name}_{node}"
-    corner = f"{process}_{_temp_tag(temp)}_{_vdd_tag(vdd)}"
+    corner = kit.corner_name(process, temp, vdd)
     values = {
         "cell": cell.name, "node": node, "corner": corner,
         "models": kit.model_block(process, kit_name), "temp": spice.spice_number(temp),
@@ -491,14 +491,6 @@ def onstate_deck(cell: Cell, node: str, vdd: float = SIZING_VDD, process: str = 
     text = spice.render(spice.template("onstate.sp"), values, deck_name)
     includes = kit.corner_section(process, kit_name)[1]
     return spice.Deck(deck_name, text, includes, tuple(measures)), states
-
-
-def _temp_tag(temp: float) -> str:
-    return f"{'n' if temp < 0 else ''}{abs(round(temp)):03d}C"
-
-
-def _vdd_tag(vdd: float) -> str:
-    return f"{vdd:.2f}".replace(".", "v")
 
 
 @dataclass(frozen=True)
@@ -587,7 +579,7 @@ def logic_deck(cell: Cell, vdd: float = SIZING_VDD, process: str = SIZING_PROCES
     deck_name = f"logic_{cell.name}"
     values = {
         "cell": cell.name, "what": "every input vector in turn",
-        "corner": f"{process}_{_temp_tag(temp)}_{_vdd_tag(vdd)}",
+        "corner": kit.corner_name(process, temp, vdd),
         "models": kit.model_block(process, kit_name), "temp": spice.spice_number(temp),
         "options": spice.OPTIONS, "netlist": cell.netlist(), "ports": " ".join(cell.ports),
         "vdd": spice.spice_number(vdd), "inputs": "\n".join(sources), "output": cell.output,

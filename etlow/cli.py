@@ -45,6 +45,8 @@ def parser() -> argparse.ArgumentParser:
     which = lib.add_mutually_exclusive_group(required=True)
     which.add_argument("--supply", choices=["nom", "mid", "near"], help="supply point of etlow/supplies.toml")
     which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
+    lib.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical",
+                     help="tt at 25 C, or the slow or fast corner of the supply's 10 %% band")
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)

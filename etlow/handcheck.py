@@ -3,7 +3,7 @@
 import math
 
 from . import kit, spice
-from .liberty import (LEAKAGE_GMIN, MIN_LOAD, CharacterisationError, Condition, Subject, arcs_of, leakage,
+from .liberty import (LEAKAGE_GMIN, MIN_LOAD, CharacterisationError, cell_values, Condition, Subject, arcs_of, leakage,
                       pilot, pin_capacitance, run_points)
 
 LIMIT_PCT = 10.0
@@ -57,20 +57,8 @@ def step_deck(subject: Subject, condition: Condition, pin: str, edge: str, resis
     inputs += [f"vside_{name.lower()} {name} 0 {vdd if level else 0}" for name, level in arc.side]
     steps = [f"tran {spice.spice_number(stop / 4000)} {spice.spice_number(stop)} 0 {spice.spice_number(stop / 1000)}",
              f"meas tran m0_charge integ i(vstep) from=0 to={spice.spice_number(stop)}"]
-    values = {
-        "cell": subject.name,
-        "what": f"{pin} stepped through {resistance:.3g} ohm",
-        "corner": condition.name,
-        "models": kit.model_block(condition.process),
-        "temp": spice.spice_number(condition.temp),
-        "options": spice.OPTIONS,
-        "netlist": subject.netlist.strip(),
-        "ports": " ".join(subject.ports),
-        "vdd": spice.spice_number(vdd),
-        "inputs": "\n".join(inputs),
-        "output": subject.output,
-        "steps": "\n".join(steps),
-    }
+    values = cell_values(subject, condition)
+    values.update(what=f"{pin} stepped through {resistance:.3g} ohm", inputs="\n".join(inputs), steps="\n".join(steps))
     name = f"{subject.name}/{pin}/{edge}/step"
     text = spice.render(spice.template("arc.sp"), values, name)
     return spice.Deck(name, text, kit.corner_section(condition.process)[1], ("m0_charge",))

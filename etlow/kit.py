@@ -118,6 +118,13 @@ def include_digests(paths) -> list[tuple[str, str]]:
     return order
 
 
+def corner_name(process: str, temp: float, vdd: float) -> str:
+    """A corner named as the kit names its libraries, for example tt_025C_1v80 or ss_n40C_0v72."""
+    degrees = f"n{abs(round(temp)):02d}" if temp < 0 else f"{round(temp):03d}"
+    volts = f"{vdd:.2f}".replace(".", "v")
+    return f"{process}_{degrees}C_{volts}"
+
+
 def twin_netlist(cell: str, kit: str = "sky130") -> str:
     """The kit's own SPICE subcircuit of a shipped cell, as text."""
     source = kit_root(kit) / "libs.ref" / TWIN_LIBRARY / "spice" / f"{TWIN_LIBRARY}.spice"

@@ -16,8 +16,8 @@ SUPPLIES = Path(__file__).parent / "supplies.toml"
 MIN_LOAD = 0.5e-15
 SLEW_POINTS = 7
 LOAD_POINTS = 7
-MAX_ADDED = 6
-PILOT_SLEW = 1e-12
+MAX_ADDED = 10
+PILOT_SLEW = 5e-12      # s; a 1 ps ramp stops ngspice with "timestep too small" at ff, 125 C, 1.98 V
 PER_DECK = 24
 LEAKAGE_GMIN = 1e-15      # S; the default 1e-12 adds pA to every node, as much as the leakage itself
 FIGURES = ("delay", "slew")
@@ -47,10 +47,7 @@ class Condition:
         return corner_name(self.process, self.temp, self.vdd)
 
 
-def corner_name(process: str, temp: float, vdd: float) -> str:
-    degrees = f"n{abs(round(temp)):02d}" if temp < 0 else f"{round(temp):03d}"
-    volts = f"{vdd:.2f}".replace(".", "v")
-    return f"{process}_{degrees}C_{volts}"
+corner_name = kit.corner_name
 
 
 def supplies(path=SUPPLIES) -> dict:
@@ -77,12 +74,11 @@ class Subject:
 
 
 def evaluate(function: str, inputs: dict) -> int:
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    for name in re.findall(r"[A-Za-z_]\w*", function):
-        if name not in inputs:
-            raise CharacterisationError(f"function {function} names {name}, which is no input")
-    names = {name: bool(level) for name, level in inputs.items()}
-    return int(eval(expression, {"__builtins__": {}}, names))
+    from . import cells
+    try:
+        return cells.function_value(function, inputs)
+    except cells.CellError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -230,6 +226,21 @@ def _steps(points: list[Point], vdd: float, step_scale: float) -> tuple[list[str
     return lines, measures
 
 
+def cell_values(subject: Subject, condition: Condition, options: str = spice.OPTIONS) -> dict:
+    """The placeholders that every deck of one cell at one condition fills alike."""
+    return {
+        "cell": subject.name,
+        "corner": condition.name,
+        "models": kit.model_block(condition.process),
+        "temp": spice.spice_number(condition.temp),
+        "options": options,
+        "netlist": subject.netlist.strip(),
+        "ports": " ".join(subject.ports),
+        "vdd": spice.spice_number(condition.vdd),
+        "output": subject.output,
+    }
+
+
 def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = False) -> spice.Deck:
     """One deck for points of one arc; fine=True halves the maximum step and sets reltol=1e-4."""
     arc = points[0].arc
@@ -238,20 +249,9 @@ def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = F
     steps, measures = _steps(points, vdd, 0.5 if fine else 1.0)
     inputs = [f"vin_{arc.pin.lower()} {arc.pin} 0 pwl(0 0 1 0)"]
     inputs += [f"vside_{pin.lower()} {pin} 0 {vdd if level else 0}" for pin, level in arc.side]
-    values = {
-        "cell": subject.name,
-        "what": f"{arc.pin} to {subject.output}, {len(points)} points",
-        "corner": condition.name,
-        "models": kit.model_block(condition.process),
-        "temp": spice.spice_number(condition.temp),
-        "options": spice.FINE_OPTIONS if fine else spice.OPTIONS,
-        "netlist": subject.netlist.strip(),
-        "ports": " ".join(subject.ports),
-        "vdd": spice.spice_number(vdd),
-        "inputs": "\n".join(inputs),
-        "output": subject.output,
-        "steps": "\n".join(steps),
-    }
+    values = cell_values(subject, condition, spice.FINE_OPTIONS if fine else spice.OPTIONS)
+    values.update(what=f"{arc.pin} to {subject.output}, {len(points)} points", inputs="\n".join(inputs),
+                  steps="\n".join(steps))
     name = f"{subject.name}/{arc.pin}/{condition.name}/{tag}"
     text = spice.render(spice.template("arc.sp"), values, name)
     return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures))
@@ -414,18 +414,8 @@ def leakage_deck(subject: Subject, condition: Condition, gmin: float) -> tuple[s
         terms += [f"{level * vdd}*i(vin_{pin.lower()})" for pin, level in zip(subject.inputs, vector) if level]
         steps += ["op", f"let m{j}_power = -({' + '.join(terms)})", f"print m{j}_power", "destroy all"]
         measures.append(f"m{j}_power")
-    values = {
-        "cell": subject.name,
-        "corner": condition.name,
-        "models": kit.model_block(condition.process),
-        "temp": spice.spice_number(condition.temp),
-        "options": f"{spice.OPTIONS} gmin={spice.spice_number(gmin)}",
-        "netlist": subject.netlist.strip(),
-        "ports": " ".join(subject.ports),
-        "vdd": spice.spice_number(vdd),
-        "inputs": "\n".join(f"vin_{pin.lower()} {pin} 0 0" for pin in subject.inputs),
-        "steps": "\n".join(steps),
-    }
+    values = cell_values(subject, condition, f"{spice.OPTIONS} gmin={spice.spice_number(gmin)}")
+    values.update(inputs="\n".join(f"vin_{pin.lower()} {pin} 0 0" for pin in subject.inputs), steps="\n".join(steps))
     name = f"{subject.name}/leakage/{condition.name}/gmin {gmin:g}"
     text = spice.render(spice.template("leakage.sp"), values, name)
     return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures)), vectors
@@ -580,7 +570,7 @@ def _view(subject: Subject, results: list[PinResult], capacitance: dict, slews: 
         found = pin_groups(result)
         timings += found[0]
         powers += found[1]
-    pins.append(libfile.Pin(subject.output, "output", function=subject.function,
+    pins.append(libfile.Pin(subject.output, "output", max_transition=max(slews), function=subject.function,
                             max_capacitance=subject.max_capacitance, timings=timings, powers=powers))
     states = [("&".join(name if level else f"!{name}" for name, level in vector), power)
               for vector, power in static.items()]
@@ -621,6 +611,68 @@ def write_summary(result: LibraryResult, path: Path):
                                  int(arc.subject.name in result.written)])
 
 
+# CORNER LIBRARIES
+
+CORNERS = {"slow": ("ss", 0.9, max), "fast": ("ff", 1.1, min)}
+CORNER_TEMPS = (-40.0, 125.0)
+
+
+def corner_condition(corner: str, vdd: float, subjects: list[Subject]) -> tuple[Condition, dict]:
+    """The slow or fast corner of a supply point: ss at 10 % below or ff at 10 % above, at the end of the
+    temperature range where the summed pilot delays of every arc at max_capacitance are largest or least.
+    Near threshold the delay falls with temperature, so the slow end is not the same at every supply."""
+    if corner not in CORNERS:
+        raise CharacterisationError(f"unknown corner '{corner}': etlow knows {', '.join(CORNERS)}")
+    process, factor, pick = CORNERS[corner]
+    supply = round(vdd * factor, 2)
+    arcs = [arc for subject in subjects for arc in arcs_of(subject)]
+    scores = {}
+    for temp in CORNER_TEMPS:
+        guide, _ = pilot(arcs, Condition(process, temp, supply))
+        scores[temp] = sum(delay for entries in guide.response.values() for load, delay, _ in entries
+                           if load == max(entry[0] for entry in entries))
+    return Condition(process, pick(scores, key=scores.get), supply), scores
+
+
+def committed_gate(path: Path, pending_keys: set) -> list[str]:
+    """Misses of a written library against its own summary: a written cell over its unseen-point bound,
+    a cell in the library that the summary left out or the reverse, or a cell left out and not listed."""
+    import csv
+    from liberty.parser import parse_liberty
+    path = Path(path)
+    summary = path.with_suffix(".csv")
+    if not summary.is_file():
+        return [f"{summary} is missing"]
+    with open(summary, newline="") as source:
+        rows = list(csv.DictReader(source))
+    if not rows or set(SUMMARY_FIELDS) - set(rows[0]):
+        return [f"{summary} holds no row or lacks a field"]
+    library = parse_liberty(path.read_text())
+    written = {str(cell.args[0]).strip('"') for cell in library.get_groups("cell")}
+    corner = str(library.get_groups("operating_conditions")[0].args[0]).strip('"')
+    misses = []
+    for row in rows:
+        try:
+            ratio = float(row["ratio"])
+        except ValueError:
+            misses.append(f"{summary}: garbled ratio {row['ratio']!r}")
+            continue
+        name = f"{row['cell']}/{row['pin']} {row['figure']}"
+        if row["written"] == "1":
+            if not ratio <= 1:
+                misses.append(f"{path.name}: {name} is at {ratio:.3f} of its unseen-point bound")
+            if row["cell"] not in written:
+                misses.append(f"{path.name}: {row['cell']} is summarised as written but is not in the library")
+        else:
+            if row["cell"] in written:
+                misses.append(f"{path.name}: {row['cell']} is summarised as left out but is in the library")
+            if f"etlow:liberty:{row['cell']}/{corner}/present" not in pending_keys:
+                misses.append(f"{path.name}: {row['cell']} is left out and not on the pending list")
+    summarised = {row["cell"] for row in rows}
+    misses += [f"{path.name}: {cell} has no summary row" for cell in sorted(written - summarised)]
+    return misses
+
+
 def command(args) -> int:
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -634,10 +686,16 @@ def command(args) -> int:
         points = supplies()
         if args.supply not in points:
             raise CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
-        condition = Condition("tt", 25, points[args.supply])
         subjects = own_subjects(LIBRARY_CELLS)
-        library = f"etlow_{condition.name}"
         generator = f"etlow lib --supply {args.supply}"
+        if args.corner == "typical":
+            condition = Condition("tt", 25, points[args.supply])
+        else:
+            condition, scores = corner_condition(args.corner, points[args.supply], subjects)
+            generator += f" --corner {args.corner}"
+            print(f"{generator}: {condition.name}; summed delays at max_capacitance "
+                  + ", ".join(f"{temp:g} C {value * 1e9:.4g} ns" for temp, value in scores.items()))
+        library = f"etlow_{condition.name}"
     result = characterise_library(subjects, condition, library, out / f"{library}.lib", generator)
     print("\n".join(report_lines(result, condition)))
     write_summary(result, out / f"{library}.csv")

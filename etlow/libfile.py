@@ -243,6 +243,7 @@ def _cell(cell: CellView) -> list[str]:
         else:
             lines.append(f'            function : "{pin.function}";')
             lines.append(f"            max_capacitance : {number(pin.max_capacitance * CAP_SCALE)};")
+            lines.append(f"            max_transition : {number(pin.max_transition * TIME_SCALE)};")
             for timing in pin.timings:
                 lines += _timing(timing)
             for power in pin.powers:

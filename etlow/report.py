@@ -91,11 +91,14 @@ def write(root=".") -> Path:
              "The figure below is the worst of the four tables (delay and slew, rise and fall) of each input, "
              "over all its side states.",
              ""]
-    for name in ("nom", "mid", "near"):
-        if name not in libraries:
-            raise ReportError(f"etlow/supplies.toml has no supply point '{name}'")
-        rows = read_summary(libraries[name].with_suffix(".csv"))
-        lines += [f"## {name}, {libraries[name].stem}", "",
+    if "nom" not in libraries:
+        raise ReportError("etlow/supplies.toml has no supply point 'nom'")
+    summaries = sorted((root / "lib").glob("etlow_*.csv"), key=lambda path: (path.stem[6:8] != "tt", path.stem))
+    if not summaries:
+        raise ReportError(f"{root / 'lib'} holds no etlow_*.csv summary")
+    for summary in summaries:
+        rows = read_summary(summary)
+        lines += [f"## {summary.stem}", "",
                   "| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |",
                   "|---|---|---|---|---|---|---|---|"]
         worst = {}

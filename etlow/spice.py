@@ -125,7 +125,7 @@ def cache_key(deck: Deck) -> str:
 
 
 def jobs() -> int:
-    return int(os.environ.get("ETLOW_JOBS", os.cpu_count() or 1))
+    return int(os.environ.get("ETLOW_JOBS", len(os.sched_getaffinity(0))))
 
 
 _slots = {}

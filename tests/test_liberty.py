@@ -189,3 +189,82 @@ def test_middle_entry_is_taken_from_the_geometric_middle(tmp_path):
     rise, fall_delay = liberty.verilog_delays(path, "probe")["A"]
     assert (rise, fall_delay) == (pytest.approx(0.04), pytest.approx(0.08))     # slew 100 ps, load 3 fF
     assert liberty.verilog_delays(path, "absent") is None
+
+
+def test_arc_check_fails_on_a_wrong_sense(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path)
+    path.write_text(path.read_text().replace("negative_unate", "positive_unate"))
+    with pytest.raises(AssertionError, match="probe_inv"):
+        check_arcs(path)
+
+
+# DEFAULT GROUPS
+
+def two_state_result(order):
+    subject_b1 = subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"])
+    arcs = [arc for arc in liberty.arcs_of(subject_b1) if arc.pin == "B1"][:2]
+    grid = type("Grid", (), {"xs": [1e-11, 2e-11], "ys": [1e-15, 2e-15]})()
+    slow_first = {"delay": np.array([[3.0, 1.0], [1.0, 1.0]]), "slew": np.array([[30.0, 10.0], [10.0, 10.0]])}
+    slow_second = {"delay": np.array([[2.0, 4.0], [1.0, 1.0]]), "slew": np.array([[20.0, 40.0], [10.0, 10.0]])}
+    states = [slow_first, slow_second] if order == 0 else [slow_second, slow_first]
+    found = {}
+    for k, state in enumerate(states):
+        for edge in ("rise", "fall"):
+            found[f"{k}_{edge}_delay"] = state["delay"] * 1e-9
+            found[f"{k}_{edge}_slew"] = state["slew"] * 1e-9
+            found[f"{k}_{edge}_energy"] = np.full((2, 2), 1e-15 * (k + 1))
+    if order == 1:
+        arcs = arcs[::-1]
+    return liberty.PinResult(arcs, grid, found, {})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_group_takes_the_slowest_state_point_by_point(order):
+    timings, powers = liberty.pin_groups(two_state_result(order))
+    assert [timing.when for timing in timings][-1] == ""
+    default = {table.name: table.values for table in timings[-1].tables}
+    assert default["cell_rise"] == pytest.approx(np.array([[3.0, 4.0], [1.0, 1.0]]) * 1e-9)
+    assert default["rise_transition"] == pytest.approx(np.array([[30.0, 40.0], [10.0, 10.0]]) * 1e-9)
+    assert len([timing for timing in timings if timing.when]) == 2
+    assert powers[-1].when == "" and powers[-1].tables[0].values == pytest.approx(np.full((2, 2), 1.5e-15))
+
+
+# COMMITTED LIBRARIES
+
+def pending_keys():
+    from etlow import pending
+    return {row.key for row in pending.read("signoff/pending")[0]}
+
+
+def test_committed_libraries_pass_the_unseen_gate():
+    assert LIBRARIES
+    for path in LIBRARIES:
+        assert liberty.committed_gate(path, pending_keys()) == []
+
+
+def summarised_library(tmp_path, ratio, written="1"):
+    path = tmp_path / "probe.lib"
+    small_library(path)
+    fields = ",".join(liberty.SUMMARY_FIELDS)
+    path.with_suffix(".csv").write_text(f"{fields}\nprobe_inv,A,1,2,2,0,0_rise_delay,1.0,0.5,{ratio},{written}\n")
+    return path
+
+
+def test_committed_gate_limits(tmp_path):
+    assert liberty.committed_gate(summarised_library(tmp_path, "0.999"), set()) == []
+    assert "1.001 of its unseen-point bound" in liberty.committed_gate(summarised_library(tmp_path, "1.001"), set())[0]
+
+
+def test_committed_gate_refuses_garbled_and_missing_input(tmp_path):
+    assert "garbled" in liberty.committed_gate(summarised_library(tmp_path, "abc"), set())[0]
+    path = summarised_library(tmp_path, "0.5")
+    path.with_suffix(".csv").unlink()
+    assert "missing" in liberty.committed_gate(path, set())[0]
+
+
+def test_committed_gate_wants_left_out_cells_listed(tmp_path):
+    path = summarised_library(tmp_path, "1.5", written="0")
+    misses = liberty.committed_gate(path, set())
+    assert any("left out but is in the library" in miss for miss in misses)
+    assert any("not on the pending list" in miss for miss in misses)

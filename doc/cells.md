@@ -2,7 +2,7 @@
 
 Seven cells built from `sky130_fd_pr__nfet_01v8` (L = 0.30 um) and `sky130_fd_pr__pfet_01v8` (L = 0.15 um) only. Pin names and subcircuit pin order are those of the sky130_fd_sc_hd twin: inputs, VGND, VNB, VPB, VPWR, output. NMOS bodies go to VNB, PMOS bodies to VPB. The sizing table is `CELLS` in `etlow/cells.py`. `etlow cells build` writes `netlists/CELL.spice`, `verilog/CELL.v` and `reports/sizing.md` from it.
 
-| Cell | Function | Twin | Instances | Area (um²) | max_capacitance |
+| Cell | Function | Twin | Fingers | Area (um²) | max_capacitance |
 |---|---|---|---|---|---|
 | `etlow_inv_1` | `(!A)` | `sky130_fd_sc_hd__inv_1` | 5 | 5.00 | 20 fF |
 | `etlow_inv_4` | `(!A)` | `sky130_fd_sc_hd__inv_4` | 20 | 16.27 | 80 fF |
@@ -14,42 +14,48 @@ Seven cells built from `sky130_fd_pr__nfet_01v8` (L = 0.30 um) and `sky130_fd_pr
 
 ## Devices
 
-Each transistor is written as parallel fingers, one instance a finger, no finger wider than 0.65 um (NMOS) or 1.00 um (PMOS). These are the widest fingers in the kit's sky130_fd_sc_hd netlists, so a finger fits the 2.72 um row. The model's current per um depends strongly on the finger width, so one wide instance is not the same device. In single-instance runs at |VGS| = |VDS| = 0.80 V, tt, 25 C, a 3.00/0.15 PMOS carried 10.1 uA against 14.0 uA for three 1.00/0.15 fingers (the `etlow_inv_1` pull-up). A 1.00/0.30 NMOS carried 8.9 uA against 13.8 uA for two 0.50/0.30 fingers. The mismatch figures in the architecture were measured on single instances (1.0/0.30 and 3.0/0.15), so they do not carry over to these cells unchanged.
+Each transistor is made of parallel fingers, none wider than 0.65 um (NMOS) or 1.00 um (PMOS). These are the widest fingers in the kit's sky130_fd_sc_hd netlists, so a finger fits the 2.72 um row. The model's current per um depends strongly on the finger width, so one wide device is not the same as its fingers. In single-device runs at |VGS| = |VDS| = 0.80 V, tt, 25 C, a 3.00/0.15 PMOS carried 10.1 uA against 14.0 uA for three 1.00/0.15 fingers (the `etlow_inv_1` pull-up), and a 1.00/0.30 NMOS carried 8.9 uA against 13.8 uA for two 0.50/0.30 fingers. The mismatch figures in the architecture were measured on single wide devices (1.0/0.30 and 3.0/0.15), so they do not carry over to these cells unchanged.
 
-| Cell | Instances | Type | Drain | Gate | Source | Fingers × W/L (um) |
+A transistor is one instance with `m` and `mult` both set to its finger count. `m` multiplies the current, and `mult` scales the kit's mismatch term by 1/sqrt(mult), as for independent fingers in parallel. This simulates several times faster than one instance a finger and gives the same on-currents (`reports/sizing.md` was unchanged by the move).
+
+| Cell | Instance | Type | Drain | Gate | Source | Fingers × W/L (um) |
 |---|---|---|---|---|---|---|
-| inv_1 | X0-X1 | nfet | Y | A | VGND | 2 × 0.50/0.30 |
-| | X2-X4 | pfet | Y | A | VPWR | 3 × 1.00/0.15 |
-| inv_4 | X0-X7 | nfet | Y | A | VGND | 8 × 0.50/0.30 |
-| | X8-X19 | pfet | Y | A | VPWR | 12 × 1.00/0.15 |
-| buf_1 | X0-X1 | nfet | ab | A | VGND | 2 × 0.50/0.30 |
-| | X2-X4 | pfet | ab | A | VPWR | 3 × 1.00/0.15 |
-| | X5-X6 | nfet | X | ab | VGND | 2 × 0.50/0.30 |
-| | X7-X9 | pfet | X | ab | VPWR | 3 × 1.00/0.15 |
-| nand2_1 | X0-X3 | nfet | Y | A | n0 | 4 × 0.50/0.30 |
-| | X4-X7 | nfet | n0 | B | VGND | 4 × 0.50/0.30 |
-| | X8-X10 | pfet | Y | A | VPWR | 3 × 0.85/0.15 |
-| | X11-X13 | pfet | Y | B | VPWR | 3 × 0.85/0.15 |
-| nor3_1 | X0, X1, X2 | nfet | Y | A, B, C | VGND | 1 × 0.65/0.30 each |
-| | X3-X12 | pfet | Y | A | p0 | 10 × 1.00/0.15 |
-| | X13-X22 | pfet | p0 | B | p1 | 10 × 1.00/0.15 |
-| | X23-X32 | pfet | p1 | C | VPWR | 10 × 1.00/0.15 |
-| a21oi_1 | X0-X1 | nfet | Y | A1 | n0 | 2 × 0.65/0.30 |
-| | X2-X3 | nfet | n0 | A2 | VGND | 2 × 0.65/0.30 |
-| | X4 | nfet | Y | B1 | VGND | 1 × 0.65/0.30 |
-| | X5-X9 | pfet | Y | B1 | p0 | 5 × 1.00/0.15 |
-| | X10-X14 | pfet | p0 | A1 | VPWR | 5 × 1.00/0.15 |
-| | X15-X19 | pfet | p0 | A2 | VPWR | 5 × 1.00/0.15 |
-| mux2_1 | X0-X1 | nfet | sb | S | VGND | 2 × 0.50/0.30 |
-| | X2-X4 | pfet | sb | S | VPWR | 3 × 1.00/0.15 |
-| | X5-X8, X15-X18 | nfet | a0b, a1b | A0, A1 | VGND | 4 × 0.50/0.30 each |
-| | X9-X14, X19-X24 | pfet | a0b, a1b | A0, A1 | VPWR | 6 × 1.00/0.15 each |
-| | X25-X28 | nfet | m | sb | a0b | 4 × 0.50/0.30 |
-| | X29-X34 | pfet | m | S | a0b | 6 × 1.00/0.15 |
-| | X35-X38 | nfet | m | S | a1b | 4 × 0.50/0.30 |
-| | X39-X44 | pfet | m | sb | a1b | 6 × 1.00/0.15 |
-| | X45-X46 | nfet | X | m | VGND | 2 × 0.50/0.30 |
-| | X47-X49 | pfet | X | m | VPWR | 3 × 1.00/0.15 |
+| inv_1 | X0 | nfet | Y | A | VGND | 2 × 0.50/0.30 |
+|  | X1 | pfet | Y | A | VPWR | 3 × 1.00/0.15 |
+| inv_4 | X0 | nfet | Y | A | VGND | 8 × 0.50/0.30 |
+|  | X1 | pfet | Y | A | VPWR | 12 × 1.00/0.15 |
+| buf_1 | X0 | nfet | ab | A | VGND | 2 × 0.50/0.30 |
+|  | X1 | pfet | ab | A | VPWR | 3 × 1.00/0.15 |
+|  | X2 | nfet | X | ab | VGND | 2 × 0.50/0.30 |
+|  | X3 | pfet | X | ab | VPWR | 3 × 1.00/0.15 |
+| nand2_1 | X0 | nfet | Y | A | n0 | 4 × 0.50/0.30 |
+|  | X1 | nfet | n0 | B | VGND | 4 × 0.50/0.30 |
+|  | X2 | pfet | Y | A | VPWR | 3 × 0.85/0.15 |
+|  | X3 | pfet | Y | B | VPWR | 3 × 0.85/0.15 |
+| nor3_1 | X0 | nfet | Y | A | VGND | 1 × 0.65/0.30 |
+|  | X1 | nfet | Y | B | VGND | 1 × 0.65/0.30 |
+|  | X2 | nfet | Y | C | VGND | 1 × 0.65/0.30 |
+|  | X3 | pfet | Y | A | p0 | 10 × 1.00/0.15 |
+|  | X4 | pfet | p0 | B | p1 | 10 × 1.00/0.15 |
+|  | X5 | pfet | p1 | C | VPWR | 10 × 1.00/0.15 |
+| a21oi_1 | X0 | nfet | Y | A1 | n0 | 2 × 0.65/0.30 |
+|  | X1 | nfet | n0 | A2 | VGND | 2 × 0.65/0.30 |
+|  | X2 | nfet | Y | B1 | VGND | 1 × 0.65/0.30 |
+|  | X3 | pfet | Y | B1 | p0 | 5 × 1.00/0.15 |
+|  | X4 | pfet | p0 | A1 | VPWR | 5 × 1.00/0.15 |
+|  | X5 | pfet | p0 | A2 | VPWR | 5 × 1.00/0.15 |
+| mux2_1 | X0 | nfet | sb | S | VGND | 2 × 0.50/0.30 |
+|  | X1 | pfet | sb | S | VPWR | 3 × 1.00/0.15 |
+|  | X2 | nfet | a0b | A0 | VGND | 4 × 0.50/0.30 |
+|  | X3 | pfet | a0b | A0 | VPWR | 6 × 1.00/0.15 |
+|  | X4 | nfet | a1b | A1 | VGND | 4 × 0.50/0.30 |
+|  | X5 | pfet | a1b | A1 | VPWR | 6 × 1.00/0.15 |
+|  | X6 | nfet | m | sb | a0b | 4 × 0.50/0.30 |
+|  | X7 | pfet | m | S | a0b | 6 × 1.00/0.15 |
+|  | X8 | nfet | m | S | a1b | 4 × 0.50/0.30 |
+|  | X9 | pfet | m | sb | a1b | 6 × 1.00/0.15 |
+|  | X10 | nfet | X | m | VGND | 2 × 0.50/0.30 |
+|  | X11 | pfet | X | m | VPWR | 3 × 1.00/0.15 |
 
 `etlow_buf_1` is not one of the six cells of the study. It is two `etlow_inv_1` stages, and it is in the libraries because Yosys's ABC refuses a Liberty file with fewer than three cell functions ("Library with only 2 cell classes cannot be used") and stops on a library without a buffer. With it, every library written maps a design.
 
@@ -91,7 +97,7 @@ A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 N
 ## max_capacitance and area
 
 - **max_capacitance**: 20 fF per unit of drive, where the drive is the number in the cell name (20 fF for the x1 cells, 80 fF for `etlow_inv_4`). `etlow_nor3_1` and `etlow_a21oi_1` carry about half the current of `etlow_inv_1`, so their output slews at 20 fF are the longest of the x1 cells.
-- **area**: NMOS and PMOS fingers share poly columns, one 0.46 um site each, plus one site for the cell edges. The area is (max(NMOS instances, PMOS instances) + 1) × 0.46 um × 2.72 um. This is an estimate from the device list. No layout was drawn.
+- **area**: NMOS and PMOS fingers share poly columns, one 0.46 um site each, plus one site for the cell edges. The area is (max(NMOS fingers, PMOS fingers) + 1) × 0.46 um × 2.72 um. This is an estimate from the device list. No layout was drawn.
 
 ## Verilog delays
 

@@ -1,0 +1,50 @@
+# Characterisation
+
+`etlow lib` writes one Liberty file per supply point at tt and 25 C, a slow and a fast library for each supply point, and one library of the kit's twins at 1.8 V. Every value comes from our own ngspice runs through `etlow/spice.py` and the deck templates in `etlow/decks/`.
+
+## Conditions and decks
+
+The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew thresholds, `slew_derate_from_library`) is read from the kit's `sky130_fd_sc_hd__tt_025C_1v80` library and written unchanged. The input is a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, and the library's `normalized_driver_waveform` says so.
+
+A deck holds one cell, one input and one side state, and steps through its points with `alter` on the ramp and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input ramp gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
+
+## Corners
+
+| Library | Process | Supply | Temperature |
+|---|---|---|---|
+| typical | tt | the supply point | 25 C |
+| slow (`--corner slow`) | ss | 10 % below | -40 C or 125 C, whichever gives the larger sum of pilot delays at `max_capacitance` over every arc |
+| fast (`--corner fast`) | ff | 10 % above | -40 C or 125 C, whichever gives the smaller sum |
+
+Near threshold the delay falls as the temperature rises, and at 1.8 V it rises, so the slow end of the temperature range is chosen by simulation at each supply. Process and supply are taken at the ends of their ranges without a search. The corner search of the plan (`plan:corners_factorial`) will check these picks against all 405 combinations.
+
+## Index
+
+| Axis | Points | Range |
+|---|---|---|
+| Input slew (`index_1`) | 7, geometric | from the fastest output slew at 0.5 fF to the slowest at `max_capacitance`, over every cell of the library, from pilot runs with a 1 ps input |
+| Load (`index_2`) | 7, geometric | 0.5 fF to the cell's `max_capacitance` |
+
+After the grid is filled, both edge midpoints and the centre of every grid cell are simulated. An interval is split where bilinear interpolation misses one of them by more than 2.5 % and 1 ps: an edge midpoint splits its own axis, and a centre that misses while its edges hold splits both. Up to six points are added on each axis.
+
+Then fresh points at one and two thirds of every interval in both axes are compared with the written tables. A cell whose worst error exceeds 5 % and 2 ps on any table is left out of the library whole and printed as `etlow:liberty:CELL/CORNER/present` with its error. `lib/LIBRARY.csv` holds the worst error of every table, and `reports/cells.md` collects them.
+
+## Arcs
+
+Each input gets one `timing` group for every state of the other inputs in which it switches the output, with `when` and `sdf_cond`. One default group without `when` is written for each sense, and point by point it holds the delay of the slowest state of that sense and that state's slew. The select input of the MUX2 therefore has a `positive_unate` and a `negative_unate` group, and no `non_unate` group. An input with a single state gets one group.
+
+## Power and capacitance
+
+| Figure | Definition |
+|---|---|
+| `leakage_power` | power delivered by every source in `.op` for each input vector, at `gmin` = 1e-15 S, because the default 1e-12 S adds as much current as the leakage itself |
+| `cell_leakage_power` | mean over the input vectors |
+| `rise_power`, `fall_power` | energy from VPWR and VPB over the point's window, less the mean leakage of the states before and after, and less C·V² of the load on a rising output (pJ) |
+| `rise_capacitance`, `fall_capacitance` | charge drawn from the input source over the swing, at the middle slew and 0.5 fF, the largest over the side states |
+| `capacitance` | mean of the two |
+
+`tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and pin capacitance against the charge of a step through a resistor. Because the charge is taken until the cell has settled, rise and fall capacitance agree to within a few tenths of a percent.
+
+## Verilog
+
+Every functional model carries a `specify` path for each input, taken from the `near` library (see `doc/cells.md`).
