@@ -17,8 +17,9 @@ The project is built in stages. Built so far:
   internal power, index refinement and the unseen-point gate;
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
-- CI, which regenerates every library into ``build/lib`` for its
-  ``[[rebuilt]]`` pairs.
+- slow and fast libraries of each supply point (``--corner slow|fast``);
+- CI, which regenerates the typical and twins libraries into ``build/lib``
+  for their ``[[rebuilt]]`` pairs.
 
 A finding whose part is not built yet names the row of the pending list
 (``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
@@ -103,10 +104,15 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built in part. Without LVF the four libraries fit the CI budget, so CI
-       regenerates each of them whole and pairs it with its committed copy,
-       timed on 2 cores. The sample library takes over when LVF
-       (``plan:lvf``) no longer fits.
+     - Built in part. CI regenerates the three typical libraries and the
+       twins library whole and pairs each with its committed copy (the
+       libraries stage of ``.ci/run`` on a clean clone of commit 32eee32 took
+       1233 s on 2 cores). The six slow and fast
+       libraries would not fit as well, so they are regenerated outside CI,
+       judged by the sign-off tool's reruns on every landing, and held to
+       their committed unseen-point summaries by
+       ``tests/test_liberty.py::test_committed_libraries_pass_the_unseen_gate``.
+       The sample library takes over when LVF (``plan:lvf``) no longer fits.
    * - DR7
      - Refinement looked only at the edge midpoints of a grid cell. A table
        shaped like √((a·s)² + (b·C)²) on an index spaced by a factor of 3
@@ -220,7 +226,8 @@ run at one point where a run could show it.
      - Covered by
    * - 1
      - Libraries exist at tt and 25 C only. The pilot runs of
-       ``etlow_inv_1`` (fast input, 0.5 fF and 20 fF) gave a rising output
+       ``etlow_inv_1`` (``liberty.pilot`` at commit 32eee32, 1 ps input,
+       0.5 fF and 20 fF) gave a rising output
        delay of 111 ps and 851 ps at ``tt_025C_0v80``, and 14.1 ns and 123 ns
        at ``ss_n40C_0v72``. The falling output went from 116 ps and 718 ps to
        935 ps and 7.1 ns. The slow corner is more than a hundred times slower
@@ -236,7 +243,8 @@ run at one point where a run could show it.
        corners under ``plan:lvf``.
    * - 2
      - One ``non_unate`` group for S of the MUX2 would hold two delays. In
-       ``lib/etlow_tt_025C_0v80.lib`` at the middle of the index, X rises
+       ``lib/etlow_tt_025C_0v80.lib`` as written at commit 32eee32, at the
+       middle of the index, X rises
        after 1.16 ns when S rises with A0 = 0 and A1 = 1, and after 1.95 ns
        when S falls with A0 = 1 and A1 = 0.
      - Holds. Fixed.

@@ -355,13 +355,18 @@ def _measure_fn(arcs: list[Arc], condition: Condition, guide: Pilot, leakage: di
     return measure
 
 
-def convergence_check(arc: Arc, condition: Condition, guide: Pilot, slews, loads) -> list[str]:
-    """The four grid corners of both edges again at half the step and reltol=1e-4."""
-    pairs = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
-    points = [guide.point(arc, slew, load, edge) for slew, load in pairs for edge in ("rise", "fall")]
-    timing = [{name: values[name] for name in FIGURES} for values in run_points(points, condition)]
+def convergence_check(arcs: list[Arc], condition: Condition, guide: Pilot, grid: tables.Grid) -> list[str]:
+    """The four grid corners of every state and edge again at half the step and reltol=1e-4, against
+    the grid's own values."""
+    pairs = [(grid.xs[0], grid.ys[0]), (grid.xs[0], grid.ys[-1]), (grid.xs[-1], grid.ys[0]), (grid.xs[-1], grid.ys[-1])]
+    points, coarse = [], []
+    for state, arc in enumerate(arcs):
+        for slew, load in pairs:
+            for edge in ("rise", "fall"):
+                points.append(guide.point(arc, slew, load, edge))
+                coarse.append({name: grid.seen[(slew, load)][f"{state}_{edge}_{name}"] for name in FIGURES})
     fine = [{name: values[name] for name in FIGURES} for values in run_points(points, condition, fine=True)]
-    return spice.convergence_misses(timing, fine, arc.key)
+    return spice.convergence_misses(coarse, fine, f"{arcs[0].subject.name}/{arcs[0].pin}")
 
 
 def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews: list, leakage: dict) -> PinResult:
@@ -372,10 +377,9 @@ def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews:
     points = tables.unseen_points(grid.xs, grid.ys)
     checked = {name: table for name, table in final.items() if gated(name)}
     worst = tables.unseen_worst(grid.xs, grid.ys, checked, points, measure(points))
-    for arc in arcs:
-        misses = convergence_check(arc, condition, guide, grid.xs, grid.ys)
-        if misses:
-            raise spice.SpiceError(f"{arc.key} at {condition.name} is not converged: {misses[0]}")
+    misses = convergence_check(arcs, condition, guide, grid)
+    if misses:
+        raise spice.SpiceError(f"{condition.name}: not converged at {misses[0]}")
     return PinResult(arcs, grid, final, worst)
 
 

@@ -268,3 +268,28 @@ def test_committed_gate_wants_left_out_cells_listed(tmp_path):
     misses = liberty.committed_gate(path, set())
     assert any("left out but is in the library" in miss for miss in misses)
     assert any("not on the pending list" in miss for miss in misses)
+
+
+# CACHE
+
+def test_second_lib_run_starts_no_ngspice(tmp_path, monkeypatch):
+    from test_spice import counting_shim
+    log = tmp_path / "starts.txt"
+    shim_dir = tmp_path / "shim"
+    shim_dir.mkdir()
+    counting_shim(shim_dir, log)
+    monkeypatch.setenv("PATH", f"{shim_dir}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("ETLOW_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(liberty, "LIBRARY_CELLS", ["etlow_inv_1"])
+    monkeypatch.setattr(liberty, "SLEW_POINTS", 3)
+    monkeypatch.setattr(liberty, "LOAD_POINTS", 3)
+    monkeypatch.setattr(liberty, "MAX_ADDED", 0)
+    arguments = ["lib", "--supply", "nom", "--out", str(tmp_path / "lib")]
+    assert cli.main(arguments) == 0
+    cold = log.read_text().splitlines()
+    assert len(cold) > 3
+    first = (tmp_path / "lib" / "etlow_tt_025C_1v80.lib").read_text()
+    log.write_text("")
+    assert cli.main(arguments) == 0
+    assert log.read_text() == ""
+    assert (tmp_path / "lib" / "etlow_tt_025C_1v80.lib").read_text() == first
