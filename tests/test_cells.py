@@ -197,3 +197,21 @@ def test_logic_transient():
     misses = [miss for (cell, _, vecs), values in zip(plans, results)
               for miss in cells.logic_misses(cell, vecs, values)]
     assert misses == []
+
+
+def test_inverter_on_currents_against_its_devices_alone():
+    """The pull-up and pull-down currents of etlow_inv_1 against each of its two transistors in a deck of its own."""
+    vdd = cells.SIZING_VDD
+    inverter = cells.cell("etlow_inv_1")
+    measured = cells.onstate_currents([inverter])[0]
+    lines = [f"* etlow_inv_1 devices alone at {vdd} V", kit.model_block("tt"), ".temp 25", f".option {spice.OPTIONS}"]
+    for device in inverter.devices:
+        terminals = f" {device.drain} {device.gate} {device.source} {device.body} "
+        lines.append(device.line().replace(terminals, " dn gn 0 0 " if device.type == "nfet" else " dp gp sp sp "))
+    lines += [f"vdn dn 0 {vdd}", f"vgn gn 0 {vdd}", f"vsp sp 0 {vdd}", "vdp dp 0 0", "vgp gp 0 0",
+              ".control", "op", "let m0_down = -i(vdn)", "print m0_down", "let m1_up = i(vdp)", "print m1_up",
+              "quit", ".endc", ".end"]
+    deck = spice.Deck("inverter devices", "\n".join(lines) + "\n", kit.corner_section("tt")[1], ("m0_down", "m1_up"))
+    alone = spice.measure([deck])[0]
+    assert measured.down[1] == pytest.approx(alone["m0_down"], rel=0.01)
+    assert measured.up[1] == pytest.approx(alone["m1_up"], rel=0.01)

@@ -8,9 +8,9 @@ Run from a clone of this repository on a machine with the sky130A kit under `$PD
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
 
-This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`. The tests run with:
+This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`. The tests run in the same environment with:
 
-    python -m pytest -q
+    . build/venv/bin/activate && python -m pytest -q
 
 ## Commands
 

@@ -102,3 +102,21 @@ A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 N
 ## Verilog delays
 
 Each functional model carries a `specify` path for every input, because the sign-off tool requires a delay there and holds it to the range of the Liberty tables. The rise and fall delays are `cell_rise` and `cell_fall` of the `near` library (`lib/etlow_tt_025C_0v80.lib`) at the geometric middle of the arc's slew and load index, the fourth point of the seven-point base index. `etlow cells build` reads them from that file, so it is run again after the library changes. A cell that the library does not hold gets no `specify` block. `tests/test_liberty.py` checks every written delay against its table entry.
+
+## Balance over the corners
+
+The sizing balances the networks at tt and 25 C only. The table gives `cell_rise` over `cell_fall` at the geometric middle of each library's index (the entry of the Verilog delays), from the libraries in `lib/` written at commit 10ab2ef. Each library has its own index, so only the ratios compare across rows.
+
+| Library | `etlow_inv_1` A | `etlow_nor3_1` A |
+|---|---|---|
+| `etlow_tt_025C_1v80` | 0.77 | 0.37 |
+| `etlow_tt_025C_1v20` | 0.87 | 0.49 |
+| `etlow_tt_025C_0v80` | 1.03 | 0.82 |
+| `etlow_ss_n40C_0v72` | 3.32 | 4.65 |
+| `etlow_ss_n40C_1v08` | 1.41 | 1.35 |
+| `etlow_ss_125C_1v62` | 0.64 | 0.31 |
+| `etlow_ff_125C_0v88` | 0.58 | 0.28 |
+| `etlow_ff_n40C_1v32` | 0.99 | 0.56 |
+| `etlow_ff_n40C_1v98` | 0.88 | 0.40 |
+
+At `near` the cells meet the aim of rise and fall within a factor of 1.5 at tt. At ss, -40 C and 0.72 V the PMOS threshold lies above the supply, the rising output of `etlow_inv_1` is more than three times slower than the falling one, and its middle `cell_rise` entry is 37.6 ns. A design timed at `near` must use the slow library for setup.

@@ -1,9 +1,9 @@
-<!-- etlow vth wrote this report (commit 74e520e, with uncommitted changes to etlow/, ngspice-45) -->
+<!-- etlow vth wrote this report (commit 10ab2ef, ngspice-45) -->
 # Device thresholds and supply points
 
 The threshold of every distinct device of the cells is the gate voltage at which the drain current reaches 100 nA × W/L (constant-current method). Source and body are held at their rail (0 V for nfet, 1.8 V for pfet). The gate is swept from the source voltage over 1.8 V in 1 mV steps, with |VDS| = 50 mV for the linear region and 1.8 V for saturation. The pfet voltages are negative with respect to its source, and every table gives magnitudes. One deck (template `etlow/decks/vth.sp`) holds both sweeps of one device at one process corner and temperature.
 
-`etlow vth` wrote these figures with ngspice-45 (commit 74e520e, with uncommitted changes to etlow/).
+`etlow vth` wrote these figures with ngspice-45 (commit 10ab2ef).
 
 ## Supply points
 
