@@ -182,6 +182,10 @@ class Point:
     charge: bool = False
     resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
 
+    def __str__(self) -> str:
+        return (f"{self.arc.key}, output {self.edge}, slew {self.slew * 1e12:.4g} ps, "
+                f"load {self.load * 1e15:.4g} fF")
+
 
 def ramp(slew: float) -> tuple[float, float]:
     full = slew / 0.6

@@ -276,7 +276,6 @@ def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda poi
         for index, _ in failed:
             points[index] = replace(points[index], stop=points[index].stop * STOP_GROWTH)
         todo = [index for index, _ in failed]
-    raise AssertionError("unreachable")
 
 
 # CONVERGENCE
