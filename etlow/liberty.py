@@ -81,6 +81,11 @@ def evaluate(function: str, inputs: dict) -> int:
         raise CharacterisationError(str(error)) from None
 
 
+def when_of(levels) -> str:
+    """A Liberty condition of (pin, level) pairs, such as A1&!A2."""
+    return "&".join(name if level else f"!{name}" for name, level in levels)
+
+
 @dataclass(frozen=True)
 class Arc:
     subject: Subject
@@ -90,7 +95,7 @@ class Arc:
 
     @property
     def when(self) -> str:
-        return "&".join(name if level else f"!{name}" for name, level in self.side)
+        return when_of(self.side)
 
     @property
     def sdf_cond(self) -> str:
@@ -377,14 +382,12 @@ def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews:
     loads = tables.geometric_index(MIN_LOAD, arcs[0].subject.max_capacitance, LOAD_POINTS)
     measure = _measure_fn(arcs, condition, guide, leakage)
     grid = tables.refine(tables.Grid(list(slews), loads, measure, gated), MAX_ADDED)
-    final = grid.tables()
     points = tables.unseen_points(grid.xs, grid.ys)
-    checked = {name: table for name, table in final.items() if gated(name)}
-    worst = tables.unseen_worst(grid.xs, grid.ys, checked, points, measure(points))
+    worst = tables.unseen_worst(grid.xs, grid.ys, grid.gated_tables(), points, measure(points))
     misses = convergence_check(arcs, condition, guide, grid)
     if misses:
         raise spice.SpiceError(f"{condition.name}: not converged at {misses[0]}")
-    return PinResult(arcs, grid, final, worst)
+    return PinResult(arcs, grid, grid.tables(), worst)
 
 
 def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
@@ -492,11 +495,11 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
     guide, slews = pilot(arcs, condition)
     static = leakage(subjects, condition)
+    groups = list(pins_of(arcs).values())
     # every input refines its own grid, so the inputs run side by side and keep the cores busy
-    with ThreadPoolExecutor(max_workers=len(pins_of(arcs))) as pool:
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
         results = list(pool.map(lambda states: characterise_pin(states, condition, guide, slews,
-                                                                static[states[0].subject.name]),
-                                pins_of(arcs).values()))
+                                                                static[states[0].subject.name]), groups))
     capacitance = pin_capacitance(arcs, condition, guide, slews[len(slews) // 2])
 
     views, left_out = [], {}
@@ -508,8 +511,7 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
             left_out[subject.name] = (f"unseen-point error {worst.error_pct:+.1f}% ({worst.name} at slew "
                                       f"{worst.x * 1e12:.4g} ps, load {worst.y * 1e15:.4g} fF)")
             continue
-        views.append(_view(subject, own, capacitance, slews,
-                           static[subject.name]))
+        views.append(_view(subject, own, capacitance, slews, static[subject.name]))
     header = libfile.read_header()
     libfile.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
                   slews, views, generator, header)
@@ -580,8 +582,7 @@ def _view(subject: Subject, results: list[PinResult], capacitance: dict, slews: 
         powers += found[1]
     pins.append(libfile.Pin(subject.output, "output", max_transition=max(slews), function=subject.function,
                             max_capacitance=subject.max_capacitance, timings=timings, powers=powers))
-    states = [("&".join(name if level else f"!{name}" for name, level in vector), power)
-              for vector, power in static.items()]
+    states = [(when_of(vector), power) for vector, power in static.items()]
     return libfile.CellView(subject.name, subject.area, pins, states)
 
 
