@@ -6,7 +6,8 @@ ngspice and writes Liberty for OpenSTA and Yosys. Before the first stage was
 built, the plan (etlow architecture) was examined for faults in normal
 operation, at its limits and mode changes, and in its budgets. Twelve distinct
 faults were found and the plan was changed to fix each one (Design review of
-the etlow plan). We keep our own record of them here, with the test or CI step
+the etlow plan). A second round after the first landing added five more
+(DR13 to DR17). We keep our own record of them here, with the test or CI step
 that covers each fix.
 
 The project is built in stages. Built so far:
@@ -17,7 +18,11 @@ The project is built in stages. Built so far:
   internal power, index refinement and the unseen-point gate;
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
-- slow and fast libraries of each supply point (``--corner slow|fast``);
+- slow and fast libraries of each supply point at -40 and 125 C
+  (``--corner slow|fast``), twelve in all;
+- the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
+  are equal copies of the locked specification and are included by the two
+  configurations;
 - CI, which regenerates the typical and twins libraries into ``build/lib``
   for their ``[[rebuilt]]`` pairs.
 
@@ -85,7 +90,7 @@ Findings
      - A cell is written whole or left out whole at each supply. A cell left
        out is listed as ``etlow:liberty:CELL/CORNER/present`` with its
        measured error.
-     - Built. ``tests/test_liberty.py::test_every_input_has_arc``.
+     - Built. ``tests/test_characterise.py::test_every_input_has_arc``.
    * - DR5
      - The pending list accepted accuracy misses, so a 12 % path error would
        have become a printed row instead of a failure.
@@ -111,7 +116,7 @@ Findings
        libraries would not fit as well, so they are regenerated outside CI,
        judged by the sign-off tool's reruns on every landing, and held to
        their committed unseen-point summaries by
-       ``tests/test_liberty.py::test_committed_libraries_pass_the_unseen_gate``.
+       ``tests/test_characterise.py::test_committed_libraries_pass_the_unseen_gate``.
        The sample library takes over when LVF (``plan:lvf``) no longer fits.
    * - DR7
      - Refinement looked only at the edge midpoints of a grid cell. A table
@@ -183,6 +188,60 @@ Findings
        the corner test with near-equal delays in both orders with the corner
        search.
 
+   * - DR13
+     - Regenerating the LVF of the three typical libraries in CI needs about
+       68 CPU minutes a supply, so CI would take over two hours on 2 cores.
+       Without LVF the rebuilt files differ from the committed ones and
+       ``[[rebuilt]]`` fails on every landing.
+     - serious
+     - CI regenerates NLDM afresh and the LVF of one fixed cell. Every other
+       LVF entry is taken from the committed library only while its recorded
+       digests match, and is compared with committed sampler and reference
+       sigmas.
+     - Not built: ``plan:lvf``. The test that a changed digest refuses the
+       committed LVF comes with it.
+   * - DR14
+     - A slow or fast library at one temperature is optimistic on one edge.
+       ``etlow_inv_1`` at ss, 1.62 V, 0.5 ns input slew and 20 fF, run with
+       ``etlow.characterise.run_points``: the output falls in 276.6 ps at
+       -40 C and 298.9 ps at 125 C, and rises in 307.0 ps at -40 C and
+       177.7 ps at 125 C. A library at 125 C alone was 42 % optimistic on
+       the rising output.
+     - serious
+     - ``--corner slow|fast`` writes each corner at both -40 and 125 C,
+       twelve corner libraries in all, and every one is locked in
+       ``signoff/etlow.limits.toml``. The choice of one temperature by pilot
+       runs is gone.
+     - ``signoff run signoff/etlow.toml`` on the fifteen corners.
+       ``etlow report`` lists the worst temperature of every arc in
+       ``reports/cells.md``. The bracket table of the factorial search stands
+       under ``plan:corners_factorial``.
+   * - DR15
+     - At ss, -40 C and 0.72 V mismatch gives σ/μ of 24 %, skewness 1.4 and
+       a bootstrap standard error of sigma of 8.9 % at 200 samples, so cells
+       would drop out of the slow library at random.
+     - serious
+     - The reference's own bootstrap standard error of sigma is checked per
+       arc, and where it exceeds 5 % the reference and the library's sampler
+       grow by count (200, 400, 800) until it does not.
+     - Not built: ``plan:lvf``, ``plan:boot``.
+   * - DR16
+     - One ``[models] waveform`` serves a whole sign-off configuration, while
+       a real driver's edge changes shape with supply, and a later change of
+       the deck template makes every LVF reference stale.
+     - serious
+     - The timed-path step settles the input waveform before any LVF
+       reference is run.
+     - Not built: ``plan:timed_paths``.
+   * - DR17
+     - At ``nom`` a sigma of about 1 ps sits under the 1 ps floor, so a
+       sigma written into the wrong arc or a table of zeros would pass.
+     - moderate
+     - A round-trip test writes distinct known values per cell, arc, side
+       state, edge and index and reads them back exactly, and every LVF entry
+       is compared with the committed sampler sigmas.
+     - Not built: ``plan:lvf``.
+
 Keys refused on the pending list
 --------------------------------
 
@@ -226,7 +285,8 @@ run at one point where a run could show it.
      - Covered by
    * - 1
      - Libraries exist at tt and 25 C only. The pilot runs of
-       ``etlow_inv_1`` (``liberty.pilot`` at commit 32eee32, 1 ps input,
+       ``etlow_inv_1`` (``liberty.pilot`` at commit 32eee32, now
+       ``characterise.pilot``, 1 ps input,
        0.5 fF and 20 fF) gave a rising output
        delay of 111 ps and 851 ps at ``tt_025C_0v80``, and 14.1 ns and 123 ns
        at ``ss_n40C_0v72``. The falling output went from 116 ps and 718 ps to
@@ -235,10 +295,9 @@ run at one point where a run could show it.
        well above 0.72 V.
      - Holds. Fixed for NLDM, and LVF is not built yet.
      - ``etlow lib --supply NAME --corner slow|fast`` writes ss at 10 % below
-       and ff at 10 % above each supply point, at the end of the temperature
-       range that the pilot runs find slowest or fastest, with the same
-       refinement and unseen-point gate. ``signoff/etlow.toml`` judges all
-       nine libraries. The check of the picked corners against the factorial
+       and ff at 10 % above each supply point, at both -40 and 125 C (DR14),
+       with the same refinement and unseen-point gate.
+       ``signoff/etlow.toml`` judges all fifteen libraries. The check of the picked corners against the factorial
        search stands under ``plan:corners_factorial``, and LVF at the
        corners under ``plan:lvf``.
    * - 2
@@ -251,7 +310,7 @@ run at one point where a run could show it.
      - S is written as a ``positive_unate`` group ``when "!A0&A1"`` and a
        ``negative_unate`` group ``when "A0&!A1"``, each with its own tables
        and gated at unseen points, plus one default group of each sense. No
-       merged group is written. ``tests/test_liberty.py::test_arcs_of_mux_select_split_by_sense``
+       merged group is written. ``tests/test_characterise.py::test_arcs_of_mux_select_split_by_sense``
        and ``signoff run signoff/etlow.toml`` (arcs).
    * - 3
      - A single 200-sample reference cannot rank the samplers. Read against

@@ -1,10 +1,3 @@
-"""The six etlow cells: sizing table, netlists, functional models and the on-current balance.
-
-Widths are sized at 0.80 V, tt, 25 C so that the worst pull-up and the worst pull-down network
-of every stage carry about the same on-current (Liu, Pineda de Gyvez and Ashouei, 2013).
-The currents come from ngspice runs of the cell netlists through etlow/decks/onstate.sp.
-"""
-
 import itertools
 import math
 import subprocess
@@ -27,7 +20,9 @@ L_PFET = 0.15              # um, the long PMOS barely pulls up near threshold
 W_MIN = 0.42               # um
 GRID = 0.05                # um, sizes are multiples of this
 
-# sizing point
+# SIZING POINT
+# Widths balance the worst pull-up against the worst pull-down on-current at this point, after
+# Liu, Pineda de Gyvez and Ashouei, "Sub-Threshold Standard Cell Sizing Methodology and Library Comparison".
 SIZING_VDD = 0.80          # V, the provisional near supply
 SIZING_PROCESS = "tt"
 SIZING_TEMP = 25           # C
@@ -607,62 +602,6 @@ def logic_misses(cell: Cell, vecs: list[dict], values: dict, vdd: float = SIZING
     return misses
 
 
-# VIEWS
-
-def verilog(cell: Cell, delays: dict | None = None) -> str:
-    """The functional model; delays maps each input to (rise, fall) in ns for its specify path."""
-    expression = cell.function.replace("!", "~")
-    ports = [cell.output] + list(cell.inputs)
-    power = ["VPWR", "VGND", "VPB", "VNB"]
-    lines = [
-        f"// {COMMAND} wrote this file: functional model of {cell.name}",
-        "`timescale 1ns / 1ps",
-        "`default_nettype none",
-        "",
-        "`celldefine",
-        f"module {cell.name} (",
-        ",\n".join(f"    {port}" for port in ports),
-        "`ifdef USE_POWER_PINS",
-        "    ,",
-        ",\n".join(f"    {pin}" for pin in power),
-        "`endif",
-        ");",
-        f"    output {cell.output};",
-    ]
-    lines += [f"    input  {pin};" for pin in cell.inputs]
-    lines += ["`ifdef USE_POWER_PINS"] + [f"    input  {pin};" for pin in power] + ["`endif", ""]
-    lines.append(f"    assign {cell.output} = {expression};")
-    if delays:
-        lines += ["", "    specify"]
-        for pin in cell.inputs:
-            rise, fall = delays[pin]
-            lines.append(f"        ({pin} => {cell.output}) = ({rise:.4g}:{rise:.4g}:{rise:.4g}, "
-                         f"{fall:.4g}:{fall:.4g}:{fall:.4g});")
-        lines.append("    endspecify")
-    lines += ["endmodule", "`endcelldefine", "", "`default_nettype wire", ""]
-    return "\n".join(lines)
-
-
-def write_views(root=".") -> list[Path]:
-    from . import liberty
-    root = Path(root)
-    written = []
-    timing = liberty.near_library(root)
-    for folder in ("netlists", "verilog"):
-        (root / folder).mkdir(parents=True, exist_ok=True)
-    for c in CELLS.values():
-        spice_path = root / "netlists" / f"{c.name}.spice"
-        spice_path.write_text(f"* {COMMAND} wrote this file: {c.name}, function {c.function}, "
-                              f"twin {c.twin}\n{c.netlist()}")
-        verilog_path = root / "verilog" / f"{c.name}.v"
-        delays = liberty.verilog_delays(timing, c.name) if timing.is_file() else None
-        if delays is None:
-            print(f"{COMMAND}: {c.name} gets no specify delays, because {timing} does not hold it")
-        verilog_path.write_text(verilog(c, delays))
-        written += [spice_path, verilog_path]
-    return written
-
-
 def _commit(root: Path) -> str:
     def git(*args):
         return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
@@ -700,18 +639,3 @@ def report(balances: list[Balance], root=".") -> str:
     misses = balance_misses(balances)
     lines += ["", "Outside the bound: " + ("; ".join(misses) if misses else "none") + "."]
     return "\n".join(lines) + "\n"
-
-
-def build(root=".") -> list[Path]:
-    """Writes the netlists and Verilog models, measures the on-currents and writes reports/sizing.md."""
-    root = Path(root)
-    written = write_views(root)
-    balances = onstate_currents()
-    (root / "reports").mkdir(parents=True, exist_ok=True)
-    path = root / "reports" / "sizing.md"
-    path.write_text(report(balances, root))
-    written.append(path)
-    misses = balance_misses(balances)
-    if misses:
-        raise CellError("on-currents out of balance (reports/sizing.md): " + "; ".join(misses))
-    return written

@@ -1,15 +1,15 @@
 import argparse
 import sys
 
-from . import kit, libfile, spice
-from .liberty import CharacterisationError
+from . import kit, liberty, spice
+from .characterise import CharacterisationError
 from .report import ReportError
 
 
 def _cells(args) -> int:
-    from . import cells
+    from . import views
     if args.action == "build":
-        cells.build()
+        views.build()
     return 0
 
 
@@ -24,8 +24,8 @@ def _report(args) -> int:
 
 
 def _lib(args) -> int:
-    from . import liberty
-    return liberty.command(args)
+    from . import characterise
+    return characterise.command(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -46,7 +46,7 @@ def parser() -> argparse.ArgumentParser:
     which.add_argument("--supply", choices=["nom", "mid", "near"], help="supply point of etlow/supplies.toml")
     which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
     lib.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical",
-                     help="tt at 25 C, or the slow or fast corner of the supply's 10 %% band")
+                     help="tt at 25 C, or the slow or fast corner of the supply's 10 %% band at -40 and at 125 C")
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)
@@ -61,7 +61,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError, CharacterisationError, libfile.LibertyError, ReportError, OSError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, liberty.LibertyError, ReportError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

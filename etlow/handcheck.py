@@ -3,7 +3,7 @@
 import math
 
 from . import kit, spice
-from .liberty import (LEAKAGE_GMIN, MIN_LOAD, CharacterisationError, cell_values, Condition, Subject, arcs_of, leakage,
+from .characterise import (LEAKAGE_GMIN, MIN_LOAD, CharacterisationError, cell_values, Condition, Subject, arcs_of, leakage,
                       pilot, pin_capacitance, run_points)
 
 LIMIT_PCT = 10.0

@@ -1,463 +1,297 @@
-"""Characterisation of combinational cells into NLDM Liberty."""
-
-import itertools
-import re
-from concurrent.futures import ThreadPoolExecutor
-import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
-from . import kit, libfile, spice, tables
+from . import kit
 
-SUPPLIES = Path(__file__).parent / "supplies.toml"
-MIN_LOAD = 0.5e-15
-SLEW_POINTS = 7
-LOAD_POINTS = 7
-MAX_ADDED = 10
-PILOT_SLEW = 5e-12      # s; a 1 ps ramp stops ngspice with "timestep too small" at ff, 125 C, 1.98 V
-PER_DECK = 24
-LEAKAGE_GMIN = 1e-15      # S; the default 1e-12 adds pA to every node, as much as the leakage itself
-FIGURES = ("delay", "slew")
-TABLE_NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
-               ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
-LIBRARY_CELLS = ["etlow_inv_1", "etlow_inv_4", "etlow_buf_1", "etlow_nand2_1", "etlow_nor3_1", "etlow_a21oi_1",
-                 "etlow_mux2_1"]
-TWIN_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_1",
-              "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__a21oi_1",
-              "sky130_fd_sc_hd__mux2_1"]
+# attributes whose values the written header takes from the kit's typical library
+HEADER_ATTRIBUTES = [
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+COMPLEX_ATTRIBUTES = ["capacitive_load_unit"]
+TIME_SCALE = 1e9          # seconds to ns
+CAP_SCALE = 1e12          # farads to pF
+ENERGY_SCALE = 1e12       # joules to pF V^2
+POWER_SCALE = 1e9         # watts to nW
+UNITS = {"time_unit": '"1ns"', "voltage_unit": '"1V"', "leakage_power_unit": '"1nW"'}
 
 
-class CharacterisationError(Exception):
+class LibertyError(Exception):
     pass
 
 
-# CONDITIONS
-
-@dataclass(frozen=True)
-class Condition:
-    process: str
-    temp: float
-    vdd: float
-
-    @property
-    def name(self) -> str:
-        return corner_name(self.process, self.temp, self.vdd)
+def header_text(path) -> str:
+    text = open(path).read()
+    end = text.find("\n    cell (")
+    if end < 0:
+        end = text.find("cell (")
+    if end < 0:
+        raise LibertyError(f"{path} holds no cell, so its header cannot be cut out")
+    return text[:end] + "\n}\n"
 
 
-corner_name = kit.corner_name
-
-
-def supplies(path=SUPPLIES) -> dict:
-    with open(path, "rb") as source:
-        data = tomllib.load(source)
-    return {name: float(entry["vdd"]) for name, entry in data["supply"].items()}
-
-
-# SUBJECTS AND ARCS
-
-@dataclass(frozen=True)
-class Subject:
-    name: str
-    inputs: tuple
-    output: str
-    function: str
-    netlist: str
-    area: float
-    max_capacitance: float
-
-    @property
-    def ports(self) -> tuple:
-        return self.inputs + ("VGND", "VNB", "VPB", "VPWR", self.output)
-
-
-def evaluate(function: str, inputs: dict) -> int:
-    from . import cells
+def read_header(path=None) -> dict:
+    """The header attributes of a Liberty file, as written there (strings keep their quotes)."""
+    path = path or kit.twin_liberty()
     try:
-        return cells.function_value(function, inputs)
-    except cells.CellError as error:
-        raise CharacterisationError(str(error)) from None
+        library = parse_liberty(header_text(path))
+    except Exception as error:
+        raise LibertyError(f"cannot parse the header of {path}: {error}") from None
+    found = {}
+    for name in HEADER_ATTRIBUTES:
+        value = library.get(name)
+        if value is None:
+            raise LibertyError(f"{path} has no {name}")
+        found[name] = value
+    for name in COMPLEX_ATTRIBUTES:
+        values = library.get(name)
+        if values is None:
+            raise LibertyError(f"{path} has no {name}")
+        found[name] = values
+    return found
 
 
-def when_of(levels) -> str:
-    """A Liberty condition of (pin, level) pairs, such as A1&!A2."""
-    return "&".join(name if level else f"!{name}" for name, level in levels)
+def check_units(header: dict):
+    """The writer scales to ns, pF, V and nW, so a header in other units is refused."""
+    for name, unit in UNITS.items():
+        if str(header[name]) != unit:
+            raise LibertyError(f"the header's {name} is {header[name]}, and the writer needs {unit}")
+    scale, unit = header["capacitive_load_unit"]
+    if float(scale) != 1.0 or str(unit).strip('"').lower() != "pf":
+        raise LibertyError(f"the header's capacitive_load_unit is {scale}, {unit}, and the writer needs 1, pf")
 
 
-@dataclass(frozen=True)
-class Arc:
-    subject: Subject
-    pin: str
-    side: tuple               # (pin, level) pairs of the other inputs
+def _attribute(value) -> str:
+    if isinstance(value, float):
+        return number(value)
+    return str(value)
+
+
+def number(value: float) -> str:
+    text = np.format_float_positional(float(value), precision=6, unique=False, fractional=False, trim="-")
+    return text.rstrip(".") if "." in text else text
+
+
+def row(values, scale=1.0) -> str:
+    return ", ".join(number(value * scale) for value in values)
+
+
+# WRITER
+
+@dataclass
+class Table:
+    name: str                     # cell_rise, cell_fall, rise_transition, fall_transition
+    slews: list                   # s
+    loads: list                   # F
+    values: np.ndarray            # s
+
+
+@dataclass
+class Timing:
+    related_pin: str
     sense: str
-
-    @property
-    def when(self) -> str:
-        return when_of(self.side)
-
-    @property
-    def sdf_cond(self) -> str:
-        return " && ".join(f"{name} == 1'b{level}" for name, level in self.side)
-
-    @property
-    def key(self) -> str:
-        return f"{self.subject.name}/{self.pin}" + (f"/{self.when}" if self.side else "")
-
-    def input_edge(self, output_edge: str) -> str:
-        if self.sense == "positive_unate":
-            return output_edge
-        return "fall" if output_edge == "rise" else "rise"
-
-    def vector(self, input_level: int) -> tuple:
-        levels = dict(self.side)
-        levels[self.pin] = input_level
-        return tuple((name, levels[name]) for name in self.subject.inputs)
+    tables: list
+    when: str = ""
+    sdf_cond: str = ""
 
 
-def arcs_of(subject: Subject) -> list[Arc]:
-    """One arc for each input and each state of the other inputs in which it switches the output."""
-    found = []
-    for pin in subject.inputs:
-        others = [name for name in subject.inputs if name != pin]
-        states = []
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
-            low = evaluate(subject.function, {**side, pin: 0})
-            high = evaluate(subject.function, {**side, pin: 1})
-            if low != high:
-                states.append(Arc(subject, pin, tuple(side.items()), "positive_unate" if high else "negative_unate"))
-        if not states:
-            raise CharacterisationError(f"{subject.name}: input {pin} never changes the output")
-        found += states
-    return found
+@dataclass
+class InternalPower:
+    related_pin: str
+    tables: list                  # rise_power and fall_power, values in J
+    when: str = ""
 
 
-def pins_of(arcs: list[Arc]) -> dict:
-    grouped = {}
-    for arc in arcs:
-        grouped.setdefault((arc.subject.name, arc.pin), []).append(arc)
-    return grouped
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    capacitance: float = 0.0
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    max_transition: float = 0.0
+    function: str = ""
+    max_capacitance: float = 0.0
+    timings: list = field(default_factory=list)
+    powers: list = field(default_factory=list)
 
 
-def own_subjects(names) -> list[Subject]:
-    from . import cells
-    chosen = []
-    for name in names:
-        cell = cells.CELLS[name]
-        chosen.append(Subject(cell.name, tuple(cell.inputs), cell.output, cell.function,
-                              cell.netlist(), cell.area, cell.max_capacitance))
-    return chosen
+@dataclass
+class CellView:
+    name: str
+    area: float
+    pins: list
+    leakage: list = field(default_factory=list)       # (when, W) for every input state
 
 
-def twin_subjects(names, kit_name="sky130") -> list[Subject]:
-    from . import cells
-    by_twin = {cell.twin: cell for cell in cells.CELLS.values()}
-    chosen = []
-    for name in names:
-        own = by_twin[name]
-        netlist = kit.twin_netlist(name, kit_name)
-        ports = netlist.split("\n", 1)[0].split()[2:]
-        expected = list(own.inputs) + ["VGND", "VNB", "VPB", "VPWR", own.output]
-        if ports != expected:
-            raise CharacterisationError(f"{name}: the kit orders its ports {ports}, not {expected}")
-        chosen.append(Subject(name, tuple(own.inputs), own.output, own.function, netlist,
-                              twin_area(name, kit_name), own.max_capacitance))
-    return chosen
+def template_name(table: Table) -> str:
+    kind = "energy" if table.name.endswith("_power") else "delay"
+    return f"{kind}_template_{len(table.slews)}x{len(table.loads)}"
 
 
-def twin_area(name: str, kit_name="sky130") -> float:
-    lef = kit.kit_root(kit_name) / "libs.ref" / kit.TWIN_LIBRARY / "lef" / f"{kit.TWIN_LIBRARY}.lef"
-    match = re.search(rf"MACRO {re.escape(name)}\n.*?SIZE ([\d.]+) BY ([\d.]+)", lef.read_text(), re.DOTALL)
-    if not match:
-        raise CharacterisationError(f"{lef} has no size for {name}")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+def write(path, library: str, corner: str, process: float, vdd: float, temp: float,
+          driver_slews: list, cells: list, generator: str, header: dict):
+    check_units(header)
+    lines = [f"/* Written by {generator}. */", f'library ("{library}") {{', '    technology (cmos);']
+    for name in HEADER_ATTRIBUTES:
+        lines.append(f"    {name} : {_attribute(header[name])};")
+    scale, unit = header["capacitive_load_unit"]
+    lines.append(f"    capacitive_load_unit ({number(scale)}, {unit});")
+    lines += [
+        f"    nom_process : {number(process)};",
+        f"    nom_voltage : {number(vdd)};",
+        f"    nom_temperature : {number(temp)};",
+        f'    operating_conditions ("{corner}") {{',
+        f"        process : {number(process)};",
+        f"        voltage : {number(vdd)};",
+        f"        temperature : {number(temp)};",
+        "        tree_type : balanced_tree;",
+        "    }",
+        f'    default_operating_conditions : "{corner}";',
+        f'    voltage_map ("VPWR", {number(vdd)});',
+        '    voltage_map ("VGND", 0);',
+        f'    voltage_map ("VPB", {number(vdd)});',
+        '    voltage_map ("VNB", 0);',
+        f"    default_max_transition : {number(max(driver_slews) * TIME_SCALE)};",
+    ]
 
+    # DRIVER WAVEFORM
+    # a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6
+    lines += [
+        '    lu_table_template ("driver_waveform_template") {',
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : normalized_voltage;",
+        '        index_1 ("1, 2");',
+        '        index_2 ("1, 2");',
+        "    }",
+        '    normalized_driver_waveform ("driver_waveform_template") {',
+        f'        index_1 ("{row(driver_slews, TIME_SCALE)}");',
+        '        index_2 ("0, 0.5, 1");',
+        "        values ( \\",
+    ]
+    waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
+    lines.append(", \\\n".join(waveform) + ");")
+    lines.append("    }")
 
-# DECKS
-
-@dataclass(frozen=True)
-class Point:
-    arc: Arc
-    slew: float          # input 20 to 80 % time, s
-    load: float          # F
-    edge: str            # output edge
-    stop: float          # s
-    charge: bool = False
-    resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
-
-    def __str__(self) -> str:
-        return (f"{self.arc.key}, output {self.edge}, slew {self.slew * 1e12:.4g} ps, "
-                f"load {self.load * 1e15:.4g} fF")
-
-
-def ramp(slew: float) -> tuple[float, float]:
-    full = slew / 0.6
-    start = 10e-12 + 0.1 * full
-    return start, start + full
-
-
-def _steps(points: list[Point], vdd: float, step_scale: float) -> tuple[list[str], list[str]]:
-    lines, measures = [], []
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    for j, point in enumerate(points):
-        arc = point.arc
-        in_edge = arc.input_edge(point.edge)
-        first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        start, end = ramp(point.slew)
-        source = f"vin_{arc.pin.lower()}"
-        # a slow input ramp sets a long stop time, while the restored output can still switch sharply
-        step = min(point.stop / 400, point.resolve / 25 if point.resolve else point.stop) * step_scale
+    # TEMPLATES
+    shapes = sorted({template_name(table): (len(table.slews), len(table.loads))
+                     for cell in cells for pin in cell.pins for group in pin.timings + pin.powers
+                     for table in group.tables}.items())
+    for name, (rows, columns) in shapes:
+        energy = name.startswith("energy")
         lines += [
-            f"alter @{source}[pwl] = [ 0 {first} {spice.spice_number(start)} {first} "
-            f"{spice.spice_number(end)} {last} 1 {last} ]",
-            f"alter cload = {spice.spice_number(point.load)}",
-            f"tran {spice.spice_number(step / 4)} {spice.spice_number(point.stop)} 0 {spice.spice_number(step)}",
+            f'    {"power_lut_template" if energy else "lu_table_template"} ("{name}") {{',
+            f"        variable_1 : {'input_transition_time' if energy else 'input_net_transition'};",
+            "        variable_2 : total_output_net_capacitance;",
+            f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+            f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+            "    }",
         ]
-        if point.charge:
-            lines.append(f"meas tran m{j}_charge integ i({source}) from={spice.spice_number(start)} "
-                         f"to={spice.spice_number(point.stop)}")
-            measures.append(f"m{j}_charge")
+
+    for cell in cells:
+        lines += _cell(cell)
+    lines.append("}")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def _cell(cell: CellView) -> list[str]:
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
+    for when, power in cell.leakage:
+        lines += ["        leakage_power () {", f"            value : {number(power * POWER_SCALE)};",
+                  f'            when : "{when}";', "        }"]
+    if cell.leakage:
+        mean = sum(power for _, power in cell.leakage) / len(cell.leakage)
+        lines.append(f"        cell_leakage_power : {number(mean * POWER_SCALE)};")
+    for name, kind, bias in [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                             ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]:
+        lines.append(f'        pg_pin ("{name}") {{')
+        lines.append(f"            pg_type : {kind};")
+        lines.append(f'            voltage_name : "{name}";')
+        if bias:
+            lines.append(f'            related_bias_pin : "{bias}";')
         else:
-            out = arc.subject.output
-            first_level, second_level = (low, high) if point.edge == "rise" else (high, low)
-            lines += [
-                f"meas tran m{j}_delay trig v({arc.pin}) val={half} {in_edge}=1 "
-                f"targ v({out}) val={half} {point.edge}=1",
-                f"meas tran m{j}_slew trig v({out}) val={first_level:.6g} {point.edge}=1 "
-                f"targ v({out}) val={second_level:.6g} {point.edge}=1",
-            ]
-            window = f"from={spice.spice_number(start)} to={spice.spice_number(point.stop)}"
-            lines += [f"meas tran m{j}_qpwr integ i(vvpwr) {window}", f"meas tran m{j}_qpb integ i(vvpb) {window}"]
-            measures += [f"m{j}_delay", f"m{j}_slew", f"m{j}_qpwr", f"m{j}_qpb"]
-        lines.append("destroy all")
-    return lines, measures
+            lines.append("            physical_connection : device_layer;")
+        lines.append("        }")
+    for pin in cell.pins:
+        lines.append(f'        pin ("{pin.name}") {{')
+        lines.append(f"            direction : {pin.direction};")
+        lines.append('            related_power_pin : "VPWR";')
+        lines.append('            related_ground_pin : "VGND";')
+        if pin.direction == "input":
+            lines.append(f"            capacitance : {number(pin.capacitance * CAP_SCALE)};")
+            lines.append(f"            rise_capacitance : {number(pin.rise_capacitance * CAP_SCALE)};")
+            lines.append(f"            fall_capacitance : {number(pin.fall_capacitance * CAP_SCALE)};")
+            lines.append(f"            max_transition : {number(pin.max_transition * TIME_SCALE)};")
+        else:
+            lines.append(f'            function : "{pin.function}";')
+            lines.append(f"            max_capacitance : {number(pin.max_capacitance * CAP_SCALE)};")
+            lines.append(f"            max_transition : {number(pin.max_transition * TIME_SCALE)};")
+            for timing in pin.timings:
+                lines += _timing(timing)
+            for power in pin.powers:
+                lines += _power(power)
+        lines.append("        }")
+    lines.append("    }")
+    return lines
 
 
-def cell_values(subject: Subject, condition: Condition, options: str = spice.OPTIONS) -> dict:
-    """The placeholders that every deck of one cell at one condition fills alike."""
-    return {
-        "cell": subject.name,
-        "corner": condition.name,
-        "models": kit.model_block(condition.process),
-        "temp": spice.spice_number(condition.temp),
-        "options": options,
-        "netlist": subject.netlist.strip(),
-        "ports": " ".join(subject.ports),
-        "vdd": spice.spice_number(condition.vdd),
-        "output": subject.output,
-    }
+def _timing(timing: Timing) -> list[str]:
+    lines = ["            timing () {",
+             f'                related_pin : "{timing.related_pin}";',
+             f"                timing_sense : {timing.sense};",
+             "                timing_type : combinational;"]
+    if timing.when:
+        lines += [f'                when : "{timing.when}";', f'                sdf_cond : "{timing.sdf_cond}";']
+    lines += _tables(timing.tables, TIME_SCALE)
+    lines.append("            }")
+    return lines
 
 
-def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = False) -> spice.Deck:
-    """One deck for points of one arc; fine=True halves the maximum step and sets reltol=1e-4."""
-    arc = points[0].arc
-    subject = arc.subject
-    vdd = condition.vdd
-    steps, measures = _steps(points, vdd, 0.5 if fine else 1.0)
-    inputs = [f"vin_{arc.pin.lower()} {arc.pin} 0 pwl(0 0 1 0)"]
-    inputs += [f"vside_{pin.lower()} {pin} 0 {vdd if level else 0}" for pin, level in arc.side]
-    values = cell_values(subject, condition, spice.FINE_OPTIONS if fine else spice.OPTIONS)
-    values.update(what=f"{arc.pin} to {subject.output}, {len(points)} points", inputs="\n".join(inputs),
-                  steps="\n".join(steps))
-    name = f"{subject.name}/{arc.pin}/{condition.name}/{tag}"
-    text = spice.render(spice.template("arc.sp"), values, name)
-    return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures))
+def _power(power: InternalPower) -> list[str]:
+    lines = ["            internal_power () {", f'                related_pin : "{power.related_pin}";']
+    if power.when:
+        lines.append(f'                when : "{power.when}";')
+    lines += _tables(power.tables, ENERGY_SCALE)
+    lines.append("            }")
+    return lines
 
 
-def run_points(points: list[Point], condition: Condition, fine: bool = False) -> list[dict]:
-    return spice.measure_points(points, lambda chunk, tag: arc_deck(chunk, condition, tag, fine),
-                                per_deck=PER_DECK, group=lambda point: point.arc.key)
+def _tables(tables: list, scale: float) -> list[str]:
+    lines = []
+    for table in tables:
+        lines.append(f'                {table.name} ("{template_name(table)}") {{')
+        lines.append(f'                    index_1 ("{row(table.slews, TIME_SCALE)}");')
+        lines.append(f'                    index_2 ("{row(table.loads, CAP_SCALE)}");')
+        body = [f'                        "{row(values, scale)}"' for values in table.values]
+        lines.append("                    values ( \\\n" + ", \\\n".join(body) + ");")
+        lines.append("                }")
+    return lines
 
 
-# STOP TIME
-
-def first_stop(vdd: float, load: float) -> float:
-    """A first guess of the stop time, before any run of the cell; a short guess only costs a growth."""
-    return 200e-12 * (1 + load / 5e-15) * (1.8 / vdd) ** 3
-
-
-@dataclass
-class Pilot:
-    """Delay and output slew at the smallest and the largest load, per arc and output edge."""
-    response: dict = field(default_factory=dict)    # (arc key, edge) -> [(load, delay, slew), (load, delay, slew)]
-
-    def _at(self, arc: Arc, edge: str, load: float) -> tuple[float, float]:
-        (low_load, *low), (high_load, *high) = self.response[(arc.key, edge)]
-        fraction = (load - low_load) / (high_load - low_load)
-        return tuple(a + fraction * (b - a) for a, b in zip(low, high))
-
-    def stop(self, arc: Arc, edge: str, slew: float, load: float) -> float:
-        delay, output = self._at(arc, edge, load)
-        start, end = ramp(slew)
-        return end + 0.5 * (end - start) + 3 * max(delay + output, 1e-12)
-
-    def point(self, arc: Arc, slew: float, load: float, edge: str, charge: bool = False) -> "Point":
-        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self._at(arc, edge, load)[1])
-
-
-def pilot(arcs: list[Arc], condition: Condition) -> tuple[Pilot, list[float]]:
-    """Fast-input runs at both ends of each load range; they set stop times and the slew index."""
-    points = [Point(arc, PILOT_SLEW, load, edge, first_stop(condition.vdd, load))
-              for arc in arcs for load in (MIN_LOAD, arc.subject.max_capacitance) for edge in ("rise", "fall")]
-    results = run_points(points, condition)
-    found = Pilot()
-    for point, values in zip(points, results):
-        key = (point.arc.key, point.edge)
-        found.response.setdefault(key, []).append((point.load, values["delay"], values["slew"]))
-    slowest = max(values["slew"] for point, values in zip(points, results) if point.load != MIN_LOAD)
-    fastest = min(values["slew"] for point, values in zip(points, results) if point.load == MIN_LOAD)
-    return found, tables.geometric_index(tables.round_down(fastest), tables.round_up(slowest), SLEW_POINTS)
-
-
-# CHARACTERISATION
-
-@dataclass
-class PinResult:
-    arcs: list               # the side states of one input, in order
-    grid: tables.Grid
-    tables: dict             # "k_edge_figure" -> array, k the state's place in arcs
-    worst: dict              # gated figure name -> tables.Worst at unseen points
-
-    @property
-    def passed(self) -> bool:
-        return all(worst.ratio <= 1 for worst in self.worst.values())
-
-    @property
-    def key(self) -> str:
-        return f"{self.arcs[0].subject.name}/{self.arcs[0].pin}"
-
-
-def gated(name: str) -> bool:
-    return name.endswith(("_delay", "_slew"))
-
-
-def internal_energy(point: "Point", figures: dict, vdd: float, leakage: dict) -> float:
-    """Energy from the supplies less leakage over the window, and less the load's C V^2 when it charges."""
-    supplied = -vdd * (figures["qpwr"] + figures["qpb"])
-    in_edge = point.arc.input_edge(point.edge)
-    before = leakage[point.arc.vector(0 if in_edge == "rise" else 1)]
-    after = leakage[point.arc.vector(1 if in_edge == "rise" else 0)]
-    start, _ = ramp(point.slew)
-    energy = supplied - 0.5 * (before + after) * (point.stop - start)
-    if point.edge == "rise":
-        energy -= point.load * vdd ** 2
-    return energy
-
-
-def _measure_fn(arcs: list[Arc], condition: Condition, guide: Pilot, leakage: dict):
-    def measure(pairs):
-        points = [guide.point(arc, slew, load, edge) for slew, load in pairs for arc in arcs for edge in ("rise", "fall")]
-        results = iter(run_points(points, condition))
-        merged = []
-        for pair_points in (points[i:i + 2 * len(arcs)] for i in range(0, len(points), 2 * len(arcs))):
-            values = {}
-            for point in pair_points:
-                figures = next(results)
-                state = arcs.index(point.arc)
-                values[f"{state}_{point.edge}_delay"] = figures["delay"]
-                values[f"{state}_{point.edge}_slew"] = figures["slew"]
-                values[f"{state}_{point.edge}_energy"] = internal_energy(point, figures, condition.vdd, leakage)
-            merged.append(values)
-        return merged
-    return measure
-
-
-def convergence_check(arcs: list[Arc], condition: Condition, guide: Pilot, grid: tables.Grid) -> list[str]:
-    """The four grid corners of every state and edge again at half the step and reltol=1e-4, against
-    the grid's own values."""
-    pairs = [(grid.xs[0], grid.ys[0]), (grid.xs[0], grid.ys[-1]), (grid.xs[-1], grid.ys[0]), (grid.xs[-1], grid.ys[-1])]
-    points, coarse = [], []
-    for state, arc in enumerate(arcs):
-        for slew, load in pairs:
-            for edge in ("rise", "fall"):
-                points.append(guide.point(arc, slew, load, edge))
-                coarse.append({name: grid.seen[(slew, load)][f"{state}_{edge}_{name}"] for name in FIGURES})
-    fine = [{name: values[name] for name in FIGURES} for values in run_points(points, condition, fine=True)]
-    return spice.convergence_misses(coarse, fine, f"{arcs[0].subject.name}/{arcs[0].pin}")
-
-
-def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews: list, leakage: dict) -> PinResult:
-    loads = tables.geometric_index(MIN_LOAD, arcs[0].subject.max_capacitance, LOAD_POINTS)
-    measure = _measure_fn(arcs, condition, guide, leakage)
-    grid = tables.refine(tables.Grid(list(slews), loads, measure, gated), MAX_ADDED)
-    points = tables.unseen_points(grid.xs, grid.ys)
-    worst = tables.unseen_worst(grid.xs, grid.ys, grid.gated_tables(), points, measure(points))
-    misses = convergence_check(arcs, condition, guide, grid)
-    if misses:
-        raise spice.SpiceError(f"{condition.name}: not converged at {misses[0]}")
-    return PinResult(arcs, grid, grid.tables(), worst)
-
-
-def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
-    """Charge drawn from each input source over the swing, at the smallest load, per input edge."""
-    points = []
-    for arc in arcs:
-        for edge in ("rise", "fall"):
-            load = MIN_LOAD
-            points.append(guide.point(arc, slew, load, edge, charge=True))
-    results = run_points(points, condition)
-    found = {}
-    for point, values in zip(points, results):
-        in_edge = point.arc.input_edge(point.edge)
-        # the source delivers charge into a rising input, so its current is negative there
-        charge = -values["charge"] if in_edge == "rise" else values["charge"]
-        if charge <= 0:
-            raise CharacterisationError(
-                f"{point.arc.key}: a {in_edge} input drew {values['charge']:.4g} C, of the wrong sign")
-        key = (point.arc.subject.name, point.arc.pin, in_edge)
-        found[key] = max(found.get(key, 0.0), charge / condition.vdd)
-    return found
-
-
-# LEAKAGE
-
-def leakage_deck(subject: Subject, condition: Condition, gmin: float) -> tuple[spice.Deck, list]:
-    vdd = condition.vdd
-    vectors = list(itertools.product((0, 1), repeat=len(subject.inputs)))
-    steps, measures = [], []
-    for j, vector in enumerate(vectors):
-        for pin, level in zip(subject.inputs, vector):
-            steps.append(f"alter vin_{pin.lower()} dc={spice.spice_number(level * vdd)}")
-        # power delivered by every source; VGND and VNB sit at 0 V
-        terms = [f"{vdd}*i(vvpwr)", f"{vdd}*i(vvpb)"]
-        terms += [f"{level * vdd}*i(vin_{pin.lower()})" for pin, level in zip(subject.inputs, vector) if level]
-        steps += ["op", f"let m{j}_power = -({' + '.join(terms)})", f"print m{j}_power", "destroy all"]
-        measures.append(f"m{j}_power")
-    values = cell_values(subject, condition, f"{spice.OPTIONS} gmin={spice.spice_number(gmin)}")
-    values.update(inputs="\n".join(f"vin_{pin.lower()} {pin} 0 0" for pin in subject.inputs), steps="\n".join(steps))
-    name = f"{subject.name}/leakage/{condition.name}/gmin {gmin:g}"
-    text = spice.render(spice.template("leakage.sp"), values, name)
-    return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures)), vectors
-
-
-def leakage(subjects: list[Subject], condition: Condition, gmin: float = LEAKAGE_GMIN) -> dict:
-    """Static power of every input vector of every cell, by cell name and vector."""
-    decks = [leakage_deck(subject, condition, gmin) for subject in subjects]
-    found = {}
-    for subject, (deck, vectors), values in zip(subjects, decks, spice.measure([deck for deck, _ in decks])):
-        found[subject.name] = {}
-        for j, vector in enumerate(vectors):
-            power = values[f"m{j}_power"]
-            if power <= 0:
-                raise CharacterisationError(f"deck {deck.name}: vector {vector} draws {power:.4g} W")
-            found[subject.name][tuple(zip(subject.inputs, vector))] = power
-    return found
-
-
-# VERILOG DELAYS
-
-def near_library(root=".") -> Path:
-    return Path(root) / "lib" / f"etlow_{Condition('tt', 25, supplies()['near']).name}.lib"
-
+# READING
 
 def verilog_delays(path: Path, cell: str) -> dict | None:
     """cell_rise and cell_fall in ns of each arc at the geometric middle of its slew and load index.
 
     The base index is geometric and refinement only adds points, so that entry is one of the first grid.
     """
-    from liberty.parser import parse_liberty
     library = parse_liberty(Path(path).read_text())
     groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if not groups:
@@ -477,237 +311,3 @@ def _middle_entry(table) -> float:
         index = np.array(table.get_array(axis)).ravel()
         entry.append(int(np.argmin(abs(np.log(index) - np.log(np.sqrt(index[0] * index[-1]))))))
     return float(values[entry[0], entry[1]])
-
-
-# LIBRARY
-
-@dataclass
-class LibraryResult:
-    name: str
-    path: Path
-    written: list
-    left_out: dict           # cell -> reason with its measured error
-    arcs: list
-
-
-def characterise_library(subjects: list[Subject], condition: Condition, library: str, path: Path,
-                         generator: str) -> LibraryResult:
-    arcs = [arc for subject in subjects for arc in arcs_of(subject)]
-    guide, slews = pilot(arcs, condition)
-    static = leakage(subjects, condition)
-    groups = list(pins_of(arcs).values())
-    # every input refines its own grid, so the inputs run side by side and keep the cores busy
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        results = list(pool.map(lambda states: characterise_pin(states, condition, guide, slews,
-                                                                static[states[0].subject.name]), groups))
-    capacitance = pin_capacitance(arcs, condition, guide, slews[len(slews) // 2])
-
-    views, left_out = [], {}
-    for subject in subjects:
-        own = [result for result in results if result.arcs[0].subject is subject]
-        misses = [result for result in own if not result.passed]
-        if misses:
-            worst = max((w for result in misses for w in result.worst.values()), key=lambda w: w.ratio)
-            left_out[subject.name] = (f"unseen-point error {worst.error_pct:+.1f}% ({worst.name} at slew "
-                                      f"{worst.x * 1e12:.4g} ps, load {worst.y * 1e15:.4g} fF)")
-            continue
-        views.append(_view(subject, own, capacitance, slews, static[subject.name]))
-    header = libfile.read_header()
-    libfile.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
-                  slews, views, generator, header)
-    return LibraryResult(library, path, [view.name for view in views], left_out, results)
-
-
-TIMING_ORDER = [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]
-
-
-def _timing_tables(grid, delays: dict, slews: dict) -> list:
-    """Tables of one group: delays and slews by output edge."""
-    found = {("delay", edge): delays[edge] for edge in delays} | {("slew", edge): slews[edge] for edge in slews}
-    return [libfile.Table(TABLE_NAMES[(edge, figure)], grid.xs, grid.ys, found[(figure, edge)])
-            for edge, figure in TIMING_ORDER]
-
-
-def _power_tables(grid, energy: dict) -> list:
-    return [libfile.Table(f"{edge}_power", grid.xs, grid.ys, energy[edge]) for edge in ("rise", "fall")]
-
-
-def pin_groups(result: PinResult) -> tuple[list, list]:
-    """Timing and internal power groups of one input: one per side state with when, and a default
-    group per sense that holds, point by point, the slowest state of that sense."""
-    grid, arcs, found = result.grid, result.arcs, result.tables
-    pin = arcs[0].pin
-    edges = ("rise", "fall")
-
-    def state(k):
-        return ({edge: found[f"{k}_{edge}_delay"] for edge in edges},
-                {edge: found[f"{k}_{edge}_slew"] for edge in edges},
-                {edge: found[f"{k}_{edge}_energy"] for edge in edges})
-
-    if len(arcs) == 1:
-        delays, slews, energy = state(0)
-        return ([libfile.Timing(pin, arcs[0].sense, _timing_tables(grid, delays, slews))],
-                [libfile.InternalPower(pin, _power_tables(grid, energy))])
-
-    timings, powers = [], []
-    for k, arc in enumerate(arcs):
-        delays, slews, energy = state(k)
-        timings.append(libfile.Timing(pin, arc.sense, _timing_tables(grid, delays, slews), arc.when, arc.sdf_cond))
-        powers.append(libfile.InternalPower(pin, _power_tables(grid, energy), arc.when))
-    for sense in dict.fromkeys(arc.sense for arc in arcs):
-        members = [k for k, arc in enumerate(arcs) if arc.sense == sense]
-        delays, slews = {}, {}
-        for edge in edges:
-            stacked = np.stack([found[f"{k}_{edge}_delay"] for k in members])
-            slowest = stacked.argmax(axis=0)[None]
-            delays[edge] = np.take_along_axis(stacked, slowest, axis=0)[0]
-            transitions = np.stack([found[f"{k}_{edge}_slew"] for k in members])
-            slews[edge] = np.take_along_axis(transitions, slowest, axis=0)[0]
-        timings.append(libfile.Timing(pin, sense, _timing_tables(grid, delays, slews)))
-    mean = {edge: np.mean([found[f"{k}_{edge}_energy"] for k in range(len(arcs))], axis=0) for edge in edges}
-    powers.append(libfile.InternalPower(pin, _power_tables(grid, mean)))
-    return timings, powers
-
-
-def _view(subject: Subject, results: list[PinResult], capacitance: dict, slews: list,
-          static: dict) -> libfile.CellView:
-    pins = []
-    for pin in subject.inputs:
-        rise, fall = capacitance[(subject.name, pin, "rise")], capacitance[(subject.name, pin, "fall")]
-        pins.append(libfile.Pin(pin, "input", (rise + fall) / 2, rise, fall, max_transition=max(slews)))
-    timings, powers = [], []
-    for result in results:
-        found = pin_groups(result)
-        timings += found[0]
-        powers += found[1]
-    pins.append(libfile.Pin(subject.output, "output", max_transition=max(slews), function=subject.function,
-                            max_capacitance=subject.max_capacitance, timings=timings, powers=powers))
-    states = [(when_of(vector), power) for vector, power in static.items()]
-    return libfile.CellView(subject.name, subject.area, pins, states)
-
-
-def report_lines(result: LibraryResult, condition: Condition) -> list[str]:
-    lines = []
-    for pin_result in result.arcs:
-        worst = max(pin_result.worst.values(), key=lambda w: w.ratio)
-        grid = pin_result.grid
-        lines.append(f"{condition.name} {pin_result.key}: {len(pin_result.arcs)} states, grid "
-                     f"{len(grid.xs)}x{len(grid.ys)} ({len(grid.splits)} splits), worst unseen {worst.name} "
-                     f"{worst.error_pct:+.2f}% ({abs(worst.table - worst.simulated) * 1e12:.3g} ps, "
-                     f"{worst.ratio:.2f} of its bound)")
-    for cell, reason in result.left_out.items():
-        lines.append(f"left out: etlow:liberty:{cell}/{condition.name}/present  {reason}")
-    return lines
-
-
-SUMMARY_FIELDS = ["cell", "pin", "states", "slews", "loads", "splits", "figure", "error_pct", "error_ps", "ratio",
-                  "written"]
-
-
-def write_summary(result: LibraryResult, path: Path):
-    """The worst unseen-point error of every table, one row each, for reports/cells.md."""
-    import csv
-    with open(path, "w", newline="") as out:
-        writer = csv.writer(out)
-        writer.writerow(SUMMARY_FIELDS)
-        for pin_result in result.arcs:
-            arc = pin_result.arcs[0]
-            grid = pin_result.grid
-            for worst in sorted(pin_result.worst.values(), key=lambda w: w.name):
-                writer.writerow([arc.subject.name, arc.pin, len(pin_result.arcs), len(grid.xs), len(grid.ys),
-                                 len(grid.splits), worst.name, f"{worst.error_pct:.3f}",
-                                 f"{abs(worst.table - worst.simulated) * 1e12:.4g}", f"{worst.ratio:.4f}",
-                                 int(arc.subject.name in result.written)])
-
-
-# CORNER LIBRARIES
-
-CORNERS = {"slow": ("ss", 0.9, max), "fast": ("ff", 1.1, min)}
-CORNER_TEMPS = (-40.0, 125.0)
-
-
-def corner_condition(corner: str, vdd: float, subjects: list[Subject]) -> tuple[Condition, dict]:
-    """The slow or fast corner of a supply point: ss at 10 % below or ff at 10 % above, at the end of the
-    temperature range where the summed pilot delays of every arc at max_capacitance are largest or least.
-    Near threshold the delay falls with temperature, so the slow end is not the same at every supply."""
-    if corner not in CORNERS:
-        raise CharacterisationError(f"unknown corner '{corner}': etlow knows {', '.join(CORNERS)}")
-    process, factor, pick = CORNERS[corner]
-    supply = round(vdd * factor, 2)
-    arcs = [arc for subject in subjects for arc in arcs_of(subject)]
-    scores = {}
-    for temp in CORNER_TEMPS:
-        guide, _ = pilot(arcs, Condition(process, temp, supply))
-        scores[temp] = sum(delay for entries in guide.response.values() for load, delay, _ in entries
-                           if load == max(entry[0] for entry in entries))
-    return Condition(process, pick(scores, key=scores.get), supply), scores
-
-
-def committed_gate(path: Path, pending_keys: set) -> list[str]:
-    """Misses of a written library against its own summary: a written cell over its unseen-point bound,
-    a cell in the library that the summary left out or the reverse, or a cell left out and not listed."""
-    import csv
-    from liberty.parser import parse_liberty
-    path = Path(path)
-    summary = path.with_suffix(".csv")
-    if not summary.is_file():
-        return [f"{summary} is missing"]
-    with open(summary, newline="") as source:
-        rows = list(csv.DictReader(source))
-    if not rows or set(SUMMARY_FIELDS) - set(rows[0]):
-        return [f"{summary} holds no row or lacks a field"]
-    library = parse_liberty(path.read_text())
-    written = {str(cell.args[0]).strip('"') for cell in library.get_groups("cell")}
-    corner = str(library.get_groups("operating_conditions")[0].args[0]).strip('"')
-    misses = []
-    for row in rows:
-        try:
-            ratio = float(row["ratio"])
-        except ValueError:
-            misses.append(f"{summary}: garbled ratio {row['ratio']!r}")
-            continue
-        name = f"{row['cell']}/{row['pin']} {row['figure']}"
-        if row["written"] == "1":
-            if not ratio <= 1:
-                misses.append(f"{path.name}: {name} is at {ratio:.3f} of its unseen-point bound")
-            if row["cell"] not in written:
-                misses.append(f"{path.name}: {row['cell']} is summarised as written but is not in the library")
-        else:
-            if row["cell"] in written:
-                misses.append(f"{path.name}: {row['cell']} is summarised as left out but is in the library")
-            if f"etlow:liberty:{row['cell']}/{corner}/present" not in pending_keys:
-                misses.append(f"{path.name}: {row['cell']} is left out and not on the pending list")
-    summarised = {row["cell"] for row in rows}
-    misses += [f"{path.name}: {cell} has no summary row" for cell in sorted(written - summarised)]
-    return misses
-
-
-def command(args) -> int:
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    kit.kit_root(args.kit)
-    if args.twins:
-        condition = Condition("tt", 25, 1.8)
-        subjects = twin_subjects(TWIN_CELLS, args.kit)
-        library = f"twins_{condition.name}"
-        generator = "etlow lib --twins"
-    else:
-        points = supplies()
-        if args.supply not in points:
-            raise CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
-        subjects = own_subjects(LIBRARY_CELLS)
-        generator = f"etlow lib --supply {args.supply}"
-        if args.corner == "typical":
-            condition = Condition("tt", 25, points[args.supply])
-        else:
-            condition, scores = corner_condition(args.corner, points[args.supply], subjects)
-            generator += f" --corner {args.corner}"
-            print(f"{generator}: {condition.name}; summed delays at max_capacitance "
-                  + ", ".join(f"{temp:g} C {value * 1e9:.4g} ns" for temp, value in scores.items()))
-        library = f"etlow_{condition.name}"
-    result = characterise_library(subjects, condition, library, out / f"{library}.lib", generator)
-    print("\n".join(report_lines(result, condition)))
-    write_summary(result, out / f"{library}.csv")
-    if result.left_out:
-        print(f"etlow: {len(result.left_out)} cells left out of {library}", file=sys.stderr)
-    return 0

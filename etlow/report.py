@@ -1,5 +1,3 @@
-"""reports/cells.md: unseen-point errors per cell and supply, and the distance of our cells from their twins."""
-
 import csv
 import subprocess
 from pathlib import Path
@@ -8,7 +6,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import cells, tables
-from .liberty import TABLE_NAMES, Condition, supplies
+from .characterise import CORNER_TEMPS, CORNERS, TABLE_NAMES, Condition, corner_conditions, supplies
 
 COMMAND = "etlow report"
 
@@ -79,6 +77,69 @@ def twin_distance(own_path: Path, twin_path: Path) -> dict:
     return {cell: 100 * float(np.median(found)) for cell, found in distances.items()}
 
 
+def temperature_split(cold_path: Path, hot_path: Path, corner: str) -> dict:
+    """Per default delay table, how many points of the shared index range are worse at the cold end.
+
+    Worse is slower in the slow libraries and faster in the fast ones. The points are the cold library's
+    own grid points that lie inside the hot library's range.
+    """
+    worse = np.greater if corner == "slow" else np.less
+    cold, hot = default_tables(cold_path), default_tables(hot_path)
+    found = {}
+    for key, (xs, ys, values) in cold.items():
+        if key[3] not in ("cell_rise", "cell_fall"):
+            continue
+        if key not in hot:
+            raise ReportError(f"{hot_path} has no {key[3]} of {key[0]} from {key[1]} ({key[2]})")
+        hot_xs, hot_ys, hot_values = hot[key]
+        count = total = 0
+        for i, x in enumerate(xs):
+            for j, y in enumerate(ys):
+                if hot_xs[0] <= x <= hot_xs[-1] and hot_ys[0] <= y <= hot_ys[-1]:
+                    total += 1
+                    count += bool(worse(values[i, j], tables.bilinear(hot_xs, hot_ys, hot_values, x, y)))
+        if total == 0:
+            raise ReportError(f"{key[3]} of {key[0]} from {key[1]}: the index ranges of {cold_path.name} "
+                              f"and {hot_path.name} do not overlap")
+        found[key] = (count, total)
+    return found
+
+
+def split_label(count: int, total: int) -> str:
+    cold, hot = (f"{temp:g} C" for temp in CORNER_TEMPS)
+    if count == total:
+        return cold
+    if count == 0:
+        return hot
+    return f"{cold} at {count} of {total} points, else {hot}"
+
+
+def temperature_lines(root: Path, points: dict) -> list[str]:
+    lines = ["## Temperature of the slow and fast libraries", "",
+             "No single temperature is slowest for every arc, so each slow and fast library is written at both "
+             "ends of the range. The table gives, per default delay table, the temperature at which the arc is "
+             "slower (slow libraries) or faster (fast libraries), over the grid points of the -40 C library that "
+             "lie inside the index of the 125 C one, with the 125 C table interpolated bilinearly. Arcs whose "
+             "worst temperature differs from that of most arcs of the same library pair are named below it.", ""]
+    for name, vdd in points.items():
+        for corner in CORNERS:
+            cold, hot = (root / "lib" / f"etlow_{condition.name}.lib" for condition in corner_conditions(corner, vdd))
+            if not cold.is_file() or not hot.is_file():
+                raise ReportError(f"{cold} or {hot} is missing; run etlow lib --supply {name} --corner {corner}")
+            split = temperature_split(cold, hot, corner)
+            labels = {key: split_label(*counts) for key, counts in split.items()}
+            common = max(set(labels.values()), key=list(labels.values()).count)
+            lines += [f"### `{name}`, {corner}: {cold.stem} against {hot.stem}", "",
+                      "| Cell | Input | Sense | Table | " + ("Slower" if corner == "slow" else "Faster") + " at |",
+                      "|---|---|---|---|---|"]
+            for (cell, pin, sense, table_name), label in labels.items():
+                lines.append(f"| `{cell}` | {pin} | {sense} | {table_name} | {label} |")
+            others = [f"`{cell}` {pin} {table_name} ({label})" for (cell, pin, sense, table_name), label
+                      in labels.items() if label != common]
+            lines += ["", f"Most tables: {common}. Others: " + ("; ".join(others) if others else "none") + ".", ""]
+    return lines
+
+
 def write(root=".") -> Path:
     root = Path(root)
     points = supplies()
@@ -121,6 +182,7 @@ def write(root=".") -> Path:
               "| Cell | Twin | Median distance |", "|---|---|---|"]
     for cell, value in distance.items():
         lines.append(f"| `{cell}` | `{cells.CELLS[cell].twin}` | {value:.1f} % |")
+    lines += [""] + temperature_lines(root, points)
     path = root / "reports" / "cells.md"
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

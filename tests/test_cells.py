@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from etlow import cells, kit, spice
+from etlow import cells, kit, spice, views
 from etlow.cells import Balance, CellError, OnState
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,7 +56,7 @@ def test_logic_inputs_fail():
 
 
 def test_written_views(tmp_path):
-    cells.write_views(tmp_path)
+    views.write_views(tmp_path)
     for name, pins in PINS.items():
         lines = (tmp_path / "netlists" / f"{name}.spice").read_text().splitlines()
         assert lines[0].startswith("* etlow cells build wrote this file")
@@ -78,7 +78,7 @@ def test_written_views(tmp_path):
 
 def test_committed_views_match_the_table(tmp_path):
     (tmp_path / "lib").symlink_to(ROOT / "lib")
-    cells.write_views(tmp_path)
+    views.write_views(tmp_path)
     for folder, suffix in (("netlists", "spice"), ("verilog", "v")):
         for name in cells.CELLS:
             written = (tmp_path / folder / f"{name}.{suffix}").read_text()

@@ -2,9 +2,9 @@ import math
 
 import pytest
 
-from etlow import handcheck, liberty
+from etlow import handcheck, characterise
 
-NEAR = liberty.Condition("tt", 25, 0.8)
+NEAR = characterise.Condition("tt", 25, 0.8)
 
 
 # LIMITS
@@ -16,7 +16,7 @@ def test_limit_of_ten_percent(measured, within):
 
 def test_deviation_refuses_garbled_input():
     for measured, reference in [(math.nan, 1.0), (1.0, math.inf), (1.0, 0.0)]:
-        with pytest.raises(liberty.CharacterisationError):
+        with pytest.raises(characterise.CharacterisationError):
             handcheck.deviation_pct(measured, reference)
 
 
@@ -24,7 +24,7 @@ def test_deviation_refuses_garbled_input():
 
 @pytest.fixture(scope="module")
 def figures():
-    return handcheck.load_check(liberty.own_subjects(["etlow_inv_1"])[0], NEAR)
+    return handcheck.load_check(characterise.own_subjects(["etlow_inv_1"])[0], NEAR)
 
 
 def test_switched_energy_is_c_v_squared(figures):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from etlow import cells, cli, kit, liberty, spice, vth
+from etlow import cells, cli, kit, characterise, spice, vth
 from etlow.vth import CurrentCheck, GmCheck, GmFit, Threshold, Transistor, VthError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,7 +213,7 @@ def test_proposal_of_the_cells():
     assert study.proposal.highest.device == PFET
     assert study.misses == []
     assert [check.device for check in study.currents] == [d.label for d in vth.cell_devices()]
-    assert liberty.supplies(ROOT / "etlow" / "supplies.toml") == {"nom": NOM, "mid": MID, "near": NEAR}
+    assert characterise.supplies(ROOT / "etlow" / "supplies.toml") == {"nom": NOM, "mid": MID, "near": NEAR}
 
 
 def test_cross_check_miss_keeps_the_supplies(tmp_path):
@@ -245,4 +245,4 @@ def test_command_writes_both_files(tmp_path, capsys):
     assert report.count("| 150 |") == len(vth.PROCESSES) * len(vth.cell_devices())
     supplies = tmp_path / "etlow" / "supplies.toml"
     assert supplies.read_text().startswith("# etlow vth --temps 150")
-    assert liberty.supplies(supplies) == {"nom": NOM, "mid": MID, "near": NEAR}
+    assert characterise.supplies(supplies) == {"nom": NOM, "mid": MID, "near": NEAR}

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from etlow import cli, kit, libfile, liberty
+from etlow import characterise, cli, kit, liberty, views
 
 LIBRARIES = sorted(glob.glob("lib/*.lib") + glob.glob("lib/sample/*.lib"))
 
@@ -13,34 +13,34 @@ LIBRARIES = sorted(glob.glob("lib/*.lib") + glob.glob("lib/sample/*.lib"))
 # HEADER
 
 def small_library(path):
-    table = libfile.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
-    pin_a = libfile.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
-    pin_y = libfile.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
-                        timings=[libfile.Timing("A", "negative_unate", [table])])
-    view = libfile.CellView("probe_inv", 1.0, [pin_a, pin_y])
-    libfile.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
-                  libfile.read_header())
+    table = liberty.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
+    pin_a = liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
+    pin_y = liberty.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
+                        timings=[liberty.Timing("A", "negative_unate", [table])])
+    view = liberty.CellView("probe_inv", 1.0, [pin_a, pin_y])
+    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
+                  liberty.read_header())
 
 
 def test_written_header_equals_the_kit_header(tmp_path):
     path = tmp_path / "probe.lib"
     small_library(path)
-    assert libfile.read_header(path) == libfile.read_header(kit.twin_liberty())
+    assert liberty.read_header(path) == liberty.read_header(kit.twin_liberty())
 
 
 def test_header_reader_fails_on_a_missing_field(tmp_path):
     path = tmp_path / "short.lib"
     small_library(path)
     path.write_text(path.read_text().replace("slew_derate_from_library", "slew_derate_elsewhere"))
-    with pytest.raises(libfile.LibertyError, match="slew_derate_from_library"):
-        libfile.read_header(path)
+    with pytest.raises(liberty.LibertyError, match="slew_derate_from_library"):
+        liberty.read_header(path)
 
 
 def test_header_reader_fails_on_garbled_file(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text('library ("x") {\n time_unit : ;\n cell ("a") {\n')
-    with pytest.raises(libfile.LibertyError):
-        libfile.read_header(path)
+    with pytest.raises(liberty.LibertyError):
+        liberty.read_header(path)
 
 
 def test_driver_waveform_is_our_ramp(tmp_path):
@@ -91,8 +91,8 @@ def expected_senses(function, inputs, pin):
     others = [name for name in inputs if name != pin]
     for state in range(2 ** len(others)):
         side = {name: (state >> k) & 1 for k, name in enumerate(others)}
-        low = liberty.evaluate(function, {**side, pin: 0})
-        high = liberty.evaluate(function, {**side, pin: 1})
+        low = characterise.evaluate(function, {**side, pin: 0})
+        high = characterise.evaluate(function, {**side, pin: 1})
         if low != high:
             senses.add("positive_unate" if high else "negative_unate")
     return senses
@@ -101,41 +101,41 @@ def expected_senses(function, inputs, pin):
 # FUNCTIONS AND ARCS
 
 def subject(function, inputs):
-    return liberty.Subject("probe", tuple(inputs), "Y", function, "", 1.0, 1e-14)
+    return characterise.Subject("probe", tuple(inputs), "Y", function, "", 1.0, 1e-14)
 
 
 def test_arcs_of_nand_are_negative_with_side_high():
-    arcs = liberty.arcs_of(subject("(!(A&B))", "AB"))
+    arcs = characterise.arcs_of(subject("(!(A&B))", "AB"))
     assert [(arc.pin, arc.side, arc.sense) for arc in arcs] == [
         ("A", (("B", 1),), "negative_unate"), ("B", (("A", 1),), "negative_unate")]
 
 
 def test_arcs_refuse_an_input_that_never_matters():
-    with pytest.raises(liberty.CharacterisationError, match="never changes"):
-        liberty.arcs_of(subject("(!A)", "AB"))
+    with pytest.raises(characterise.CharacterisationError, match="never changes"):
+        characterise.arcs_of(subject("(!A)", "AB"))
 
 
 def test_arcs_of_a21oi_b1_take_every_side_state():
-    arcs = [arc for arc in liberty.arcs_of(subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"])) if arc.pin == "B1"]
+    arcs = [arc for arc in characterise.arcs_of(subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"])) if arc.pin == "B1"]
     assert [arc.when for arc in arcs] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
     assert arcs[1].sdf_cond == "A1 == 1'b0 && A2 == 1'b1"
     assert {arc.sense for arc in arcs} == {"negative_unate"}
 
 
 def test_arcs_of_mux_select_split_by_sense():
-    arcs = [arc for arc in liberty.arcs_of(subject("((A0&!S)|(A1&S))", ["A0", "A1", "S"])) if arc.pin == "S"]
+    arcs = [arc for arc in characterise.arcs_of(subject("((A0&!S)|(A1&S))", ["A0", "A1", "S"])) if arc.pin == "S"]
     assert [(arc.when, arc.sense) for arc in arcs] == [("!A0&A1", "positive_unate"), ("A0&!A1", "negative_unate")]
 
 
 def test_evaluate_refuses_unknown_names():
-    with pytest.raises(liberty.CharacterisationError):
-        liberty.evaluate("(!C)", {"A": 1})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.evaluate("(!C)", {"A": 1})
 
 
 def test_corner_names():
-    assert liberty.corner_name("tt", 25, 0.8) == "tt_025C_0v80"
-    assert liberty.corner_name("ss", -40, 0.72) == "ss_n40C_0v72"
-    assert liberty.corner_name("ff", 125, 1.8) == "ff_125C_1v80"
+    assert characterise.corner_name("tt", 25, 0.8) == "tt_025C_0v80"
+    assert characterise.corner_name("ss", -40, 0.72) == "ss_n40C_0v72"
+    assert characterise.corner_name("ff", 125, 1.8) == "ff_125C_1v80"
 
 
 # KITS
@@ -162,7 +162,7 @@ def test_model_section_is_read_file_by_file():
 
 def test_verilog_delays_are_the_middle_entries_of_the_near_library():
     from etlow import cells
-    path = liberty.near_library()
+    path = views.near_library()
     library = parse_liberty(path.read_text())
     written = [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")]
     assert written
@@ -178,14 +178,14 @@ def test_verilog_delays_are_the_middle_entries_of_the_near_library():
 
 def test_middle_entry_is_taken_from_the_geometric_middle(tmp_path):
     path = tmp_path / "probe.lib"
-    table = libfile.Table("cell_rise", [1e-11, 1e-10, 2e-10, 1e-9], [1e-15, 3e-15, 1e-14],
+    table = liberty.Table("cell_rise", [1e-11, 1e-10, 2e-10, 1e-9], [1e-15, 3e-15, 1e-14],
                           np.arange(12.0).reshape(4, 3) * 1e-11)
-    fall = libfile.Table("cell_fall", table.slews, table.loads, table.values * 2)
-    pin_a = libfile.Pin("A", "input", 1e-15, 1e-15, 1e-15, 1e-9)
-    pin_y = libfile.Pin("Y", "output", function="(!A)", max_capacitance=1e-14,
-                        timings=[libfile.Timing("A", "negative_unate", [table, fall])])
-    libfile.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 1e-9], [libfile.CellView("probe", 1.0, [pin_a, pin_y])],
-                  "a test", libfile.read_header())
+    fall = liberty.Table("cell_fall", table.slews, table.loads, table.values * 2)
+    pin_a = liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 1e-9)
+    pin_y = liberty.Pin("Y", "output", function="(!A)", max_capacitance=1e-14,
+                        timings=[liberty.Timing("A", "negative_unate", [table, fall])])
+    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 1e-9], [liberty.CellView("probe", 1.0, [pin_a, pin_y])],
+                  "a test", liberty.read_header())
     rise, fall_delay = liberty.verilog_delays(path, "probe")["A"]
     assert (rise, fall_delay) == (pytest.approx(0.04), pytest.approx(0.08))     # slew 100 ps, load 3 fF
     assert liberty.verilog_delays(path, "absent") is None
@@ -203,7 +203,7 @@ def test_arc_check_fails_on_a_wrong_sense(tmp_path):
 
 def two_state_result(order):
     subject_b1 = subject("(!((A1&A2)|B1))", ["A1", "A2", "B1"])
-    arcs = [arc for arc in liberty.arcs_of(subject_b1) if arc.pin == "B1"][:2]
+    arcs = [arc for arc in characterise.arcs_of(subject_b1) if arc.pin == "B1"][:2]
     grid = type("Grid", (), {"xs": [1e-11, 2e-11], "ys": [1e-15, 2e-15]})()
     slow_first = {"delay": np.array([[3.0, 1.0], [1.0, 1.0]]), "slew": np.array([[30.0, 10.0], [10.0, 10.0]])}
     slow_second = {"delay": np.array([[2.0, 4.0], [1.0, 1.0]]), "slew": np.array([[20.0, 40.0], [10.0, 10.0]])}
@@ -216,12 +216,12 @@ def two_state_result(order):
             found[f"{k}_{edge}_energy"] = np.full((2, 2), 1e-15 * (k + 1))
     if order == 1:
         arcs = arcs[::-1]
-    return liberty.PinResult(arcs, grid, found, {})
+    return characterise.PinResult(arcs, grid, found, {})
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_default_group_takes_the_slowest_state_point_by_point(order):
-    timings, powers = liberty.pin_groups(two_state_result(order))
+    timings, powers = characterise.pin_groups(two_state_result(order))
     assert [timing.when for timing in timings][-1] == ""
     default = {table.name: table.values for table in timings[-1].tables}
     assert default["cell_rise"] == pytest.approx(np.array([[3.0, 4.0], [1.0, 1.0]]) * 1e-9)
@@ -240,32 +240,32 @@ def pending_keys():
 def test_committed_libraries_pass_the_unseen_gate():
     assert LIBRARIES
     for path in LIBRARIES:
-        assert liberty.committed_gate(path, pending_keys()) == []
+        assert characterise.committed_gate(path, pending_keys()) == []
 
 
 def summarised_library(tmp_path, ratio, written="1"):
     path = tmp_path / "probe.lib"
     small_library(path)
-    fields = ",".join(liberty.SUMMARY_FIELDS)
+    fields = ",".join(characterise.SUMMARY_FIELDS)
     path.with_suffix(".csv").write_text(f"{fields}\nprobe_inv,A,1,2,2,0,0_rise_delay,1.0,0.5,{ratio},{written}\n")
     return path
 
 
 def test_committed_gate_limits(tmp_path):
-    assert liberty.committed_gate(summarised_library(tmp_path, "0.999"), set()) == []
-    assert "1.001 of its unseen-point bound" in liberty.committed_gate(summarised_library(tmp_path, "1.001"), set())[0]
+    assert characterise.committed_gate(summarised_library(tmp_path, "0.999"), set()) == []
+    assert "1.001 of its unseen-point bound" in characterise.committed_gate(summarised_library(tmp_path, "1.001"), set())[0]
 
 
 def test_committed_gate_refuses_garbled_and_missing_input(tmp_path):
-    assert "garbled" in liberty.committed_gate(summarised_library(tmp_path, "abc"), set())[0]
+    assert "garbled" in characterise.committed_gate(summarised_library(tmp_path, "abc"), set())[0]
     path = summarised_library(tmp_path, "0.5")
     path.with_suffix(".csv").unlink()
-    assert "missing" in liberty.committed_gate(path, set())[0]
+    assert "missing" in characterise.committed_gate(path, set())[0]
 
 
 def test_committed_gate_wants_left_out_cells_listed(tmp_path):
     path = summarised_library(tmp_path, "1.5", written="0")
-    misses = liberty.committed_gate(path, set())
+    misses = characterise.committed_gate(path, set())
     assert any("left out but is in the library" in miss for miss in misses)
     assert any("not on the pending list" in miss for miss in misses)
 
@@ -280,10 +280,10 @@ def test_second_lib_run_starts_no_ngspice(tmp_path, monkeypatch):
     counting_shim(shim_dir, log)
     monkeypatch.setenv("PATH", f"{shim_dir}:{__import__('os').environ['PATH']}")
     monkeypatch.setenv("ETLOW_BUILD", str(tmp_path / "build"))
-    monkeypatch.setattr(liberty, "LIBRARY_CELLS", ["etlow_inv_1"])
-    monkeypatch.setattr(liberty, "SLEW_POINTS", 3)
-    monkeypatch.setattr(liberty, "LOAD_POINTS", 3)
-    monkeypatch.setattr(liberty, "MAX_ADDED", 0)
+    monkeypatch.setattr(characterise, "LIBRARY_CELLS", ["etlow_inv_1"])
+    monkeypatch.setattr(characterise, "SLEW_POINTS", 3)
+    monkeypatch.setattr(characterise, "LOAD_POINTS", 3)
+    monkeypatch.setattr(characterise, "MAX_ADDED", 0)
     arguments = ["lib", "--supply", "nom", "--out", str(tmp_path / "lib")]
     assert cli.main(arguments) == 0
     cold = log.read_text().splitlines()

@@ -19,9 +19,9 @@ This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors,
 | `etlow cells build` | `netlists/CELL.spice`, `verilog/CELL.v` (delays from the `near` library), `reports/sizing.md` |
 | `etlow vth` | `etlow/supplies.toml`, `reports/vth.md` |
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
-| `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) and fast (ff, 10 % high) library of a supply point, such as `lib/etlow_ss_n40C_0v72.lib` |
+| `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
-| `etlow report` | `reports/cells.md`, from the libraries in `lib/` |
+| `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, and `etlow report`.
 
@@ -29,11 +29,11 @@ The supply points are read from `etlow/supplies.toml`. Simulation results are ca
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, regenerates the typical and twins libraries into `build/lib`, runs both sign-off configurations and prints the pending list. The slow and fast libraries take longer than CI allows, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, regenerates the typical and twins libraries into `build/lib`, runs both sign-off configurations and prints the pending list. The slow and fast libraries take longer than CI allows, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
 - `doc/cells.md`: the cells, their sizes and the on-currents behind them
 - `doc/liberty.md`: how the libraries are characterised
-- `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library
+- `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
 - `doc/design_review.rst`: the faults found in the plan and what covers each

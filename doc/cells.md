@@ -101,7 +101,7 @@ A 3-deep PMOS stack would need about 19 fingers a transistor to match two 0.50 N
 
 ## Verilog delays
 
-Each functional model carries a `specify` path for every input, because the sign-off tool requires a delay there and holds it to the range of the Liberty tables. The rise and fall delays are `cell_rise` and `cell_fall` of the `near` library (`lib/etlow_tt_025C_0v80.lib`) at the geometric middle of the arc's slew and load index, the fourth point of the seven-point base index. `etlow cells build` reads them from that file, so it is run again after the library changes. A cell that the library does not hold gets no `specify` block. `tests/test_liberty.py` checks every written delay against its table entry.
+Each functional model carries a `specify` path for every input, because the sign-off tool requires a delay there and holds it to the range of the Liberty tables. The rise and fall delays are `cell_rise` and `cell_fall` of the `near` library (`lib/etlow_tt_025C_0v80.lib`) at the geometric middle of the arc's slew and load index, the fourth point of the seven-point base index. `etlow cells build` reads them from that file, so it is run again after the library changes. A cell that the library does not hold gets no `specify` block. `tests/test_characterise.py` checks every written delay against its table entry.
 
 ## Balance over the corners
 

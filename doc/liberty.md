@@ -1,6 +1,6 @@
 # Characterisation
 
-`etlow lib` writes one Liberty file per supply point at tt and 25 C, a slow and a fast library for each supply point, and one library of the kit's twins at 1.8 V. Every value comes from our own ngspice runs through `etlow/spice.py` and the deck templates in `etlow/decks/`.
+`etlow lib` writes one Liberty file per supply point at tt and 25 C, two slow and two fast libraries for each supply point, and one library of the kit's twins at 1.8 V. Every value comes from our own ngspice runs through `etlow/spice.py` and the deck templates in `etlow/decks/`.
 
 ## Conditions and decks
 
@@ -13,10 +13,10 @@ A deck holds one cell, one input and one side state, and steps through its point
 | Library | Process | Supply | Temperature |
 |---|---|---|---|
 | typical | tt | the supply point | 25 C |
-| slow (`--corner slow`) | ss | 10 % below | -40 C or 125 C, whichever gives the larger sum of pilot delays at `max_capacitance` over every arc |
-| fast (`--corner fast`) | ff | 10 % above | -40 C or 125 C, whichever gives the smaller sum |
+| slow (`--corner slow`) | ss | 10 % below | -40 C and 125 C, one library each |
+| fast (`--corner fast`) | ff | 10 % above | -40 C and 125 C, one library each |
 
-Near threshold the delay falls as the temperature rises, and at 1.8 V it rises, so the slow end of the temperature range is chosen by simulation at each supply. Process and supply are taken at the ends of their ranges without a search. The corner search of the plan (`plan:corners_factorial`) will check these picks against all 405 combinations.
+No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Setup is signed off at both slow libraries and hold at both fast ones. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search, and the corner search of the plan (`plan:corners_factorial`) will check them against all 405 combinations.
 
 ## Index
 
