@@ -18,6 +18,7 @@ The project is built in stages. Built so far:
   internal power, index refinement and the unseen-point gate;
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
+- ``etlow corners``, the factorial, OFAT and adaptive corner searches;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
@@ -158,10 +159,10 @@ Findings
      - ``near`` is the highest linear-region threshold of the cell devices at
        tt and 25 C, rounded up to the next 50 mV. We expect 0.80 V for
        ``near`` and 1.20 V for ``mid``.
-     - Built in part. ``tests/test_vth.py::test_proposal_of_the_cells`` pins
-       0.80 V and 1.20 V. The corner run that shows every cell switching at
-       ``near`` at ss, -40 C and 10 % low comes with the factorial search
-       (``plan:corners_factorial``).
+     - Built. ``tests/test_vth.py::test_proposal_of_the_cells`` pins
+       0.80 V and 1.20 V. ``etlow corners`` simulates every cell at ``near``,
+       ss, -40 C, 10 % low, the slowest slew and the largest load, and
+       ``reports/corners.md`` lists for each cell whether it switched.
    * - DR11
      - ``etlow lib`` read whatever ``etlow mc`` had left behind. ``etlow mc``
        defaults to process plus mismatch, so sigma came out about twice too
@@ -182,11 +183,12 @@ Findings
        interval excludes zero. Corners are scored by their value in the
        factorial table, and picks within 0.5 % or 0.2 ps of the worst count as
        hits.
-     - Not built: ``plan:boot``, ``plan:corners_factorial``,
-       ``plan:corners_ofat``, ``plan:corners_adaptive``. The test with a
-       log-normal sample that must be flagged comes with ``etlow boot``, and
-       the corner test with near-equal delays in both orders with the corner
-       search.
+     - Corners built: ``tests/test_search.py::test_tie_band_edges`` (just
+       inside and just past the band) and
+       ``tests/test_search.py::test_worst_pick_in_both_orders``, which the
+       planted fault ``worst_pick_swapped`` must fail. Not built:
+       ``plan:boot``. The test with a log-normal sample that must be flagged
+       comes with ``etlow boot``.
 
    * - DR13
      - Regenerating the LVF of the three typical libraries in CI needs about
@@ -214,8 +216,10 @@ Findings
        runs is gone.
      - ``signoff run signoff/etlow.toml`` on the fifteen corners.
        ``etlow report`` lists the worst temperature of every arc in
-       ``reports/cells.md``. The bracket table of the factorial search stands
-       under ``plan:corners_factorial``.
+       ``reports/cells.md``. ``etlow corners`` checks, per arc and edge,
+       whether the two slow libraries reach the factorial worst and the two
+       fast ones its best (``reports/corners.md``), and each shortfall stands
+       on the pending list under ``study:corners:``.
    * - DR15
      - At ss, -40 C and 0.72 V mismatch gives σ/μ of 24 %, skewness 1.4 and
        a bootstrap standard error of sigma of 8.9 % at 200 samples, so cells
@@ -297,9 +301,9 @@ run at one point where a run could show it.
      - ``etlow lib --supply NAME --corner slow|fast`` writes ss at 10 % below
        and ff at 10 % above each supply point, at both -40 and 125 C (DR14),
        with the same refinement and unseen-point gate.
-       ``signoff/etlow.toml`` judges all fifteen libraries. The check of the picked corners against the factorial
-       search stands under ``plan:corners_factorial``, and LVF at the
-       corners under ``plan:lvf``.
+       ``signoff/etlow.toml`` judges all fifteen libraries. ``etlow corners``
+       checks the library corners against the factorial search, and LVF at
+       the corners stands under ``plan:lvf``.
    * - 2
      - One ``non_unate`` group for S of the MUX2 would hold two delays. In
        ``lib/etlow_tt_025C_0v80.lib`` as written at commit 32eee32, at the

@@ -181,10 +181,12 @@ class Point:
     stop: float          # s
     charge: bool = False
     resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
+    vdd: float = 0.0         # V, a supply of this point alone; 0 keeps the deck's
 
     def __str__(self) -> str:
+        supply = f", supply {self.vdd:.4g} V" if self.vdd else ""
         return (f"{self.arc.key}, output {self.edge}, slew {self.slew * 1e12:.4g} ps, "
-                f"load {self.load * 1e15:.4g} fF")
+                f"load {self.load * 1e15:.4g} fF{supply}")
 
 
 def ramp(slew: float) -> tuple[float, float]:
@@ -193,11 +195,16 @@ def ramp(slew: float) -> tuple[float, float]:
     return start, start + full
 
 
-def _steps(points: list[Point], vdd: float, step_scale: float) -> tuple[list[str], list[str]]:
+def _steps(points: list[Point], deck_vdd: float, step_scale: float) -> tuple[list[str], list[str]]:
     lines, measures = [], []
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
     for j, point in enumerate(points):
         arc = point.arc
+        vdd = point.vdd or deck_vdd
+        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        if point.vdd:
+            level = spice.spice_number(vdd)
+            lines += [f"alter vvpwr dc={level}", f"alter vvpb dc={level}"]
+            lines += [f"alter vside_{pin.lower()} dc={level}" for pin, high_side in arc.side if high_side]
         in_edge = arc.input_edge(point.edge)
         first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
         start, end = ramp(point.slew)
@@ -288,13 +295,20 @@ class Pilot:
         start, end = ramp(slew)
         return end + 0.5 * (end - start) + 3 * max(delay + output, 1e-12)
 
+    def output_slew(self, arc: Arc, edge: str, load: float) -> float:
+        return self._at(arc, edge, load)[1]
+
     def point(self, arc: Arc, slew: float, load: float, edge: str, charge: bool = False) -> "Point":
-        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self._at(arc, edge, load)[1])
+        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self.output_slew(arc, edge, load))
 
 
-def pilot(arcs: list[Arc], condition: Condition) -> tuple[Pilot, list[float]]:
-    """Fast-input runs at both ends of each load range; they set stop times and the slew index."""
-    points = [Point(arc, PILOT_SLEW, load, edge, first_stop(condition.vdd, load))
+def pilot(arcs: list[Arc], condition: Condition, first=None) -> tuple[Pilot, list[float]]:
+    """Fast-input runs at both ends of each load range; they set stop times and the slew index.
+
+    first(arc, edge, load) may give the first stop time where a better guess than first_stop exists.
+    """
+    guess = first or (lambda arc, edge, load: first_stop(condition.vdd, load))
+    points = [Point(arc, PILOT_SLEW, load, edge, guess(arc, edge, load))
               for arc in arcs for load in (MIN_LOAD, arc.subject.max_capacitance) for edge in ("rise", "fall")]
     results = run_points(points, condition)
     found = Pilot()

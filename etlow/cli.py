@@ -3,6 +3,7 @@ import sys
 
 from . import kit, liberty, spice
 from .characterise import CharacterisationError
+from .corners import CornerError
 from .report import ReportError
 
 
@@ -21,6 +22,11 @@ def _vth(args) -> int:
 def _report(args) -> int:
     from . import report
     return report.command(args)
+
+
+def _corners(args) -> int:
+    from . import corners
+    return corners.command(args)
 
 
 def _lib(args) -> int:
@@ -51,6 +57,19 @@ def parser() -> argparse.ArgumentParser:
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)
 
+    corners = sub.add_parser("corners", help="worst-case PVT corner search, scored against the full factorial")
+    corners.add_argument("--method", nargs="+", choices=["factorial", "ofat", "adaptive"],
+                         default=["factorial", "ofat", "adaptive"], help="searches to score (the factorial always runs)")
+    corners.add_argument("--vdd", type=int, default=3, help="supply levels over the 10 %% band (default 3)")
+    corners.add_argument("--supply", nargs="+", choices=["nom", "mid", "near"], default=["nom", "mid", "near"])
+    corners.add_argument("--cell", nargs="+", help="cells of the study (default: every library cell)")
+    corners.add_argument("--temps", type=float, nargs="+", default=[-40.0, 25.0, 125.0], help="temperatures in C")
+    corners.add_argument("--out", default="build/corners", help="folder for the factorial tables")
+    corners.add_argument("--report", default="reports/corners.md", help="report; its summary goes beside it as .csv")
+    corners.add_argument("--compare", help="a committed summary that the figures of this run must match")
+    corners.add_argument("--skew", action="store_true", help="measure the thresholds of the kit's sf and fs sections")
+    corners.set_defaults(run=_corners)
+
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
     report.add_argument("--root", default=".")
     report.set_defaults(run=_report)
@@ -61,7 +80,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError, CharacterisationError, liberty.LibertyError, ReportError, OSError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, liberty.LibertyError, ReportError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -304,10 +305,56 @@ def verilog_delays(path: Path, cell: str) -> dict | None:
     return delays
 
 
+def middle_position(index) -> int:
+    """The place in an ascending index nearest its geometric middle."""
+    index = np.asarray(index, dtype=float)
+    return int(np.argmin(abs(np.log(index) - np.log(np.sqrt(index[0] * index[-1])))))
+
+
 def _middle_entry(table) -> float:
     values = table.get_array("values")
-    entry = []
-    for axis in ("index_1", "index_2"):
-        index = np.array(table.get_array(axis)).ravel()
-        entry.append(int(np.argmin(abs(np.log(index) - np.log(np.sqrt(index[0] * index[-1]))))))
+    entry = [middle_position(np.array(table.get_array(axis)).ravel()) for axis in ("index_1", "index_2")]
     return float(values[entry[0], entry[1]])
+
+
+def _descale(value, scale: float) -> float:
+    return float(f"{float(value)!r}e-{round(math.log10(scale))}")
+
+
+def timing_index(path: Path, cell: str) -> dict:
+    """The slew (s) and load (F) index of each input's timing groups in a written library."""
+    library = parse_liberty(Path(path).read_text())
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if not groups:
+        raise LibertyError(f"{path} holds no cell {cell}")
+    found = {}
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            table = timing.get_groups("cell_rise")[0]
+            # scaled in decimal, so 2.2 ns reads as 2.2e-9 s exactly
+            index = tuple(tuple(_descale(value, scale) for value in np.array(table.get_array(axis)).ravel())
+                          for axis, scale in (("index_1", TIME_SCALE), ("index_2", CAP_SCALE)))
+            if found.setdefault(related, index) != index:
+                raise LibertyError(f"{path}: the timing groups of {cell} from {related} differ in their index")
+    return found
+
+
+def default_tables(path: Path) -> dict:
+    """The tables of the groups without when, by (cell, related pin, sense, table name)."""
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if timing.get("when") is not None:
+                    continue
+                related = str(timing["related_pin"]).strip('"')
+                sense = str(timing["timing_sense"])
+                for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    group = timing.get_groups(table_name)[0]
+                    found[(name, related, sense, table_name)] = (
+                        np.array(group.get_array("index_1")).ravel(), np.array(group.get_array("index_2")).ravel(),
+                        group.get_array("values"))
+    return found

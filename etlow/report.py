@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import cells, tables
-from .characterise import CORNER_TEMPS, CORNERS, TABLE_NAMES, Condition, corner_conditions, supplies
+from . import cells, liberty, tables
+from .characterise import CORNER_TEMPS, CORNERS, Condition, corner_conditions, supplies
 
 COMMAND = "etlow report"
 
@@ -39,29 +39,9 @@ def read_summary(path: Path) -> list[dict]:
     return rows
 
 
-def default_tables(path: Path) -> dict:
-    """The tables of the groups without when, by (cell, related pin, sense, table name)."""
-    library = parse_liberty(Path(path).read_text())
-    found = {}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if timing.get("when") is not None:
-                    continue
-                related = str(timing["related_pin"]).strip('"')
-                sense = str(timing["timing_sense"])
-                for table_name in TABLE_NAMES.values():
-                    group = timing.get_groups(table_name)[0]
-                    found[(name, related, sense, table_name)] = (
-                        np.array(group.get_array("index_1")).ravel(), np.array(group.get_array("index_2")).ravel(),
-                        group.get_array("values"))
-    return found
-
-
 def twin_distance(own_path: Path, twin_path: Path) -> dict:
     """Median relative distance of each cell's tables from its twin's, at our grid points inside both ranges."""
-    own, twins = default_tables(own_path), default_tables(twin_path)
+    own, twins = liberty.default_tables(own_path), liberty.default_tables(twin_path)
     distances = {}
     for (cell, pin, sense, table_name), (xs, ys, values) in own.items():
         twin = cells.CELLS[cell].twin
@@ -84,7 +64,7 @@ def temperature_split(cold_path: Path, hot_path: Path, corner: str) -> dict:
     own grid points that lie inside the hot library's range.
     """
     worse = np.greater if corner == "slow" else np.less
-    cold, hot = default_tables(cold_path), default_tables(hot_path)
+    cold, hot = liberty.default_tables(cold_path), liberty.default_tables(hot_path)
     found = {}
     for key, (xs, ys, values) in cold.items():
         if key[3] not in ("cell_rise", "cell_fall"):

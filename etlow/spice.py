@@ -245,11 +245,13 @@ def _chunks(todo: list[int], points: list, per_deck: int, group) -> list[list[in
     return [members[i:i + per_deck] for members in buckets.values() for i in range(0, len(members), per_deck)]
 
 
-def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda point: None) -> list[dict]:
+def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda point: None,
+                   keep_failures: bool = False) -> list[dict]:
     """Measures every point; a point whose output has not crossed is rerun with four times the stop time.
 
     make_deck(points, tag) returns a Deck whose measures are named m{j}_{what} for the j-th point.
-    Each point is a dataclass with a field 'stop'. After STOP_TRIES growths a point fails.
+    Each point is a dataclass with a field 'stop'. After STOP_TRIES growths a point fails, which raises
+    an error, or with keep_failures leaves None in its place for the caller to list.
     A deck holds points of one group only.
     """
     points = list(points)
@@ -268,6 +270,8 @@ def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda poi
                 else:
                     results[index] = {name[len(prefix):]: result.values[name] for name in names}
         if not failed:
+            return results
+        if attempt == STOP_TRIES and keep_failures:
             return results
         if attempt == STOP_TRIES:
             index, name = failed[0]

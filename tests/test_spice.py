@@ -169,6 +169,13 @@ def test_stop_time_growth_is_limited_by_count(build):
         spice.measure_points([Step("144.3p", 0.2e-9)], step_deck, per_deck=1)
 
 
+def test_kept_failure_leaves_its_place_empty(build):
+    points = [Step("144.3p", 0.2e-9), Step("1.443p", 0.2e-9)]
+    values = spice.measure_points(points, step_deck, per_deck=1, keep_failures=True)
+    assert values[0] is None
+    assert values[1]["delay"] == pytest.approx(1e-9, rel=0.02)
+
+
 # CONVERGENCE
 
 def test_convergence_limits():

@@ -21,6 +21,7 @@ This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors,
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
 | `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
+| `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, and `etlow report`.
@@ -35,5 +36,6 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 
 - `doc/cells.md`: the cells, their sizes and the on-currents behind them
 - `doc/liberty.md`: how the libraries are characterised
+- `doc/corners.md`: the worst-case corner search and how its methods are scored
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
 - `doc/design_review.rst`: the faults found in the plan and what covers each

@@ -16,7 +16,7 @@ A deck holds one cell, one input and one side state, and steps through its point
 | slow (`--corner slow`) | ss | 10 % below | -40 C and 125 C, one library each |
 | fast (`--corner fast`) | ff | 10 % above | -40 C and 125 C, one library each |
 
-No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Setup is signed off at both slow libraries and hold at both fast ones. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search, and the corner search of the plan (`plan:corners_factorial`) will check them against all 405 combinations.
+No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Setup is signed off at both slow libraries and hold at both fast ones. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search. `etlow corners` checks them against all 405 combinations of its factorial search, and `reports/corners.md` gives the shortfall of every arc.
 
 ## Index
 
