@@ -195,16 +195,24 @@ def ramp(slew: float) -> tuple[float, float]:
     return start, start + full
 
 
-def _steps(points: list[Point], deck_vdd: float, step_scale: float) -> tuple[list[str], list[str]]:
+def _steps(points: list[Point], deck_vdd: float, step_scale: float,
+           drive_sides: bool = False) -> tuple[list[str], list[str]]:
+    """Alter, tran and measure lines of each point. With drive_sides, every input has a source vin_PIN
+    and the side inputs are set point by point, so one deck can hold the arcs of a whole cell."""
     lines, measures = [], []
     for j, point in enumerate(points):
         arc = point.arc
         vdd = point.vdd or deck_vdd
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        if drive_sides:
+            for pin, level in arc.side:
+                value = spice.spice_number(vdd if level else 0.0)
+                lines.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 {value} 1 {value} ]")
         if point.vdd:
             level = spice.spice_number(vdd)
             lines += [f"alter vvpwr dc={level}", f"alter vvpb dc={level}"]
-            lines += [f"alter vside_{pin.lower()} dc={level}" for pin, high_side in arc.side if high_side]
+            if not drive_sides:
+                lines += [f"alter vside_{pin.lower()} dc={level}" for pin, high_side in arc.side if high_side]
         in_edge = arc.input_edge(point.edge)
         first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
         start, end = ramp(point.slew)

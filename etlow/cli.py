@@ -4,6 +4,7 @@ import sys
 from . import kit, liberty, spice
 from .characterise import CharacterisationError
 from .corners import CornerError
+from .mc import MonteCarloError
 from .report import ReportError
 
 
@@ -27,6 +28,16 @@ def _report(args) -> int:
 def _corners(args) -> int:
     from . import corners
     return corners.command(args)
+
+
+def _mc(args) -> int:
+    from . import mc
+    return mc.command(args)
+
+
+def _pelgrom(args) -> int:
+    from . import mc
+    return mc.pelgrom_command(args)
 
 
 def _lib(args) -> int:
@@ -70,6 +81,27 @@ def parser() -> argparse.ArgumentParser:
     corners.add_argument("--skew", action="store_true", help="measure the thresholds of the kit's sf and fs sections")
     corners.set_defaults(run=_corners)
 
+    mc = sub.add_parser("mc", help="Monte Carlo of every arc through the kit's statistics, against the reference")
+    mc.add_argument("--cell", nargs="+", default=["etlow_a21oi_1"])
+    mc.add_argument("--supply", nargs="+", choices=["nom", "mid", "near"], default=["near"])
+    mc.add_argument("--variation", choices=["mismatch", "process", "both"], default="both")
+    mc.add_argument("--sampler", nargs="+", choices=["random", "lhs", "sobol"], default=["random", "lhs", "sobol"])
+    mc.add_argument("-n", type=int, default=50, help="samples of each sampler (the reference takes 200)")
+    mc.add_argument("--seed", type=int, default=1)
+    mc.add_argument("--out", default="build/mc", help="folder for the result files")
+    mc.add_argument("--report", default="reports/mc.md", help="report; its summary goes beside it as .csv")
+    mc.add_argument("--compare", help="a committed summary that the sigmas of this run must match")
+    mc.set_defaults(run=_mc)
+
+    pelgrom = sub.add_parser("pelgrom", help="mismatch sigma against a hand calculation from the threshold sigmas")
+    pelgrom.add_argument("--cell", default="etlow_inv_1")
+    pelgrom.add_argument("--supply", choices=["nom", "mid", "near"], default="near")
+    pelgrom.add_argument("--sampler", choices=["random", "lhs", "sobol"], default="lhs")
+    pelgrom.add_argument("-n", type=int, default=100)
+    pelgrom.add_argument("--seed", type=int, default=1)
+    pelgrom.add_argument("--out", default="build/mc")
+    pelgrom.set_defaults(run=_pelgrom)
+
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
     report.add_argument("--root", default=".")
     report.set_defaults(run=_report)
@@ -80,7 +112,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, liberty.LibertyError, ReportError, OSError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError, ReportError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

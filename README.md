@@ -22,6 +22,8 @@ This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors,
 | `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
 | `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
+| `etlow mc --cell CELL ... --supply near --variation mismatch\|process\|both --sampler random lhs sobol -n 50 --seed S` | result files under `build/mc` named by cell, supply, variation, sampler, n and seed, the 200-sample reference of the same mode, and `reports/mc.md` with its summary `reports/mc.csv` |
+| `etlow pelgrom --cell etlow_inv_1 --supply near` | the mismatch sigma of every arc against a hand calculation from each transistor's threshold sigma; fails beyond 30 % |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, and `etlow report`.
@@ -37,5 +39,6 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 - `doc/cells.md`: the cells, their sizes and the on-currents behind them
 - `doc/liberty.md`: how the libraries are characterised
 - `doc/corners.md`: the worst-case corner search and how its methods are scored
+- `doc/statistics.md`: the kit's statistical switches and how the Monte Carlo sets them
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
 - `doc/design_review.rst`: the faults found in the plan and what covers each
