@@ -7,7 +7,8 @@ import pytest
 from etlow import cells, kit, pending, spice, vth
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "statistics"
+CASES = Path(__file__).parent / "cases" / "statistics"             # our own variants of the excerpts
+FIXTURES = Path(__file__).parent / "fixtures" / "statistics"       # lines taken from the kit's model files
 SECTION = (".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
            ".param process_mc_factor=1", ".param mismatch_factor=1")
 NFET_MC = "sw_vth0_sky130_fd_pr__nfet_01v8_mc"
@@ -18,7 +19,8 @@ DEVICES = (vth.Transistor("nfet", cells.NFET, 1.0, 0.30), vth.Transistor("pfet",
 
 
 def read_cases(*names, models=(cells.NFET,)):
-    return kit.read_process_variables(SECTION, [CASES / name for name in names], models, CASES)
+    paths = [FIXTURES / name if (FIXTURES / name).is_file() else CASES / name for name in names]
+    return kit.read_process_variables(SECTION, paths, models, ROOT / "tests")
 
 
 def by_name(variables):
@@ -27,14 +29,14 @@ def by_name(variables):
 
 def variable(**changes):
     fields = dict(name="sw_polycd", nominal=0.0, distribution="gauss", std=1.5e-9, percent=False,
-                  source="parameters.spice:2", origin="switch")
+                  source="fixtures/statistics/parameters.spice:2", origin="switch")
     return kit.ProcessVariable(**{**fields, **changes})
 
 
 POLYCD = variable()
 JUNCTION = variable(name="sw_nsd_pw_cj", nominal=0.00135, std=2.5, percent=True)
 WELL = variable(name="sw_nw_rs_mult", nominal=1.0, distribution="lognormal", std=0.12)
-THRESHOLD = variable(name=NFET_MC, std=0.006, source="globals.spice:26", origin="vary")
+THRESHOLD = variable(name=NFET_MC, std=0.006, source="fixtures/statistics/globals.spice:26", origin="vary")
 
 
 # PARSING
@@ -45,20 +47,20 @@ def test_vary_and_switch_lines():
     assert found[NFET_MC] == THRESHOLD
     assert found["sw_polycd"] == POLYCD
     assert found["sw_nsd_pw_cj"] == variable(name="sw_nsd_pw_cj", nominal=0.00135, std=2.5, percent=True,
-                                             source="parameters.spice:5")
+                                             source="fixtures/statistics/parameters.spice:5")
 
 
 def test_lognormal_switch_line():
     (found,) = read_cases("parameters.spice", "globals.spice", "device.spice", models=(WRAPPER,))
     assert found == variable(name="sw_nw_rs_mult", nominal=1.0, distribution="lognormal", std=0.12,
-                             source="parameters.spice:4")
+                             source="fixtures/statistics/parameters.spice:4")
 
 
 @pytest.mark.parametrize("names, message", [
-    (("garbled_switch.spice", "globals.spice", "device.spice"), r"^garbled_switch\.spice:2: cannot read"),
-    (("parameters.spice", "garbled_vary.spice", "device.spice"), r"^garbled_vary\.spice:24: cannot read"),
-    (("parameters.spice", "missing_vary.spice", "device.spice"), rf"^device\.spice:5: {NFET_MC} moves"),
-    (("parameters.spice", "disagree_vary.spice", "device.spice"), r"^parameters\.spice:2 and disagree_vary\.spice:22"),
+    (("garbled_switch.spice", "globals.spice", "device.spice"), r"cases/statistics/garbled_switch\.spice:2: cannot read"),
+    (("parameters.spice", "garbled_vary.spice", "device.spice"), r"cases/statistics/garbled_vary\.spice:24: cannot read"),
+    (("parameters.spice", "missing_vary.spice", "device.spice"), rf"fixtures/statistics/device\.spice:5: {NFET_MC} moves"),
+    (("parameters.spice", "disagree_vary.spice", "device.spice"), r"fixtures/statistics/parameters\.spice:2 and cases/statistics/disagree_vary\.spice:22"),
     (("parameters.spice", "globals.spice"), "defines the subcircuit"),
 ])
 def test_garbled_or_missing_statistics_fail(names, message):
@@ -171,18 +173,18 @@ def test_reference_lines_need_an_mm_section():
 # DERIVED MODELS
 
 def test_derived_copy_reads_mm_z(tmp_path):
-    copy = kit.derived_fet_models(CASES / "device.spice", tmp_path)
+    copy = kit.derived_fet_models(FIXTURES / "device.spice", tmp_path)
     lines = copy.read_text().splitlines()
-    assert len(lines) == len((CASES / "device.spice").read_text().splitlines())
+    assert len(lines) == len((FIXTURES / "device.spice").read_text().splitlines())
     assert lines[0] == ".subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1 mm_z=0"
     assert "sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*mm_z/sqrt(l*w*mult)" in lines[4]
     assert "AGAUSS" not in copy.read_text().upper()
-    assert kit.derived_fet_models(CASES / "device.spice", tmp_path) == copy
+    assert kit.derived_fet_models(FIXTURES / "device.spice", tmp_path) == copy
 
 
 def test_changed_source_gives_a_new_copy(tmp_path):
     source = tmp_path / "models_fet.spice"
-    source.write_text((CASES / "device.spice").read_text())
+    source.write_text((FIXTURES / "device.spice").read_text())
     first = kit.derived_fet_models(source, tmp_path / "models")
     source.write_text(source.read_text().replace("0.992", "0.9925"))
     second = kit.derived_fet_models(source, tmp_path / "models")
