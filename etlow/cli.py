@@ -40,6 +40,11 @@ def _pelgrom(args) -> int:
     return mc.pelgrom_command(args)
 
 
+def _boot(args) -> int:
+    from . import boot
+    return boot.command(args)
+
+
 def _lib(args) -> int:
     from . import characterise
     return characterise.command(args)
@@ -101,6 +106,13 @@ def parser() -> argparse.ArgumentParser:
     pelgrom.add_argument("--seed", type=int, default=1)
     pelgrom.add_argument("--out", default="build/mc")
     pelgrom.set_defaults(run=_pelgrom)
+
+    boot = sub.add_parser("boot", help="bootstrap intervals on sigma, skewness and the 3-sigma quantile, and the tail flag")
+    boot.add_argument("--input", nargs="+", default=["build/mc"], help="result files or folders of etlow mc")
+    boot.add_argument("--runs", default="*_reference_n*", help="result names to read from a folder")
+    boot.add_argument("--report", default="reports/boot.md", help="report; its summary goes beside it as .csv")
+    boot.add_argument("--compare", help="a committed summary that the figures of this run must match")
+    boot.set_defaults(run=_boot)
 
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
     report.add_argument("--root", default=".")
