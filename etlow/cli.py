@@ -89,7 +89,7 @@ def parser() -> argparse.ArgumentParser:
     mc = sub.add_parser("mc", help="Monte Carlo of every arc through the kit's statistics, against the reference")
     mc.add_argument("--cell", nargs="+", default=["etlow_a21oi_1"])
     mc.add_argument("--supply", nargs="+", choices=["nom", "mid", "near"], default=["near"])
-    mc.add_argument("--variation", choices=["mismatch", "process", "both"], default="both")
+    mc.add_argument("--variation", nargs="+", choices=["mismatch", "process", "both"], default=["both"])
     mc.add_argument("--sampler", nargs="+", choices=["random", "lhs", "sobol"], default=["random", "lhs", "sobol"])
     mc.add_argument("-n", type=int, default=50, help="samples of each sampler (the reference takes 200)")
     mc.add_argument("--seed", type=int, default=1)

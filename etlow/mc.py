@@ -462,14 +462,15 @@ def _commit() -> str:
 def command(args) -> int:
     folder = Path(args.out)
     comparisons, notes = [], []
-    for cell in args.cell:
-        for supply in args.supply:
-            reference = reference_run(cell, supply, args.variation, folder)
-            for sampler in args.sampler:
-                path = sampled_run(cell, supply, args.variation, sampler, args.n, args.seed, folder)
-                note = [line[2:] for line in path.read_text().splitlines()[1:2] if line.startswith("# ")]
-                notes += [f"{path.stem}: {line}" for line in note]
-                comparisons += compare(path, reference)
+    for variation in args.variation:
+        for cell in args.cell:
+            for supply in args.supply:
+                reference = reference_run(cell, supply, variation, folder)
+                for sampler in args.sampler:
+                    path = sampled_run(cell, supply, variation, sampler, args.n, args.seed, folder)
+                    note = [line[2:] for line in path.read_text().splitlines()[1:2] if line.startswith("# ")]
+                    notes += [f"{path.stem}: {line}" for line in note]
+                    comparisons += compare(path, reference)
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["mc"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)

@@ -25,7 +25,7 @@ No single temperature is slowest for every arc. Our cells use the standard-thres
 | Input slew (`index_1`) | 7, geometric | from the fastest output slew at 0.5 fF to the slowest at `max_capacitance`, over every cell of the library, from pilot runs with a 1 ps input |
 | Load (`index_2`) | 7, geometric | 0.5 fF to the cell's `max_capacitance` |
 
-After the grid is filled, both edge midpoints and the centre of every grid cell are simulated. An interval is split where bilinear interpolation misses one of them by more than 2.5 % and 1 ps: an edge midpoint splits its own axis, and a centre that misses while its edges hold splits both. Up to six points are added on each axis.
+After the grid is filled, both edge midpoints and the centre of every grid cell are simulated. An interval is split where bilinear interpolation misses one of them by more than 2.5 % and 1 ps: an edge midpoint splits its own axis, and a centre that misses while its edges hold splits both. Up to sixteen points are added on each axis. The fast corners at 1.98 V needed more than ten on the slew axis of `etlow_nor3_1` input A, whose rising output slew bends sharply at the smallest slews and loads.
 
 Then fresh points at one and two thirds of every interval in both axes are compared with the written tables. A cell whose worst error exceeds 5 % and 2 ps on any table is left out of the library whole and printed as `etlow:liberty:CELL/CORNER/present` with its error. `lib/LIBRARY.csv` holds the worst error of every table, and `reports/cells.md` collects them.
 
