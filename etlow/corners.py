@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, liberty, search, spice, vth
+from . import characterise, liberty, search, spice, tables, vth
 from .characterise import Condition
 
 COMMAND = "etlow corners"
@@ -104,7 +104,8 @@ def slow_guess(supply: str, root="."):
                                  + at_first_slew(library[(cell, pin, sense, f"{edge}_transition")], load))
         if not found:
             raise CornerError(f"the slow libraries of {supply} hold no {edge} table of {arc.key}")
-        return characterise.ramp(characterise.PILOT_SLEW)[1] + 3 * max(found)
+        # rounded up, so a small change of the libraries leaves the pilot decks and their cache alone
+        return tables.round_up(characterise.ramp(characterise.PILOT_SLEW)[1] + 3 * max(found), 2)
     return guess
 
 
