@@ -114,8 +114,11 @@ def temperature_lines(root: Path, points: dict) -> list[str]:
                       "|---|---|---|---|---|"]
             for (cell, pin, sense, table_name), label in labels.items():
                 lines.append(f"| `{cell}` | {pin} | {sense} | {table_name} | {label} |")
-            others = [f"`{cell}` {pin} {table_name} ({label})" for (cell, pin, sense, table_name), label
-                      in labels.items() if label != common]
+            senses = {}
+            for cell, pin, sense, _ in labels:
+                senses.setdefault((cell, pin), set()).add(sense)
+            others = [f"`{cell}` {pin}" + (f" {sense}" if len(senses[(cell, pin)]) > 1 else "") + f" {table_name} ({label})"
+                      for (cell, pin, sense, table_name), label in labels.items() if label != common]
             lines += ["", f"Most tables: {common}. Others: " + ("; ".join(others) if others else "none") + ".", ""]
     return lines
 
