@@ -19,6 +19,9 @@ The project is built in stages. Built so far:
 - ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
 - ``etlow corners``, the factorial, OFAT and adaptive corner searches;
+- ``etlow mc`` with the random, LHS and Sobol samplers, the derived model
+  copy, the 200-sample reference and ``etlow pelgrom``;
+- ``etlow boot``;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
@@ -51,9 +54,11 @@ Findings
      - Sigma is the sample standard deviation (ddof 1), written as one
        ``early_and_late`` table. Every reference reports its own bootstrap
        standard error.
-     - Not built: ``plan:lvf``, ``plan:boot``. The test of the estimator's
-       spread on Gaussian samples of known sigma and the LVF check of
-       ``etlow_inv_1`` at ``near`` in CI come with these parts.
+     - Estimator built: ``tests/test_sampling.py`` holds the spread of the
+       ddof-1 sigma over 2,000 seeded Gaussian samples of 200 to the textbook
+       standard error within 10 %, and every reference of ``etlow mc``
+       reports its bootstrap standard error. Not built: ``plan:lvf``, with
+       the LVF check of ``etlow_inv_1`` at ``near`` in CI.
    * - DR2
      - A ``--variation both`` run was judged against a reference that held
        mismatch only. On the rising output of a 1.0 × 0.15 um ``pfet_01v8``
@@ -67,10 +72,9 @@ Findings
        keep ``MC_PR_SWITCH`` at 0 and set every process variable themselves,
        so no spread is counted twice. The plan's section on the statistical
        switches of the kit lists what the switch moves.
-     - Not built: ``plan:kit_statistics``, ``plan:sampler_random``,
-       ``plan:sampler_lhs``, ``plan:sampler_sobol``. The test that refuses a
-       ``both`` run against a ``mismatch`` reference and the test that a
-       sampled deck sets each process variable once come with these parts.
+     - Built. ``tests/test_mc.py::test_cross_mode_comparison_is_refused``
+       and ``tests/test_mc.py::test_sampled_deck_sets_each_process_variable_once``.
+       ``doc/statistics.md`` lists what each switch moves.
    * - DR3
      - The planted fault ``mismatch_off`` could not fail on a value. A miss
        only drops arcs, and a Pelgrom derivative taken through ``mm_z`` is
@@ -81,8 +85,9 @@ Findings
        gate on the unmodified kit models, and each threshold sigma is computed
        in Python. A zero or non-finite sigma fails the check. The fault runs
        this check at ``near`` as its command.
-     - Not built: ``plan:fault_mismatch_off``. The ``[[fault]]`` entry with
-       ``command`` and ``says`` comes with it.
+     - Built. ``etlow pelgrom`` takes the derivative through a gate source
+       (``mc.gate_shifted``), and ``[[fault]] mismatch_off`` runs it at
+       ``near`` as its command.
    * - DR4
      - When only the arc that missed was dropped, Yosys still mapped the cell
        while OpenSTA had no arc through that pin, so paths fell out of the
@@ -186,9 +191,8 @@ Findings
      - Corners built: ``tests/test_search.py::test_tie_band_edges`` (just
        inside and just past the band) and
        ``tests/test_search.py::test_worst_pick_in_both_orders``, which the
-       planted fault ``worst_pick_swapped`` must fail. Not built:
-       ``plan:boot``. The test with a log-normal sample that must be flagged
-       comes with ``etlow boot``.
+       planted fault ``worst_pick_swapped`` must fail. Bootstrap built:
+       ``tests/test_boot.py::test_log_normal_sample_is_flagged_for_skew``.
 
    * - DR13
      - Regenerating the LVF of the three typical libraries in CI needs about
@@ -228,7 +232,8 @@ Findings
      - The reference's own bootstrap standard error of sigma is checked per
        arc, and where it exceeds 5 % the reference and the library's sampler
        grow by count (200, 400, 800) until it does not.
-     - Not built: ``plan:lvf``, ``plan:boot``.
+     - Not built: ``plan:lvf``. ``etlow mc`` already reports each
+       reference's standard error and marks one above 5 %.
    * - DR16
      - One ``[models] waveform`` serves a whole sign-off configuration, while
        a real driver's edge changes shape with supply, and a later change of
