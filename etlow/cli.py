@@ -90,7 +90,9 @@ def parser() -> argparse.ArgumentParser:
     mc.add_argument("--cell", nargs="+", default=["etlow_a21oi_1"])
     mc.add_argument("--supply", nargs="+", choices=["nom", "mid", "near"], default=["near"])
     mc.add_argument("--variation", nargs="+", choices=["mismatch", "process", "both"], default=["both"])
-    mc.add_argument("--sampler", nargs="+", choices=["random", "lhs", "sobol"], default=["random", "lhs", "sobol"])
+    mc.add_argument("--sampler", nargs="*", choices=["random", "lhs", "sobol"], default=["random", "lhs", "sobol"],
+                    help="samplers to compare with the reference (none: the reference alone)")
+    mc.add_argument("--reference-n", type=int, default=200, help="samples of the plain reference (default 200)")
     mc.add_argument("-n", type=int, default=50, help="samples of each sampler (the reference takes 200)")
     mc.add_argument("--seed", type=int, default=1)
     mc.add_argument("--out", default="build/mc", help="folder for the result files")

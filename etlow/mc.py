@@ -465,7 +465,7 @@ def command(args) -> int:
     for variation in args.variation:
         for cell in args.cell:
             for supply in args.supply:
-                reference = reference_run(cell, supply, variation, folder)
+                reference = reference_run(cell, supply, variation, folder, args.reference_n)
                 for sampler in args.sampler:
                     path = sampled_run(cell, supply, variation, sampler, args.n, args.seed, folder)
                     note = [line[2:] for line in path.read_text().splitlines()[1:2] if line.startswith("# ")]
