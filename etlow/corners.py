@@ -83,12 +83,12 @@ def slow_guess(supply: str, root="."):
 
     The default guess scales with the supply alone, and near threshold a cold ss, sf or fs corner is
     a hundred times slower than that, so its pilot would not cross within the growths allowed."""
-    tables = []
+    libraries = []
     for condition in characterise.corner_conditions("slow", characterise.supplies()[supply]):
         path = Path(root) / "lib" / f"etlow_{condition.name}.lib"
         if not path.is_file():
             raise CornerError(f"{path} is missing; run etlow lib --supply {supply} --corner slow first")
-        tables.append(liberty.default_tables(path))
+        libraries.append(liberty.default_tables(path))
 
     def at_first_slew(table, load: float) -> float:
         _, loads, values = table
@@ -97,7 +97,7 @@ def slow_guess(supply: str, root="."):
 
     def guess(arc, edge, load):
         found = []
-        for library in tables:
+        for library in libraries:
             for (cell, pin, sense, name), table in library.items():
                 if cell == arc.subject.name and pin == arc.pin and name == f"cell_{edge}":
                     found.append(at_first_slew(table, load)

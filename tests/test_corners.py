@@ -171,3 +171,17 @@ def test_written_table_marks_a_point_that_did_not_switch(tmp_path):
     text = corners.write_table(found, tmp_path).read_text()
     assert text.count("failed") == 1
     assert math.isclose(len(text.splitlines()), 1 + 405)
+
+
+def test_slow_guess_takes_the_slower_library_and_rounds_up():
+    arc = characterise.arcs_of(characterise.own_subjects(["etlow_inv_1"])[0])[0]
+    guess = corners.slow_guess("near")
+    rise = guess(arc, "rise", 2e-14)
+    assert rise == corners.tables.round_up(rise, 2)
+    assert rise > guess(arc, "rise", 5e-16)
+    assert rise > 3 * 100e-9          # the rising output of etlow_inv_1 at ss, -40 C, 0.72 V, 20 fF takes over 100 ns
+
+
+def test_slow_guess_needs_both_slow_libraries(tmp_path):
+    with pytest.raises(corners.CornerError, match="missing"):
+        corners.slow_guess("near", root=tmp_path)
