@@ -1,7 +1,6 @@
 import csv
 import fnmatch
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import mc
+from . import mc, provenance
 
 COMMAND = "etlow boot"
 RESAMPLES = 2000
@@ -408,16 +407,6 @@ def report(results: list[Tail], runs_read: list[Path], command_line: str, commit
     return "\n".join(lines)
 
 
-def _commit() -> str:
-    root = Path(__file__).resolve().parent.parent
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "etlow"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return f"commit {head.stdout.strip()}" + (", with uncommitted changes to etlow/" if dirty else "")
-
-
 # COMMAND
 
 def command(args) -> int:
@@ -428,7 +417,7 @@ def command(args) -> int:
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["boot"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(tails, paths, command_line, _commit(), looks))
+    report_path.write_text(report(tails, paths, command_line, provenance.commit_label(), looks))
     summary = write_summary(report_path.with_suffix(".csv"), tails)
 
     for t in tails:

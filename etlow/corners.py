@@ -1,6 +1,5 @@
 import csv
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, liberty, search, spice, tables, vth
+from . import characterise, liberty, provenance, search, spice, tables, vth
 from .characterise import Condition
 
 COMMAND = "etlow corners"
@@ -399,16 +398,6 @@ def compare_summaries(committed: Path, built: Path) -> list[str]:
 
 # REPORT
 
-def _commit() -> str:
-    root = Path(__file__).resolve().parent.parent
-    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    if run.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "etlow"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return f"commit {run.stdout.strip()}" + (", with uncommitted changes to etlow/" if dirty else "")
-
-
 def _ns(value: float) -> str:
     return f"{value * 1e9:.4g}"
 
@@ -416,7 +405,7 @@ def _ns(value: float) -> str:
 def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict | None) -> str:
     methods = [method for method in METHODS if any(method in found for study in studies
                                                     for found in outcomes[id(study)].values())]
-    lines = [f"<!-- {command_line} wrote this report ({_commit()}, ngspice-{spice.ngspice_version()}) -->",
+    lines = [f"<!-- {command_line} wrote this report ({provenance.commit_label()}, ngspice-{spice.ngspice_version()}) -->",
              "# Worst-case corners", "",
              "Each arc and output edge is simulated at every combination of supply, temperature, process, input "
              "slew and load (the factorial grid). The supply takes its levels over ±10 % of the supply point, "

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import cells, characterise, kit, liberty, sampling, spice
+from . import cells, characterise, kit, liberty, provenance, sampling, spice
 from .characterise import Condition
 
 COMMAND = "etlow mc"
@@ -446,17 +446,6 @@ def report(comparisons: list[Comparison], notes: list[str], command_line: str, c
     return "\n".join(lines) + "\n"
 
 
-def _commit() -> str:
-    import subprocess
-    root = Path(__file__).resolve().parent.parent
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "etlow"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
-    return f"commit {head.stdout.strip()}" + (", with uncommitted changes to etlow/" if dirty else "")
-
-
 # COMMANDS
 
 def command(args) -> int:
@@ -474,7 +463,7 @@ def command(args) -> int:
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["mc"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(comparisons, notes, command_line, _commit()))
+    report_path.write_text(report(comparisons, notes, command_line, provenance.commit_label()))
     summary = report_path.with_suffix(".csv")
     with open(summary, "w", newline="") as out:
         writer = csv.DictWriter(out, SUMMARY_FIELDS)
