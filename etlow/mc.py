@@ -258,7 +258,8 @@ class Comparison:
 
     @property
     def key(self) -> str:
-        return f"study:{self.run.sampler}:{self.arc}/{self.edge}/{Condition('tt', 25, characterise.supplies()[self.run.supply]).name}"
+        corner = Condition("tt", 25, characterise.supplies()[self.run.supply]).name
+        return f"study:{self.run.sampler}:{self.arc}/{self.edge}/{corner}/{self.run.variation}"
 
 
 def compare(sampled: Path, reference: Path) -> list[Comparison]:

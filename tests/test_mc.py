@@ -79,7 +79,7 @@ def test_comparison_against_a_reference(tmp_path):
     assert found["rise"].reference == pytest.approx(10e-12, rel=0.15)
     assert found["fall"].reference == pytest.approx(5e-12, rel=0.15)
     assert 3 < found["rise"].reference_se_pct < 7          # about 1/sqrt(2 * 199) for a Gaussian
-    assert found["rise"].key == f"study:lhs:{ARC}/rise/tt_025C_0v80"
+    assert found["rise"].key == f"study:lhs:{ARC}/rise/tt_025C_0v80/mismatch"
 
 
 def comparison(sigma, reference):
