@@ -38,7 +38,7 @@ Note that the wrappers `nfet_g5v0d16v0` and `pfet_g5v0d16v0` do not pass `mm_z` 
 | `nfet_01v8` 1.00/0.30 | 10.577 | 10.595 | 0.998 | pass |
 | `pfet_01v8` 1.00/0.15 | 13.705 | 15.120 | 0.906 | miss |
 
-The pfet miss is a property of the model, not of the reading. In a one-off run with the same decks, a known shift of `sw_vth0_sky130_fd_pr__pfet_01v8_mc`, which enters `delvto` through a different term, moved the same device by 0.904 of its `delvto` change. Other lengths gave 0.932 at 1.00/0.18, 0.980 at 1.00/0.25 and 0.997 at 1.00/0.50, and an nfet at 1.00/0.15 gave 1.006. The short pfet's threshold follows `delvto` by about 0.91, so the kit's Pelgrom figure overstates the threshold spread of the cell pfets by about 9 %. Sampled decks are not affected, because they set `mm_z` and let the model respond.
+The pfet miss is a property of the model, not of the reading. In one-off runs of the same decks, whose script is not kept in the project, a known shift of `sw_vth0_sky130_fd_pr__pfet_01v8_mc`, which enters `delvto` through a different term, moved the same device by 0.904 of its `delvto` change. Other lengths gave 0.932 at 1.00/0.18, 0.980 at 1.00/0.25 and 0.997 at 1.00/0.50, and an nfet at 1.00/0.15 gave 1.006. The short pfet's threshold follows `delvto` by about 0.91, so the kit's Pelgrom figure overstates the threshold spread of the cell pfets by about 9 %. Sampled decks are not affected, because they set `mm_z` and let the model respond.
 
 ## Process
 
@@ -78,12 +78,12 @@ A sampled deck makes no draw. The lines are placed as follows:
 
 | Place | Lines |
 |---|---|
-| Before the includes | the section's own `.param` lines, unchanged (`MC_MM_SWITCH=0`, `MC_PR_SWITCH=0`) |
+| Before the includes | the section's own `.param` lines, with `MC_MM_SWITCH=1` in the mismatch and both modes and `MC_PR_SWITCH=0` |
 | Includes | `kit.derived_section(process, spice.build_dir() / "models")` |
 | After the includes | `kit.process_params(variables, scores)` |
 | Each FET instance | `mm_z=SCORE` |
 
-`kit.process_params` writes `.func NAME() {VALUE}` for a variable with a switch term, since ngspice has turned the kit's line into a function, and `.param NAME = VALUE` for a `vary` variable. Every process variable is then set once, and with both switches at 0 no kit term adds to it. `value(z)` is `nominal + z std` for gauss, `nominal (1 + z std / 100)` for percent and `nominal exp(z std)` for log-normal.
+`kit.process_params` writes `.func NAME() {VALUE}` for a variable with a switch term, since ngspice has turned the kit's line into a function, and `.param NAME = VALUE` for a `vary` variable. Every process variable is then set once, and with `MC_PR_SWITCH` at 0 no kit term adds to it. In the process mode every `mm_z` is 0. `value(z)` is `nominal + z std` for gauss, `nominal (1 + z std / 100)` for percent and `nominal exp(z std)` for log-normal.
 
 `test_process_override_moves_the_threshold` measured the nfet 1.00/0.30. With every score at 0 the threshold was 0.6271253 V, the same as on the kit's own files. `sw_vth0_sky130_fd_pr__nfet_01v8_mc` at +2 (12 mV) moved it by 20.726 mV, against 20.751 mV from `kit.threshold_shift`.
 
@@ -98,3 +98,20 @@ The reference Monte Carlo uses the kit's own `continuous/models_fet.spice` and n
 The wrapper function hides `agauss` from the rewriting, so each `.param` is drawn once per deck and every device sees the same process. For this reason the reference leaves `MC_PR_SWITCH` at 0 and draws every process variable itself, the switch-driven ones included.
 
 `test_reference_decks_keep_their_draws_and_follow_the_seed` runs two identical nfets at |VGS| = 0.4 V. With `process` at seed 1 both carried 1.474439 nA and at seed 2 both carried 1.673766 nA. With `mismatch` at seed 1 they carried 2.388374 nA and 1.707942 nA. In every deck an `alter` to 0.5 V and back and a following `tran` gave the first currents again within 1e-6.
+
+## Monte Carlo runs
+
+`etlow mc` measures every arc, side state and output edge of a cell at the middle of its index in the typical library, one deck a sample. A result file is named by cell, supply, variation, sampler, n and seed, its first line repeats them, and every reader refuses a file whose name and first line disagree. Sigma is the sample standard deviation (ddof 1). A sampled sigma must lie within 20 % or 1 ps of the 200-sample reference of the same mode, and a comparison across modes is refused.
+
+`reports/mc.md` holds the first figures of the study, one draw of 50 samples a sampler at `near` (seed 1) for the seven cells, written by the command named in its first line. In the mismatch mode 6 of 114 sigmas miss, about as many as chance gives with a 10 % standard error at 50 samples. In the both mode 35 of 114 miss, and the misses are nearly all on the rising outputs of `etlow_a21oi_1` and `etlow_nor3_1`, where every sampler is 24 to 50 % above the reference. The cause is not found, and `study:both_mode_bias` on the pending list holds what was tried. Each miss stands on the pending list under `study:SAMPLER:ARC/EDGE/CORNER/VARIATION`.
+
+`test_derived_models_track_the_kits_own_draws` ties the derived copy to the kit: 200 samples of `mm_z` from a seeded generator and 200 samples of the kit's own `AGAUSS` must give sigmas within 25 % of each other on `etlow_inv_1` at `near`.
+
+## Pelgrom hand check
+
+`etlow pelgrom` computes the mismatch sigma of every arc of a cell without `mm_z`. A DC source of ±5 mV in series with one gate at a time, on the kit's unmodified models, gives the delay's derivative with respect to that transistor's threshold, and `kit.threshold_sigma` gives the threshold sigma. The quadrature sum must lie within 30 % of the sigma of a 100-sample LHS run through `mm_z`, and a sigma of zero or one that is not finite fails. The planted fault `mismatch_off` keeps `MC_MM_SWITCH` at 0 in the sampled decks, so the sampled sigma falls to zero and the check fails.
+
+## Bootstrap
+
+`etlow boot` reads the references and gives 95 % BCa intervals (2000 resamples, seed 7) on sigma, on the skewness and on the 3-sigma quantile by the third-order Cornish-Fisher expansion. An arc is flagged when the skewness interval excludes zero or when the Gaussian quantile, mean plus three sigma, lies outside the Cornish-Fisher interval. A 95 % interval excludes a true zero in one draw of twenty, so a Gaussian arc is flagged for skew at about that rate. `reports/boot.md` holds the mismatch references of the seven cells at the three supplies. The widest gap at `near` was on the falling output of `etlow_nor3_1` from C, where the Gaussian quantile is 2190 ps and the Cornish-Fisher quantile 3291 ps [1998, 3911]. A plain run of 1000 samples of that cell gave a sampled quantile of 2327 ps, with 2216 ps as the lower end of its interval, because below 2731 samples the upper end lies beyond the largest sample. The Gaussian quantile is 6 % short of the sampled one there, while the Cornish-Fisher expansion overshoots it by 41 % at 200 samples.
+
