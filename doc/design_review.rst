@@ -27,8 +27,8 @@ The project is built in stages. Built so far:
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
   are equal copies of the locked specification and are included by the two
   configurations;
-- CI, which regenerates the typical and twins libraries into ``build/lib``
-  for their ``[[rebuilt]]`` pairs.
+- CI, which regenerates the ``near`` library and the twins library into
+  ``build/lib`` for their ``[[rebuilt]]`` pairs.
 
 A finding whose part is not built yet names the row of the pending list
 (``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
@@ -115,11 +115,12 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built in part. CI regenerates the three typical libraries and the
-       twins library whole and pairs each with its committed copy (the
-       libraries stage of ``.ci/run`` on a clean clone of commit 32eee32 took
-       1233 s on 2 cores). The six slow and fast
-       libraries would not fit as well, so they are regenerated outside CI,
+     - Built in part. CI regenerates the ``near`` library and the twins
+       library whole and pairs each with its committed copy. With the corner,
+       Monte Carlo and bootstrap stages, the ``nom`` and ``mid`` libraries
+       (719 s and 636 s of a clean-clone run on 2 cores) took CI past 45
+       minutes, so the sample shrank as the plan's budget rule prescribes. The other fourteen
+       libraries are regenerated outside CI,
        judged by the sign-off tool's reruns on every landing, and held to
        their committed unseen-point summaries by
        ``tests/test_characterise.py::test_committed_libraries_pass_the_unseen_gate``.
@@ -330,9 +331,13 @@ run at one point where a run could show it.
        samples.
    * - 4
      - CI checks LVF for one inverter only, and the unseen-point gate only
-       at ``near``. CI now regenerates every library at every supply, so the
-       unseen-point gate runs on every written arc. LVF is not built.
-     - Unseen points already handled. LVF not built yet.
+       at ``near``. With the corner, Monte Carlo and bootstrap stages CI
+       again regenerates only ``near`` and the twins, so the fresh
+       unseen-point runs in CI cover those two. Every other library is held
+       to the unseen-point summary written with it by
+       ``tests/test_characterise.py::test_committed_libraries_pass_the_unseen_gate``.
+       LVF is not built.
+     - Fresh unseen-point runs in CI at ``near`` only, as the plan's budget rule prescribes. LVF not built yet.
      - ``plan:lvf`` carries the rule that CI compares every written LVF
        entry with committed reference sigmas that carry their netlist and
        model digests.
