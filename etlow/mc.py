@@ -210,14 +210,19 @@ def devices_of(cell_name: str) -> list[str]:
     return [device.name for device in cells.CELLS[cell_name].devices]
 
 
+def score_width(cell: str, variation: str, process: str = "tt") -> int:
+    """Columns of a sample's scores: the process variables first, then one a transistor."""
+    variables = len(kit.process_variables(process)) if variation != "mismatch" else 0
+    return variables + (len(devices_of(cell)) if variation != "process" else 0)
+
+
 def sampled_run(cell: str, supply: str, variation: str, sampler: str, n: int, seed: int, folder: Path,
                 root=".") -> Path:
     run = Run(cell, supply, variation, sampler, n, seed)
     condition = Condition("tt", 25, characterise.supplies()[supply])
     variables = kit.process_variables(condition.process) if variation != "mismatch" else []
     devices = devices_of(cell)
-    width = (len(variables) if variation != "mismatch" else 0) + (len(devices) if variation != "process" else 0)
-    draw = sampling.normal_scores(sampler, n, width, seed)
+    draw = sampling.normal_scores(sampler, n, score_width(cell, variation, condition.process), seed)
     rows = _measure(run, condition, sampled_decks(run, condition, variables, draw, devices), root)
     return write_results(run, rows, folder, draw.note)
 
@@ -360,6 +365,43 @@ def pelgrom(cell_name: str, supply: str, sampled: Path, root=".") -> list[Pelgro
     return checks
 
 
+# SHARED SCORES
+
+def shared_scores(runs: list[Run]) -> list[str]:
+    """Cells of one draw whose scores are not independent, because every cell takes the same seed.
+
+    Cells with as many columns get one score matrix under every sampler. Between other widths the
+    largest correlation of a leading column is given per sampler, beside 1/sqrt(n) for independent columns.
+    """
+    groups = {}
+    for run in runs:
+        if run.sampler != REFERENCE:
+            group = groups.setdefault((run.variation, run.n, run.seed), {})
+            group.setdefault(run.sampler, []).append(run.cell)
+    lines = []
+    for (variation, n, seed), samplers in groups.items():
+        names = list(dict.fromkeys(cell for found in samplers.values() for cell in found))
+        by_width = {}
+        for cell in names:
+            by_width.setdefault(score_width(cell, variation), []).append(cell)
+        shared = [" and ".join(f"`{cell}`" for cell in group) for group in by_width.values() if len(group) > 1]
+        text = f"{variation}, n = {n}, seed {seed}: "
+        text += (", ".join(shared) + " take one score matrix a pair") if shared else "no two cells take one score matrix"
+        widths = sorted(by_width)
+        if len(widths) > 1:
+            figures = []
+            for sampler in samplers:
+                scores = {width: sampling.normal_scores(sampler, n, width, seed).scores for width in widths}
+                largest = max(abs(float(np.corrcoef(scores[first][:, j], scores[second][:, j])[0, 1]))
+                              for index, first in enumerate(widths) for second in widths[index + 1:]
+                              for j in range(first))
+                figures.append(f"{largest:.2f} ({sampler})")
+            text += (f". Between cells of other widths the largest correlation of a leading column is "
+                     f"{', '.join(figures)}, against {1 / math.sqrt(n):.2f} (1/√n) for independent columns")
+        lines.append(text + ".")
+    return lines
+
+
 # REPORT
 
 SUMMARY_FIELDS = ["cell", "supply", "variation", "sampler", "n", "seed", "arc", "edge", "sigma_ps", "reference_ps",
@@ -413,7 +455,8 @@ def compare_summaries(committed: Path, built: Path) -> list[str]:
     return misses
 
 
-def report(comparisons: list[Comparison], notes: list[str], command_line: str, commit: str) -> str:
+def report(comparisons: list[Comparison], notes: list[str], command_line: str, commit: str,
+           shared: list[str] = ()) -> str:
     lines = [f"<!-- {command_line} wrote this report ({commit}, ngspice-{spice.ngspice_version()}) -->",
              "# Monte Carlo samplers against the reference", "",
              "Each sampler's sigma (sample standard deviation, ddof 1) of every arc and output edge, at the middle of "
@@ -424,6 +467,10 @@ def report(comparisons: list[Comparison], notes: list[str], command_line: str, c
              f"near {SE_LIMIT_PCT:g} %. One draw of 50 samples per sampler ranks nothing, and a miss here is a "
              "finding of this draw.", ""]
     lines += [f"- {note}" for note in notes] + ([""] if notes else [])
+    if shared:
+        lines += ["Every cell takes the same seed, so the scores of different cells are not independent draws, and "
+                  "neither are their misses in one draw:", ""]
+        lines += [f"- {line}" for line in shared] + [""]
     groups = {}
     for c in comparisons:
         groups.setdefault((c.run.supply, c.run.variation), []).append(c)
@@ -451,7 +498,7 @@ def report(comparisons: list[Comparison], notes: list[str], command_line: str, c
 
 def command(args) -> int:
     folder = Path(args.out)
-    comparisons, notes = [], []
+    comparisons, notes, runs = [], [], []
     for variation in args.variation:
         for cell in args.cell:
             for supply in args.supply:
@@ -461,10 +508,12 @@ def command(args) -> int:
                     note = [line[2:] for line in path.read_text().splitlines()[1:2] if line.startswith("# ")]
                     notes += [f"{path.stem}: {line}" for line in note]
                     comparisons += compare(path, reference)
+                    runs.append(run_of_name(path.stem))
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["mc"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(comparisons, notes, command_line, provenance.commit_label()))
+    report_path.write_text(report(comparisons, notes, command_line, provenance.commit_label(),
+                                  shared_scores(runs)))
     summary = report_path.with_suffix(".csv")
     with open(summary, "w", newline="") as out:
         writer = csv.DictWriter(out, SUMMARY_FIELDS)
