@@ -7,8 +7,9 @@ built, the plan (etlow architecture) was examined for faults in normal
 operation, at its limits and mode changes, and in its budgets. Twelve distinct
 faults were found and the plan was changed to fix each one (Design review of
 the etlow plan). A second round after the first landing added five more
-(DR13 to DR17). We keep our own record of them here, with the test or CI step
-that covers each fix.
+(DR13 to DR17), and later rounds DR18 onwards. We keep our own record of them
+here, with the test or CI step that covers each fix, and add a later case once
+an issue names it.
 
 The project is built in stages. Built so far:
 
@@ -22,6 +23,8 @@ The project is built in stages. Built so far:
 - ``etlow mc`` with the random, LHS and Sobol samplers, the derived model
   copy, the 200-sample reference and ``etlow pelgrom``;
 - ``etlow boot``;
+- ``etlow replay``, which reads a reference's own draws back from ngspice and
+  runs them through the samplers' decks;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
@@ -251,6 +254,27 @@ Findings
        state, edge and index and reads them back exactly, and every LVF entry
        is compared with the committed sampler sigmas.
      - Not built: ``plan:lvf``.
+   * - DR18
+     - The both-mode reference at ``near`` has a lucky seed block. Its sigma of
+       ``etlow_a21oi_1`` A1 rise is 219.1 ps, where four other blocks of 200
+       give 232.5 to 292.4 ps, and the five blocks spread by 11 % while each
+       bootstrap standard error says 5.6 to 6.9 %. For skewed delays the
+       bootstrap of one sample understates the error of its own sigma.
+     - serious
+     - The standard error that decides whether a reference grows by count is
+       the larger of the bootstrap figure and ½·√((κ − 1)/n) from the sample's
+       own kurtosis. The comparison of samplers measures the real spread of a
+       200-sample sigma against a reference of 4000 samples. The pending row
+       of the both-mode misses names the cause.
+     - Cause shown: ``etlow replay`` (``reports/replay.md``) reads the
+       reference's draws back and runs them through the samplers' decks, and
+       all 2000 delays agree within 0.01 % or 0.01 ps. The block leans +2.1
+       standard errors on the ``pfet_01v8`` process threshold and -1.7 on
+       ``sw_polycd``. ``tests/test_replay.py::test_replay_of_the_both_mode_reference``
+       replays its first three samples, and
+       ``study:both_mode_bias:tt_025C_0v80`` names the cause. Not built: the
+       kurtosis figure with ``plan:lvf``, and the 4000-sample ranking with
+       ``plan:compare``.
 
 Keys refused on the pending list
 --------------------------------

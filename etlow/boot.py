@@ -305,9 +305,13 @@ def read_summary(path: Path) -> dict:
 
 def compare_summaries(committed: Path, built: Path) -> list[str]:
     """Every row of a rerun against the committed summary, which may hold more runs: the same flags, times
-    within 1 % or 0.5 ps and skewness within 0.02."""
+    within 1 % or 0.5 ps and skewness within 0.02. Every committed arc of a run that the rerun covers must
+    come again."""
     old, new = read_summary(committed), read_summary(built)
     misses = [f"{' '.join(key)}: not in {committed}" for key in new if key not in old]
+    covered = {key[:6] for key in new}
+    misses += [f"{' '.join(key)}: in {committed}, missing from the rerun" for key in old
+               if key[:6] in covered and key not in new]
     for key in (key for key in new if key in old):
         label, row, before = " ".join(key), new[key], old[key]
         for name in PS_FIELDS + SKEW_FIELDS:

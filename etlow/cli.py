@@ -40,6 +40,11 @@ def _pelgrom(args) -> int:
     return mc.pelgrom_command(args)
 
 
+def _replay(args) -> int:
+    from . import replay
+    return replay.command(args)
+
+
 def _boot(args) -> int:
     from . import boot
     return boot.command(args)
@@ -108,6 +113,18 @@ def parser() -> argparse.ArgumentParser:
     pelgrom.add_argument("--seed", type=int, default=1)
     pelgrom.add_argument("--out", default="build/mc")
     pelgrom.set_defaults(run=_pelgrom)
+
+    replay = sub.add_parser("replay", help="a reference's own draws run again through the samplers' decks")
+    replay.add_argument("--cell", default="etlow_a21oi_1")
+    replay.add_argument("--supply", choices=["nom", "mid", "near"], default="near")
+    replay.add_argument("--variation", choices=["mismatch", "process", "both"], default="both")
+    replay.add_argument("-n", type=int, default=200, help="samples of the reference (default 200)")
+    replay.add_argument("--seed", type=int, default=1000, help="first seed of the reference's block (default 1000)")
+    replay.add_argument("--blocks", type=int, nargs="*", default=[],
+                        help="first seeds of other blocks whose reference sigmas go beside this one")
+    replay.add_argument("--out", default="build/mc", help="folder for the result files")
+    replay.add_argument("--report", default="reports/replay.md")
+    replay.set_defaults(run=_replay)
 
     boot = sub.add_parser("boot", help="bootstrap intervals on sigma, skewness and the 3-sigma quantile, and the tail flag")
     boot.add_argument("--input", nargs="+", default=["build/mc"], help="result files or folders of etlow mc")

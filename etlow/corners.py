@@ -379,7 +379,9 @@ def _close(first: float, second: float) -> bool:
 
 
 def compare_summaries(committed: Path, built: Path) -> list[str]:
-    """Rows of a rerun against the committed report: same corners, counts and hits, values within 1 % or 0.5 ps."""
+    """Rows of a rerun against the committed report: same corners, counts, hits and ties, values within 1 % or 0.5 ps.
+    The committed report may hold more cells and supplies, but every row of a cell and supply that the rerun
+    covers must come again."""
     old, new = read_summary(committed), read_summary(built)
     misses = []
     for key, row in new.items():
@@ -387,12 +389,15 @@ def compare_summaries(committed: Path, built: Path) -> list[str]:
             misses.append(f"{' '.join(key)}: not in {committed}")
             continue
         before = old[key]
-        for name in ("corner", "worst_corner", "count", "hit"):
+        for name in ("corner", "worst_corner", "count", "hit", "ties"):
             if row[name] != before[name]:
                 misses.append(f"{' '.join(key)}: {name} {row[name]!r}, committed {before[name]!r}")
         for name in ("value_ps", "worst_ps"):
             if not _close(float(row[name]), float(before[name])):
                 misses.append(f"{' '.join(key)}: {name} {row[name]}, committed {before[name]}")
+    covered = {key[:2] for key in new}
+    misses += [f"{' '.join(key)}: in {committed}, missing from the rerun" for key in old
+               if key[:2] in covered and key not in new]
     return misses
 
 

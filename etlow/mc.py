@@ -14,6 +14,7 @@ from .characterise import Condition
 COMMAND = "etlow mc"
 VARIATIONS = ("mismatch", "process", "both")
 REFERENCE = "reference"
+REPLAY = "replay"               # a reference's own draws read back and run through the samplers' decks
 REFERENCE_SAMPLES = 200
 REFERENCE_SEED = 1000           # the reference's samples take seeds from here up, apart from any sampler's
 BOUND_PCT = 20.0                # a sampled sigma against the reference
@@ -23,7 +24,7 @@ BOOTSTRAP_SEED = 7
 SE_LIMIT_PCT = 5.0              # the reference's own standard error of sigma that the bound rests on
 FIELDS = ["sample", "arc", "edge", "delay", "slew"]
 NAME = re.compile(r"^(?P<cell>\w+?)_(?P<supply>nom|mid|near)_(?P<variation>mismatch|process|both)_"
-                  r"(?P<sampler>random|lhs|sobol|reference)_n(?P<n>\d+)_s(?P<seed>\d+)$")
+                  r"(?P<sampler>random|lhs|sobol|reference|replay)_n(?P<n>\d+)_s(?P<seed>\d+)$")
 
 
 class MonteCarloError(Exception):
@@ -44,7 +45,7 @@ class Run:
     def __post_init__(self):
         if self.variation not in VARIATIONS:
             raise MonteCarloError(f"unknown variation {self.variation!r}: etlow knows {', '.join(VARIATIONS)}")
-        if self.sampler not in sampling.SAMPLERS + (REFERENCE,):
+        if self.sampler not in sampling.SAMPLERS + (REFERENCE, REPLAY):
             raise MonteCarloError(f"unknown sampler {self.sampler!r}")
 
     @property
@@ -438,7 +439,8 @@ def read_summary(path: Path) -> dict:
 
 
 def compare_summaries(committed: Path, built: Path) -> list[str]:
-    """A rerun's sigmas against the committed ones, within 1 % or 0.5 ps, with the same verdicts."""
+    """A rerun's sigmas against the committed ones, within 1 % or 0.5 ps, with the same verdicts. Every committed
+    arc of a run that the rerun covers must come again."""
     old, new = read_summary(committed), read_summary(built)
     misses = []
     for key, row in new.items():
@@ -452,6 +454,9 @@ def compare_summaries(committed: Path, built: Path) -> list[str]:
                 misses.append(f"{label}: {name} {row[name]}, committed {old[key][name]}")
         if row["passed"] != old[key]["passed"]:
             misses.append(f"{label}: passed {row['passed']}, committed {old[key]['passed']}")
+    covered = {key[:6] for key in new}
+    misses += [f"{' '.join(key)}: in {committed}, missing from the rerun" for key in old
+               if key[:6] in covered and key not in new]
     return misses
 
 
@@ -471,6 +476,12 @@ def report(comparisons: list[Comparison], notes: list[str], command_line: str, c
         lines += ["Every cell takes the same seed, so the scores of different cells are not independent draws, and "
                   "neither are their misses in one draw:", ""]
         lines += [f"- {line}" for line in shared] + [""]
+    lines += [f"The references of every cell take the seeds from {REFERENCE_SEED} up, one a sample, and ngspice draws "
+              "the process variables before any transistor and the transistors in netlist order. In the process and "
+              "both modes sample k of every cell's reference therefore sees the same process, and its first "
+              "transistors the same mismatch scores, as `tests/test_replay.py` shows for `etlow_inv_1` and "
+              "`etlow_a21oi_1`. A lean of the reference's seed block moves every cell alike (`reports/replay.md`).",
+              ""]
     groups = {}
     for c in comparisons:
         groups.setdefault((c.run.supply, c.run.variation), []).append(c)

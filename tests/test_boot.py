@@ -45,7 +45,18 @@ def test_gaussian_sigma_interval_against_chi_square():
     low = math.sqrt((n - 1) * s ** 2 / stats.chi2.ppf(0.975, n - 1))
     high = math.sqrt((n - 1) * s ** 2 / stats.chi2.ppf(0.025, n - 1))
     assert found.sigma_low <= (low + high) / 2 <= found.sigma_high
-    assert found.sigma_high - found.sigma_low == pytest.approx(high - low, rel=0.2)
+    assert found.sigma_high - found.sigma_low == pytest.approx(high - low, rel=0.2, abs=0)
+
+
+def _mean(values, axis=-1):
+    return np.mean(values, axis=axis)
+
+
+def test_interval_of_a_gaussian_mean_is_ninety_five_percent():
+    values = gaussian(1000, seed=2)
+    low, high = boot.interval(values, _mean)
+    half = stats.t.ppf(0.975, values.size - 1) * np.std(values, ddof=1) / math.sqrt(values.size)
+    assert high - low == pytest.approx(2 * half, rel=0.05, abs=0)
 
 
 def test_gaussian_sample_is_not_flagged_for_skew():
@@ -73,6 +84,11 @@ def test_gaussian_sample_is_not_flagged_for_skew():
 ])
 def test_flag_reasons(skewness, gaussian_ps, reasons):
     assert boot.flag_of(*skewness, 500e-12, 520e-12, gaussian_ps * 1e-12) == reasons
+
+
+@pytest.mark.parametrize("gaussian_s", [500e-12, 520e-12])
+def test_quantile_on_either_end_of_its_interval_is_held(gaussian_s):
+    assert boot.flag_of(-0.2, 0.4, 500e-12, 520e-12, gaussian_s) == ()
 
 
 # CORNISH-FISHER
@@ -117,6 +133,24 @@ def test_short_result_file_is_refused(tmp_path):
         boot.read([path])
 
 
+def test_garbled_delays_are_refused():
+    with pytest.raises(boot.BootError, match="must be numbers"):
+        boot.tail(["abc"] * 20, REFERENCE, ARC, "rise")
+    with pytest.raises(boot.BootError, match="flat sequence"):
+        boot.tail(gaussian(40).reshape(2, 20), REFERENCE, ARC, "rise")
+    with pytest.raises(boot.BootError, match="must be numbers"):
+        boot.sampled_quantile(["abc"] * 20)
+    with pytest.raises(boot.BootError, match="flat sequence"):
+        boot.sampled_quantile(gaussian(40).reshape(2, 20))
+    values = gaussian(20)
+    values[3] = np.inf
+    with pytest.raises(boot.BootError, match="finite"):
+        boot.sampled_quantile(values)
+    for p, confidence in ((0.0, 0.95), (1.0, 0.95), (boot.TAIL, 0.0), (boot.TAIL, 1.0)):
+        with pytest.raises(boot.BootError, match="between 0 and 1"):
+            boot.sampled_quantile(gaussian(), p, confidence)
+
+
 def test_non_finite_and_equal_delays_are_refused():
     values = gaussian()
     values[17] = np.nan
@@ -156,6 +190,22 @@ def test_order_ranks_of_a_median():
     assert boot.order_ranks(100, 0.5, 0.95) == (40, 61)
 
 
+def test_order_ranks_off_the_median_mirror():
+    assert boot.order_ranks(100, 0.9, 0.95) == (84, 96)
+    assert boot.order_ranks(100, 0.1, 0.95) == (101 - 96, 101 - 84)
+
+
+@pytest.mark.parametrize("p, confidence, needed", [
+    (0.5, 0.75, 4), (0.5, 0.95, 6), (0.9, 0.95, 36), (0.1, 0.95, 36), (1 - boot.TAIL, 0.95, 2731), (0.99, 0.9, 299),
+])
+def test_samples_needed_is_the_least_with_both_ranks(p, confidence, needed):
+    assert boot.samples_needed(p, confidence) == needed
+    low, high = boot.order_ranks(needed, p, confidence)
+    assert 1 <= low and high <= needed
+    low, high = boot.order_ranks(needed - 1, p, confidence)
+    assert low < 1 or high > needed - 1
+
+
 def test_sampled_quantile_interval_closes_at_enough_samples():
     needed = boot.samples_needed()
     assert needed == 2731
@@ -166,6 +216,8 @@ def test_sampled_quantile_interval_closes_at_enough_samples():
     assert low < estimate < high < np.inf
     estimate, low, high = boot.sampled_quantile(values[:-1], 1 - boot.TAIL)
     assert low == -np.inf and np.isfinite(high)
+    estimate, low, high = boot.sampled_quantile(values, 1 - boot.TAIL)
+    assert -np.inf < low < estimate < high
 
 
 def test_sampled_quantile_refuses_fewer_than_twenty():
@@ -222,9 +274,17 @@ def test_summary_flag_and_rows_must_match(tmp_path, tails):
         f"etlow_inv_1 near mismatch reference 200 1000 etlow_inv_1/A rise: flag skew+quantile, committed "
         f"{boot.flag_text(tails[0].flag)}"]
     short = summary(tmp_path / "short.csv", tails, lambda rows: rows.pop())
-    assert boot.compare_summaries(committed, short) == []             # a rerun of fewer runs
+    assert boot.compare_summaries(committed, short) == [
+        f"etlow_inv_1 near mismatch reference 200 1000 etlow_inv_1/A fall: in {committed}, missing from the rerun"]
     assert boot.compare_summaries(short, committed) == [
         f"etlow_inv_1 near mismatch reference 200 1000 etlow_inv_1/A fall: not in {short}"]
+
+
+def test_summary_may_hold_runs_that_the_rerun_leaves_out(tmp_path, tails):
+    def another_seed(rows):
+        rows += [dict(row, seed="2000") for row in rows]
+    committed = summary(tmp_path / "committed.csv", tails, another_seed)
+    assert boot.compare_summaries(committed, summary(tmp_path / "built.csv", tails)) == []
 
 
 def test_garbled_or_missing_summary_fails(tmp_path, tails):
@@ -282,6 +342,17 @@ def test_command_writes_report_and_summary(tmp_path, capsys):
     assert f"{ARC} fall: flag {flag}, committed" in capsys.readouterr().err
     args.compare = str(tmp_path / "absent.csv")
     assert boot.command(args) == 1
+
+
+def test_second_look_needs_a_thousand_samples():
+    runs, tails = [], []
+    for n in (999, 1000):
+        run = mc.Run("etlow_inv_1", "near", "mismatch", "random", n, 1)
+        values = gaussian(n, seed=8)
+        runs.append((None, run, {(ARC, "rise"): values}))
+        tails.append(boot.tail(values, run, ARC, "rise"))
+    looks = boot.second_looks(runs, tails)
+    assert [(look.run.n, look.beside.run.n) for look in looks] == [(1000, 1000)]
 
 
 def test_second_look_beside_the_reference(tmp_path):

@@ -224,10 +224,11 @@ def test_default_group_takes_the_slowest_state_point_by_point(order):
     timings, powers = characterise.pin_groups(two_state_result(order))
     assert [timing.when for timing in timings][-1] == ""
     default = {table.name: table.values for table in timings[-1].tables}
-    assert default["cell_rise"] == pytest.approx(np.array([[3.0, 4.0], [1.0, 1.0]]) * 1e-9)
-    assert default["rise_transition"] == pytest.approx(np.array([[30.0, 40.0], [10.0, 10.0]]) * 1e-9)
+    assert default["cell_rise"] == pytest.approx(np.array([[3.0, 4.0], [1.0, 1.0]]) * 1e-9, rel=1e-9, abs=0)
+    assert default["rise_transition"] == pytest.approx(np.array([[30.0, 40.0], [10.0, 10.0]]) * 1e-9, rel=1e-9, abs=0)
     assert len([timing for timing in timings if timing.when]) == 2
-    assert powers[-1].when == "" and powers[-1].tables[0].values == pytest.approx(np.full((2, 2), 1.5e-15))
+    assert powers[-1].when == ""
+    assert powers[-1].tables[0].values == pytest.approx(np.full((2, 2), 1.5e-15), rel=1e-9, abs=0)
 
 
 # COMMITTED LIBRARIES

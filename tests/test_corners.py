@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from etlow import characterise, corners, search
+from etlow import characterise, corners, liberty, search, spice
 
 SUBJECT = characterise.Subject("etlow_probe", ("A",), "Y", "(!A)", "", 1.0, 2e-14)
 ARC = characterise.arcs_of(SUBJECT)[0]
@@ -29,14 +29,110 @@ def test_supply_levels_span_the_band():
     assert corners.supply_levels(1.8, 5) == (1.62, 1.71, 1.8, 1.89, 1.98)
 
 
-def test_supply_levels_need_both_ends():
+def test_supply_levels_round_to_millivolts():
+    assert corners.supply_levels(0.8, 2) == (0.72, 0.88)
+    assert corners.supply_levels(0.8, 4) == (0.72, 0.773, 0.827, 0.88)
+
+
+@pytest.mark.parametrize("count", [1, 0, -3])
+def test_supply_levels_need_both_ends(count):
     with pytest.raises(corners.CornerError):
-        corners.supply_levels(0.8, 1)
+        corners.supply_levels(0.8, count)
 
 
 def test_three_points_take_the_geometric_middle_of_a_refined_index():
     index = (1e-11, 2e-11, 3e-11, 4e-11, 8e-11, 1.6e-10)        # refinement added 3e-11
     assert corners.three_points(index) == (1e-11, 4e-11, 1.6e-10)
+
+
+# FACTORIAL RUN
+
+SLEWS = (5e-11, 1e-10, 3e-10, 8e-10, 2e-9)
+LOADS = (5e-16, 1.5e-15, 3e-15, 8e-15, 2e-14)
+FAILED = (0.8, 25.0, "tt", 3e-10, 3e-15)
+
+
+class FakePilot:
+    def __init__(self, condition):
+        self.condition = condition
+
+    def stop(self, arc, edge, slew, load):
+        return self.condition.vdd * 1e-9
+
+    def output_slew(self, arc, edge, load):
+        return self.condition.vdd * 1e-12
+
+
+@pytest.fixture
+def simulator(monkeypatch):
+    """Stands in for the pilots and the decks, with the delay of each point taken from delay() and the
+    fall edge failing at one corner."""
+    calls = {"pilots": [], "decks": [], "keep_failures": []}
+
+    def pilot(arcs, condition, first=None):
+        calls["pilots"].append((condition, first))
+        return FakePilot(condition), []
+
+    def arc_deck(points, condition, tag, fine=False):
+        calls["decks"].append((condition, tag, fine))
+        return condition
+
+    def measure_points(points, make_deck, per_deck=24, group=None, keep_failures=False):
+        calls["keep_failures"].append(keep_failures)
+        condition = make_deck(points, "fake")
+        found = []
+        for point in points:
+            corner = (point.vdd, condition.temp, condition.process, point.slew, point.load)
+            failed = point.edge == "fall" and corner == FAILED
+            found.append(None if failed else {"delay": delay(corner)})
+        return found
+
+    monkeypatch.setattr(corners, "typical_library", lambda supply, root=".": "typical.lib")
+    monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": "slow guess")
+    monkeypatch.setattr(liberty, "timing_index", lambda path, cell: {"A": (SLEWS, LOADS)})
+    monkeypatch.setattr(characterise, "pilot", pilot)
+    monkeypatch.setattr(characterise, "arc_deck", arc_deck)
+    monkeypatch.setattr(spice, "measure_points", measure_points)
+    return calls
+
+
+def test_factorial_covers_the_grid(simulator):
+    found = corners.factorial(SUBJECT, "near")
+    assert found.vdds == (0.72, 0.8, 0.88)
+    assert found.temps == (-40.0, 25.0, 125.0)
+    assert found.levels["A"] == search.Levels((0.72, 0.8, 0.88), (-40.0, 25.0, 125.0), ("tt", "ss", "ff", "sf", "fs"),
+                                              (5e-11, 3e-10, 2e-9), (5e-16, 3e-15, 2e-14))
+    assert set(found.tables) == {(ARC.key, "rise"), (ARC.key, "fall")}
+    assert found.tables[(ARC.key, "rise")] == {corner: delay(corner) for corner in LEVELS.grid()}
+    assert found.failures((ARC.key, "fall")) == [FAILED]
+    assert all(simulator["keep_failures"])
+
+
+def test_factorial_pilots_at_both_supply_ends(simulator):
+    found = corners.factorial(SUBJECT, "near")
+    pilots = {(condition.process, condition.temp, condition.vdd): first for condition, first in simulator["pilots"]}
+    assert len(simulator["pilots"]) == len(pilots) == 30
+    assert pilots == {(process, temp, vdd): "slow guess" if process in ("ss", "sf", "fs") else None
+                      for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40.0, 25.0, 125.0) for vdd in (0.72, 0.88)}
+
+    # the lowest supply sets the stop time and the highest the step
+    for corner, point in found.points[(ARC.key, "rise")].items():
+        assert (point.vdd, point.slew, point.load) == (corner[0], corner[3], corner[4])
+        assert point.stop == 0.72e-9
+        assert point.resolve == 0.88e-12
+
+
+def test_rerun_worst_runs_the_worst_alone_and_fine(simulator):
+    found = corners.factorial(SUBJECT, "near")
+    simulator["decks"].clear()
+    corners.rerun_worst(found)
+    worst_corner, worst_value = search.worst(found.tables[(ARC.key, "rise")])
+    assert worst_corner == (0.72, -40.0, "ss", 2e-9, 2e-14)
+    assert found.reruns == found.fine == {(ARC.key, "rise"): worst_value}
+    assert sorted((condition, fine) for condition, tag, fine in simulator["decks"]) == [
+        (characterise.Condition("ss", -40.0, 0.72), False), (characterise.Condition("ss", -40.0, 0.72), True)]
+    assert all(tag.startswith("alone/") for _, tag, _ in simulator["decks"])
+    assert corners.rerun_misses(found) == []
 
 
 # WORST AGAINST NOMINAL
@@ -52,7 +148,9 @@ def test_worst_not_above_nominal_fails():
 
 # RERUN ALONE
 
-@pytest.mark.parametrize("scale, misses", [(1.0049, 0), (1.0051, 1), (0.9951, 0), (0.9949, 1)])
+# 1.00502 and 0.99502 fall on opposite sides of the band when it is taken around the rerun instead
+@pytest.mark.parametrize("scale, misses", [(1.0049, 0), (1.0051, 1), (0.9951, 0), (0.9949, 1), (1.00502, 1),
+                                           (0.99502, 0)])
 def test_rerun_alone_within_the_band(scale, misses):
     found = study()
     corner, value = search.worst(found.tables[(ARC.key, "rise")])
@@ -61,6 +159,24 @@ def test_rerun_alone_within_the_band(scale, misses):
     found.reruns.clear()
     found.fine[(ARC.key, "rise")] = value * scale
     assert len(corners.rerun_misses(found)) == misses
+
+
+@pytest.mark.parametrize("offset, misses", [(0.19e-12, 0), (0.21e-12, 1), (-0.19e-12, 0), (-0.21e-12, 1)])
+def test_rerun_alone_within_two_tenths_of_a_picosecond(offset, misses):
+    top = max(delay(corner) for corner in LEVELS.grid())
+    found = study(lambda corner: delay(corner) * 20e-12 / top)
+    found.reruns[(ARC.key, "rise")] = search.worst(found.tables[(ARC.key, "rise")])[1] + offset
+    assert len(corners.rerun_misses(found)) == misses
+
+
+def test_rerun_alone_band_includes_its_edge():
+    # twice the floor less the floor is exact in binary, so the gap equals the band
+    top = max(delay(corner) for corner in LEVELS.grid())
+    found = study(lambda corner: delay(corner) * 0.3e-12 / top)
+    table = found.tables[(ARC.key, "rise")]
+    table[search.worst(table)[0]] = 0.4e-12
+    found.reruns[(ARC.key, "rise")] = 0.2e-12
+    assert corners.rerun_misses(found) == []
 
 
 # LIBRARY CORNERS
@@ -91,6 +207,59 @@ def test_slow_library_takes_the_slower_temperature_in_either_order(hot_slower):
     assert bracket.library[1] == (125.0 if hot_slower else -40.0)
 
 
+@pytest.mark.parametrize("scale, met", [(1.0049, True), (1.00502, True), (1.0051, False)])
+def test_slow_library_band_edge(scale, met):
+    def sf_worst(corner):
+        return delay(corner) * (1.5 * scale / 1.3 if corner[2] == "sf" else 1.0)
+    bracket = [b for b in corners.brackets(study(sf_worst)) if b.corner == "slow"][0]
+    assert bracket.target == (0.72, -40.0, "sf", 2e-9, 2e-14)
+    assert bracket.library == (0.72, -40.0, "ss", 2e-9, 2e-14)
+    assert bracket.met is met
+
+
+def test_fast_library_meets_a_best_at_ff():
+    bracket = [b for b in corners.brackets(study()) if b.corner == "fast"][0]
+    assert bracket.met
+    assert bracket.target == bracket.library == (0.88, 125.0, "ff", 5e-11, 5e-16)
+    assert bracket.shortfall == 0
+
+
+@pytest.mark.parametrize("hot_slower", [False, True])
+def test_fast_library_takes_the_faster_temperature_in_either_order(hot_slower):
+    def inverted(corner):
+        temp = corner[1]
+        factor = 1 + 0.002 * temp if hot_slower else 1 - 0.002 * temp
+        return delay(corner[:1] + (25.0,) + corner[2:]) * factor
+    bracket = [b for b in corners.brackets(study(inverted)) if b.corner == "fast"][0]
+    assert bracket.met
+    assert bracket.library[1] == (-40.0 if hot_slower else 125.0)
+
+
+@pytest.mark.parametrize("scale, met", [(1.0049, True), (1.0051, False)])
+def test_fast_library_band_edge(scale, met):
+    def fs_best(corner):
+        return delay(corner) * (0.7 / (0.9 * scale) if corner[2] == "fs" else 1.0)
+    bracket = [b for b in corners.brackets(study(fs_best)) if b.corner == "fast"][0]
+    assert bracket.target == (0.88, 125.0, "fs", 5e-11, 5e-16)
+    assert bracket.library == (0.88, 125.0, "ff", 5e-11, 5e-16)
+    assert bracket.met is met
+
+
+def test_library_band_includes_its_edge():
+    # twice the floor less the floor is exact in binary, so the shortfall equals the band
+    slow = corners.Bracket((ARC.key, "rise"), "slow", LEVELS.nominal(), 0.4e-12, LEVELS.nominal(), 0.2e-12)
+    fast = corners.Bracket((ARC.key, "rise"), "fast", LEVELS.nominal(), 0.2e-12, LEVELS.nominal(), 0.4e-12)
+    assert slow.shortfall == fast.shortfall == 0.2e-12
+    assert slow.met and fast.met
+
+
+def test_library_corner_missing_from_the_grid_fails():
+    found = study()
+    del found.tables[(ARC.key, "rise")][(0.72, 125.0, "ss", 2e-9, 2e-14)]
+    with pytest.raises(corners.CornerError, match="lacks"):
+        corners.brackets(found)
+
+
 def test_fast_library_against_a_negative_best():
     def early(corner):
         value = delay(corner)
@@ -99,6 +268,51 @@ def test_fast_library_against_a_negative_best():
     assert bracket.target_value < 0
     assert not bracket.met
     assert bracket.shortfall_pct > 100
+
+
+# SEARCHES
+
+def test_searches_score_each_method_by_the_factorial():
+    found = study(edges=("rise", "fall"))
+    table = found.tables[(ARC.key, "rise")]
+    outcomes = corners.searches(found)
+    assert set(outcomes) == {(ARC.key, "rise"), (ARC.key, "fall")}
+    factorial, ofat, adaptive = (outcomes[(ARC.key, "rise")][method] for method in corners.METHODS)
+    assert (factorial.corner, factorial.value, factorial.count, factorial.hit) == (*search.worst(table), 405, True)
+    assert (ofat.corner, ofat.count, ofat.hit) == (factorial.corner, 14, True)
+    assert ofat.value == table[ofat.corner]
+    assert adaptive.corner == factorial.corner and adaptive.hit
+    assert set(corners.searches(found, ("factorial", "ofat"))[(ARC.key, "rise")]) == {"factorial", "ofat"}
+
+
+def test_searches_mark_a_pick_outside_the_band_as_a_miss():
+    def inverted(corner):
+        # ss and cold are slow, but ss is slowest when hot
+        return delay(corner) * (1 + 0.006 * corner[1] if corner[2] == "ss" else 1.0)
+    found = study(inverted)
+    table = found.tables[(ARC.key, "rise")]
+    ofat = corners.searches(found, ("factorial", "ofat"))[(ARC.key, "rise")]["ofat"]
+    assert ofat.corner != search.worst(table)[0]
+    assert ofat.hit is False
+
+
+WIDE = search.Levels(tuple(round(0.7 + 0.005 * step, 3) for step in range(80)), (25.0,), ("tt",), (5e-11,), (5e-16,))
+
+
+def test_searches_hold_the_adaptive_limit_of_60():
+    tables = {(ARC.key, "rise"): {corner: 1e-10 * corner[0] for corner in WIDE.grid()}}
+    found = corners.Study("near", SUBJECT, WIDE.vdd, WIDE.temp, {"A": WIDE}, tables, {ARC.key: ARC})
+    adaptive = corners.searches(found)[(ARC.key, "rise")]["adaptive"]
+    assert adaptive.count == 60
+    assert adaptive.result.stop == "limit"
+
+
+def test_incomplete_arcs_are_left_out():
+    found = study(edges=("rise", "fall"))
+    found.tables[(ARC.key, "fall")][LEVELS.nominal()] = None
+    assert set(corners.searches(found)) == {(ARC.key, "rise")}
+    assert {bracket.key for bracket in corners.brackets(found)} == {(ARC.key, "rise")}
+    assert corners.worst_over_nominal(found) == []
 
 
 # OFAT REASONS
@@ -115,10 +329,10 @@ def test_ofat_reasons_name_each_factor_left():
 
 # SUMMARY
 
-def summary(tmp_path, name, value="120.5", corner="ss -40 C 0.72 V 2000 ps 20 fF"):
+def summary(tmp_path, name, value="120.5", corner="ss -40 C 0.72 V 2000 ps 20 fF", **changes):
     row = {"supply": "near", "cell": "etlow_probe", "arc": ARC.key, "edge": "rise", "method": "ofat",
            "count": "14", "corner": corner, "value_ps": value, "hit": "yes", "worst_corner": corner,
-           "worst_ps": value, "ties": "0"}
+           "worst_ps": value, "ties": "0"} | changes
     path = tmp_path / name
     corners.write_summary([row], path)
     return path
@@ -135,6 +349,20 @@ def test_summary_small_values_within_half_a_picosecond(tmp_path):
     committed = summary(tmp_path, "committed.csv", "10")
     assert corners.compare_summaries(committed, summary(tmp_path, "inside.csv", "10.49")) == []
     assert len(corners.compare_summaries(committed, summary(tmp_path, "past.csv", "10.51"))) == 2
+
+
+@pytest.mark.parametrize("committed, built, misses", [("0.5", "1", 0), ("1", "0.5", 0), ("0.5", "1.01", 2)])
+def test_summary_band_includes_its_edge(tmp_path, committed, built, misses):
+    before = summary(tmp_path, "committed.csv", committed)
+    assert len(corners.compare_summaries(before, summary(tmp_path, "built.csv", built))) == misses
+
+
+@pytest.mark.parametrize("changes", [{"count": "15"}, {"hit": "no"}, {"worst_corner": "sf -40 C 0.72 V 2000 ps 20 fF"},
+                                     {"worst_ps": "122"}])
+def test_summary_other_count_hit_or_worst_is_a_miss(tmp_path, changes):
+    committed = summary(tmp_path, "committed.csv")
+    built = summary(tmp_path, "built.csv", **changes)
+    assert len(corners.compare_summaries(committed, built)) == 1
 
 
 def test_summary_other_corner_is_a_miss(tmp_path):
@@ -162,6 +390,21 @@ def test_summary_missing_or_garbled_fails(tmp_path):
         corners.read_summary(empty)
 
 
+@pytest.mark.parametrize("changes", [{"worst_ps": "abc"}, {"value_ps": ""}, {"count": "14.5"}, {"count": "many"},
+                                     {"hit": "maybe"}, {"hit": "Yes"}])
+def test_summary_garbled_field_fails(tmp_path, changes):
+    with pytest.raises(corners.CornerError, match="garbled"):
+        corners.read_summary(summary(tmp_path, "garbled.csv", **changes))
+
+
+def test_summary_with_other_fields_fails(tmp_path):
+    text = summary(tmp_path, "renamed.csv").read_text().replace("worst_ps", "worst_ns", 1)
+    renamed = tmp_path / "renamed.csv"
+    renamed.write_text(text)
+    with pytest.raises(corners.CornerError, match="not the fields"):
+        corners.read_summary(renamed)
+
+
 def test_written_table_marks_a_point_that_did_not_switch(tmp_path):
     found = study()
     corner = next(iter(found.tables[(ARC.key, "rise")]))
@@ -185,3 +428,69 @@ def test_slow_guess_takes_the_slower_library_and_rounds_up():
 def test_slow_guess_needs_both_slow_libraries(tmp_path):
     with pytest.raises(corners.CornerError, match="missing"):
         corners.slow_guess("near", root=tmp_path)
+
+
+@pytest.mark.parametrize("present, absent", [("n40C", "125C"), ("125C", "n40C")])
+def test_slow_guess_needs_the_other_slow_library(monkeypatch, tmp_path, present, absent):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"etlow_ss_{present}_0v72.lib").write_text("")
+    monkeypatch.setattr(liberty, "default_tables", lambda path: {})
+    with pytest.raises(corners.CornerError, match=f"etlow_ss_{absent}_0v72.lib is missing"):
+        corners.slow_guess("near", root=tmp_path)
+
+
+def slow_libraries(monkeypatch, tmp_path, cold_slower):
+    """Two slow libraries of one probe arc, in ns and pF, one three times slower than the other at the
+    first slew of the index."""
+    slow = {"cell": [[1.0, 2.0], [5.0, 6.0]], "transition": [[0.5, 1.0], [3.0, 4.0]]}
+    fast = {"cell": [[0.4, 0.8], [2.0, 3.0]], "transition": [[0.2, 0.4], [1.0, 2.0]]}
+    found = {}
+    for name, figures in (("etlow_ss_n40C_0v72.lib", slow if cold_slower else fast),
+                          ("etlow_ss_125C_0v72.lib", fast if cold_slower else slow)):
+        found[name] = {("etlow_probe", "A", "negative_unate", f"{prefix}{edge}{suffix}"): ((0.01, 0.1), (0.001, 0.01), values)
+                       for edge in ("rise", "fall")
+                       for prefix, suffix, values in (("cell_", "", figures["cell"]), ("", "_transition", figures["transition"]))}
+    (tmp_path / "lib").mkdir()
+    for name in found:
+        (tmp_path / "lib" / name).write_text("")
+    monkeypatch.setattr(liberty, "default_tables", lambda path: found[path.name])
+    return corners.slow_guess("near", root=tmp_path)
+
+
+# 3 x (2 + 1) ns plus the 19.2 ps end of the pilot ramp is 9.019 ns, rounded up to two digits
+@pytest.mark.parametrize("cold_slower", [True, False])
+@pytest.mark.parametrize("load, stop", [(1e-14, 9.1e-9), (5.5e-15, 6.8e-9), (1e-15, 4.6e-9), (1e-13, 9.1e-9),
+                                        (1e-16, 4.6e-9)])
+def test_slow_guess_from_the_slower_library(monkeypatch, tmp_path, cold_slower, load, stop):
+    guess = slow_libraries(monkeypatch, tmp_path, cold_slower)
+    assert guess(ARC, "rise", load) == pytest.approx(stop, rel=1e-9, abs=0)
+    assert guess(ARC, "fall", load) == pytest.approx(stop, rel=1e-9, abs=0)
+
+
+def test_slow_guess_of_an_arc_the_libraries_lack_fails(monkeypatch, tmp_path):
+    guess = slow_libraries(monkeypatch, tmp_path, True)
+    other = characterise.arcs_of(characterise.Subject("etlow_other", ("A",), "Y", "(!A)", "", 1.0, 2e-14))[0]
+    with pytest.raises(corners.CornerError, match="hold no"):
+        guess(other, "rise", 1e-14)
+
+
+def test_summary_ties_differ(tmp_path):
+    committed = summary(tmp_path, "committed.csv")
+    assert len(corners.compare_summaries(committed, summary(tmp_path, "built.csv", ties="1"))) == 1
+
+
+def test_summary_committed_row_missing_from_the_rerun(tmp_path):
+    rows = [{"supply": "near", "cell": cell, "arc": f"{cell}/A", "edge": edge, "method": "ofat", "count": "14",
+             "corner": "ss -40 C 0.72 V 2000 ps 20 fF", "value_ps": "120.5", "hit": "yes",
+             "worst_corner": "ss -40 C 0.72 V 2000 ps 20 fF", "worst_ps": "120.5", "ties": "0"}
+            for cell in ("etlow_probe", "etlow_other") for edge in ("rise", "fall")]
+    committed, built = tmp_path / "committed.csv", tmp_path / "built.csv"
+    corners.write_summary(rows, committed)
+
+    # another cell left out of the rerun is no miss
+    corners.write_summary(rows[:2], built)
+    assert corners.compare_summaries(committed, built) == []
+
+    corners.write_summary(rows[:1], built)
+    misses = corners.compare_summaries(committed, built)
+    assert len(misses) == 1 and "etlow_probe/A fall" in misses[0] and "missing from the rerun" in misses[0]

@@ -76,8 +76,8 @@ def test_comparison_against_a_reference(tmp_path):
     sampled = results(tmp_path, mc.Run("etlow_inv_1", "near", "mismatch", "lhs", 50, 1), seed=4)
     reference = results(tmp_path, mc.Run("etlow_inv_1", "near", "mismatch", "reference", 200, 1000), seed=5)
     found = {c.edge: c for c in mc.compare(sampled, reference)}
-    assert found["rise"].reference == pytest.approx(10e-12, rel=0.15)
-    assert found["fall"].reference == pytest.approx(5e-12, rel=0.15)
+    assert found["rise"].reference == pytest.approx(10e-12, rel=0.15, abs=0)
+    assert found["fall"].reference == pytest.approx(5e-12, rel=0.15, abs=0)
     assert 3 < found["rise"].reference_se_pct < 7          # about 1/sqrt(2 * 199) for a Gaussian
     assert found["rise"].key == f"study:lhs:{ARC}/rise/tt_025C_0v80/mismatch"
 
@@ -94,6 +94,14 @@ def comparison(sigma, reference):
 ])
 def test_bound_of_twenty_percent_or_one_picosecond(sigma, reference, passed):
     assert comparison(sigma, reference).passed is passed
+
+
+@pytest.mark.parametrize("se, text", [(5.1, "5.1 % high"), (4.9, "4.9 %"), (5.0, "5.0 %")])
+def test_report_marks_a_reference_error_above_five_percent(se, text):
+    found = mc.Comparison(mc.Run("etlow_inv_1", "near", "mismatch", "lhs", 50, 1), ARC, "rise", 10e-12, 10e-12, se)
+    rows = [line.split(" | ") for line in mc.report([found], [], "etlow mc", "no commit").splitlines()
+            if line.startswith(f"| `{ARC}`")]
+    assert [row[3] for row in rows] == [text]
 
 
 def test_bootstrap_error_of_a_gaussian_sigma():
@@ -121,6 +129,61 @@ def test_summary_rerun_within_one_percent(tmp_path):
     assert len(mc.compare_summaries(committed, built)) == 1
     with pytest.raises(mc.MonteCarloError, match="missing"):
         mc.compare_summaries(tmp_path / "absent.csv", built)
+
+
+def write_summary(path, rows):
+    with open(path, "w", newline="") as out:
+        writer = mc.csv.DictWriter(out, mc.SUMMARY_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+@pytest.mark.parametrize("name, committed, built, misses", [
+    ("sigma_ps", "100", "101.01", 1), ("sigma_ps", "100", "100.99", 0),     # 1 %, both sides
+    ("sigma_ps", "100", "98.99", 1), ("sigma_ps", "100", "99.01", 0),
+    ("reference_ps", "100", "101.01", 1), ("reference_ps", "100", "100.99", 0),
+    ("sigma_ps", "20", "20.51", 1), ("sigma_ps", "20", "20.49", 0),         # the 0.5 ps floor
+    ("reference_ps", "20", "19.49", 1), ("reference_ps", "20", "19.51", 0),
+    ("passed", "yes", "no", 1),
+])
+def test_summary_figures_within_bounds(tmp_path, name, committed, built, misses):
+    rows = mc.summary_rows([comparison(10e-12, 10.5e-12)])
+    files = []
+    for value in (committed, built):
+        rows[0][name] = value
+        files.append(write_summary(tmp_path / f"{len(files)}.csv", rows))
+    found = mc.compare_summaries(*files)
+    assert len(found) == misses, found
+    assert all(name in line for line in found)
+
+
+def test_summary_committed_arc_missing_from_the_rerun(tmp_path):
+    rows = mc.summary_rows([comparison(10e-12, 10.5e-12)])
+    fall = dict(rows[0], edge="fall")
+    other = dict(rows[0], seed="2")
+    committed = write_summary(tmp_path / "committed.csv", rows + [fall, other])
+
+    # a run that the rerun leaves out is no miss
+    assert mc.compare_summaries(committed, write_summary(tmp_path / "both.csv", rows + [fall])) == []
+    found = mc.compare_summaries(committed, write_summary(tmp_path / "rise.csv", rows))
+    assert len(found) == 1 and f"{ARC} fall: in {committed}, missing from the rerun" in found[0]
+
+
+# SHARED SCORES
+
+def test_cells_of_one_width_share_their_scores():
+    runs = [mc.Run(cell, "near", "mismatch", "lhs", 50, 1) for cell in ("etlow_inv_1", "etlow_inv_4", "etlow_buf_1")]
+    lines = mc.shared_scores(runs)
+    assert len(lines) == 1
+    assert lines[0].startswith("mismatch, n = 50, seed 1: `etlow_inv_1` and `etlow_inv_4` take one score matrix")
+    assert "(lhs)" in lines[0] and "0.14 (1/√n)" in lines[0]
+    alone = mc.shared_scores([mc.Run("etlow_inv_1", "near", "both", "random", 50, 1)])
+    assert alone == ["both, n = 50, seed 1: no two cells take one score matrix."]
+
+
+def test_shared_scores_leave_the_reference_out():
+    assert mc.shared_scores([mc.Run("etlow_inv_1", "near", "mismatch", mc.REFERENCE, 200, 1000)]) == []
 
 
 # NETLISTS

@@ -58,12 +58,36 @@ def test_nominal_temp_without_25():
     assert levels.nominal() == (0.5, 0, "tt", 1e-11, 2e-15)
 
 
+def test_nominal_prefers_25_c_and_tt_over_the_middle():
+    levels = search.Levels((0.5,), (-40, 25, 85, 125), ("ss", "ff", "tt"), (1e-11,), (1e-15,))
+    assert levels.nominal() == (0.5, 25, "tt", 1e-11, 1e-15)
+    levels = search.Levels((0.5,), (-40, 25, 85, 125), ("ss", "ff"), (1e-11,), (1e-15,))
+    assert levels.nominal()[2] == "ss"
+
+
 @pytest.mark.parametrize("changes", [{"vdd": (0.55, 0.5)}, {"process": ("tt", "tt")}, {"slew": (0.0, 1e-11)},
-                                     {"temp": ()}, {"load": (1e-15, math.nan)}])
+                                     {"temp": ()}, {"load": (1e-15, math.nan)}, {"vdd": (0.0, 0.5)},
+                                     {"load": (0.0, 1e-15)}, {"temp": (25, 25)}, {"temp": (125, -40)},
+                                     {"vdd": ("0.45", "0.5")}, {"process": ("tt", 3)}, {"slew": (1e-11, math.inf)}])
 def test_garbled_levels_fail(changes):
     fields = {factor: LEVELS.of(factor) for factor in search.FACTORS} | changes
     with pytest.raises(SearchError):
         search.Levels(**fields)
+
+
+def test_negative_temperature_and_small_levels_pass():
+    levels = search.Levels((1e-3,), (-40,), ("tt",), (1e-15,), (1e-18,))
+    assert levels.size() == 1
+
+
+def test_check_refuses_a_corner_off_the_grid():
+    assert LEVELS.check(NOMINAL) == NOMINAL
+    with pytest.raises(SearchError, match="not a level"):
+        LEVELS.check(search.replace(NOMINAL, "temp", 85))
+    with pytest.raises(SearchError):
+        LEVELS.check(NOMINAL[:4])
+    with pytest.raises(SearchError):
+        LEVELS.of("corner")
 
 
 # PICKS AND TIES
@@ -87,12 +111,25 @@ def test_exact_equality_goes_to_grid_order():
 
 
 def test_band_changes_over_at_40_ps():
-    assert search.band(1e-9) == pytest.approx(5e-12)
-    assert search.band(39e-12) == pytest.approx(0.2e-12)
-    assert search.band(41e-12) == pytest.approx(0.205e-12)
+    assert search.band(1e-9) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert search.band(39e-12) == pytest.approx(0.2e-12, rel=1e-9, abs=0)
+    assert search.band(40e-12) == pytest.approx(0.2e-12, rel=1e-9, abs=0)
+    assert search.band(41e-12) == pytest.approx(0.205e-12, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("top, gap, tied", [(1e-9, 5.1e-12, False), (1e-9, 4.9e-12, True),
+def test_band_of_a_negative_delay_is_its_magnitude():
+    assert search.band(-1e-9) == search.band(1e-9)
+    assert search.band(-41e-12) == search.band(41e-12)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_band_refuses_a_garbled_reference(bad):
+    with pytest.raises(SearchError):
+        search.band(bad)
+
+
+# 4.99 ps lies inside the band of the worst and outside the band of the tied corner
+@pytest.mark.parametrize("top, gap, tied", [(1e-9, 5.1e-12, False), (1e-9, 4.9e-12, True), (1e-9, 4.99e-12, True),
                                             (10e-12, 0.21e-12, False), (10e-12, 0.19e-12, True)])
 def test_tie_band_edges(top, gap, tied):
     table = {A: top, B: top - gap, C: top / 2}
@@ -100,6 +137,14 @@ def test_tie_band_edges(top, gap, tied):
     assert search.hit(table, B) is tied
     assert search.hit(table, A)
     assert not search.hit(table, C)
+
+
+def test_tie_band_includes_its_edge():
+    # twice the floor less the floor is exact in binary, so the gap equals the band
+    table = {A: 0.4e-12, B: 0.2e-12}
+    assert table[A] - table[B] == 0.2e-12 == search.band(table[A])
+    assert search.ties(table, A) == [B]
+    assert search.hit(table, B)
 
 
 def test_missing_corner_fails():
@@ -148,6 +193,19 @@ def test_lookup_simulates_each_corner_once():
 
 
 # ONE FACTOR AT A TIME
+
+def test_ofat_keeps_the_nominal_level_on_ties():
+    result = search.ofat(LEVELS, lambda corner: 1e-10)
+    assert result.corner == NOMINAL
+    assert all(pick.level == NOMINAL[search.FACTORS.index(factor)] for factor, pick in result.picks.items())
+
+
+@pytest.mark.parametrize("slower", [0.45, 0.55])
+def test_ofat_takes_the_slower_supply_on_either_side(slower):
+    result = search.ofat(LEVELS, lambda corner: 2e-10 if corner[0] == slower else 1e-10)
+    assert result.corner == search.replace(NOMINAL, "vdd", slower)
+    assert result.value == 2e-10
+
 
 def test_ofat_finds_additive_worst_in_14():
     result = search.ofat(LEVELS, additive)
@@ -200,7 +258,27 @@ def test_adaptive_respects_limit():
     assert result.stop == "limit"
 
 
-@pytest.mark.parametrize("limit", [0, 2.5, 15.0, True])
+WIDE = search.Levels(tuple(round(0.4 + 0.005 * step, 3) for step in range(80)), (25,), ("tt",), (1e-10,), (5e-15,))
+
+
+def wide(corner):
+    return 1e-11 * corner[0]
+
+
+def test_adaptive_stops_at_60_by_default():
+    result = search.adaptive(WIDE, wide)
+    assert result.count == 60 and result.stop == "limit"
+    assert result.corner == (WIDE.vdd[59], 25, "tt", 1e-10, 5e-15)
+
+
+@pytest.mark.parametrize("limit, stop", [(1, "limit"), (61, "limit"), (79, "limit"), (80, "grid")])
+def test_adaptive_limit_edges(limit, stop):
+    result = search.adaptive(WIDE, wide, limit=limit)
+    assert result.count == limit
+    assert result.stop == stop
+
+
+@pytest.mark.parametrize("limit", [0, -1, 2.5, 15.0, True, None, "60"])
 def test_adaptive_limit_is_a_count(limit):
     with pytest.raises(SearchError):
         search.adaptive(LEVELS, inversion, limit=limit)
@@ -209,11 +287,73 @@ def test_adaptive_limit_is_a_count(limit):
 def test_adaptive_order_names_every_factor():
     with pytest.raises(SearchError):
         search.adaptive(LEVELS, inversion, order=("vdd", "load", "slew", "process", "vdd"))
+    with pytest.raises(SearchError):
+        search.adaptive(LEVELS, inversion, order=("vdd", "load", "slew", "process"))
+
+
+def test_adaptive_on_ties_keeps_nominal_in_one_pass():
+    result = search.adaptive(LEVELS, lambda corner: 1e-10)
+    assert result.passes == 1
+    assert result.corner == NOMINAL
+
+
+def scripted(monkeypatch, steps):
+    """Replaces the surface's proposals with the first unseen grid corners, predicted at the worst seen
+    plus a margin, and simulated at the worst seen plus an offset."""
+    proposed = {}
+
+    def propose(surface, seen):
+        if not steps:
+            return None
+        margin, offset = steps.pop(0)
+        top = max(seen.values())
+        corner = next(corner for corner in LEVELS.grid() if corner not in seen)
+        proposed[corner] = top + offset
+        return corner, top + margin
+
+    monkeypatch.setattr(search.ResponseSurface, "propose", propose)
+    return lambda corner: proposed.get(corner, additive(corner))
+
+
+def test_adaptive_stops_on_the_grid(monkeypatch):
+    result = search.adaptive(LEVELS, scripted(monkeypatch, []))
+    assert result.stop == "grid" and result.proposals == []
+    assert result.corner == search.worst(ADDITIVE, LEVELS)[0]
+
+
+@pytest.mark.parametrize("margin", [0.0, -1e-15])
+def test_adaptive_stops_on_a_prediction_no_slower_than_the_worst(monkeypatch, margin):
+    passes_only = search.adaptive(LEVELS, scripted(monkeypatch, [])).count
+    result = search.adaptive(LEVELS, scripted(monkeypatch, [(margin, 1e-12)]))
+    assert result.stop == "prediction"
+    assert result.count == passes_only
+    assert result.proposals[0].simulated is None
+
+
+@pytest.mark.parametrize("offset", [0.0, -1e-15])
+def test_adaptive_stops_on_a_simulation_no_slower_than_the_worst(monkeypatch, offset):
+    passes_only = search.adaptive(LEVELS, scripted(monkeypatch, [])).count
+    top = search.worst(ADDITIVE)[1]
+    result = search.adaptive(LEVELS, scripted(monkeypatch, [(1e-15, offset), (1e-15, 1e-12)]))
+    assert result.stop == "simulation"
+    assert result.count == passes_only + 1
+    assert result.proposals[0].simulated == top + offset
+    assert result.value == top
+
+
+def test_adaptive_follows_a_slower_simulation(monkeypatch):
+    passes_only = search.adaptive(LEVELS, scripted(monkeypatch, [])).count
+    top = search.worst(ADDITIVE)[1]
+    result = search.adaptive(LEVELS, scripted(monkeypatch, [(1e-15, 1e-15), (0.0, 1e-12)]))
+    assert result.stop == "prediction"
+    assert result.count == passes_only + 1
+    assert result.corner == result.proposals[0].corner
+    assert result.value == top + 1e-15
 
 
 # RESPONSE SURFACE
 
-def quadratic(corner):
+def quadratic_exponent(corner):
     vdd, temp, process, slew, load = corner
     x = [(vdd - 0.5) / 0.05, 2 * (temp + 40) / 165 - 1,
          math.log(slew / 100e-12) / math.log(5), math.log(load / 5e-15) / math.log(5)]
@@ -221,7 +361,11 @@ def quadratic(corner):
     exponent += 0.11 * x[0] ** 2 - 0.03 * x[1] ** 2 + 0.05 * x[2] ** 2 + 0.02 * x[3] ** 2
     exponent += 0.09 * x[0] * x[1] - 0.06 * x[0] * x[2] + 0.04 * x[0] * x[3]
     exponent += 0.013 * x[1] * x[2] - 0.021 * x[1] * x[3] + 0.08 * x[2] * x[3]
-    return search.DELAY_UNIT * math.sinh(exponent + PROCESS_SHIFT[process])
+    return exponent + PROCESS_SHIFT[process]
+
+
+def quadratic(corner):
+    return 1e-12 * math.sinh(quadratic_exponent(corner))
 
 
 QUADRATIC = table_of(quadratic)
@@ -230,7 +374,61 @@ QUADRATIC = table_of(quadratic)
 def test_surface_recovers_a_quadratic():
     surface = search.ResponseSurface(LEVELS).fit(QUADRATIC)
     for corner, value in QUADRATIC.items():
-        assert surface.predict(corner) == pytest.approx(value, rel=1e-9)
+        assert surface.predict(corner) == pytest.approx(value, rel=1e-9, abs=0)
+
+
+def test_surface_works_in_asinh_of_picoseconds():
+    # delays of a few ps either side of zero, where asinh is far from a logarithm
+    table = table_of(lambda corner: 1e-12 * math.sinh(quadratic_exponent(corner) - 5.3))
+    assert min(table.values()) < -1e-12 and max(table.values()) > 1e-12
+    surface = search.ResponseSurface(LEVELS).fit(table)
+    for corner, value in table.items():
+        assert surface.response(corner) == pytest.approx(math.asinh(value / 1e-12), rel=0, abs=1e-9)
+        assert surface.predict(corner) == pytest.approx(value, rel=0, abs=1e-21)
+
+
+def test_surface_scales_each_factor_over_its_levels():
+    surface = search.ResponseSurface(LEVELS)
+    assert surface.scaled((0.45, -40, "ss", 20e-12, 1e-15)) == [-1.0, -1.0, -1.0, -1.0]
+    assert surface.scaled((0.55, 125, "ff", 500e-12, 25e-15)) == [1.0, 1.0, 1.0, 1.0]
+    assert surface.scaled(NOMINAL) == pytest.approx([0.0, 2 * 65 / 165 - 1, 0.0, 0.0], rel=0, abs=1e-12)
+
+
+def test_surface_leaves_a_single_level_at_zero():
+    levels = search.Levels((0.5,), (-40, 125), ("tt",), (1e-11,), (1e-15, 4e-15))
+    surface = search.ResponseSurface(levels)
+    assert surface.scaled((0.5, 125, "tt", 1e-11, 1e-15)) == [0.0, 1.0, 0.0, -1.0]
+    table = {corner: 1e-10 * (1 + corner[1] / 1000) for corner in levels.grid()}
+    assert surface.fit(table).predict((0.5, 125, "tt", 1e-11, 1e-15)) == pytest.approx(1.125e-10, rel=1e-9, abs=0)
+
+
+def test_surface_used_before_a_fit_fails():
+    with pytest.raises(SearchError):
+        search.ResponseSurface(LEVELS).predict(NOMINAL)
+    with pytest.raises(SearchError):
+        search.ResponseSurface(LEVELS).fit({})
+
+
+def flat_surface(vdd_slope=0.0):
+    surface = search.ResponseSurface(LEVELS)
+    surface.coefficients = np.zeros(len(surface.row(NOMINAL)))
+    surface.coefficients[0] = 5.0
+    surface.coefficients[1] = vdd_slope
+    return surface
+
+
+def test_surface_proposes_the_first_unseen_corner_on_equality():
+    grid = list(LEVELS.grid())
+    assert flat_surface().propose({})[0] == grid[0]
+    assert flat_surface().propose({grid[0]: 1e-10})[0] == grid[1]
+    assert flat_surface().propose(dict.fromkeys(grid, 1e-10)) is None
+
+
+@pytest.mark.parametrize("slope, vdd", [(0.1, 0.55), (-0.1, 0.45)])
+def test_surface_proposes_the_largest_prediction_in_either_order(slope, vdd):
+    corner, predicted = flat_surface(slope).propose({})
+    assert corner == (vdd, -40, "tt", 20e-12, 1e-15)
+    assert predicted == pytest.approx(1e-12 * math.sinh(5.1), rel=1e-9, abs=0)
 
 
 def test_surface_proposes_true_maximum_from_a_subset():
@@ -240,7 +438,7 @@ def test_surface_proposes_true_maximum_from_a_subset():
     subset = {others[index]: QUADRATIC[others[index]] for index in chosen}
     corner, predicted = search.ResponseSurface(LEVELS).fit(subset).propose(subset)
     assert corner == top
-    assert predicted == pytest.approx(QUADRATIC[top], rel=1e-9)
+    assert predicted == pytest.approx(QUADRATIC[top], rel=1e-9, abs=0)
 
 
 def test_surface_refuses_unknown_process():

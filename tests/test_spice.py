@@ -57,7 +57,7 @@ def test_parse_reads_measures_and_failures():
               "Error: measure  m1_delay  trig(TARG) : out of interval\n"
               " meas tran m1_delay trig v(a) val=0.4 rise=1 targ v(y) val=0.4 rise=1 failed!\n")
     result = spice.parse(deck("m0_delay", "m1_delay"), output)
-    assert result.values == {"m0_delay": pytest.approx(7.202227e-10)}
+    assert result.values == {"m0_delay": pytest.approx(7.202227e-10, rel=1e-9, abs=0)}
     assert result.failed == {"m1_delay"}
 
 

@@ -205,10 +205,11 @@ def test_derivation_refuses_unexpected_text(text, message):
 
 def test_threshold_sigma_by_hand():
     geometry = (0.008 * 8 / 0.30 + 0.992) * (0.035 * 7 / 1.0 + 0.965) * (0.001 * 56 / 0.30 + 0.999)
-    assert kit.threshold_sigma(cells.NFET, 1.0, 0.30) == pytest.approx(3.356e-3 / math.sqrt(0.30) * geometry)
-    assert kit.threshold_sigma(cells.PFET, 1.0, 0.15) == pytest.approx(5.856e-3 / math.sqrt(0.15))
+    want = 3.356e-3 / math.sqrt(0.30) * geometry
+    assert kit.threshold_sigma(cells.NFET, 1.0, 0.30) == pytest.approx(want, rel=1e-9, abs=0)
+    assert kit.threshold_sigma(cells.PFET, 1.0, 0.15) == pytest.approx(5.856e-3 / math.sqrt(0.15), rel=1e-9, abs=0)
     single = kit.threshold_sigma(cells.PFET, 1.0, 0.15)
-    assert kit.threshold_sigma(cells.PFET, 1.0, 0.15, 4) == pytest.approx(single / 2)
+    assert kit.threshold_sigma(cells.PFET, 1.0, 0.15, 4) == pytest.approx(single / 2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("model, w, l, mult, message", [
@@ -364,9 +365,9 @@ def test_reference_decks_keep_their_draws_and_follow_the_seed():
     decks = [reference_deck(mode, seed) for mode in ("process", "mismatch") for seed in (1, 2)]
     process, process_other, mismatch, mismatch_other = spice.measure(decks)
     for values in (process, process_other, mismatch, mismatch_other):
-        assert values["m1_one"] == pytest.approx(values["m0_one"], rel=1e-6)
-        assert values["m1_two"] == pytest.approx(values["m0_two"], rel=1e-6)
-    assert process["m0_one"] == pytest.approx(process["m0_two"], rel=1e-9)
+        assert values["m1_one"] == pytest.approx(values["m0_one"], rel=1e-6, abs=0)
+        assert values["m1_two"] == pytest.approx(values["m0_two"], rel=1e-6, abs=0)
+    assert process["m0_one"] == pytest.approx(process["m0_two"], rel=1e-9, abs=0)
     assert process["m0_one"] != pytest.approx(process_other["m0_one"], rel=1e-3)
     assert mismatch["m0_one"] != pytest.approx(mismatch["m0_two"], rel=1e-3)
     pair, other_pair = (mismatch["m0_one"], mismatch["m0_two"]), (mismatch_other["m0_one"], mismatch_other["m0_two"])

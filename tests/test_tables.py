@@ -86,6 +86,47 @@ def test_refinement_keeps_a_plane():
     assert grid.splits == []
 
 
+def parabola(offset, scale=1e-9):
+    def measure(points):
+        return [{"delay": scale * (x * x + offset)} for x, y in points]
+    return measure
+
+
+@pytest.mark.parametrize("offset, split", [
+    (0.0, True),            # 4.0 % at x = 1.25
+    (0.85, True),           # 2.6 %
+    (1.05, False),          # 2.4 %
+])
+def test_refinement_limit_of_two_and_a_half_percent(offset, split):
+    grid = tables.refine(tables.Grid([1.0, 1.5], [1.0, 2.0], parabola(offset)), max_added=1)
+    assert grid.xs == ([1.0, 1.25, 1.5] if split else [1.0, 1.5])
+    assert grid.ys == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("scale, split", [(16.8e-12, True), (15.2e-12, False)])
+def test_refinement_floor_of_one_picosecond(scale, split):
+    """A 4 % miss of 1.05 ps and of 0.95 ps, where 2.5 % of the value is below the floor."""
+    grid = tables.refine(tables.Grid([1.0, 1.5], [1.0, 2.0], parabola(0.0, scale)), max_added=1)
+    assert grid.xs == ([1.0, 1.25, 1.5] if split else [1.0, 1.5])
+
+
+def test_refinement_default_budget_is_six_points():
+    grid = tables.refine(tables.Grid([1.0, 100.0], [1.0, 100.0], corner_cone))
+    assert len(grid.xs) == 8 and len(grid.ys) == 8
+    assert tables.refine(tables.Grid([1.0, 100.0], [1.0, 100.0], corner_cone), max_added=7).xs != grid.xs
+
+
+@pytest.mark.parametrize("cube, split", [
+    (lambda x: x ** 3, 1.5),                # 33 % in the first interval, 12 % in the second
+    (lambda x: (4 - x) ** 3, 2.5),
+])
+def test_refinement_splits_the_worst_interval_first(cube, split):
+    def measure(points):
+        return [{"delay": 1e-9 * cube(x)} for x, y in points]
+    grid = tables.refine(tables.Grid([1.0, 2.0, 3.0], [1.0, 2.0], measure), max_added=1)
+    assert grid.splits == [("x", split)]
+
+
 # UNSEEN-POINT GATE
 
 def gate(table_value, simulated):
@@ -132,13 +173,28 @@ def test_unseen_gate_refuses_missing_input():
 # INDEX
 
 def test_rounding_brackets_the_value():
-    assert tables.round_down(7.83e-12) == pytest.approx(7.8e-12)
-    assert tables.round_up(7.83e-12) == pytest.approx(7.9e-12)
-    assert tables.round_up(7.8e-12) == pytest.approx(7.8e-12)
+    assert tables.round_down(7.83e-12) == pytest.approx(7.8e-12, rel=1e-9, abs=0)
+    assert tables.round_up(7.83e-12) == pytest.approx(7.9e-12, rel=1e-9, abs=0)
+    assert tables.round_up(7.8e-12) == pytest.approx(7.8e-12, rel=1e-9, abs=0)
+    assert tables.round_down(7.8e-12) == pytest.approx(7.8e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("value", [1e-15, 1.2e-12, 1.1e-11, 1e-10])
+def test_rounding_keeps_a_two_figure_value(value):
+    # in floating point each of these lies a hair off a whole number of steps
+    assert tables.round_down(value) == pytest.approx(value, rel=1e-9, abs=0)
+    assert tables.round_up(value) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_geometric_index():
     index = tables.geometric_index(1e-15, 100e-15, 3)
-    assert index == pytest.approx([1e-15, 10e-15, 100e-15])
+    assert index == pytest.approx([1e-15, 10e-15, 100e-15], rel=1e-9, abs=0)
+    assert tables.geometric_index(1e-12, 2e-12, 3) == [1e-12, 1.414e-12, 2e-12]
+    assert tables.midpoint(1e-12, 1.12345e-12) == 1.062e-12
     with pytest.raises(ValueError):
         tables.geometric_index(2.0, 1.0, 3)
+
+
+def test_table_values_keep_six_figures():
+    grid = tables.Grid([1.0, 2.0], [1.0, 2.0], lambda points: [{"delay": 1.23456789e-10} for _ in points])
+    assert grid.tables()["delay"][0, 0] == 1.23457e-10

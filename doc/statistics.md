@@ -103,7 +103,21 @@ The wrapper function hides `agauss` from the rewriting, so each `.param` is draw
 
 `etlow mc` measures every arc, side state and output edge of a cell at the middle of its index in the typical library, one deck a sample. A result file is named by cell, supply, variation, sampler, n and seed, its first line repeats them, and every reader refuses a file whose name and first line disagree. Sigma is the sample standard deviation (ddof 1). A sampled sigma must lie within 20 % or 1 ps of the 200-sample reference of the same mode, and a comparison across modes is refused.
 
-`reports/mc.md` holds the first figures of the study, one draw of 50 samples a sampler at `near` (seed 1) for the seven cells, written by the command named in its first line. In the mismatch mode 6 of 114 sigmas miss, about as many as chance gives with a 10 % standard error at 50 samples. In the both mode 35 of 114 miss, and the misses are nearly all on the rising outputs of `etlow_a21oi_1` and `etlow_nor3_1`, where every sampler is 24 to 50 % above the reference. The cause is not found, and `study:both_mode_bias` on the pending list holds what was tried. Each miss stands on the pending list under `study:SAMPLER:ARC/EDGE/CORNER/VARIATION`.
+`reports/mc.md` holds the first figures of the study, one draw of 50 samples a sampler at `near` (seed 1) for the seven cells, written by the command named in its first line. In the mismatch mode 6 of 114 sigmas miss, about as many as chance gives with a 10 % standard error at 50 samples. In the both mode 35 of 114 miss, and the misses are nearly all on the rising outputs of `etlow_a21oi_1` and `etlow_nor3_1`, where every sampler is 24 to 50 % above the reference. The replay below shows that the reference draws correctly and that its seed block is a lucky one. Each miss stands on the pending list under `study:SAMPLER:ARC/EDGE/CORNER/VARIATION`, and `study:both_mode_bias` holds the cause until the ranking against 4000 samples can tell a sampler's bias from the luck of one block.
+
+Every cell takes the same seed, so the draws of one report are not independent between cells. Cells with as many score columns get one score matrix (`etlow_inv_1` and `etlow_inv_4`, `etlow_buf_1` and `etlow_nand2_1`, `etlow_nor3_1` and `etlow_a21oi_1`), and between other widths the leading Sobol columns correlate by up to 0.98. The references take the seeds 1000 to 1199 in every cell, and ngspice draws the process variables before the transistors, so every cell's reference sees the same process in each sample. `reports/mc.md` lists these figures.
+
+### Replay of the reference
+
+`etlow replay` checks that a reference draws what the samplers would. For each sample it renders the reference deck up to its netlist with a DC source on every drawn process variable, reads back the sources and each transistor's `delvto` without running a transient, and turns them into normal scores. A process value is inverted through `value(z)`, and a transistor's score comes from `kit.threshold_shift`, which is linear in `mm_z` and takes the sample's process values for its offset. The scores are then run through the samplers' own decks, and every delay must agree with the reference within 0.01 % or 0.01 ps.
+
+`reports/replay.md` holds the run on the both-mode reference of `etlow_a21oi_1` at `near`:
+
+- All 2000 delays agree, the largest difference being 0.0096 of the bound, so the reference draws the kit's statistics as the samplers do.
+- Its seed block leans to the fast side. The mean score of `sw_vth0_sky130_fd_pr__pfet_01v8_mc` is +2.1 standard errors (a lower pfet |Vth|) and that of `sw_polycd` -1.7 (a shorter channel).
+- Four more blocks of 200 (seeds from 2000, 3000, 4000 and 5000) give a sigma of 232.5 to 292.4 ps on the rising output from A1, against 219.1 ps for the reference's block. The five sigmas spread by 11 % (sample standard deviation), while each block's bootstrap standard error says 5.6 to 6.9 %. Five blocks fix that spread only roughly, and the ranking against 4000 samples is the run that measures it (design review, case DR18).
+
+`tests/test_replay.py` replays the first three samples of the same reference in every test run, and checks that `etlow_inv_1` and `etlow_a21oi_1` draw the same process and first-transistor scores from one seed.
 
 `test_derived_models_track_the_kits_own_draws` ties the derived copy to the kit: 200 samples of `mm_z` from a seeded generator and 200 samples of the kit's own `AGAUSS` must give sigmas within 25 % of each other on `etlow_inv_1` at `near`.
 
