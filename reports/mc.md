@@ -1,4 +1,4 @@
-<!-- etlow mc --cell etlow_inv_1 etlow_inv_4 etlow_buf_1 etlow_nand2_1 etlow_nor3_1 etlow_a21oi_1 etlow_mux2_1 --supply near --variation mismatch both --sampler random lhs sobol -n 50 --seed 1 --report reports/mc.md wrote this report (commit 2794169, ngspice-45) -->
+<!-- etlow mc --cell etlow_inv_1 etlow_inv_4 etlow_buf_1 etlow_nand2_1 etlow_nor3_1 etlow_a21oi_1 etlow_mux2_1 --supply near --variation mismatch both --sampler random lhs sobol -n 50 --seed 1 --report reports/mc.md wrote this report (commit e5f3037, ngspice-45) -->
 # Monte Carlo samplers against the reference
 
 Each sampler's sigma (sample standard deviation, ddof 1) of every arc and output edge, at the middle of the arc's index in the typical library, is compared with a plain Monte Carlo reference of 200 samples drawn by the kit's own AGAUSS in the same variation mode. The bound is 20 % or 1 ps, whichever is larger. SE is the reference's own bootstrap standard error of sigma (2000 resamples), on which the bound rests while it stays near 5 %. One draw of 50 samples per sampler ranks nothing, and a miss here is a finding of this draw.
@@ -17,6 +17,13 @@ Each sampler's sigma (sample standard deviation, ddof 1) of every arc and output
 - etlow_nor3_1_near_both_sobol_n50_s1: first 50 of 64 scrambled Sobol points
 - etlow_a21oi_1_near_both_sobol_n50_s1: first 50 of 64 scrambled Sobol points
 - etlow_mux2_1_near_both_sobol_n50_s1: first 50 of 64 scrambled Sobol points
+
+Every cell takes the same seed, so the scores of different cells are not independent draws, and neither are their misses in one draw:
+
+- mismatch, n = 50, seed 1: `etlow_inv_1` and `etlow_inv_4`, `etlow_buf_1` and `etlow_nand2_1`, `etlow_nor3_1` and `etlow_a21oi_1` take one score matrix a pair. Between cells of other widths the largest correlation of a leading column is 0.36 (random), 0.31 (lhs), 0.96 (sobol), against 0.14 (1/√n) for independent columns.
+- both, n = 50, seed 1: `etlow_inv_1` and `etlow_inv_4`, `etlow_buf_1` and `etlow_nand2_1`, `etlow_nor3_1` and `etlow_a21oi_1` take one score matrix a pair. Between cells of other widths the largest correlation of a leading column is 0.40 (random), 0.31 (lhs), 0.98 (sobol), against 0.14 (1/√n) for independent columns.
+
+The references of every cell take the seeds from 1000 up, one a sample, and ngspice draws the process variables before any transistor and the transistors in netlist order. In the process and both modes sample k of every cell's reference therefore sees the same process, and its first transistors the same mismatch scores, as `tests/test_replay.py` shows for `etlow_inv_1` and `etlow_a21oi_1`. A lean of the reference's seed block moves every cell alike (`reports/replay.md`).
 
 ## `near`, mismatch
 
