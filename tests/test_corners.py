@@ -196,15 +196,17 @@ def test_slow_library_falls_short_of_a_worse_sf():
     assert bracket.shortfall_pct == pytest.approx(100 * (1 - 1.5 / (1.3 * 1.3)))
 
 
+@pytest.mark.parametrize("kind", ["slow", "fast"])
 @pytest.mark.parametrize("hot_slower", [False, True])
-def test_slow_library_takes_the_slower_temperature_in_either_order(hot_slower):
+def test_library_takes_its_temperature_in_either_order(kind, hot_slower):
     def inverted(corner):
         temp = corner[1]
         factor = 1 + 0.002 * temp if hot_slower else 1 - 0.002 * temp
         return delay(corner[:1] + (25.0,) + corner[2:]) * factor
-    bracket = [b for b in corners.brackets(study(inverted)) if b.corner == "slow"][0]
+    bracket = [b for b in corners.brackets(study(inverted)) if b.corner == kind][0]
     assert bracket.met
-    assert bracket.library[1] == (125.0 if hot_slower else -40.0)
+    hot = hot_slower == (kind == "slow")
+    assert bracket.library[1] == (125.0 if hot else -40.0)
 
 
 @pytest.mark.parametrize("scale, met", [(1.0049, True), (1.00502, True), (1.0051, False)])
@@ -222,17 +224,6 @@ def test_fast_library_meets_a_best_at_ff():
     assert bracket.met
     assert bracket.target == bracket.library == (0.88, 125.0, "ff", 5e-11, 5e-16)
     assert bracket.shortfall == 0
-
-
-@pytest.mark.parametrize("hot_slower", [False, True])
-def test_fast_library_takes_the_faster_temperature_in_either_order(hot_slower):
-    def inverted(corner):
-        temp = corner[1]
-        factor = 1 + 0.002 * temp if hot_slower else 1 - 0.002 * temp
-        return delay(corner[:1] + (25.0,) + corner[2:]) * factor
-    bracket = [b for b in corners.brackets(study(inverted)) if b.corner == "fast"][0]
-    assert bracket.met
-    assert bracket.library[1] == (-40.0 if hot_slower else 125.0)
 
 
 @pytest.mark.parametrize("scale, met", [(1.0049, True), (1.0051, False)])
