@@ -53,7 +53,11 @@ def probe_deck(run: mc.Run, condition: Condition, sample: int, variables: list) 
 
 
 def _process_score(variable: kit.ProcessVariable, value: float) -> float:
+    if not math.isfinite(value):
+        raise ReplayError(f"{variable.name}: ngspice drew {value}")
     if variable.distribution == "lognormal":
+        if value / variable.nominal <= 0:
+            raise ReplayError(f"{variable.name}: a log-normal draw of {value} against the nominal {variable.nominal}")
         return math.log(value / variable.nominal) / variable.std
     if variable.percent:
         return (value / variable.nominal - 1) * 100 / variable.std

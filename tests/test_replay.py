@@ -50,6 +50,26 @@ def test_lean_in_standard_errors_largest_first():
     assert [name for name, *_ in swapped] == ["X0", "X1"]
 
 
+@pytest.mark.parametrize("mean, marked", [(2.01 / math.sqrt(4), True), (1.99 / math.sqrt(4), False)])
+def test_report_marks_a_lean_past_two_standard_errors(mean, marked):
+    scores = np.array([[mean, 0.0]] * 4)
+    text = replay.report(found([1e-9] * 4, [1e-9] * 4, scores), {}, "etlow replay", "no commit")
+    row = [line for line in text.splitlines() if line.startswith("| `X0` |")][0]
+    assert row.endswith("lean |") is marked
+
+
+def test_report_gives_the_sigma_of_each_block():
+    rng = np.random.default_rng(4)
+    blocks = {1000: {KEY: 1e-9 + 10e-12 * rng.standard_normal(200)},
+              2000: {KEY: 1e-9 + 20e-12 * rng.standard_normal(200)}}
+    result = found(list(blocks[1000][KEY]), list(blocks[1000][KEY]), np.zeros((200, 2)))
+    text = replay.report(result, blocks, "etlow replay", "no commit")
+    row = [line for line in text.splitlines() if line.startswith(f"| `{KEY[0]}` | rise |")][0].split(" | ")
+    first, second, others = (float(cell.split()[0]) for cell in row[2:5])
+    assert first == pytest.approx(10, rel=0.15) and second == pytest.approx(20, rel=0.15)
+    assert others == second                     # the mean of the blocks other than the reference's own
+
+
 # SCORES FROM DRAWN VALUES
 
 @pytest.mark.parametrize("distribution, percent", [("gauss", False), ("gauss", True), ("lognormal", False)])
@@ -58,6 +78,14 @@ def test_process_score_inverts_the_value(distribution, percent):
                                    else 5e-10, percent, "nowhere:1", "vary")
     for z in (-2.5, 0.0, 0.7):
         assert replay._process_score(variable, variable.value(z)) == pytest.approx(z, abs=1e-9)
+
+
+def test_garbled_draws_fail():
+    lognormal = kit.ProcessVariable("sw_x", 2e-9, "lognormal", 0.2, False, "nowhere:1", "vary")
+    gauss = kit.ProcessVariable("sw_y", 0.0, "gauss", 5e-10, False, "nowhere:2", "vary")
+    for variable, value in ((lognormal, -1e-9), (lognormal, 0.0), (gauss, math.nan), (gauss, math.inf)):
+        with pytest.raises(replay.ReplayError):
+            replay._process_score(variable, value)
 
 
 def test_device_score_inverts_the_kits_threshold_shift():
