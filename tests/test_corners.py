@@ -349,11 +349,28 @@ def test_summary_band_includes_its_edge(tmp_path, committed, built, misses):
 
 
 @pytest.mark.parametrize("changes", [{"count": "15"}, {"hit": "no"}, {"worst_corner": "sf -40 C 0.72 V 2000 ps 20 fF"},
-                                     {"worst_ps": "122"}])
-def test_summary_other_count_hit_or_worst_is_a_miss(tmp_path, changes):
+                                     {"worst_ps": "122"}, {"ties": "1"}])
+def test_summary_other_count_hit_ties_or_worst_is_a_miss(tmp_path, changes):
     committed = summary(tmp_path, "committed.csv")
     built = summary(tmp_path, "built.csv", **changes)
     assert len(corners.compare_summaries(committed, built)) == 1
+
+
+def test_summary_committed_row_missing_from_the_rerun(tmp_path):
+    rows = [{"supply": "near", "cell": cell, "arc": f"{cell}/A", "edge": edge, "method": "ofat", "count": "14",
+             "corner": "ss -40 C 0.72 V 2000 ps 20 fF", "value_ps": "120.5", "hit": "yes",
+             "worst_corner": "ss -40 C 0.72 V 2000 ps 20 fF", "worst_ps": "120.5", "ties": "0"}
+            for cell in ("etlow_probe", "etlow_other") for edge in ("rise", "fall")]
+    committed, built = tmp_path / "committed.csv", tmp_path / "built.csv"
+    corners.write_summary(rows, committed)
+
+    # another cell left out of the rerun is no miss
+    corners.write_summary(rows[:2], built)
+    assert corners.compare_summaries(committed, built) == []
+
+    corners.write_summary(rows[:1], built)
+    misses = corners.compare_summaries(committed, built)
+    assert len(misses) == 1 and "etlow_probe/A fall" in misses[0] and "missing from the rerun" in misses[0]
 
 
 def test_summary_other_corner_is_a_miss(tmp_path):
@@ -463,25 +480,3 @@ def test_slow_guess_of_an_arc_the_libraries_lack_fails(monkeypatch, tmp_path):
     other = characterise.arcs_of(characterise.Subject("etlow_other", ("A",), "Y", "(!A)", "", 1.0, 2e-14))[0]
     with pytest.raises(corners.CornerError, match="hold no"):
         guess(other, "rise", 1e-14)
-
-
-def test_summary_ties_differ(tmp_path):
-    committed = summary(tmp_path, "committed.csv")
-    assert len(corners.compare_summaries(committed, summary(tmp_path, "built.csv", ties="1"))) == 1
-
-
-def test_summary_committed_row_missing_from_the_rerun(tmp_path):
-    rows = [{"supply": "near", "cell": cell, "arc": f"{cell}/A", "edge": edge, "method": "ofat", "count": "14",
-             "corner": "ss -40 C 0.72 V 2000 ps 20 fF", "value_ps": "120.5", "hit": "yes",
-             "worst_corner": "ss -40 C 0.72 V 2000 ps 20 fF", "worst_ps": "120.5", "ties": "0"}
-            for cell in ("etlow_probe", "etlow_other") for edge in ("rise", "fall")]
-    committed, built = tmp_path / "committed.csv", tmp_path / "built.csv"
-    corners.write_summary(rows, committed)
-
-    # another cell left out of the rerun is no miss
-    corners.write_summary(rows[:2], built)
-    assert corners.compare_summaries(committed, built) == []
-
-    corners.write_summary(rows[:1], built)
-    misses = corners.compare_summaries(committed, built)
-    assert len(misses) == 1 and "etlow_probe/A fall" in misses[0] and "missing from the rerun" in misses[0]
