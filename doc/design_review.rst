@@ -25,6 +25,8 @@ The project is built in stages. Built so far:
 - ``etlow boot``;
 - ``etlow replay``, which reads a reference's own draws back from ngspice and
   runs them through the samplers' decks;
+- the measured input edge of a real driver in every library of our cells,
+  and ``etlow stage``, which holds a driver and each cell to the tables;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
@@ -245,7 +247,8 @@ Findings
      - serious
      - The timed-path step settles the input waveform before any LVF
        reference is run.
-     - Not built: ``plan:timed_paths``.
+     - Overturned by DR28, which measures the edge per library, per input and
+       per edge, so no single waveform of the configuration is needed.
    * - DR17
      - At ``nom`` a sigma of about 1 ps sits under the 1 ps floor, so a
        sigma written into the wrong arc or a table of zeros would pass.
@@ -275,6 +278,39 @@ Findings
        ``study:both_mode_bias:tt_025C_0v80`` names the cause. Not built: the
        kurtosis figure with ``plan:lvf``, and the 4000-sample ranking with
        ``plan:compare``.
+   * - DR22
+     - Rebuilding the twins library took 1066 s of the 2546 s that CI ran on
+       2 cores, and LVF and timed paths are still to come, so CI would pass
+       its 45-minute budget.
+     - moderate
+     - CI rebuilds the ``near`` library of our cells only. The twins library
+       is rebuilt outside CI, and signoff's reference and arcs checks still
+       judge the committed file on every landing.
+     - ``.ci/run`` has no ``etlow lib --twins`` and ``signoff/twins.toml`` no
+       ``[[rebuilt]]``. The stage times of a CI run on 2 cores are in the
+       closing note of the issue that made the change.
+   * - DR28
+     - Ramp-characterised tables are optimistic in paths near threshold. The
+       output of a cell at ``tt_025C_0v80`` has a long tail, and the next
+       cell switches inside it, so the second of two ``etlow_inv_1`` was
+       9.6 % (rise) and 19.2 % (fall) faster in OpenSTA than in ngspice, and
+       a synthesised parity tree was 11 % optimistic end to end.
+     - serious
+     - Every library of our cells is characterised with the measured output
+       edge of ``etlow_inv_1`` driving each input, at the library's own
+       corner, rising and falling apart at every index slew (``etlow
+       waveform``, ``reports/waveform.md``). Each input pin names its two
+       edges with ``driver_waveform_rise`` and ``driver_waveform_fall``, and
+       every deck of our cells applies them, interpolated between index slews
+       as Liberty reads them. The twins keep the kit's ramp.
+     - ``etlow stage`` on each typical library, against chains of
+       ``etlow_inv_1`` and each arc simulated whole (``reports/stage.csv``,
+       ``reports/waveform.md``), in CI at ``near`` against the committed
+       rows. ``signoff run signoff/etlow.toml`` reruns every arc with the
+       library's own per-pin waveforms. ``tests/test_stage.py`` holds a
+       receiver driven alone by its chain's own edge to the chain, and
+       ``tests/test_drive.py`` and ``tests/test_waveform.py`` the edge and
+       its interpolation.
 
 Keys refused on the pending list
 --------------------------------

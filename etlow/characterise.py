@@ -1,7 +1,6 @@
 import itertools
 import re
 from concurrent.futures import ThreadPoolExecutor
-import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, kit, liberty, spice, tables
+from .drive import RAMP, Drive
 
 SUPPLIES = Path(__file__).parent / "supplies.toml"
 MIN_LOAD = 0.5e-15
@@ -182,6 +182,7 @@ class Point:
     charge: bool = False
     resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
     vdd: float = 0.0         # V, a supply of this point alone; 0 keeps the deck's
+    drive: Drive = RAMP      # shape of the input edge
 
     def __str__(self) -> str:
         supply = f", supply {self.vdd:.4g} V" if self.vdd else ""
@@ -190,9 +191,25 @@ class Point:
 
 
 def ramp(slew: float) -> tuple[float, float]:
-    full = slew / 0.6
+    return edge_window(RAMP, slew)
+
+
+def edge_window(drive: Drive, slew: float) -> tuple[float, float]:
+    """Start and end of the input edge in a deck."""
+    full = drive.span(slew)
     start = 10e-12 + 0.1 * full
     return start, start + full
+
+
+def edge_pwl(drive: Drive, slew: float, in_edge: str, vdd: float, start: float) -> str:
+    """PWL pairs of one input edge from 0 s, held at its rails before and after."""
+    first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    pairs = [f"0 {spice.spice_number(first)}"]
+    for share, time in zip(drive.levels, drive.times(slew, in_edge)):
+        level = share * vdd if in_edge == "rise" else (1 - share) * vdd
+        pairs.append(f"{spice.spice_number(start + time)} {spice.spice_number(level)}")
+    pairs.append(f"1 {spice.spice_number(last)}")
+    return " ".join(pairs)
 
 
 def _steps(points: list[Point], deck_vdd: float, step_scale: float,
@@ -214,14 +231,12 @@ def _steps(points: list[Point], deck_vdd: float, step_scale: float,
             if not drive_sides:
                 lines += [f"alter vside_{pin.lower()} dc={level}" for pin, high_side in arc.side if high_side]
         in_edge = arc.input_edge(point.edge)
-        first, last = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        start, end = ramp(point.slew)
+        start, _ = edge_window(point.drive, point.slew)
         source = f"vin_{arc.pin.lower()}"
         # a slow input ramp sets a long stop time, while the restored output can still switch sharply
         step = min(point.stop / 400, point.resolve / 25 if point.resolve else point.stop) * step_scale
         lines += [
-            f"alter @{source}[pwl] = [ 0 {first} {spice.spice_number(start)} {first} "
-            f"{spice.spice_number(end)} {last} 1 {last} ]",
+            f"alter @{source}[pwl] = [ {edge_pwl(point.drive, point.slew, in_edge, vdd, start)} ]",
             f"alter cload = {spice.spice_number(point.load)}",
             f"tran {spice.spice_number(step / 4)} {spice.spice_number(point.stop)} 0 {spice.spice_number(step)}",
         ]
@@ -292,22 +307,27 @@ def first_stop(vdd: float, load: float) -> float:
 class Pilot:
     """Delay and output slew at the smallest and the largest load, per arc and output edge."""
     response: dict = field(default_factory=dict)    # (arc key, edge) -> [(load, delay, slew), (load, delay, slew)]
+    drives: dict = field(default_factory=dict)      # (cell, pin) -> Drive of the points it makes; RAMP if absent
 
-    def _at(self, arc: Arc, edge: str, load: float) -> tuple[float, float]:
+    def drive_of(self, arc: Arc) -> Drive:
+        return self.drives.get((arc.subject.name, arc.pin), RAMP)
+
+    def at(self, arc: Arc, edge: str, load: float) -> tuple[float, float]:
         (low_load, *low), (high_load, *high) = self.response[(arc.key, edge)]
         fraction = (load - low_load) / (high_load - low_load)
         return tuple(a + fraction * (b - a) for a, b in zip(low, high))
 
     def stop(self, arc: Arc, edge: str, slew: float, load: float) -> float:
-        delay, output = self._at(arc, edge, load)
-        start, end = ramp(slew)
+        delay, output = self.at(arc, edge, load)
+        start, end = edge_window(self.drive_of(arc), slew)
         return end + 0.5 * (end - start) + 3 * max(delay + output, 1e-12)
 
     def output_slew(self, arc: Arc, edge: str, load: float) -> float:
-        return self._at(arc, edge, load)[1]
+        return self.at(arc, edge, load)[1]
 
     def point(self, arc: Arc, slew: float, load: float, edge: str, charge: bool = False) -> "Point":
-        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self.output_slew(arc, edge, load))
+        return Point(arc, slew, load, edge, self.stop(arc, edge, slew, load), charge, self.output_slew(arc, edge, load),
+                     drive=self.drive_of(arc))
 
 
 def pilot(arcs: list[Arc], condition: Condition, first=None) -> tuple[Pilot, list[float]]:
@@ -356,7 +376,7 @@ def internal_energy(point: "Point", figures: dict, vdd: float, leakage: dict) ->
     in_edge = point.arc.input_edge(point.edge)
     before = leakage[point.arc.vector(0 if in_edge == "rise" else 1)]
     after = leakage[point.arc.vector(1 if in_edge == "rise" else 0)]
-    start, _ = ramp(point.slew)
+    start, _ = edge_window(point.drive, point.slew)
     energy = supplied - 0.5 * (before + after) * (point.stop - start)
     if point.edge == "rise":
         energy -= point.load * vdd ** 2
@@ -472,12 +492,19 @@ class LibraryResult:
     written: list
     left_out: dict           # cell -> reason with its measured error
     arcs: list
+    edges: object = None     # waveform.Measured, or None where the inputs were driven by a ramp
 
 
 def characterise_library(subjects: list[Subject], condition: Condition, library: str, path: Path,
-                         generator: str) -> LibraryResult:
+                         generator: str, measure_edges=None) -> LibraryResult:
+    """measure_edges(condition, slews, subjects, guide) gives the edge that drives each input, measured
+    at the slews of the index; without it every input is driven by a straight ramp."""
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
     guide, slews = pilot(arcs, condition)
+    edges = None
+    if measure_edges is not None:
+        edges = measure_edges(condition, slews, subjects, guide)
+        guide.drives = edges.drives
     static = leakage(subjects, condition)
     groups = list(pins_of(arcs).values())
     # every input refines its own grid, so the inputs run side by side and keep the cores busy
@@ -498,8 +525,8 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
         views.append(_view(subject, own, capacitance, slews, static[subject.name]))
     header = liberty.read_header()
     liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
-                  slews, views, generator, header)
-    return LibraryResult(library, path, [view.name for view in views], left_out, results)
+                  slews, views, generator, header, guide.drives)
+    return LibraryResult(library, path, [view.name for view in views], left_out, results, edges)
 
 
 TIMING_ORDER = [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]
@@ -581,6 +608,13 @@ def report_lines(result: LibraryResult, condition: Condition) -> list[str]:
                      f"{worst.ratio:.2f} of its bound)")
     for cell, reason in result.left_out.items():
         lines.append(f"left out: etlow:liberty:{cell}/{condition.name}/present  {reason}")
+    if result.edges is not None:
+        scaled = sorted({f"{row.slew * 1e12:.4g} ps" for row in result.edges.rows if not row.reached},
+                        key=lambda text: float(text.split()[0]))
+        worst = max((abs(row.measured / row.slew - 1) for row in result.edges.rows if row.reached), default=0.0)
+        lines.append(f"{condition.name} input edges: {len(result.edges.drives)} inputs, the nearest run within "
+                     f"{100 * worst:.2f} % of each reached slew; scaled from the fastest edge at "
+                     f"{', '.join(scaled) or 'no slew'}")
     return lines
 
 
@@ -656,31 +690,3 @@ def committed_gate(path: Path, pending_keys: set) -> list[str]:
     summarised = {row["cell"] for row in rows}
     misses += [f"{path.name}: {cell} has no summary row" for cell in sorted(written - summarised)]
     return misses
-
-
-def command(args) -> int:
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    kit.kit_root(args.kit)
-    if args.twins:
-        jobs = [(Condition("tt", 25, 1.8), twin_subjects(TWIN_CELLS, args.kit), "twins", "etlow lib --twins")]
-    else:
-        points = supplies()
-        if args.supply not in points:
-            raise CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
-        subjects = own_subjects(LIBRARY_CELLS)
-        generator = f"etlow lib --supply {args.supply}"
-        if args.corner == "typical":
-            conditions = [Condition("tt", 25, points[args.supply])]
-        else:
-            conditions = corner_conditions(args.corner, points[args.supply])
-            generator += f" --corner {args.corner}"
-        jobs = [(condition, subjects, "etlow", generator) for condition in conditions]
-    for condition, subjects, prefix, generator in jobs:
-        library = f"{prefix}_{condition.name}"
-        result = characterise_library(subjects, condition, library, out / f"{library}.lib", generator)
-        print("\n".join(report_lines(result, condition)))
-        write_summary(result, out / f"{library}.csv")
-        if result.left_out:
-            print(f"etlow: {len(result.left_out)} cells left out of {library}", file=sys.stderr)
-    return 0

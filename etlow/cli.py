@@ -6,6 +6,8 @@ from .characterise import CharacterisationError
 from .corners import CornerError
 from .mc import MonteCarloError
 from .report import ReportError
+from .stage import StageError
+from .waveform import WaveformError
 
 
 def _cells(args) -> int:
@@ -50,9 +52,19 @@ def _boot(args) -> int:
     return boot.command(args)
 
 
+def _stage(args) -> int:
+    from . import stage
+    return stage.command(args)
+
+
+def _waveform(args) -> int:
+    from . import waveform
+    return waveform.command(args)
+
+
 def _lib(args) -> int:
-    from . import characterise
-    return characterise.command(args)
+    from . import lib
+    return lib.command(args)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -77,6 +89,19 @@ def parser() -> argparse.ArgumentParser:
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)
+
+    stage = sub.add_parser("stage", help="a driver and each cell simulated whole, against the typical library")
+    stage.add_argument("--supply", choices=["nom", "mid", "near"], required=True)
+    stage.add_argument("--library", help="the library to judge (default: lib/ at the supply's typical corner)")
+    stage.add_argument("--out", default="build/stage/stage.csv", help="the rows of every case")
+    stage.add_argument("--compare", help="committed rows that the figures of this run must match")
+    stage.set_defaults(run=_stage)
+
+    waveform = sub.add_parser("waveform", help="reports/waveform.md: the measured input edges and the stage errors")
+    waveform.add_argument("--ramp", required=True, help="folder of the typical libraries characterised with a ramp")
+    waveform.add_argument("--ramp-commit", required=True, help="the commit whose lib/ the ramp folder holds")
+    waveform.add_argument("--report", default="reports/waveform.md", help="report; the stage rows go beside it")
+    waveform.set_defaults(run=_waveform)
 
     corners = sub.add_parser("corners", help="worst-case PVT corner search, scored against the full factorial")
     corners.add_argument("--method", nargs="+", choices=["factorial", "ofat", "adaptive"],
@@ -143,7 +168,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError, ReportError, OSError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError, ReportError, StageError, WaveformError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

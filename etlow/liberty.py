@@ -1,4 +1,5 @@
 import math
+from decimal import Decimal
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -147,7 +148,7 @@ def template_name(table: Table) -> str:
 
 
 def write(path, library: str, corner: str, process: float, vdd: float, temp: float,
-          driver_slews: list, cells: list, generator: str, header: dict):
+          driver_slews: list, cells: list, generator: str, header: dict, drives: dict | None = None):
     check_units(header)
     lines = [f"/* Written by {generator}. */", f'library ("{library}") {{', '    technology (cmos);']
     for name in HEADER_ATTRIBUTES:
@@ -172,23 +173,7 @@ def write(path, library: str, corner: str, process: float, vdd: float, temp: flo
         f"    default_max_transition : {number(max(driver_slews) * TIME_SCALE)};",
     ]
 
-    # DRIVER WAVEFORM
-    # a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6
-    lines += [
-        '    lu_table_template ("driver_waveform_template") {',
-        "        variable_1 : input_net_transition;",
-        "        variable_2 : normalized_voltage;",
-        '        index_1 ("1, 2");',
-        '        index_2 ("1, 2");',
-        "    }",
-        '    normalized_driver_waveform ("driver_waveform_template") {',
-        f'        index_1 ("{row(driver_slews, TIME_SCALE)}");',
-        '        index_2 ("0, 0.5, 1");',
-        "        values ( \\",
-    ]
-    waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
-    lines.append(", \\\n".join(waveform) + ");")
-    lines.append("    }")
+    lines += waveform_lines(driver_slews, drives)
 
     # TEMPLATES
     shapes = sorted({template_name(table): (len(table.slews), len(table.loads))
@@ -206,13 +191,49 @@ def write(path, library: str, corner: str, process: float, vdd: float, temp: flo
         ]
 
     for cell in cells:
-        lines += _cell(cell)
+        lines += _cell(cell, drives or {})
     lines.append("}")
     with open(path, "w") as out:
         out.write("\n".join(lines) + "\n")
 
 
-def _cell(cell: CellView) -> list[str]:
+def waveform_lines(driver_slews: list, drives: dict | None) -> list[str]:
+    """Without drives, one straight ramp for every input whose 20 to 80 % time is the index slew, so the
+    full swing takes slew / 0.6. With drives, one named waveform for each input and input edge."""
+    lines = [
+        '    lu_table_template ("driver_waveform_template") {',
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : normalized_voltage;",
+        '        index_1 ("1, 2");',
+        '        index_2 ("1, 2");',
+        "    }",
+    ]
+    if not drives:
+        lines += [
+            '    normalized_driver_waveform ("driver_waveform_template") {',
+            f'        index_1 ("{row(driver_slews, TIME_SCALE)}");',
+            '        index_2 ("0, 0.5, 1");',
+            "        values ( \\",
+        ]
+        waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
+        return lines + [", \\\n".join(waveform) + ");", "    }"]
+    for drive in drives.values():
+        if list(drive.slews) != list(driver_slews):
+            raise LibertyError(f"the waveform {drive.name} is indexed at other slews than the library")
+        for edge in ("rise", "fall"):
+            lines += [
+                '    normalized_driver_waveform ("driver_waveform_template") {',
+                f'        driver_waveform_name : "{drive.name}_{edge}";',
+                f'        index_1 ("{row(drive.slews, TIME_SCALE)}");',
+                f'        index_2 ("{", ".join(number(level) for level in drive.levels)}");',
+                "        values ( \\",
+                ", \\\n".join(f'            "{row(times, TIME_SCALE)}"' for times in drive.rows(edge)) + ");",
+                "    }",
+            ]
+    return lines
+
+
+def _cell(cell: CellView, drives: dict) -> list[str]:
     lines = [f'    cell ("{cell.name}") {{', f"        area : {number(cell.area)};"]
     for when, power in cell.leakage:
         lines += ["        leakage_power () {", f"            value : {number(power * POWER_SCALE)};",
@@ -240,6 +261,12 @@ def _cell(cell: CellView) -> list[str]:
             lines.append(f"            rise_capacitance : {number(pin.rise_capacitance * CAP_SCALE)};")
             lines.append(f"            fall_capacitance : {number(pin.fall_capacitance * CAP_SCALE)};")
             lines.append(f"            max_transition : {number(pin.max_transition * TIME_SCALE)};")
+            if drives:
+                if (cell.name, pin.name) not in drives:
+                    raise LibertyError(f"no driver waveform for {cell.name}/{pin.name}")
+                name = drives[(cell.name, pin.name)].name
+                lines.append(f'            driver_waveform_rise : "{name}_rise";')
+                lines.append(f'            driver_waveform_fall : "{name}_fall";')
         else:
             lines.append(f'            function : "{pin.function}";')
             lines.append(f"            max_capacitance : {number(pin.max_capacitance * CAP_SCALE)};")
@@ -318,7 +345,8 @@ def _middle_entry(table) -> float:
 
 
 def _descale(value, scale: float) -> float:
-    return float(f"{float(value)!r}e-{round(math.log10(scale))}")
+    """A value in the library's unit back in SI, scaled in decimal so that 2.2 ns reads as 2.2e-9 s exactly."""
+    return float(Decimal(repr(float(value))).scaleb(-round(math.log10(scale))))
 
 
 def timing_index(path: Path, cell: str) -> dict:
@@ -340,21 +368,87 @@ def timing_index(path: Path, cell: str) -> dict:
     return found
 
 
-def default_tables(path: Path) -> dict:
-    """The tables of the groups without when, by (cell, related pin, sense, table name)."""
+def _timing_groups(path: Path):
+    """(cell name, related pin, timing group) of every timing group of a library."""
     library = parse_liberty(Path(path).read_text())
-    found = {}
     for cell in library.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if timing.get("when") is not None:
-                    continue
-                related = str(timing["related_pin"]).strip('"')
-                sense = str(timing["timing_sense"])
-                for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    group = timing.get_groups(table_name)[0]
-                    found[(name, related, sense, table_name)] = (
-                        np.array(group.get_array("index_1")).ravel(), np.array(group.get_array("index_2")).ravel(),
-                        group.get_array("values"))
+                yield name, str(timing["related_pin"]).strip('"'), timing
+
+
+def default_tables(path: Path) -> dict:
+    """The tables of the groups without when, by (cell, related pin, sense, table name)."""
+    found = {}
+    for name, related, timing in _timing_groups(path):
+        if timing.get("when") is not None:
+            continue
+        sense = str(timing["timing_sense"])
+        for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            group = timing.get_groups(table_name)[0]
+            found[(name, related, sense, table_name)] = (
+                np.array(group.get_array("index_1")).ravel(), np.array(group.get_array("index_2")).ravel(),
+                group.get_array("values"))
+    return found
+
+
+def timing_tables(path: Path) -> dict:
+    """Every timing group's tables in seconds and farads, by (cell, related pin, when, sense); when is ""
+    in a group without it."""
+    found = {}
+    for name, related, timing in _timing_groups(path):
+        when = str(timing.get("when") or "").strip('"')
+        tables = {}
+        for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            group = timing.get_groups(table_name)[0]
+            slews = np.array([_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel()])
+            loads = np.array([_descale(value, CAP_SCALE) for value in np.array(group.get_array("index_2")).ravel()])
+            tables[table_name] = (slews, loads, np.asarray(group.get_array("values"), dtype=float) / TIME_SCALE)
+        key = (name, related, when, str(timing["timing_sense"]))
+        if key in found:
+            raise LibertyError(f"{path}: {name} has two {key[3]} timing groups from {related} with when '{when}'")
+        found[key] = tables
+    return found
+
+
+def driver_waveforms(path: Path) -> dict:
+    """The named driver waveforms that every input pin references, as (cell, pin) -> Drive. A library
+    whose pins name no waveform gives an empty dict, and its inputs take the straight ramp."""
+    from .drive import Drive, DriveError
+    library = parse_liberty(Path(path).read_text())
+    named = {}
+    for group in library.get_groups("normalized_driver_waveform"):
+        name = group.get("driver_waveform_name")
+        if name is None:
+            continue
+        slews = tuple(_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel())
+        levels = tuple(float(value) for value in np.array(group.get_array("index_2")).ravel())
+        values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+        rows = tuple(tuple(_descale(value, TIME_SCALE) for value in row) for row in values)
+        named[str(name).strip('"')] = (slews, levels, rows)
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("direction")) != "input":
+                continue
+            names = [pin.get(f"driver_waveform_{edge}") for edge in ("rise", "fall")]
+            if names == [None, None]:
+                continue
+            pin_name = str(pin.args[0]).strip('"')
+            where = f"{path}: {cell_name}/{pin_name}"
+            if None in names:
+                raise LibertyError(f"{where} names a driver waveform for one edge only")
+            names = [str(name).strip('"') for name in names]
+            for name in names:
+                if name not in named:
+                    raise LibertyError(f"{where} names the driver waveform {name}, which the library lacks")
+            (slews, levels, rise), (fall_slews, fall_levels, fall) = named[names[0]], named[names[1]]
+            if (slews, levels) != (fall_slews, fall_levels):
+                raise LibertyError(f"{where}: its rise and fall waveforms differ in their index")
+            try:
+                found[(cell_name, pin_name)] = Drive(f"{cell_name}_{pin_name}", levels, slews, rise, fall)
+            except DriveError as error:
+                raise LibertyError(f"{where}: {error}") from None
     return found

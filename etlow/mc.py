@@ -115,12 +115,23 @@ class SamplePoint(characterise.Point):
     sample: int = 0
 
 
-def middle_points(subject: characterise.Subject, supply: str, root=".") -> list[tuple]:
-    """(arc, edge, slew, load) of every arc and edge at the middle of its index in the typical library."""
+def typical_library(supply: str, root=".") -> Path:
     path = Path(root) / "lib" / f"etlow_{Condition('tt', 25, characterise.supplies()[supply]).name}.lib"
     if not path.is_file():
         raise MonteCarloError(f"{path} is missing; run etlow lib --supply {supply} first")
-    index = liberty.timing_index(path, subject.name)
+    return path
+
+
+def typical_pilot(arcs, supply: str, condition: Condition, root=".") -> characterise.Pilot:
+    """The pilot of the arcs, with each input driven by the edge of the typical library, as there."""
+    guide, _ = characterise.pilot(sorted(arcs, key=lambda arc: arc.key), condition)
+    guide.drives = liberty.driver_waveforms(typical_library(supply, root))
+    return guide
+
+
+def middle_points(subject: characterise.Subject, supply: str, root=".") -> list[tuple]:
+    """(arc, edge, slew, load) of every arc and edge at the middle of its index in the typical library."""
+    index = liberty.timing_index(typical_library(supply, root), subject.name)
     found = []
     for arc in characterise.arcs_of(subject):
         slews, loads = index[arc.pin]
@@ -196,12 +207,13 @@ def reference_decks(run: Run, condition: Condition):
 def _measure(run: Run, condition: Condition, make_deck, root=".") -> list[dict]:
     subject = characterise.own_subjects([run.cell])[0]
     wanted = middle_points(subject, run.supply, root)
-    guide, _ = characterise.pilot(sorted({arc for arc, *_ in wanted}, key=lambda arc: arc.key), condition)
+    guide = typical_pilot({arc for arc, *_ in wanted}, run.supply, condition, root)
     points = []
     for sample in range(run.n):
         for arc, edge, slew, load in wanted:
             base = guide.point(arc, slew, load, edge)
-            points.append(SamplePoint(arc, slew, load, edge, base.stop, resolve=base.resolve, sample=sample))
+            points.append(SamplePoint(arc, slew, load, edge, base.stop, resolve=base.resolve, drive=base.drive,
+                                      sample=sample))
     results = spice.measure_points(points, make_deck, per_deck=len(wanted), group=lambda point: point.sample)
     return [{"sample": point.sample, "arc": point.arc.key, "edge": point.edge, "delay": repr(values["delay"]),
              "slew": repr(values["slew"])} for point, values in zip(points, results)]
@@ -338,7 +350,7 @@ def pelgrom_hand(cell_name: str, supply: str, root=".") -> dict:
     subject = characterise.own_subjects([cell_name])[0]
     condition = Condition("tt", 25, characterise.supplies()[supply])
     wanted = middle_points(subject, supply, root)
-    guide, _ = characterise.pilot(sorted({arc for arc, *_ in wanted}, key=lambda arc: arc.key), condition)
+    guide = typical_pilot({arc for arc, *_ in wanted}, supply, condition, root)
 
     def delays(shifted):
         arcs = {arc.key: arc for arc in characterise.arcs_of(shifted)}

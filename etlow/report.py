@@ -3,7 +3,6 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import cells, liberty, tables
 from .characterise import CORNER_TEMPS, CORNERS, Condition, corner_conditions, supplies
@@ -137,7 +136,8 @@ def write(root=".") -> Path:
              ""]
     if "nom" not in libraries:
         raise ReportError("etlow/supplies.toml has no supply point 'nom'")
-    summaries = sorted((root / "lib").glob("etlow_*.csv"), key=lambda path: (path.stem[6:8] != "tt", path.stem))
+    summaries = sorted((path for path in (root / "lib").glob("etlow_*.csv") if not path.name.endswith(".edges.csv")),
+                       key=lambda path: (path.stem[6:8] != "tt", path.stem))
     if not summaries:
         raise ReportError(f"{root / 'lib'} holds no etlow_*.csv summary")
     for summary in summaries:

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from etlow import cells, characterise, mc
+from etlow import cells, characterise, liberty, mc
 
 ARC = "etlow_inv_1/A"
 
@@ -238,6 +238,22 @@ def test_sampled_deck_sets_each_process_variable_once(tmp_path, monkeypatch):
     assert not any(re.search(r"MC_MM_SWITCH\s*=\s*0", line) for line in lines)
     assert any(re.search(r"MC_PR_SWITCH\s*=\s*0", line) for line in lines)
     assert sum("mm_z=" in line for line in lines if line.startswith("X")) == len(devices)
+
+
+def test_sample_points_take_the_edge_of_the_typical_library(monkeypatch):
+    monkeypatch.setattr(characterise, "pilot", lambda arcs, condition, first=None: (characterise.Pilot(
+        {(arc.key, edge): [(1e-15, 1e-10, 1e-10), (2e-15, 2e-10, 2e-10)] for arc in arcs for edge in ("rise", "fall")}),
+        []))
+    seen = []
+    monkeypatch.setattr(mc.spice, "measure_points", lambda points, make_deck, per_deck, group: seen.extend(points) or [
+        {"delay": 1e-10, "slew": 1e-10} for _ in points])
+    run = mc.Run("etlow_nand2_1", "near", "mismatch", "lhs", 2, 1)
+    mc._measure(run, characterise.Condition("tt", 25, 0.8), None)
+    drives = liberty.driver_waveforms("lib/etlow_tt_025C_0v80.lib")
+    assert len(seen) == 2 * 2 * 2
+    for point in seen:
+        assert point.drive == drives[("etlow_nand2_1", point.arc.pin)]
+        assert point.drive.name == f"etlow_nand2_1_{point.arc.pin}"
 
 
 def test_derived_models_track_the_kits_own_draws(tmp_path):

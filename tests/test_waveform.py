@@ -1,0 +1,176 @@
+import dataclasses
+import glob
+
+import numpy as np
+import pytest
+
+from etlow import chain, characterise, liberty, waveform
+from etlow.characterise import Condition
+from etlow.drive import Drive, transition
+
+NEAR = Condition("tt", 25, 0.8)
+
+
+def small_library(path, drives):
+    table = liberty.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
+    pin_a = liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
+    pin_y = liberty.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
+                        timings=[liberty.Timing("A", "negative_unate", [table])])
+    view = liberty.CellView("probe_inv", 1.0, [pin_a, pin_y])
+    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
+                  liberty.read_header(), drives)
+
+
+def probe_drive() -> Drive:
+    levels = (0.0, 0.2, 0.5, 0.8, 1.0)
+    rise = ((0.0, 3.1e-12, 7.2e-12, 13.1e-12, 26.3e-12), (0.0, 5.7e-12, 15.4e-12, 25.7e-12, 49.1e-12))
+    fall = ((0.0, 2.3e-12, 6.4e-12, 12.3e-12, 20.9e-12), (0.0, 4.1e-12, 13.6e-12, 24.1e-12, 39.7e-12))
+    return Drive("probe_inv_A", levels, (1e-11, 2e-11), rise, fall)
+
+
+# LOAD SEARCH
+
+def test_next_load_follows_the_slope_of_the_last_two_runs():
+    assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 200e-12, 1.0) == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_next_load_takes_the_pilot_slope_after_one_run():
+    assert waveform.next_load([(1e-15, 100e-12)], 120e-12, 10e3) == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_next_load_never_goes_below_no_load():
+    assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 20e-12, 1.0) == 0.0
+
+
+def test_twenty_eighty_of_a_measured_row():
+    times = 100e-12 * np.array(waveform.LEVELS) ** 2
+    assert waveform.twenty_eighty(times) == pytest.approx(60e-12, rel=1e-12, abs=0)
+
+
+def test_crossings_that_do_not_ascend_are_refused():
+    values = {f"t{k}": float(k) * 1e-12 for k in range(len(waveform.LEVELS))}
+    values["t5"] = values["t4"]
+    with pytest.raises(waveform.WaveformError, match="do not ascend"):
+        waveform.row_times(values)
+
+
+def test_rounded_times_are_those_the_library_prints():
+    times = np.array([0.0, 7.2103543e-12, 1.2345678e-9])
+    for value in waveform.rounded(times):
+        assert value == liberty._descale(liberty.number(value * liberty.TIME_SCALE), liberty.TIME_SCALE)
+
+
+# LIBERTY
+
+def test_named_waveforms_go_back_in_as_written(tmp_path):
+    path = tmp_path / "probe.lib"
+    drive = probe_drive()
+    small_library(path, {("probe_inv", "A"): drive})
+    text = path.read_text()
+    assert 'driver_waveform_rise : "probe_inv_A_rise";' in text
+    assert 'driver_waveform_fall : "probe_inv_A_fall";' in text
+    assert text.count("normalized_driver_waveform (") == 2
+    found = liberty.driver_waveforms(path)
+    assert found[("probe_inv", "A")] == drive
+
+
+def test_without_drives_the_library_keeps_the_ramp(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path, None)
+    assert "driver_waveform_name" not in path.read_text()
+    assert liberty.driver_waveforms(path) == {}
+
+
+@pytest.mark.parametrize("edit, says", [
+    (('driver_waveform_name : "probe_inv_A_fall";', 'driver_waveform_name : "other_fall";'), "lacks"),
+    (('            driver_waveform_fall : "probe_inv_A_fall";\n', ""), "one edge only"),
+    (('"0, 0.2, 0.5, 0.8, 1"', '"0, 0.5, 0.2, 0.8, 1"'), "do not ascend"),
+    (('"0, 0.0031, 0.0072, 0.0131, 0.0263"', '"0, 0.0031, 0.0131, 0.0072, 0.0263"'), "not monotonic"),
+])
+def test_a_garbled_waveform_in_a_library_is_refused(tmp_path, edit, says):
+    path = tmp_path / "probe.lib"
+    small_library(path, {("probe_inv", "A"): probe_drive()})
+    text = path.read_text()
+    assert edit[0] in text
+    path.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(liberty.LibertyError, match=says):
+        liberty.driver_waveforms(path)
+
+
+def test_a_waveform_on_other_slews_than_the_library_is_refused(tmp_path):
+    drive = probe_drive()
+    other = Drive(drive.name, drive.levels, (1e-11, 3e-11), drive.rise, drive.fall)
+    with pytest.raises(liberty.LibertyError, match="other slews"):
+        small_library(tmp_path / "probe.lib", {("probe_inv", "A"): other})
+
+
+def test_an_input_without_a_waveform_is_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no driver waveform for probe_inv/A"):
+        small_library(tmp_path / "probe.lib", {("probe_inv", "B"): probe_drive()})
+
+
+# COMMITTED LIBRARIES
+
+def test_every_input_of_our_libraries_names_its_measured_edges():
+    paths = sorted(glob.glob("lib/etlow_*.lib"))
+    assert len(paths) == 15
+    for path in paths:
+        drives = liberty.driver_waveforms(path)
+        inputs = {(cell, pin) for cell in characterise.LIBRARY_CELLS
+                  for pin in characterise.own_subjects([cell])[0].inputs}
+        assert set(drives) == inputs, path
+        assert all(drive.levels == waveform.LEVELS for drive in drives.values()), path
+
+
+def test_the_twins_keep_the_straight_ramp():
+    text = open("lib/twins_tt_025C_1v80.lib").read()
+    assert "driver_waveform_name" not in text and "driver_waveform_rise" not in text
+    assert 'index_2 ("0, 0.5, 1");' in text
+    assert liberty.driver_waveforms("lib/twins_tt_025C_1v80.lib") == {}
+
+
+# MEASURED EDGE
+
+@pytest.fixture(scope="module")
+def measured():
+    receiver = characterise.arcs_of(characterise.own_subjects(["etlow_nand2_1"])[0])[0]
+    return waveform.measure(NEAR, [60e-12, 400e-12, 900e-12], [receiver])
+
+
+def test_every_row_takes_exactly_its_slew(measured):
+    drive = measured.drives[("etlow_nand2_1", "A")]
+    for edge in ("rise", "fall"):
+        for slew in (60e-12, 400e-12, 650e-12, 900e-12):
+            times = drive.times(slew, edge)
+            low, high = np.interp([0.2, 0.8], drive.levels, times)
+            # each time is written to 6 significant digits
+            assert transition(drive.levels, times) == pytest.approx(slew, rel=0, abs=5e-6 * (low + high))
+
+
+def test_a_slew_faster_than_the_driver_can_reach_is_scaled(measured):
+    fast = [row for row in measured.rows if row.slew == 60e-12]
+    assert fast and all(not row.reached and row.load == 0.0 and row.measured > 60e-12 for row in fast)
+    reached = [row for row in measured.rows if row.slew != 60e-12]
+    assert reached and all(row.reached and abs(row.measured / row.slew - 1) < 0.01 for row in reached)
+
+
+def test_the_rising_edge_has_the_longer_tail(measured):
+    # a rising edge nears its rail more slowly than a falling one, from the pull-up's lower drive
+    drive = measured.drives[("etlow_nand2_1", "A")]
+    rise, fall = drive.shape("rise")[1], drive.shape("fall")[1]
+    assert np.interp(0.95, drive.levels, rise) > np.interp(0.95, drive.levels, fall)
+    assert np.interp(0.95, drive.levels, rise) > 0.5 / 0.6
+
+
+def test_the_edge_agrees_with_a_second_run_at_half_the_step(measured):
+    row = next(row for row in measured.rows if row.slew == 400e-12 and row.edge == "fall")
+    receiver = characterise.arcs_of(characterise.own_subjects(["etlow_nand2_1"])[0])[0]
+    driver = waveform.driver_arc(waveform.DRIVER)
+    guide, _ = characterise.pilot([driver], NEAR)
+    point = waveform._point(driver, (receiver,), row.slew, "fall", row.load, guide, True)
+    coarse = chain.run([point], NEAR)[0]
+    fine = chain.run([dataclasses.replace(point, resolve=point.resolve / 2)], NEAR)[0]
+    times = waveform.row_times(coarse)
+    again = waveform.row_times(fine)
+    assert times[1:] == pytest.approx(again[1:], rel=0.01)
+    assert waveform.twenty_eighty(times) == pytest.approx(row.measured, rel=1e-6)

@@ -8,7 +8,7 @@ Run from a clone of this repository on a machine with the sky130A kit under `$PD
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
 
-This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`. The tests run in the same environment with:
+This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`, and the loads and 20 to 80 % times of its measured input edges, `lib/etlow_tt_025C_0v80.edges.csv`. The tests run in the same environment with:
 
     . build/venv/bin/activate && python -m pytest -q
 
@@ -21,6 +21,8 @@ This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors,
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
 | `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
+| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables; cases past 5 % or 2 ps are printed as pending rows |
+| `etlow waveform --ramp FOLDER --ramp-commit COMMIT` | `reports/waveform.md` and `reports/stage.csv`: the measured input edges of every library, the choice of driver and load, and the stage errors of the typical libraries with the measured edge and with the ramp libraries in FOLDER |
 | `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
 | `etlow mc --cell CELL ... --supply near --variation mismatch\|process\|both --sampler random lhs sobol -n 50 --seed S` | result files under `build/mc` named by cell, supply, variation, sampler, n and seed, the 200-sample reference of the same mode, and `reports/mc.md` with its summary `reports/mc.csv` |
 | `etlow pelgrom --cell etlow_inv_1 --supply near` | the mismatch sigma of every arc against a hand calculation from each transistor's threshold sigma; fails beyond 30 % |
@@ -28,13 +30,13 @@ This writes `lib/etlow_tt_025C_0v80.lib` and its summary of unseen-point errors,
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
-A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library) and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, and `etlow report`. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid`, and `etlow boot`; each report names the command that wrote it.
+A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library) and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report` and `etlow waveform`. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid`, and `etlow boot`; each report names the command that wrote it.
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates the `near` library and the twins library into `build/lib`, runs both sign-off configurations and prints the pending list. The `nom` and `mid` typical libraries and the twelve slow and fast libraries take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates the `near` library into `build/lib` with its input edges measured afresh, runs the stage check at `near` against the committed rows of `reports/stage.csv`, runs both sign-off configurations and prints the pending list. The `nom` and `mid` typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
@@ -43,4 +45,5 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 - `doc/corners.md`: the worst-case corner search and how its methods are scored
 - `doc/statistics.md`: the kit's statistical switches and how the Monte Carlo sets them
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
+- `reports/waveform.md`: the measured input edges of every library and the stage errors with them and with a ramp
 - `doc/design_review.rst`: the faults found in the plan and what covers each

@@ -4,9 +4,17 @@
 
 ## Conditions and decks
 
-The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew thresholds, `slew_derate_from_library`) is read from the kit's `sky130_fd_sc_hd__tt_025C_1v80` library and written unchanged. The input is a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, and the library's `normalized_driver_waveform` says so.
+The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew thresholds, `slew_derate_from_library`) is read from the kit's `sky130_fd_sc_hd__tt_025C_1v80` library and written unchanged. Near threshold a cell's output has a long tail, and the next cell switches inside it, so a straight ramp at the input makes the tables optimistic in a path. Every input of our cells is therefore driven by the output edge of a real driver, measured at the library's own corner:
 
-A deck holds one cell, one input and one side state, and steps through its points with `alter` on the ramp and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input ramp gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
+- The driver is `etlow_inv_1`, driving the receiving input itself (its first side state, output open) and a lumped load beside it. A first `etlow_inv_1` with the same load shapes the driver's input from a source ramp of the slew.
+- The lumped load is solved in three runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to the slew exactly. Where no lumped load at all still gives a slower edge than the slew, the fastest edge reached is scaled.
+- The crossings of 55 shares of the swing are kept: 0.2 % (written as 0), 0.5 and 1 %, every 2 % from 2 to 98 %, 99 and 99.5 %, and 99.8 % (written as 1). The steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last points hold the tail.
+- Each input has a rising and a falling shape at every index slew, written as named `normalized_driver_waveform` groups (`etlow_nand2_1_A_rise` and so on) and named by the pin's `driver_waveform_rise` and `driver_waveform_fall`. Shares run from 0 to 1 on a falling edge too, which is then at vdd × (1 - share).
+- Between index slews each time is interpolated linearly on the slew, as Liberty reads the table, so our decks and signoff's reruns apply the same edge. Outside the index the nearest row is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
+
+The choice of driver and load, the shapes at every corner and the stage errors with the ramp and with the measured edge are in `reports/waveform.md`. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
+
+A deck holds one cell, one input and one side state, and steps through its points with `alter` on the input edge and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input edge gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
 
 ## Corners
 
@@ -22,7 +30,7 @@ No single temperature is slowest for every arc. Our cells use the standard-thres
 
 | Axis | Points | Range |
 |---|---|---|
-| Input slew (`index_1`) | 7, geometric | from the fastest output slew at 0.5 fF to the slowest at `max_capacitance`, over every cell of the library, from pilot runs with a 1 ps input |
+| Input slew (`index_1`) | 7, geometric | from the fastest output slew at 0.5 fF to the slowest at `max_capacitance`, over every cell of the library, from pilot runs with a 5 ps input |
 | Load (`index_2`) | 7, geometric | 0.5 fF to the cell's `max_capacitance` |
 
 After the grid is filled, both edge midpoints and the centre of every grid cell are simulated. An interval is split where bilinear interpolation misses one of them by more than 2.5 % and 1 ps: an edge midpoint splits its own axis, and a centre that misses while its edges hold splits both. Up to sixteen points are added on each axis. The fast corners at 1.98 V needed more than ten on the slew axis of `etlow_nor3_1` input A, whose rising output slew bends sharply at the smallest slews and loads.
