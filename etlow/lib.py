@@ -1,9 +1,8 @@
 import sys
 from pathlib import Path
 
-from . import kit, waveform
-from .characterise import (LIBRARY_CELLS, TWIN_CELLS, CharacterisationError, Condition, characterise_library,
-                           corner_conditions, own_subjects, report_lines, supplies, twin_subjects, write_summary)
+from . import characterise, kit, waveform
+from .characterise import Condition
 
 
 def measure_edges(condition, slews, subjects, guide):
@@ -15,26 +14,28 @@ def command(args) -> int:
     out.mkdir(parents=True, exist_ok=True)
     kit.kit_root(args.kit)
     if args.twins:
-        jobs = [(Condition("tt", 25, 1.8), twin_subjects(TWIN_CELLS, args.kit), "twins", "etlow lib --twins")]
+        subjects = characterise.twin_subjects(characterise.TWIN_CELLS, args.kit)
+        jobs = [(Condition("tt", 25, 1.8), subjects, "twins", "etlow lib --twins")]
     else:
-        points = supplies()
+        points = characterise.supplies()
         if args.supply not in points:
-            raise CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
-        subjects = own_subjects(LIBRARY_CELLS)
+            raise characterise.CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
+        subjects = characterise.own_subjects(characterise.LIBRARY_CELLS)
         generator = f"etlow lib --supply {args.supply}"
         if args.corner == "typical":
             conditions = [Condition("tt", 25, points[args.supply])]
         else:
-            conditions = corner_conditions(args.corner, points[args.supply])
+            conditions = characterise.corner_conditions(args.corner, points[args.supply])
             generator += f" --corner {args.corner}"
         jobs = [(condition, subjects, "etlow", generator) for condition in conditions]
     for condition, subjects, prefix, generator in jobs:
         library = f"{prefix}_{condition.name}"
         # the kit's own header declares a ramp, so the twins keep one to stay like with like
         edges = None if prefix == "twins" else measure_edges
-        result = characterise_library(subjects, condition, library, out / f"{library}.lib", generator, edges)
-        print("\n".join(report_lines(result, condition)))
-        write_summary(result, out / f"{library}.csv")
+        result = characterise.characterise_library(subjects, condition, library, out / f"{library}.lib", generator,
+                                                   edges)
+        print("\n".join(characterise.report_lines(result, condition)))
+        characterise.write_summary(result, out / f"{library}.csv")
         if result.edges is not None:
             waveform.write_rows(result.edges, out / f"{library}.edges.csv")
         if result.left_out:

@@ -294,3 +294,19 @@ def test_second_lib_run_starts_no_ngspice(tmp_path, monkeypatch):
     assert cli.main(arguments) == 0
     assert log.read_text() == ""
     assert (tmp_path / "lib" / "etlow_tt_025C_1v80.lib").read_text() == first
+
+
+def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path, monkeypatch):
+    from etlow import lib
+    seen = {}
+
+    def characterise_library(subjects, condition, library, path, generator, measure_edges=None):
+        seen[library] = measure_edges
+        return characterise.LibraryResult(library, path, [], {}, [], None)
+
+    monkeypatch.setattr(characterise, "characterise_library", characterise_library)
+    monkeypatch.setattr(characterise, "report_lines", lambda result, condition: [])
+    monkeypatch.setattr(characterise, "write_summary", lambda result, path: None)
+    assert cli.main(["lib", "--supply", "near", "--out", str(tmp_path)]) == 0
+    assert cli.main(["lib", "--twins", "--out", str(tmp_path)]) == 0
+    assert seen == {"etlow_tt_025C_0v80": lib.measure_edges, "twins_tt_025C_1v80": None}
