@@ -233,7 +233,7 @@ def _steps(points: list[Point], deck_vdd: float, step_scale: float,
         in_edge = arc.input_edge(point.edge)
         start, _ = edge_window(point.drive, point.slew)
         source = f"vin_{arc.pin.lower()}"
-        # a slow input ramp sets a long stop time, while the restored output can still switch sharply
+        # a slow input edge sets a long stop time, while the restored output can still switch sharply
         step = min(point.stop / 400, point.resolve / 25 if point.resolve else point.stop) * step_scale
         lines += [
             f"alter @{source}[pwl] = [ {edge_pwl(point.drive, point.slew, in_edge, vdd, start)} ]",
