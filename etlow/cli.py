@@ -6,6 +6,7 @@ from .characterise import CharacterisationError
 from .corners import CornerError
 from .mc import MonteCarloError
 from .report import ReportError
+from .chain import ChainError
 from .stage import StageError
 from .waveform import WaveformError
 
@@ -95,6 +96,7 @@ def parser() -> argparse.ArgumentParser:
     stage.add_argument("--library", help="the library to judge (default: lib/ at the supply's typical corner)")
     stage.add_argument("--out", default="build/stage/stage.csv", help="the rows of every case")
     stage.add_argument("--compare", help="committed rows that the figures of this run must match")
+    stage.add_argument("--pending", help="the pending list, which must name every goal miss of this run")
     stage.set_defaults(run=_stage)
 
     waveform = sub.add_parser("waveform", help="reports/waveform.md: the measured input edges and the stage errors")
@@ -168,7 +170,8 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError, ReportError, StageError, WaveformError, OSError) as error:
+    except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError,
+            ReportError, StageError, WaveformError, ChainError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

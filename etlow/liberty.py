@@ -413,8 +413,9 @@ def timing_tables(path: Path) -> dict:
 
 
 def driver_waveforms(path: Path) -> dict:
-    """The named driver waveforms that every input pin references, as (cell, pin) -> Drive. A library
-    whose pins name no waveform gives an empty dict, and its inputs take the straight ramp."""
+    """The named driver waveforms of the input pins, as (cell, pin) -> Drive. A library whose pins name
+    none gives an empty dict, and its inputs take the straight ramp; one that names them for some inputs
+    only is refused."""
     from .drive import Drive, DriveError
     library = parse_liberty(Path(path).read_text())
     named = {}
@@ -422,12 +423,15 @@ def driver_waveforms(path: Path) -> dict:
         name = group.get("driver_waveform_name")
         if name is None:
             continue
-        slews = tuple(_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel())
-        levels = tuple(float(value) for value in np.array(group.get_array("index_2")).ravel())
-        values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+        try:
+            slews = tuple(_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel())
+            levels = tuple(float(value) for value in np.array(group.get_array("index_2")).ravel())
+            values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"{path}: the driver waveform {name} is garbled ({error})") from None
         rows = tuple(tuple(_descale(value, TIME_SCALE) for value in row) for row in values)
         named[str(name).strip('"')] = (slews, levels, rows)
-    found = {}
+    found, bare = {}, []
     for cell in library.get_groups("cell"):
         cell_name = str(cell.args[0]).strip('"')
         for pin in cell.get_groups("pin"):
@@ -435,6 +439,7 @@ def driver_waveforms(path: Path) -> dict:
                 continue
             names = [pin.get(f"driver_waveform_{edge}") for edge in ("rise", "fall")]
             if names == [None, None]:
+                bare.append(f"{cell_name}/{str(pin.args[0]).strip(chr(34))}")
                 continue
             pin_name = str(pin.args[0]).strip('"')
             where = f"{path}: {cell_name}/{pin_name}"
@@ -451,4 +456,6 @@ def driver_waveforms(path: Path) -> dict:
                 found[(cell_name, pin_name)] = Drive(f"{cell_name}_{pin_name}", levels, slews, rise, fall)
             except DriveError as error:
                 raise LibertyError(f"{where}: {error}") from None
+    if found and bare:
+        raise LibertyError(f"{path}: {bare[0]} names no driver waveform while other inputs do")
     return found

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, characterise, liberty, tables
+from . import chain, characterise, liberty, pending, tables
 from .characterise import Condition
 from .drive import RAMP
 
@@ -93,6 +93,9 @@ def lookup(table, slew: float, load: float, what: str) -> float:
     if not (slews[0] <= slew <= slews[-1]):
         raise StageError(f"{what}: input slew {slew * 1e12:.4g} ps lies outside the index "
                          f"{slews[0] * 1e12:.4g} to {slews[-1] * 1e12:.4g} ps")
+    if not (loads[0] <= load <= loads[-1]):
+        raise StageError(f"{what}: load {load * 1e15:.4g} fF lies outside the index "
+                         f"{loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF")
     return tables.bilinear(slews, loads, values, slew, load)
 
 
@@ -242,26 +245,41 @@ def summarise(made: list[dict]) -> list[Summary]:
     return found
 
 
-def pending_rows(made: list[dict]) -> list[str]:
-    """One row per receiver arc and output edge whose worst case misses the goal."""
+def pending_key(row: dict) -> str:
+    arc = f"{row['cell']}/{row['pin']}" + (f"/{row['when']}" if row["when"] else "")
+    return f"stage:{row['library'].removeprefix('etlow_')}:{arc}/{row['edge']}"
+
+
+def pending_rows(made: list[dict], where: str = "reports/stage.csv") -> list[str]:
+    """One row per receiver arc and output edge whose worst case with the measured edge misses the goal."""
     worst = {}
     for row in made:
+        if row["driven"] != "measured":
+            continue
         ratio = max(float(row["delay_ratio"]), float(row["slew_ratio"]))
         key = (row["library"], row["cell"], row["pin"], row["when"], row["edge"])
         if ratio > 1 and ratio > worst.get(key, (0, None))[0]:
             worst[key] = (ratio, row)
     lines = []
     for (library, cell, pin, when, edge), (ratio, row) in sorted(worst.items()):
-        if row["driven"] != "measured":
-            continue
-        corner = library.removeprefix("etlow_")
         arc = f"{cell}/{pin}" + (f"/{when}" if when else "")
-        lines.append(f"stage:{corner}:{arc}/{edge}  the second stage of {DRIVER} into {arc} ({edge}) at a driver "
+        lines.append(f"{pending_key(row)}  the second stage of {DRIVER} into {arc} ({edge}) at a driver "
                      f"slew of {row['driver_slew_ps']} ps, {row['extra_ff']} fF beside it and {row['load_ff']} fF on "
                      f"the output: delay {float(row['delay_error_pct']):+.1f} %, output slew "
                      f"{float(row['slew_error_pct']):+.1f} % against the library (goal {GOAL_PCT:g} % or "
-                     f"{GOAL_ABS * 1e12:g} ps), in reports/stage.csv.")
+                     f"{GOAL_ABS * 1e12:g} ps), in {where}.")
     return lines
+
+
+def pending_misses(made: list[dict], keys: set) -> list[str]:
+    """Goal misses with the measured edge that the pending list lacks, and stage rows of the libraries
+    run here under which nothing misses now."""
+    missing = {line.split()[0] for line in pending_rows(made)}
+    corners = {f"stage:{row['library'].removeprefix('etlow_')}:" for row in made if row["driven"] == "measured"}
+    found = [f"{key} misses the goal and is not on the pending list" for key in sorted(missing - keys)]
+    found += [f"{key} stands on the pending list, but nothing misses under it now" for key in sorted(keys - missing)
+              if key.startswith(tuple(corners))]
+    return found
 
 
 def command(args) -> int:
@@ -281,12 +299,17 @@ def command(args) -> int:
               f"{summary.mean_pct:.2f} %, worst {summary.worst_pct:.2f} % ({summary.worst['cell']}/"
               f"{summary.worst['pin']} {summary.worst['edge']}), {summary.over} past {GOAL_PCT:g} % or "
               f"{GOAL_ABS * 1e12:g} ps")
-    for line in pending_rows(made):
+    for line in pending_rows(made, str(out)):
         print(f"pending row: {line}")
+    misses = []
     if args.compare:
-        misses = compare_rows(made, read_rows(args.compare))
-        for miss in misses:
-            print(f"etlow stage: {miss}", file=sys.stderr)
-        if misses:
-            return 1
-    return 0
+        misses += compare_rows(made, read_rows(args.compare))
+    if args.pending:
+        try:
+            listed, _ = pending.read(args.pending)
+        except pending.PendingError as error:
+            raise StageError(str(error)) from None
+        misses += pending_misses(made, {row.key for row in listed})
+    for miss in misses:
+        print(f"etlow stage: {miss}", file=sys.stderr)
+    return 1 if misses else 0

@@ -101,11 +101,12 @@ def rounded(times: np.ndarray) -> tuple:
 
 def next_load(history: list, target: float, slope: float) -> float:
     """The lumped load whose edge should take the target 20 to 80 % time, from the runs so far."""
-    (load, got) = history[-1]
-    if len(history) > 1 and history[-2][0] != load and history[-2][1] != got:
-        slope = (got - history[-2][1]) / (load - history[-2][0])
-        if slope <= 0:
-            slope = abs(slope) or 1.0
+    load, got = history[-1]
+    if len(history) > 1 and history[-2][0] != load:
+        secant = (got - history[-2][1]) / (load - history[-2][0])
+        # a slower edge at a smaller load is noise on a flat stretch, so the pilot's slope stands
+        if secant > 0:
+            slope = secant
     return max(load + (target - got) / slope, 0.0)
 
 
@@ -131,7 +132,7 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
     The lumped load beside it is solved in ROUNDS runs for the 20 to 80 % time of the slew, and the
     run nearest it is scaled to it exactly."""
     arc = driver_arc(setup.driver)
-    if guide is None or (arc.key, "rise") not in guide.response:
+    if guide is None or any((arc.key, edge) not in guide.response for edge in ("rise", "fall")):
         guide, _ = characterise.pilot([arc], condition)
     slews = [float(slew) for slew in slews]
     if not slews or any(not slew > 0 for slew in slews) or np.any(np.diff(slews) <= 0):
@@ -216,9 +217,11 @@ def read_edge_rows(path) -> list[dict]:
         raise WaveformError(f"{path} holds no row or lacks a field")
     for row in found:
         try:
-            float(row["slew_ps"]), float(row["load_ff"]), float(row["measured_ps"])
-        except ValueError:
+            figures = [float(row[name]) for name in ("slew_ps", "load_ff", "measured_ps")]
+        except (TypeError, ValueError):
             raise WaveformError(f"{path}: garbled row {row}") from None
+        if not (figures[0] > 0 and figures[1] >= 0 and figures[2] > 0) or not all(map(np.isfinite, figures)):
+            raise WaveformError(f"{path}: a slew, load or time out of range in {row}")
         if row["reached"] not in ("0", "1"):
             raise WaveformError(f"{path}: garbled reached {row['reached']!r}")
     return found
