@@ -40,9 +40,10 @@ def test_twenty_to_eighty_equals_the_slew_on_and_between_index_points(slew):
 
 
 @pytest.mark.parametrize("slew, row", [(50e-12, 0), (800e-12, 2)])
-def test_outside_the_index_the_nearest_row_is_scaled(slew, row):
-    times = drive().times(slew, "rise")
-    assert times == pytest.approx(np.array(RISE[row]) * slew / SLEWS[row], rel=1e-12, abs=0)
+@pytest.mark.parametrize("edge, rows", [("rise", RISE), ("fall", FALL)])
+def test_outside_the_index_the_nearest_row_is_scaled(slew, row, edge, rows):
+    times = drive().times(slew, edge)
+    assert times == pytest.approx(np.array(rows[row]) * slew / SLEWS[row], rel=1e-12, abs=0)
     assert transition(LEVELS, times) == pytest.approx(slew, rel=1e-12, abs=0)
 
 

@@ -37,7 +37,7 @@ def test_goal_of_five_percent(table, passed):
     assert (result(100e-12, 100e-12, 100e-12, table).slew_ratio <= 1) is passed
 
 
-@pytest.mark.parametrize("table, passed", [(21.99e-12, True), (22.01e-12, False)])
+@pytest.mark.parametrize("table, passed", [(21.99e-12, True), (22.01e-12, False), (18.01e-12, True), (17.99e-12, False)])
 def test_goal_of_two_picoseconds_below_forty(table, passed):
     assert (result(20e-12, table).delay_ratio <= 1) is passed
 
@@ -67,6 +67,23 @@ def test_a_pending_row_names_the_worst_case_of_its_arc(order):
     assert "2 fF on the output" in lines[0] and "output slew -9.0 %" in lines[0]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_worse_ramp_row_of_the_same_arc_hides_no_miss(order):
+    lines = stage.pending_rows([row(30.0, driven="ramp"), row(6.0)][::order])
+    assert len(lines) == 1 and "delay +6.0 %" in lines[0]
+
+
+def test_goal_misses_must_stand_on_the_pending_list_and_passes_must_leave_it():
+    made = [row(6.0), row(1.0, pin="B"), row(9.0, pin="C", driven="ramp")]
+    key = "stage:tt_025C_0v80:etlow_inv_1/A/rise"
+    assert stage.pending_misses(made, {key}) == []
+    assert stage.pending_misses(made, set()) == [f"{key} misses the goal and is not on the pending list"]
+    stale = "stage:tt_025C_0v80:etlow_inv_1/B/rise"
+    other = "stage:tt_025C_1v80:etlow_inv_1/B/rise"
+    assert stage.pending_misses(made, {key, stale, other}) == [
+        f"{stale} stands on the pending list, but nothing misses under it now"]
+
+
 def test_no_pending_row_for_a_ramp_library_or_a_case_within_the_goal():
     assert stage.pending_rows([row(9.0, driven="ramp"), row(5.0), row(-4.9, 5.0)]) == []
 
@@ -78,7 +95,7 @@ def test_rerun_against_committed_rows_within_half_a_percent(value, passed):
     assert (stage.compare_rows([row(delay_ps=value)], [row()]) == []) is passed
 
 
-@pytest.mark.parametrize("value, passed", [("1.5", True), ("1.51", False)])
+@pytest.mark.parametrize("value, passed", [("1.5", True), ("1.51", False), ("0.5", True), ("0.49", False)])
 def test_rerun_against_committed_rows_within_half_a_picosecond(value, passed):
     assert (stage.compare_rows([row(table_slew_ps=value)], [row(table_slew_ps="1")]) == []) is passed
 
@@ -121,10 +138,10 @@ def test_lookup_off_the_grid_in_the_last_interval():
     assert stage.lookup(TABLE, 350e-12, 8e-15, "probe") == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("slew", [99e-12, 401e-12])
-def test_lookup_outside_the_slew_index_fails(slew):
+@pytest.mark.parametrize("slew, load", [(99e-12, 2e-15), (401e-12, 2e-15), (200e-12, 0.9e-15), (200e-12, 9.1e-15)])
+def test_lookup_outside_the_index_fails(slew, load):
     with pytest.raises(stage.StageError, match="outside the index"):
-        stage.lookup(TABLE, slew, 2e-15, "probe")
+        stage.lookup(TABLE, slew, load, "probe")
 
 
 def test_log_place_spans_the_index():
@@ -134,6 +151,18 @@ def test_log_place_spans_the_index():
 
 
 # CHAINS
+
+@pytest.mark.parametrize("cell, pin, side", [("etlow_inv_1", "A", ()), ("etlow_buf_1", "A", ()),
+                                             ("etlow_mux2_1", "S", (("A0", 0), ("A1", 1))),
+                                             ("etlow_mux2_1", "S", (("A0", 1), ("A1", 0)))])
+def test_the_stage_chain_switches_the_receiver_output_the_case_names(cell, pin, side):
+    found = liberty.timing_tables("lib/etlow_tt_025C_0v80.lib")
+    arc = next(arc for arc in characterise.arcs_of(characterise.own_subjects([cell])[0])
+               if arc.pin == pin and arc.side == side)
+    for edge in ("rise", "fall"):
+        case = stage.Case(arc, edge, 200e-12, 2e-15, 3e-15)
+        assert stage.chain_point(case, found).node_edges()[2] == edge
+
 
 def test_node_edges_follow_each_stage_sense():
     point = chain.ChainPoint((arc_of("etlow_inv_1"), arc_of("etlow_buf_1"), arc_of("etlow_nand2_1")), (), 1e-10,

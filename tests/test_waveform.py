@@ -38,6 +38,10 @@ def test_next_load_takes_the_pilot_slope_after_one_run():
     assert waveform.next_load([(1e-15, 100e-12)], 120e-12, 10e3) == pytest.approx(3e-15, rel=1e-9)
 
 
+def test_a_falling_secant_keeps_the_pilot_slope():
+    assert waveform.next_load([(1e-15, 150e-12), (2e-15, 140e-12)], 160e-12, 10e3) == pytest.approx(3e-15, rel=1e-9)
+
+
 def test_next_load_never_goes_below_no_load():
     assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 20e-12, 1.0) == 0.0
 
@@ -97,6 +101,50 @@ def test_a_garbled_waveform_in_a_library_is_refused(tmp_path, edit, says):
         liberty.driver_waveforms(path)
 
 
+def test_inputs_that_name_no_waveform_beside_ones_that_do_are_refused(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path, {("probe_inv", "A"): probe_drive()})
+    text = path.read_text().replace('pin ("A") {', 'pin ("B") {\n            direction : input;\n        }\n        pin ("A") {')
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="probe_inv/B names no driver waveform"):
+        liberty.driver_waveforms(path)
+
+
+def test_rise_and_fall_waveforms_on_other_indexes_are_refused(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path, {("probe_inv", "A"): probe_drive()})
+    text = path.read_text()
+    fall = text.index('driver_waveform_name : "probe_inv_A_fall";')
+    path.write_text(text[:fall] + text[fall:].replace('index_1 ("0.01, 0.02");', 'index_1 ("0.01, 0.03");', 1))
+    with pytest.raises(liberty.LibertyError, match="differ in their index"):
+        liberty.driver_waveforms(path)
+
+
+def test_garbled_waveform_values_are_refused(tmp_path):
+    path = tmp_path / "probe.lib"
+    small_library(path, {("probe_inv", "A"): probe_drive()})
+    path.write_text(path.read_text().replace('"0, 0.0031, 0.0072, 0.0131, 0.0263"', '"0, 0.0031, 0.0072"'))
+    with pytest.raises(liberty.LibertyError, match="garbled"):
+        liberty.driver_waveforms(path)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2\n", "garbled row"),
+    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2,101\n", "garbled reached"),
+    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,0,rise,2,101,1\n", "out of range"),
+    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,nan,101,1\n", "out of range"),
+    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2,101,yes\n", "garbled reached"),
+    ("pin,slew_ps\netlow_inv_1/A,100\n", "lacks a field"),
+])
+def test_garbled_edge_rows_are_refused(tmp_path, text, says):
+    path = tmp_path / "edges.csv"
+    path.write_text(text)
+    with pytest.raises(waveform.WaveformError, match=says):
+        waveform.read_edge_rows(path)
+    with pytest.raises(waveform.WaveformError, match="missing"):
+        waveform.read_edge_rows(tmp_path / "none.csv")
+
+
 def test_a_waveform_on_other_slews_than_the_library_is_refused(tmp_path):
     drive = probe_drive()
     other = Drive(drive.name, drive.levels, (1e-11, 3e-11), drive.rise, drive.fall)
@@ -119,7 +167,10 @@ def test_every_input_of_our_libraries_names_its_measured_edges():
         inputs = {(cell, pin) for cell in characterise.LIBRARY_CELLS
                   for pin in characterise.own_subjects([cell])[0].inputs}
         assert set(drives) == inputs, path
-        assert all(drive.levels == waveform.LEVELS for drive in drives.values()), path
+        index = liberty.timing_index(path, "etlow_inv_1")["A"][0]
+        for drive in drives.values():
+            assert drive.levels == waveform.LEVELS and drive.slews == index, path
+            assert drive.rise != drive.fall, path
 
 
 def test_the_twins_keep_the_straight_ramp():
