@@ -20,7 +20,7 @@ class ChainPoint:
     edge: str                # source edge
     stop: float              # s
     resolve: float           # s, the fastest edge expected; the step stays well below it
-    watch: str               # "edge": crossing times of the last node; "stage": the last stage's figures
+    watch: str               # "edge" for crossing times, "stage" for the last stage's delay and slews
     levels: tuple = ()       # shares of the swing whose crossing times "edge" measures
     node: int = 0            # the node that "edge" measures; 0 is the last
     drive: Drive = RAMP

@@ -61,7 +61,7 @@ def log_place(index, place: float) -> float:
 
 
 def timing_of(found: dict, arc: characterise.Arc) -> dict:
-    """The tables of the receiver's own side state, or of its only group."""
+    """The tables of the receiver's side state, or of its only group."""
     key = (arc.subject.name, arc.pin, arc.when if len(_states(arc)) > 1 else "", arc.sense)
     if key not in found:
         raise StageError(f"the library has no timing group of {arc.key}")
@@ -142,7 +142,7 @@ def run(library: Path, condition: Condition, cells: list = characterise.LIBRARY_
 
 def direct(results: list[Result], condition: Condition, drives: dict) -> list[tuple]:
     """Delay and output slew of each receiver driven alone by its drive, (cell, pin) -> Drive, at the
-    chain's own input slew and load: what a library characterised with those drives would hold at that
+    input slew and load of the chain: what a library characterised with those drives would hold at that
     point, less its interpolation."""
     points = []
     for result in results:

@@ -12,11 +12,11 @@ from .drive import HIGH, LOW, Drive, DriveError
 
 DRIVER = "etlow_inv_1"
 # Steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last steps hold
-# the tail. With steps of 10 % a receiver driven alone by the edge of its own chain missed the chain's
+# the tail. With steps of 10 % a receiver driven alone by the edge captured in its chain missed the chain's
 # delay and output slew by several percent.
 LEVELS = (0.0, 0.005, 0.01) + tuple(round(0.02 * k, 2) for k in range(1, 50)) + (0.99, 0.995, 1.0)
 ENDS = (0.002, 0.998)        # crossings written as the shares 0 and 1, because the edge only nears its rails
-ROUNDS = 3                   # runs of each slew and edge; the load of each next run is solved from the last
+ROUNDS = 3                   # runs of each slew and edge, each load solved from the runs before
 TIME_DIGITS = 6              # significant digits of a time in ns, as the library writes it
 
 
@@ -27,9 +27,9 @@ class WaveformError(Exception):
 @dataclass(frozen=True)
 class Setup:
     """How the edge is made: the driver cell, what it drives besides the lumped load, and whether a
-    stage of the driver shapes its own input."""
+    stage of the driver shapes the driver's input."""
     driver: str = DRIVER
-    receivers: str = "pin"   # "pin": the receiving input itself; "N": N etlow_inv_1 inputs
+    receivers: str = "pin"   # "pin" for the receiving input itself, or a count of etlow_inv_1 inputs
     shaped: bool = True
 
     @property
@@ -128,7 +128,7 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
     falling, at one condition.
 
     With the chosen setup a source ramp of the slew goes through the driver twice, each stage loaded
-    alike, and the second stage drives the receiver, so the edge carries the receiver's own feedback.
+    alike, and the second stage drives the receiver, so the edge carries the receiver's feedback.
     The lumped load beside it is solved in ROUNDS runs for the 20 to 80 % time of the slew, and the
     run nearest it is scaled to it exactly."""
     arc = driver_arc(setup.driver)
@@ -268,18 +268,18 @@ def report(libraries: list, stage_rows: list, candidates: list, candidate_librar
            command_line: str, commit: str) -> str:
     lines = [f"<!-- {command_line} wrote this report ({commit}) -->", "", "# Input edges of a real driver", "",
              "Every deck of our cells drives its input with the output edge of a real driver, measured at the "
-             "library's own corner and written into the library as its `normalized_driver_waveform`. "
+             "library's corner and written into the library as its `normalized_driver_waveform`. "
              f"The edge is that of `{CHOSEN.driver}` driving the receiving input itself and a lumped load "
-             f"beside it. A first `{CHOSEN.driver}` with the same load shapes the driver's own input from a "
+             f"beside it. A first `{CHOSEN.driver}` with the same load shapes the driver's input from a "
              "source ramp of the slew. The lumped load is solved in "
              f"{ROUNDS} runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to it "
-             f"exactly. Each input has its own rising and falling shape at every index slew, and each input pin "
+             f"exactly. Each input has a rising and a falling shape at every index slew, and each input pin "
              "names them with `driver_waveform_rise` and `driver_waveform_fall`. The times run from the "
              f"{100 * ENDS[0]:g} % crossing, written as 0, to the {100 * ENDS[1]:g} % crossing, written as 1. "
              "The twins keep the kit's straight ramp.", "",
              "## Choice of driver and load", "",
              f"Each setup below made the edges of `{candidate_library}`, and each receiver of the stage check "
-             "was then driven alone by its edge at the chain's own input slew and output load. That is what a "
+             "was then driven alone by its edge at the input slew and output load of the chain. That is what a "
              "library characterised with the setup would hold at the point, less its interpolation. The errors "
              f"are against the chains simulated whole ({len(candidates[0][1])} cases). The goal is "
              f"{stage.GOAL_PCT:g} % or {stage.GOAL_ABS * 1e12:g} ps.", "",
@@ -292,8 +292,12 @@ def report(libraries: list, stage_rows: list, candidates: list, candidate_librar
                      f"{max(delays, key=abs):+.1f} % | {sum(r > 1 for r in delay_ratios)} | "
                      f"{np.mean(np.abs(slews)):.2f} % | {max(slews, key=abs):+.1f} % | "
                      f"{sum(r > 1 for r in slew_ratios)} |")
+    smallest = {figure: min(candidates, key=lambda found: np.mean(np.abs(found[column])))[0]
+                for figure, column in (("delay", 1), ("slew", 2))}
+    named = {figure: "a straight ramp" if setup is None else setup.label for figure, setup in smallest.items()}
     lines += ["", "An error is the table's value less the simulation, over the simulation, so a mean above zero "
-              "is pessimistic. The setup with the smallest mean error of delay and of slew was chosen.", ""]
+              f"is pessimistic. The smallest mean of abs. error of delay is that of {named['delay']}, and of "
+              f"slew that of {named['slew']}.", ""]
 
     lines += ["## Stage errors at the typical libraries", "",
               f"A ramp into `{stage.DRIVER}`, then each arc of each cell, simulated whole at "

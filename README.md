@@ -21,7 +21,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
 | `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
-| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables; cases past 5 % or 2 ps are printed as pending rows |
+| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables. The worst case of each arc and output edge past 5 % or 2 ps is printed as a pending row, and `--pending signoff/pending` fails the run where the list lacks one or holds one that passes |
 | `etlow waveform --ramp FOLDER --ramp-commit COMMIT` | `reports/waveform.md` and `reports/stage.csv`: the measured input edges of every library, the choice of driver and load, and the stage errors of the typical libraries with the measured edge and with the ramp libraries in FOLDER |
 | `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
 | `etlow mc --cell CELL ... --supply near --variation mismatch\|process\|both --sampler random lhs sobol -n 50 --seed S` | result files under `build/mc` named by cell, supply, variation, sampler, n and seed, the 200-sample reference of the same mode, and `reports/mc.md` with its summary `reports/mc.csv` |
@@ -30,7 +30,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
-A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library) and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report` and `etlow waveform`. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid`, and `etlow boot`; each report names the command that wrote it.
+A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library) and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, and `etlow waveform` with the ramp libraries of commit 84e1ceb, the last characterised with a straight ramp, in its `--ramp` folder. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid`, and `etlow boot`; each report names the command that wrote it.
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
