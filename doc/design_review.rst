@@ -281,7 +281,7 @@ Findings
    * - DR22
      - Rebuilding the twins library took 1066 s of the 2546 s that CI ran on
        2 cores, and LVF and timed paths are still to come, so CI would pass
-       its 45-minute budget.
+       its 45-minute budget (Design review of the etlow plan, case DR22).
      - moderate
      - CI rebuilds the ``near`` library of our cells only. The twins library
        is rebuilt outside CI, and signoff's reference and arcs checks still
@@ -294,7 +294,8 @@ Findings
        output of a cell at ``tt_025C_0v80`` has a long tail, and the next
        cell switches inside it, so the second of two ``etlow_inv_1`` was
        9.6 % (rise) and 19.2 % (fall) faster in OpenSTA than in ngspice, and
-       a synthesised parity tree was 11 % optimistic end to end.
+       a synthesised parity tree was 11 % optimistic end to end (Design
+       review of the etlow plan, case DR28).
      - serious
      - Every library of our cells is characterised with the measured output
        edge of ``etlow_inv_1`` driving each input, at the library's own
@@ -306,9 +307,12 @@ Findings
      - ``etlow stage`` on each typical library, against chains of
        ``etlow_inv_1`` and each arc simulated whole (``reports/stage.csv``,
        ``reports/waveform.md``), in CI at ``near`` against the committed
-       rows. ``signoff run signoff/etlow.toml`` reruns every arc with the
-       library's own per-pin waveforms. ``tests/test_stage.py`` holds a
-       receiver driven alone by its chain's own edge to the chain, and
+       rows. ``signoff run signoff/etlow.toml --only arcs`` on a copy of the
+       project whose ``near`` library named each pin's falling shape for its
+       rising edge failed 35 of the 235 arcs items, all of rising inputs, so
+       signoff reruns the arcs with the waveforms that each pin names, rise
+       and fall apart. ``tests/test_stage.py`` holds a receiver driven alone
+       by the edge captured in its chain to the chain, and
        ``tests/test_drive.py`` and ``tests/test_waveform.py`` the edge and
        its interpolation.
 

@@ -10,7 +10,7 @@ The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew threshol
 - The lumped load is solved in three runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to the slew exactly. Where no lumped load at all still gives a slower edge than the slew, the fastest edge reached is scaled.
 - The crossings of 55 shares of the swing are kept: 0.2 % (written as 0), 0.5 and 1 %, every 2 % from 2 to 98 %, 99 and 99.5 %, and 99.8 % (written as 1). The steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last points hold the tail.
 - Each input has a rising and a falling shape at every index slew, written as named `normalized_driver_waveform` groups (`etlow_nand2_1_A_rise` and so on) and named by the pin's `driver_waveform_rise` and `driver_waveform_fall`. Shares run from 0 to 1 on a falling edge too, which is then at vdd × (1 - share).
-- Between index slews each time is interpolated linearly on the slew, as Liberty reads the table, so our decks and signoff's reruns apply the same edge. Outside the index the nearest row is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
+- Between index slews each time is interpolated linearly on the slew, as Liberty reads the table. signoff reruns the arcs with the edges that each pin names (design review, case DR28). Outside the index the nearest row is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
 
 The choice of driver and load, the shapes at every corner and the stage errors with the ramp and with the measured edge are in `reports/waveform.md`. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
 
