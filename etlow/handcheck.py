@@ -23,11 +23,12 @@ def within(measured: float, reference: float, pct: float = LIMIT_PCT) -> bool:
 
 # ENERGY
 
-def switched_energy(subject: Subject, condition: Condition) -> tuple[float, float]:
+def switched_energy(subject: Subject, condition: Condition, drives: dict) -> tuple[float, float]:
     """Energy drawn from the supplies by a rising output into a load ten times max_capacitance, where
     the cell's own energy is small, and C V^2 of that load."""
     arc = arcs_of(subject)[0]
     guide, slews = pilot([arc], condition)
+    guide.drives = drives
     load = LARGE_LOAD * subject.max_capacitance
     point = guide.point(arc, slews[0], load, "rise")
     figures = run_points([point], condition)[0]
@@ -49,7 +50,7 @@ def leakage_pair(subject: Subject, condition: Condition) -> dict:
 def step_deck(subject: Subject, condition: Condition, pin: str, edge: str, resistance: float,
               stop: float) -> spice.Deck:
     """The pin is driven by a step through a resistor, and the charge of the step source is integrated
-    until the cell has settled; the charge over the swing must equal that of the ramp in the arc decks."""
+    until the cell has settled; the charge over the swing must equal that of the input edge in the arc decks."""
     arc = next(arc for arc in arcs_of(subject) if arc.pin == pin)
     vdd = condition.vdd
     first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
@@ -64,10 +65,11 @@ def step_deck(subject: Subject, condition: Condition, pin: str, edge: str, resis
     return spice.Deck(name, text, kit.corner_section(condition.process)[1], ("m0_charge",))
 
 
-def capacitance_pair(subject: Subject, condition: Condition) -> dict:
-    """Charge over swing from the ramps of the arc decks and from a resistor step, per pin and edge."""
+def capacitance_pair(subject: Subject, condition: Condition, drives: dict) -> dict:
+    """Charge over swing from the input edges of the arc decks and from a resistor step, per pin and edge."""
     arcs = arcs_of(subject)
     guide, slews = pilot(arcs, condition)
+    guide.drives = drives
     middle = slews[len(slews) // 2]
     swing = pin_capacitance(arcs, condition, guide, middle)
     found = {}
@@ -82,11 +84,12 @@ def capacitance_pair(subject: Subject, condition: Condition) -> dict:
     return found
 
 
-def load_check(subject: Subject, condition: Condition) -> dict:
-    """Every figure of the three checks, by name, as (etlow's value, second calculation)."""
-    figures = {"switched energy": switched_energy(subject, condition)}
+def load_check(subject: Subject, condition: Condition, drives: dict) -> dict:
+    """Every figure of the three checks, by name, as (etlow's value, second calculation), with the input
+    edges of drives, (cell, pin) -> Drive, in the arc decks."""
+    figures = {"switched energy": switched_energy(subject, condition, drives)}
     for vector, pair in leakage_pair(subject, condition).items():
         figures["leakage " + "".join(str(level) for _, level in vector)] = pair
-    for (pin, edge), pair in capacitance_pair(subject, condition).items():
+    for (pin, edge), pair in capacitance_pair(subject, condition, drives).items():
         figures[f"{edge}_capacitance {pin}"] = pair
     return figures

@@ -96,7 +96,7 @@ def _delay(value, corner) -> float:
         value = float(value)
     except (TypeError, ValueError):
         raise SearchError(f"delay {value!r} at {corner} is not a number") from None
-    # a slow input ramp into a fast corner can move the output past 50 % first, so a delay may be negative
+    # a slow input edge into a fast corner can move the output past 50 % first, so a delay may be negative
     if not math.isfinite(value):
         raise SearchError(f"delay {value!r} at {corner} is not finite")
     return value

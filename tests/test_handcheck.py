@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from etlow import handcheck, characterise
+from etlow import characterise, handcheck, liberty
 
 NEAR = characterise.Condition("tt", 25, 0.8)
 
@@ -24,7 +24,8 @@ def test_deviation_refuses_garbled_input():
 
 @pytest.fixture(scope="module")
 def figures():
-    return handcheck.load_check(characterise.own_subjects(["etlow_inv_1"])[0], NEAR)
+    drives = liberty.driver_waveforms("lib/etlow_tt_025C_0v80.lib")
+    return handcheck.load_check(characterise.own_subjects(["etlow_inv_1"])[0], NEAR, drives)
 
 
 def test_switched_energy_is_c_v_squared(figures):
@@ -44,5 +45,5 @@ def test_leakage_does_not_follow_gmin(figures):
 
 def test_pin_capacitance_is_charge_over_swing(figures):
     for edge in ("rise", "fall"):
-        ramp, step = figures[f"{edge}_capacitance A"]
-        assert handcheck.within(ramp, step)
+        edge_charge, step = figures[f"{edge}_capacitance A"]
+        assert handcheck.within(edge_charge, step)

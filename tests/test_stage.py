@@ -186,7 +186,7 @@ def test_a_chain_deck_refuses_mixed_chains_and_short_loads():
     ("etlow_nand2_1", "B", "rise", (3e-15, 4e-15), 150e-12),
     ("etlow_inv_4", "A", "fall", (0.0, 20e-15), 150e-12),
 ])
-def test_the_chain_stage_agrees_with_the_receiver_driven_by_the_chain_own_edge(cell, pin, source, loads, slew):
+def test_the_chain_stage_agrees_with_the_receiver_driven_by_the_edge_of_its_chain(cell, pin, source, loads, slew):
     # the receiver is run a second time alone, from an ideal source that carries the edge at its input in
     # the chain, so the chain's nodes, edges and measures are held to a second simulation
     receiver = arc_of(cell, pin)

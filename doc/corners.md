@@ -23,7 +23,7 @@ The factorial worst of every arc and edge is run again alone in its own deck, an
 
 Both searches pick points of the factorial grid, so each pick is scored by its factorial value. A pick hits when that value lies within 0.5 % or 0.2 ps, whichever is larger, of the factorial worst, which is the convergence tolerance of a single point. Corners inside that band tie with the worst, count as hits and are listed. OFAT's hit rate is reported and never required. For every OFAT miss the report names each factor where OFAT left the worst corner and what that level costs at the worst corner.
 
-Asinh rather than ln is fitted because a slow input ramp into a fast corner can move the output past 50 % before the input, and such a delay is negative.
+Asinh rather than ln is fitted because a slow input edge into a fast corner can move the output past 50 % before the input, and such a delay is negative.
 
 ## Slow and fast libraries
 
