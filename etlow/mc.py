@@ -544,10 +544,10 @@ def command(args) -> int:
         writer.writerows(summary_rows(comparisons))
     for c in comparisons:
         if not c.passed:
-            print(f"pending row: {c.key}  {c.run.sampler} at n = {c.run.n} (seed {c.run.seed}) gives sigma "
-                  f"{c.sigma * 1e12:.4g} ps against the reference {c.reference * 1e12:.4g} ps "
+            print(f"pending row: {c.key}  {c.run.sampler} at n = {c.run.n} (seed {c.run.seed}, {c.run.variation}) "
+                  f"gives sigma {c.sigma * 1e12:.4g} ps against the reference {c.reference * 1e12:.4g} ps "
                   f"({c.error_pct:+.1f} %, bound {BOUND_PCT:g} % or {BOUND_S * 1e12:g} ps; reference SE "
-                  f"{c.reference_se_pct:.1f} %).")
+                  f"{c.reference_se_pct:.1f} %), in {report_path}.")
     failures = compare_summaries(Path(args.compare), summary) if args.compare else []
     for line in failures:
         print(f"{COMMAND}: {line}", file=sys.stderr)
