@@ -26,7 +26,7 @@ module etlow_buf_1 (
     assign X = (A);
 
     specify
-        (A => X) = (0.8596:0.8596:0.8596, 0.9947:0.9947:0.9947);
+        (A => X) = (1.045:1.045:1.045, 1.083:1.083:1.083);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module etlow_inv_1 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.4362:0.4362:0.4362, 0.422:0.422:0.422);
+        (A => Y) = (0.5346:0.5346:0.5346, 0.6311:0.6311:0.6311);
     endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,7 @@ module etlow_inv_4 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.3726:0.3726:0.3726, 0.3691:0.3691:0.3691);
+        (A => Y) = (0.4975:0.4975:0.4975, 0.5804:0.5804:0.5804);
     endspecify
 endmodule
 `endcelldefine

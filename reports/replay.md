@@ -1,9 +1,9 @@
-<!-- etlow replay --cell etlow_a21oi_1 --supply near --variation both --blocks 2000 3000 4000 5000 --report reports/replay.md wrote this report (commit e5f3037, ngspice-45) -->
+<!-- etlow replay --cell etlow_a21oi_1 --supply near --variation both --blocks 2000 3000 4000 5000 --report reports/replay.md wrote this report (commit 65b6ec3, ngspice-45) -->
 # Replay of a Monte Carlo reference
 
 The reference `etlow_a21oi_1_near_both_reference_n200_s1000` draws every variable with the kit's own AGAUSS, seeds 1000 to 1199. Its draws were read back from ngspice (each process variable through a DC source, each transistor's threshold shift as its `delvto`), turned into normal scores, and run through the samplers' own decks. Every one of the 2000 delays must agree within 0.01 % or 0.01 ps.
 
-- Largest difference: `etlow_a21oi_1/A2/A1&!B1` fall, sample 67, 1043.89 ps against 1043.89 ps (0.00958 of the bound). The replay agrees.
+- Largest difference: `etlow_a21oi_1/A1/A2&!B1` fall, sample 38, 1043.19 ps against 1043.22 ps (0.259 of the bound). The replay agrees.
 
 ## Lean of the seed block
 
@@ -32,13 +32,13 @@ Plain references of 200 samples in the both mode on other seed blocks, each with
 
 | Arc | Edge | seeds 1000 (ps) | seeds 2000 (ps) | seeds 3000 (ps) | seeds 4000 (ps) | seeds 5000 (ps) | mean of the others (ps) |
 |---|---|---|---|---|---|---|---|
-| `etlow_a21oi_1/A1/A2&!B1` | fall | 134.9 (5.2 %) | 133.8 (5.4 %) | 147.2 (8.7 %) | 124.7 (4.7 %) | 144.4 (6.1 %) | 137.5 |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | 219.1 (5.8 %) | 232.5 (5.6 %) | 255.5 (6.7 %) | 240.8 (6.3 %) | 292.4 (6.9 %) | 255.3 |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | 141.4 (5.1 %) | 140.4 (5.6 %) | 152.6 (8.5 %) | 132.5 (4.8 %) | 151.3 (6.0 %) | 144.2 |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | 267.1 (5.4 %) | 272.9 (6.0 %) | 300.7 (6.5 %) | 295.3 (6.1 %) | 351.4 (7.4 %) | 305.1 |
-| `etlow_a21oi_1/B1/!A1&!A2` | fall | 103 (11.1 %) | 99.73 (7.1 %) | 109.5 (6.6 %) | 91.62 (5.3 %) | 105.2 (8.9 %) | 101.5 |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | 93.84 (5.3 %) | 96.03 (5.7 %) | 107.5 (6.7 %) | 105.5 (6.2 %) | 121.5 (6.7 %) | 107.6 |
-| `etlow_a21oi_1/B1/!A1&A2` | fall | 103.9 (11.0 %) | 100.4 (7.1 %) | 110.4 (6.6 %) | 92.35 (5.3 %) | 106 (8.9 %) | 102.3 |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | 142.8 (5.7 %) | 149.7 (5.7 %) | 166.4 (6.9 %) | 157.6 (6.3 %) | 188.4 (6.7 %) | 165.5 |
-| `etlow_a21oi_1/B1/A1&!A2` | fall | 104.3 (11.0 %) | 100.8 (7.1 %) | 110.8 (6.6 %) | 92.71 (5.3 %) | 106.4 (8.9 %) | 102.7 |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | 192.2 (5.4 %) | 195.6 (6.1 %) | 216.9 (6.7 %) | 212 (6.1 %) | 251.1 (7.3 %) | 218.9 |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | 146 (5.1 %) | 144.9 (5.2 %) | 158.4 (8.4 %) | 135.3 (4.6 %) | 156.5 (5.9 %) | 148.8 |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | 239.7 (5.5 %) | 253.4 (5.4 %) | 277 (6.4 %) | 261.3 (6.0 %) | 313.1 (6.7 %) | 276.2 |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | 153.2 (5.0 %) | 152.3 (5.5 %) | 163.6 (8.2 %) | 145.7 (4.8 %) | 163.9 (5.9 %) | 156.4 |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | 279 (5.3 %) | 284 (5.9 %) | 312.5 (6.4 %) | 306.8 (6.0 %) | 362.9 (7.3 %) | 316.5 |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | 127.2 (9.1 %) | 123.3 (6.3 %) | 133.9 (6.0 %) | 114.7 (5.0 %) | 130 (7.6 %) | 125.5 |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | 103.9 (5.1 %) | 105.2 (5.5 %) | 117.6 (6.4 %) | 116 (5.9 %) | 130.9 (6.3 %) | 117.4 |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | 127.9 (9.1 %) | 123.8 (6.3 %) | 134.6 (6.0 %) | 115.2 (5.0 %) | 130.6 (7.7 %) | 126.1 |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | 147.9 (5.4 %) | 153.5 (5.5 %) | 170.6 (6.7 %) | 162.5 (6.1 %) | 191 (6.5 %) | 169.4 |
+| `etlow_a21oi_1/B1/A1&!A2` | fall | 128.2 (9.1 %) | 124 (6.3 %) | 134.9 (6.0 %) | 115.5 (5.0 %) | 130.8 (7.7 %) | 126.3 |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | 194.9 (5.2 %) | 197.2 (6.0 %) | 219.1 (6.6 %) | 214.5 (6.0 %) | 251.7 (7.2 %) | 220.6 |
