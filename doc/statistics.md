@@ -113,9 +113,9 @@ Every cell takes the same seed, so the draws of one report are not independent b
 
 `reports/replay.md` holds the run on the both-mode reference of `etlow_a21oi_1` at `near`:
 
-- All 2000 delays agree, the largest difference being 0.0096 of the bound, so the reference draws the kit's statistics as the samplers do.
+- All 2000 delays agree, the largest difference being 0.259 of the bound, so the reference draws the kit's statistics as the samplers do.
 - Its seed block leans to the fast side. The mean score of `sw_vth0_sky130_fd_pr__pfet_01v8_mc` is +2.1 standard errors (a lower pfet |Vth|) and that of `sw_polycd` -1.7 (a shorter channel).
-- Four more blocks of 200 (seeds from 2000, 3000, 4000 and 5000) give a sigma of 232.5 to 292.4 ps on the rising output from A1, against 219.1 ps for the reference's block. The five sigmas spread by 11 % (sample standard deviation), while each block's bootstrap standard error says 5.6 to 6.9 %. Five blocks fix that spread only roughly, and the ranking against 4000 samples is the run that measures it (design review, case DR18).
+- Four more blocks of 200 (seeds from 2000, 3000, 4000 and 5000) give a sigma of 253.4 to 313.1 ps on the rising output from A1, against 239.7 ps for the reference's block. The five sigmas spread by 10.5 % (sample standard deviation), while each block's bootstrap standard error says 5.4 to 6.7 %. Five blocks fix that spread only roughly, and the ranking against 4000 samples is the run that measures it (design review, case DR18).
 
 `tests/test_replay.py` replays the first three samples of the same reference in every test run, and checks that `etlow_inv_1` and `etlow_a21oi_1` draw the same process and first-transistor scores from one seed.
 
