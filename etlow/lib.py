@@ -6,7 +6,7 @@ from .characterise import Condition
 
 
 def measure_edges(condition, slews, subjects, guide):
-    return waveform.measure(condition, slews, waveform.receivers_of(subjects), guide)
+    return waveform.measure(condition, waveform.edge_slews(slews), waveform.receivers_of(subjects), guide)
 
 
 def command(args) -> int:

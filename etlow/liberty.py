@@ -218,8 +218,9 @@ def waveform_lines(driver_slews: list, drives: dict | None) -> list[str]:
         waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
         return lines + [", \\\n".join(waveform) + ");", "    }"]
     for drive in drives.values():
-        if list(drive.slews) != list(driver_slews):
-            raise LibertyError(f"the waveform {drive.name} is indexed at other slews than the library")
+        missing = sorted(set(driver_slews) - set(drive.slews))
+        if missing:
+            raise LibertyError(f"the waveform {drive.name} has no row at the library's slew {missing[0] * 1e12:.4g} ps")
         for edge in ("rise", "fall"):
             lines += [
                 '    normalized_driver_waveform ("driver_waveform_template") {',

@@ -18,6 +18,9 @@ LEVELS = (0.0, 0.005, 0.01) + tuple(round(0.02 * k, 2) for k in range(1, 50)) + 
 ENDS = (0.002, 0.998)        # crossings written as the shares 0 and 1, because the edge only nears its rails
 ROUNDS = 3                   # runs of each slew and edge, each load solved from the runs before
 TIME_DIGITS = 6              # significant digits of a time in ns, as the library writes it
+# Readers differ between rows of the waveform table: OpenSTA interpolates each time on the slew, and
+# signoff stretches one row to the slew. Rows this close keep the two within the arcs bound.
+ROWS_BETWEEN = 3             # rows measured between two slews of the library's index
 
 
 class WaveformError(Exception):
@@ -108,6 +111,21 @@ def next_load(history: list, target: float, slope: float) -> float:
         if secant > 0:
             slope = secant
     return max(load + (target - got) / slope, 0.0)
+
+
+def edge_slews(index) -> list:
+    """The slews at which the edges are measured: the library's index, and ROWS_BETWEEN more spaced
+    geometrically inside each of its intervals."""
+    index = [float(slew) for slew in index]
+    found = []
+    for low, high in zip(index, index[1:]):
+        found.append(low)
+        found += [tables.round_sig(low * (high / low) ** (k / (ROWS_BETWEEN + 1)), tables.INDEX_DIGITS)
+                  for k in range(1, ROWS_BETWEEN + 1)]
+    found.append(index[-1])
+    if np.any(np.diff(found) <= 0):
+        raise WaveformError(f"the slew index {index} is too dense for {ROWS_BETWEEN} rows between its points")
+    return found
 
 
 def receivers_of(subjects) -> list:
@@ -361,8 +379,7 @@ def command(args) -> int:
         results = stage.run(measured, condition)
         stage_rows += stage.rows(stage.run(ramp, condition), name, "ramp") + stage.rows(results, name, "measured")
         if supply == "near":
-            slews = liberty_slews(measured)
-            candidates, candidate_library = candidate_errors(results, condition, slews), name
+            candidates, candidate_library = candidate_errors(results, condition, liberty_slews(measured)), name
     for path in sorted(Path("lib").glob("etlow_*.lib"), key=lambda path: (path.stem[6:8] != "tt", path.stem)):
         libraries.append((path, read_edge_rows(path.with_suffix(".edges.csv"))))
     report_path = Path(args.report)

@@ -30,6 +30,14 @@ def probe_drive() -> Drive:
 
 # LOAD SEARCH
 
+def test_edge_slews_hold_the_index_and_three_rows_inside_each_interval():
+    found = waveform.edge_slews([1e-10, 1.6e-9, 2.56e-8])
+    assert found[0] == 1e-10 and found[4] == 1.6e-9 and found[8] == 2.56e-8 and len(found) == 9
+    assert found[1:4] == pytest.approx([2e-10, 4e-10, 8e-10], rel=1e-12)
+    with pytest.raises(waveform.WaveformError, match="too dense"):
+        waveform.edge_slews([1.0001e-10, 1.0002e-10])
+
+
 def test_next_load_follows_the_slope_of_the_last_two_runs():
     assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 200e-12, 1.0) == pytest.approx(3e-15, rel=1e-9)
 
@@ -145,10 +153,10 @@ def test_garbled_edge_rows_are_refused(tmp_path, text, says):
         waveform.read_edge_rows(tmp_path / "none.csv")
 
 
-def test_a_waveform_on_other_slews_than_the_library_is_refused(tmp_path):
+def test_a_waveform_without_a_row_at_a_slew_of_the_library_is_refused(tmp_path):
     drive = probe_drive()
     other = Drive(drive.name, drive.levels, (1e-11, 3e-11), drive.rise, drive.fall)
-    with pytest.raises(liberty.LibertyError, match="other slews"):
+    with pytest.raises(liberty.LibertyError, match="no row at the library's slew 20 ps"):
         small_library(tmp_path / "probe.lib", {("probe_inv", "A"): other})
 
 
@@ -169,7 +177,8 @@ def test_every_input_of_our_libraries_names_its_measured_edges():
         assert set(drives) == inputs, path
         index = liberty.timing_index(path, "etlow_inv_1")["A"][0]
         for drive in drives.values():
-            assert drive.levels == waveform.LEVELS and drive.slews == index, path
+            assert drive.levels == waveform.LEVELS and set(index) <= set(drive.slews), path
+            assert len(drive.slews) == (len(index) - 1) * (waveform.ROWS_BETWEEN + 1) + 1, path
             assert drive.rise != drive.fall, path
 
 
