@@ -299,8 +299,9 @@ Findings
      - serious
      - Every library of our cells is characterised with the measured output
        edge of ``etlow_inv_1`` driving each input, at the library's own
-       corner, rising and falling apart at every index slew (``etlow
-       waveform``, ``reports/waveform.md``). Each input pin names its two
+       corner, rising and falling apart at every index slew and three
+       more inside each interval (``etlow waveform``,
+       ``reports/waveform.md``). Each input pin names its two
        edges with ``driver_waveform_rise`` and ``driver_waveform_fall``, and
        every deck of our cells applies them, interpolated between index slews
        as Liberty reads them. The twins keep the kit's ramp.

@@ -7,10 +7,10 @@
 The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew thresholds, `slew_derate_from_library`) is read from the kit's `sky130_fd_sc_hd__tt_025C_1v80` library and written unchanged. Near threshold a cell's output has a long tail, and the next cell switches inside it, so a straight ramp at the input makes the tables optimistic in a path. Every input of our cells is therefore driven by the output edge of a real driver, measured at the library's own corner:
 
 - The driver is `etlow_inv_1`, driving the receiving input itself (its first side state, output open) and a lumped load beside it. A first `etlow_inv_1` with the same load shapes the driver's input from a source ramp of the slew.
-- The lumped load is solved in three runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to the slew exactly. Where no lumped load at all still gives a slower edge than the slew, the fastest edge reached is scaled.
+- The edge is measured at every slew of the library's index and at three more, spaced geometrically, inside each interval of it. The lumped load is solved in three runs for the 20 to 80 % time of each slew, and the nearest run is scaled to the slew exactly. Where no lumped load at all still gives a slower edge than the slew, the fastest edge reached is scaled.
 - The crossings of 55 shares of the swing are kept: 0.2 % (written as 0), 0.5 and 1 %, every 2 % from 2 to 98 %, 99 and 99.5 %, and 99.8 % (written as 1). The steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last points hold the tail.
 - Each input has a rising and a falling shape at every index slew, written as named `normalized_driver_waveform` groups (`etlow_nand2_1_A_rise` and so on) and named by the pin's `driver_waveform_rise` and `driver_waveform_fall`. Shares run from 0 to 1 on a falling edge too, which is then at vdd × (1 - share).
-- Between index slews each time is interpolated linearly on the slew, as Liberty reads the table. signoff reruns the arcs with the edges that each pin names (design review, case DR28). Outside the index the nearest row is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
+- Between rows each time is interpolated linearly on the slew, as OpenSTA reads the table (`DriverWaveform::waveform`). signoff reruns the arcs with the edges that each pin names, but between rows it stretches the lower row to the slew. With the library's seven rows alone, where the shape changes from one row to the next, the two readings differed enough at `ss_n40C_0v72`, `ff_n40C_0v88` and `ff_125C_0v88` that 8 of 3552 arcs items failed (`signoff run signoff/etlow.toml` on the libraries of commit ea0bdc4). The three rows between each pair of index slews keep the readings close. Outside the rows the nearest one is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
 
 The choice of driver and load, the shapes at every corner and the stage errors with the ramp and with the measured edge are in `reports/waveform.md`. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
 
