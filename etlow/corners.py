@@ -118,33 +118,16 @@ def _pilots(arcs, temps, vdds, guess) -> dict:
     return dict(zip(((c.process, c.temp, c.vdd) for c in conditions), found))
 
 
-def corner_edges(subject: characterise.Subject, levels: dict, temps, vdds, guess) -> dict:
-    """The measured input edge of every input of the cell at every process, temperature and supply of
-    the study, at the slews that the study runs: (process, temp, vdd) -> {(cell, pin): Drive}."""
-    from . import waveform
-    slews = sorted({slew for level in levels.values() for slew in level.slew})
-    receivers = waveform.receivers_of([subject])
-    driver = waveform.driver_arc(waveform.CHOSEN.driver)
-    conditions = [Condition(process, temp, vdd) for process in PROCESSES for temp in temps for vdd in vdds]
-
-    def measure(condition):
-        guide, _ = characterise.pilot([driver], condition, guess if condition.process in SLOW_PROCESSES else None)
-        return waveform.measure(condition, slews, receivers, guide).drives
-
-    with ThreadPoolExecutor(max_workers=len(conditions)) as pool:
-        found = list(pool.map(measure, conditions))
-    return {(c.process, c.temp, c.vdd): drives for c, drives in zip(conditions, found)}
-
-
 def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, temps=TEMPS, root=".") -> Study:
     vdds = supply_levels(characterise.supplies()[supply], vdd_count)
     index = liberty.timing_index(typical_library(supply, root), subject.name)
+    # every corner takes the input edges of the supply's typical library, measured at tt and 25 C, because
+    # a driver's edge at a skewed corner can sit behind an edge a hundred times slower
+    drives = liberty.driver_waveforms(typical_library(supply, root))
     arcs = characterise.arcs_of(subject)
     levels = {pin: search.Levels(vdds, tuple(temps), PROCESSES, three_points(slews), three_points(loads))
               for pin, (slews, loads) in index.items()}
-    guess = slow_guess(supply, root)
-    pilots = _pilots(arcs, temps, vdds, guess)
-    edges = corner_edges(subject, levels, temps, vdds, guess)
+    pilots = _pilots(arcs, temps, vdds, slow_guess(supply, root))
 
     def run(process_temp):
         process, temp = process_temp
@@ -158,10 +141,8 @@ def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, te
                     if corner_temp != temp or corner_process != process:
                         continue
                     keys.append(((arc.key, edge), corner))
-                    drive = edges[(process, temp, vdd)][(arc.subject.name, arc.pin)]
-                    # the stop time allows for the longest edge of the supply levels
-                    span = max(edges[(process, temp, level)][(arc.subject.name, arc.pin)].span(slew) for level in vdds)
-                    stop = slow.stop(arc, edge, slew, load) + max(span - characterise.RAMP.span(slew), 0.0)
+                    drive = drives.get((arc.subject.name, arc.pin), characterise.RAMP)
+                    stop = slow.stop(arc, edge, slew, load) + max(drive.span(slew) - characterise.RAMP.span(slew), 0.0)
                     points.append(characterise.Point(arc, slew, load, edge, stop, resolve=fast.output_slew(arc, edge, load),
                                                      vdd=vdd, drive=drive))
         condition = Condition(process, temp, vdds[len(vdds) // 2])

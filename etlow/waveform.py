@@ -74,9 +74,10 @@ def measure_levels() -> tuple:
 
 
 def _point(arc, fanout: tuple, slew: float, edge: str, load: float, guide, shaped: bool) -> chain.ChainPoint:
-    delay, output = guide.at(arc, edge, load)
+    # the shaping stage switches the other way, and at a skewed corner that edge can be the slow one
+    delays, outputs = zip(*(guide.at(arc, either, load) for either in ("rise", "fall")))
     _, end = characterise.ramp(slew)
-    stop = end + 2 * (delay + slew + 8 * max(output, slew))
+    stop = end + 2 * (max(delays) + slew + 8 * max(max(outputs), slew))
     stages = (arc, arc) if shaped else (arc,)
     source = edge
     if len(stages) % 2 and arc.sense == "negative_unate":

@@ -1,10 +1,9 @@
-import collections
 import math
 
 import pytest
 
-from etlow import characterise, corners, liberty, search, spice, waveform
-from etlow.drive import RAMP
+from etlow import characterise, corners, liberty, search, spice
+from etlow.drive import RAMP, Drive
 
 SUBJECT = characterise.Subject("etlow_probe", ("A",), "Y", "(!A)", "", 1.0, 2e-14)
 ARC = characterise.arcs_of(SUBJECT)[0]
@@ -91,8 +90,7 @@ def simulator(monkeypatch):
 
     monkeypatch.setattr(corners, "typical_library", lambda supply, root=".": "typical.lib")
     monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": "slow guess")
-    monkeypatch.setattr(corners, "corner_edges", lambda subject, levels, temps, vdds, guess: collections.defaultdict(
-        lambda: {(SUBJECT.name, "A"): RAMP}))
+    monkeypatch.setattr(liberty, "driver_waveforms", lambda path: {})
     monkeypatch.setattr(liberty, "timing_index", lambda path, cell: {"A": (SLEWS, LOADS)})
     monkeypatch.setattr(characterise, "pilot", pilot)
     monkeypatch.setattr(characterise, "arc_deck", arc_deck)
@@ -126,28 +124,15 @@ def test_factorial_pilots_at_both_supply_ends(simulator):
         assert point.resolve == 0.88e-12
 
 
-def test_edges_are_measured_at_every_condition_of_the_study(monkeypatch):
-    found = []
-
-    def pilot(arcs, condition, first=None):
-        assert [arc.subject.name for arc in arcs] == [waveform.DRIVER]
-        return ("pilot", condition, first), []
-
-    def measure(condition, slews, receivers, guide):
-        found.append((condition, tuple(slews), tuple(arc.key for arc in receivers), guide))
-        return waveform.Measured({("etlow_probe", "A"): condition}, [])
-
-    monkeypatch.setattr(characterise, "pilot", pilot)
-    monkeypatch.setattr(waveform, "measure", measure)
-    levels = {"A": LEVELS, "B": search.Levels(VDDS, (25.0,), corners.PROCESSES, (4e-11, 3e-10), (5e-16,))}
-    edges = corners.corner_edges(SUBJECT, levels, (-40.0, 125.0), VDDS, "slow guess")
-    assert len(found) == len(edges) == 5 * 2 * 3
-    for condition, slews, receivers, (_, pilot_condition, first) in found:
-        assert slews == (4e-11, 5e-11, 3e-10, 2e-9)
-        assert receivers == (ARC.key,)
-        assert pilot_condition == condition
-        assert first == ("slow guess" if condition.process in ("ss", "sf", "fs") else None)
-        assert edges[(condition.process, condition.temp, condition.vdd)] == {("etlow_probe", "A"): condition}
+def test_every_corner_takes_the_edge_of_the_typical_library(simulator, monkeypatch):
+    drive = Drive("etlow_probe_A", (0.0, 0.2, 0.8, 1.0), (1e-10,), ((0.0, 1e-10, 2e-10, 9e-10),),
+                  ((0.0, 1e-10, 2e-10, 5e-10),))
+    monkeypatch.setattr(liberty, "driver_waveforms", lambda path: {("etlow_probe", "A"): drive})
+    found = corners.factorial(SUBJECT, "near")
+    for corner, point in found.points[(ARC.key, "rise")].items():
+        assert point.drive is drive
+        # the stop time of the straight ramp, and the longer span of the edge on top
+        assert point.stop == pytest.approx(0.72e-9 + drive.span(point.slew) - RAMP.span(point.slew), rel=1e-12)
 
 
 def test_rerun_worst_runs_the_worst_alone_and_fine(simulator):
