@@ -12,7 +12,7 @@
 
 ## Factorial grid
 
-Every combination is simulated (405 at three supply levels), which makes the factorial the ground truth. The decks are those of `etlow lib`: one deck per arc, process and temperature holds up to 24 points, and each point sets its own supply with `alter` on VPWR, VPB and the side inputs before its `tran`. Every corner takes the input edge of the supply's typical library, measured at tt and 25 C, at its index slew. A driver's edge measured at a skewed corner can come after an edge of the shaping stage a hundred times slower (the rising output of `etlow_inv_1` takes 28 ns at sf, -40 C and 0.72 V, where the falling one takes 0.15 ns), and measuring it at each of the 45 conditions of every cell would cost more than the factorial itself. The stop time of a point comes from pilot runs at the lowest supply level of its process and temperature, and its largest step from pilot runs at the highest level. Near threshold a cold ss, sf or fs corner is a hundred times slower than a guess that scales with the supply alone, so the pilots of those three processes take their first stop time from the committed slow libraries of the supply (three times the slower library's delay plus output slew). A point that has not switched after three fourfold growths of its stop time is recorded as failed and named in the report.
+Every combination is simulated (405 at three supply levels), which makes the factorial the ground truth. The decks are those of `etlow lib`: one deck per arc, process and temperature holds up to 24 points, and each point sets its own supply with `alter` on VPWR, VPB and the side inputs before its `tran`. Every corner takes the input edge of the supply's typical library, measured at tt and 25 C, at its index slew. A driver's edge measured at a skewed corner can come after an edge of the shaping stage a hundred times slower. In a pilot run of `etlow_inv_1` at sf, -40 C and 0.72 V (5 ps input, 0.5 fF) the rising output took 28 ns and the falling one 0.15 ns, and one run of the edge measurement at the smallest slew there took 24 s on one core, so the edge is not measured again at each of the 45 conditions of every cell. The stop time of a point comes from pilot runs at the lowest supply level of its process and temperature, and its largest step from pilot runs at the highest level. Near threshold a cold ss, sf or fs corner is a hundred times slower than a guess that scales with the supply alone, so the pilots of those three processes take their first stop time from the committed slow libraries of the supply (three times the slower library's delay plus output slew). A point that has not switched after three fourfold growths of its stop time is recorded as failed and named in the report.
 
 The factorial worst of every arc and edge is run again alone in its own deck, and once more at half the step and `reltol=1e-4`. Both must agree with the shared deck within 0.5 % or 0.2 ps, and the command fails otherwise. It also fails when the worst of an arc is not slower than its nominal corner.
 
