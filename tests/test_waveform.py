@@ -175,10 +175,12 @@ def test_every_input_of_our_libraries_names_its_measured_edges():
         inputs = {(cell, pin) for cell in characterise.LIBRARY_CELLS
                   for pin in characterise.own_subjects([cell])[0].inputs}
         assert set(drives) == inputs, path
+        # refinement only adds points, so every input's slew index holds the base index
         index = liberty.timing_index(path, "etlow_inv_1")["A"][0]
         for drive in drives.values():
-            assert drive.levels == waveform.LEVELS and set(index) <= set(drive.slews), path
-            assert len(drive.slews) == (len(index) - 1) * (waveform.ROWS_BETWEEN + 1) + 1, path
+            base = drive.slews[::waveform.ROWS_BETWEEN + 1]
+            assert drive.levels == waveform.LEVELS and set(base) <= set(index), path
+            assert list(drive.slews) == waveform.edge_slews(base), path
             assert drive.rise != drive.fall, path
 
 
