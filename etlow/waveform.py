@@ -297,7 +297,8 @@ def report(libraries: list, stage_rows: list, candidates: list, candidate_librar
              f"{100 * ENDS[0]:g} % crossing, written as 0, to the {100 * ENDS[1]:g} % crossing, written as 1. "
              "The twins keep the kit's straight ramp.", "",
              "## Choice of driver and load", "",
-             f"Each setup below made the edges of `{candidate_library}`, and each receiver of the stage check "
+             f"Each setup below made the edges of `{candidate_library}` at the slews of its index, and each "
+             "receiver of the stage check "
              "was then driven alone by its edge at the input slew and output load of the chain. That is what a "
              "library characterised with the setup would hold at the point, less its interpolation. The errors "
              f"are against the chains simulated whole ({len(candidates[0][1])} cases). The goal is "
@@ -380,7 +381,9 @@ def command(args) -> int:
         results = stage.run(measured, condition)
         stage_rows += stage.rows(stage.run(ramp, condition), name, "ramp") + stage.rows(results, name, "measured")
         if supply == "near":
-            candidates, candidate_library = candidate_errors(results, condition, liberty_slews(measured)), name
+            # the setups are compared on the seven slews of the index alone, to keep the run short
+            base = liberty_slews(measured)[::ROWS_BETWEEN + 1]
+            candidates, candidate_library = candidate_errors(results, condition, base), name
     for path in sorted(Path("lib").glob("etlow_*.lib"), key=lambda path: (path.stem[6:8] != "tt", path.stem)):
         libraries.append((path, read_edge_rows(path.with_suffix(".edges.csv"))))
     report_path = Path(args.report)
