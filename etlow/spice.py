@@ -221,9 +221,12 @@ def simulate(decks: list[Deck]) -> list[Result]:
     build = str(build_dir())
     exe = ngspice_executable()
     keys = [cache_key(deck) for deck in decks]
-    outputs = Parallel(n_jobs=min(len(decks), 4 * jobs()), backend="threading")(
-        delayed(_cached_run)(key, deck.text, deck.name, build, exe) for key, deck in zip(keys, decks))
-    return [parse(deck, output) for deck, output in zip(decks, outputs)]
+    # a deck that comes twice runs once, because both runs would share one run folder
+    unique = {key: deck for key, deck in zip(keys, decks)}
+    outputs = Parallel(n_jobs=min(len(unique), 4 * jobs()), backend="threading")(
+        delayed(_cached_run)(key, deck.text, deck.name, build, exe) for key, deck in unique.items())
+    found = dict(zip(unique, outputs))
+    return [parse(deck, found[key]) for key, deck in zip(keys, decks)]
 
 
 def measure(decks: list[Deck]) -> list[dict]:

@@ -144,6 +144,18 @@ def test_warm_cache_starts_no_ngspice(build, tmp_path, monkeypatch):
     assert log.read_text() == ""
 
 
+def test_a_deck_given_twice_runs_once(build, tmp_path, monkeypatch):
+    log = tmp_path / "starts.txt"
+    shim_dir = tmp_path / "shim"
+    shim_dir.mkdir()
+    counting_shim(shim_dir, log)
+    monkeypatch.setenv("PATH", f"{shim_dir}{os.pathsep}{os.environ['PATH']}")
+    twice = [rc_deck(cap="1p"), rc_deck(cap="2p"), rc_deck(cap="1p"), rc_deck(cap="1p")]
+    found = spice.measure(twice)
+    assert len(log.read_text().splitlines()) == 3            # the version query and two decks
+    assert found[0] == found[2] == found[3] != found[1]
+
+
 # STOP TIME
 
 @dataclass(frozen=True)
