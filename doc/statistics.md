@@ -127,5 +127,5 @@ Every cell takes the same seed, so the draws of one report are not independent b
 
 ## Bootstrap
 
-`etlow boot` reads the references and gives 95 % BCa intervals (2000 resamples, seed 7) on sigma, on the skewness and on the 3-sigma quantile by the third-order Cornish-Fisher expansion. An arc is flagged when the skewness interval excludes zero or when the Gaussian quantile, mean plus three sigma, lies outside the Cornish-Fisher interval. A 95 % interval excludes a true zero in one draw of twenty, so a Gaussian arc is flagged for skew at about that rate. `reports/boot.md` holds the mismatch references of the seven cells at the three supplies. The widest gap at `near` was on the falling output of `etlow_nor3_1` from C, where the Gaussian quantile is 2190 ps and the Cornish-Fisher quantile 3291 ps [1998, 3911]. A plain run of 1000 samples of that cell gave a sampled quantile of 2327 ps, with 2216 ps as the lower end of its interval, because below 2731 samples the upper end lies beyond the largest sample. The Gaussian quantile is 6 % short of the sampled one there, while the Cornish-Fisher expansion overshoots it by 41 % at 200 samples.
+`etlow boot` reads the references and gives 95 % BCa intervals (2000 resamples, seed 7) on sigma, on the skewness and on the 3-sigma quantile by the third-order Cornish-Fisher expansion. An arc is flagged when the skewness interval excludes zero or when the Gaussian quantile, mean plus three sigma, lies outside the Cornish-Fisher interval. A 95 % interval excludes a true zero in one draw of twenty, so a Gaussian arc is flagged for skew at about that rate. `reports/boot.md` holds the mismatch references of the seven cells at the three supplies. The widest gap at `near` was on the falling output of `etlow_nor3_1` from C, where the Gaussian quantile is 2364 ps and the Cornish-Fisher quantile 3471 ps [2166, 4111]. A plain run of 1000 samples of that cell gave a sampled quantile of 2501 ps, with 2387 ps as the lower end of its interval, because below 2731 samples the upper end lies beyond the largest sample. The Gaussian quantile is 5 % short of the sampled one there, while the Cornish-Fisher expansion overshoots it by 39 % at 200 samples.
 
