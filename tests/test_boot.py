@@ -105,11 +105,11 @@ def test_cornish_fisher_by_hand():
     w = z + (z ** 2 - 1) * skewness / 6 + (z ** 3 - 3 * z) * kurtosis / 24 - (2 * z ** 3 - 5 * z) * skewness ** 2 / 36
 
     found = boot.tail(values, REFERENCE, ARC, "rise")
-    assert found.sigma == pytest.approx(sigma, rel=1e-12)
-    assert found.skewness == pytest.approx(skewness, rel=1e-12)
-    assert found.kurtosis == pytest.approx(kurtosis, rel=1e-12)
-    assert found.quantile == pytest.approx(mean + w * sigma, rel=1e-12)
-    assert found.gaussian == pytest.approx(mean + 3 * sigma, rel=1e-12)
+    assert found.sigma == pytest.approx(sigma, rel=1e-12, abs=0)
+    assert found.skewness == pytest.approx(skewness, rel=1e-12, abs=0)
+    assert found.kurtosis == pytest.approx(kurtosis, rel=1e-12, abs=0)
+    assert found.quantile == pytest.approx(mean + w * sigma, rel=1e-12, abs=0)
+    assert found.gaussian == pytest.approx(mean + 3 * sigma, rel=1e-12, abs=0)
     assert found.quantile_low < found.quantile < found.quantile_high
 
 

@@ -213,5 +213,5 @@ def test_inverter_on_currents_against_its_devices_alone():
               "quit", ".endc", ".end"]
     deck = spice.Deck("inverter devices", "\n".join(lines) + "\n", kit.corner_section("tt")[1], ("m0_down", "m1_up"))
     alone = spice.measure([deck])[0]
-    assert measured.down[1] == pytest.approx(alone["m0_down"], rel=0.01)
-    assert measured.up[1] == pytest.approx(alone["m1_up"], rel=0.01)
+    assert measured.down[1] == pytest.approx(alone["m0_down"], rel=0.01, abs=0)
+    assert measured.up[1] == pytest.approx(alone["m1_up"], rel=0.01, abs=0)

@@ -61,7 +61,7 @@ def test_span_is_the_longer_edge():
 
 def test_shape_is_in_units_of_the_transition_from_the_middle():
     shape = drive().shape("rise")
-    assert shape[0] == pytest.approx([-80 / 100, -50 / 100, 0.0, 0.5, 180 / 100], rel=1e-12)
+    assert shape[0] == pytest.approx([-80 / 100, -50 / 100, 0.0, 0.5, 180 / 100], rel=1e-12, abs=0)
 
 
 def test_pwl_of_a_falling_input_runs_from_vdd_down():
@@ -69,14 +69,14 @@ def test_pwl_of_a_falling_input_runs_from_vdd_down():
     pairs = [float(word) for word in text.split()]
     times, volts = pairs[0::2], pairs[1::2]
     assert volts == pytest.approx([0.8, 0.8, 0.64, 0.4, 0.16, 0.0, 0.0], abs=1e-12)
-    assert times[1:-1] == pytest.approx([10e-12 + t for t in FALL[1]], rel=1e-6)
+    assert times[1:-1] == pytest.approx([10e-12 + t for t in FALL[1]], rel=1e-6, abs=0)
     assert times[0] == 0 and times[-1] == 1
 
 
 def test_pwl_of_the_ramp_is_the_straight_ramp():
     start, end = characterise.ramp(300e-12)
     assert characterise.edge_pwl(RAMP, 300e-12, "rise", 1.8, start) == "0 0 6e-11 0 5.6e-10 1.8 1 1.8"
-    assert (start, end) == pytest.approx((60e-12, 560e-12), rel=1e-12)
+    assert (start, end) == pytest.approx((60e-12, 560e-12), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change, says", [

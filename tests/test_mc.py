@@ -106,7 +106,7 @@ def test_report_marks_a_reference_error_above_five_percent(se, text):
 
 def test_bootstrap_error_of_a_gaussian_sigma():
     values = np.random.default_rng(11).normal(0, 1, 200)
-    assert mc.bootstrap_se(values) == pytest.approx(1 / np.sqrt(2 * 199), rel=0.2)
+    assert mc.bootstrap_se(values) == pytest.approx(1 / np.sqrt(2 * 199), rel=0.2, abs=0)
 
 
 # SUMMARY

@@ -35,7 +35,7 @@ def test_worst_difference_in_both_orders():
     second = found(reference[::-1], replayed[::-1]).worst()
     assert first[1] == second[1] == KEY
     assert (first[2], second[2]) == (1, 1)
-    assert first[0] == pytest.approx(0.5 / 0.02, rel=1e-9)
+    assert first[0] == pytest.approx(0.5 / 0.02, rel=1e-9, abs=0)
 
 
 # LEAN OF THE BLOCK
@@ -44,8 +44,8 @@ def test_lean_in_standard_errors_largest_first():
     scores = np.array([[0.1, -0.4], [0.3, -0.2], [0.2, -0.3], [0.2, -0.3]])
     lean = found([1e-9] * 4, [1e-9] * 4, scores).lean()
     assert [name for name, *_ in lean] == ["X1", "X0"]
-    assert lean[0][1] == pytest.approx(-0.3, rel=1e-12)
-    assert lean[0][2] == pytest.approx(-0.6, rel=1e-12)         # mean times sqrt(4)
+    assert lean[0][1] == pytest.approx(-0.3, rel=1e-12, abs=0)
+    assert lean[0][2] == pytest.approx(-0.6, rel=1e-12, abs=0)         # mean times sqrt(4)
     swapped = found([1e-9] * 4, [1e-9] * 4, -scores[:, ::-1]).lean()
     assert [name for name, *_ in swapped] == ["X0", "X1"]
 
@@ -66,7 +66,7 @@ def test_report_gives_the_sigma_of_each_block():
     text = replay.report(result, blocks, "etlow replay", "no commit")
     row = [line for line in text.splitlines() if line.startswith(f"| `{KEY[0]}` | rise |")][0].split(" | ")
     first, second, others = (float(cell.split()[0]) for cell in row[2:5])
-    assert first == pytest.approx(10, rel=0.15) and second == pytest.approx(20, rel=0.15)
+    assert first == pytest.approx(10, rel=0.15, abs=0) and second == pytest.approx(20, rel=0.15, abs=0)
     assert others == second                     # the mean of the blocks other than the reference's own
 
 

@@ -19,7 +19,7 @@ def inverter_library(path, name, scale):
 def test_twin_distance_catches_a_factor_of_two(tmp_path):
     inverter_library(tmp_path / "own.lib", "etlow_inv_1", 1.0)
     inverter_library(tmp_path / "twin.lib", "sky130_fd_sc_hd__inv_1", 2.0)
-    assert report.twin_distance(tmp_path / "own.lib", tmp_path / "twin.lib") == {"etlow_inv_1": pytest.approx(50.0)}
+    assert report.twin_distance(tmp_path / "own.lib", tmp_path / "twin.lib") == {"etlow_inv_1": pytest.approx(50.0, abs=1e-9)}
 
 
 def test_twin_distance_fails_without_the_twin(tmp_path):

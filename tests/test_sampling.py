@@ -124,19 +124,19 @@ def test_scores_stay_finite_at_the_edges(monkeypatch):
 
 def test_sigma_of_a_known_spread():
     values = 3 + 0.7 * sampling.normal_scores("random", 20_000, 1, SEED).scores[:, 0]
-    assert sampling.sigma(values) == pytest.approx(0.7, rel=0.02)
+    assert sampling.sigma(values) == pytest.approx(0.7, rel=0.02, abs=0)
 
 
 def test_sigma_spread_matches_standard_error():
     n = 200
     repetitions = sampling.normal_scores("random", n, 2000, SEED).scores
     estimates = [sampling.sigma(repetitions[:, column]) for column in range(repetitions.shape[1])]
-    assert np.std(estimates, ddof=1) == pytest.approx(1 / math.sqrt(2 * (n - 1)), rel=0.10)
+    assert np.std(estimates, ddof=1) == pytest.approx(1 / math.sqrt(2 * (n - 1)), rel=0.10, abs=0)
 
 
 def test_sigma_of_two_values_in_both_orders():
-    assert sampling.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
-    assert sampling.sigma([3.0, 1.0]) == pytest.approx(math.sqrt(2))
+    assert sampling.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2), abs=1e-9)
+    assert sampling.sigma([3.0, 1.0]) == pytest.approx(math.sqrt(2), abs=1e-9)
 
 
 @pytest.mark.parametrize("values", [[1.0], [], [1.0, math.nan], [math.inf, 1.0], [[1.0, 2.0]], ["a", "b"], None])

@@ -454,7 +454,7 @@ def test_hit_rate_two_of_three():
     tied[NOMINAL] = top * 0.996
     tables = {"inv/A/rise": ADDITIVE, "inv/A/fall": INVERSION, "nand2/B/rise": tied}
     picks = {"inv/A/rise": corner, "inv/A/fall": search.ofat(LEVELS, inversion).corner, "nand2/B/rise": NOMINAL}
-    assert search.hit_rate(tables, picks) == pytest.approx(2 / 3)
+    assert search.hit_rate(tables, picks) == pytest.approx(2 / 3, abs=1e-9)
 
 
 def test_hit_rate_refuses_garbled_arcs():

@@ -89,7 +89,7 @@ def test_parse_fails_on_non_finite_value():
 
 def test_run_measures_an_rc_delay(build):
     values = spice.measure([rc_deck()])[0]
-    assert values["m0_delay"] == pytest.approx(0.693e-9, rel=0.02)
+    assert values["m0_delay"] == pytest.approx(0.693e-9, rel=0.02, abs=0)
 
 
 def test_failed_measure_raises_with_the_deck_name(build):
@@ -172,7 +172,7 @@ def step_deck(points, tag):
 def test_stop_time_grows_until_the_output_crosses(build):
     # 1 ns of delay needs a stop time past 1.7 ns; 0.2 ns grows to 0.8, 3.2
     values = spice.measure_points([Step("1.443p", 0.2e-9)], step_deck, per_deck=1)
-    assert values[0]["delay"] == pytest.approx(1e-9, rel=0.02)
+    assert values[0]["delay"] == pytest.approx(1e-9, rel=0.02, abs=0)
 
 
 def test_stop_time_growth_is_limited_by_count(build):
@@ -185,7 +185,7 @@ def test_kept_failure_leaves_its_place_empty(build):
     points = [Step("144.3p", 0.2e-9), Step("1.443p", 0.2e-9)]
     values = spice.measure_points(points, step_deck, per_deck=1, keep_failures=True)
     assert values[0] is None
-    assert values[1]["delay"] == pytest.approx(1e-9, rel=0.02)
+    assert values[1]["delay"] == pytest.approx(1e-9, rel=0.02, abs=0)
 
 
 # CONVERGENCE

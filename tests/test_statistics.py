@@ -368,10 +368,10 @@ def test_reference_decks_keep_their_draws_and_follow_the_seed():
         assert values["m1_one"] == pytest.approx(values["m0_one"], rel=1e-6, abs=0)
         assert values["m1_two"] == pytest.approx(values["m0_two"], rel=1e-6, abs=0)
     assert process["m0_one"] == pytest.approx(process["m0_two"], rel=1e-9, abs=0)
-    assert process["m0_one"] != pytest.approx(process_other["m0_one"], rel=1e-3)
-    assert mismatch["m0_one"] != pytest.approx(mismatch["m0_two"], rel=1e-3)
+    assert process["m0_one"] != pytest.approx(process_other["m0_one"], rel=1e-3, abs=1e-12)
+    assert mismatch["m0_one"] != pytest.approx(mismatch["m0_two"], rel=1e-3, abs=1e-12)
     pair, other_pair = (mismatch["m0_one"], mismatch["m0_two"]), (mismatch_other["m0_one"], mismatch_other["m0_two"])
-    assert pair != pytest.approx(other_pair, rel=1e-3)
+    assert pair != pytest.approx(other_pair, rel=1e-3, abs=1e-12)
 
 
 def test_kit_switch_terms_in_ngspice():

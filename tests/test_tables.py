@@ -17,12 +17,12 @@ GRID = np.array([[plane(x, y) for y in YS] for x in XS])
 # BILINEAR
 
 def test_bilinear_off_grid_in_both_axes():
-    assert tables.bilinear(XS, YS, GRID, 1.5, 12.0) == pytest.approx(plane(1.5, 12.0))
+    assert tables.bilinear(XS, YS, GRID, 1.5, 12.0) == pytest.approx(plane(1.5, 12.0), abs=1e-9)
 
 
 def test_bilinear_in_the_last_interval():
-    assert tables.bilinear(XS, YS, GRID, 3.1, 41.0) == pytest.approx(plane(3.1, 41.0))
-    assert tables.bilinear(XS, YS, GRID, 4.0, 50.0) == pytest.approx(plane(4.0, 50.0))
+    assert tables.bilinear(XS, YS, GRID, 3.1, 41.0) == pytest.approx(plane(3.1, 41.0), abs=1e-9)
+    assert tables.bilinear(XS, YS, GRID, 4.0, 50.0) == pytest.approx(plane(4.0, 50.0), abs=1e-9)
 
 
 def test_bilinear_corners_all_differ():
@@ -31,7 +31,7 @@ def test_bilinear_corners_all_differ():
 
 def test_bilinear_is_not_exact_off_a_plane():
     values = np.array([[1.0, 2.0], [4.0, 16.0]])
-    assert tables.bilinear([0, 1], [0, 1], values, 0.5, 0.5) == pytest.approx(23 / 4)
+    assert tables.bilinear([0, 1], [0, 1], values, 0.5, 0.5) == pytest.approx(23 / 4, abs=1e-9)
 
 
 @pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.9), (2.0, 50.1)])

@@ -135,10 +135,10 @@ def test_gm_threshold_finds_the_steepest_point(start):
     volts, current = steep_at(start)
     fit = vth.gm_threshold(volts, current, 0.05)
     # central difference at the middle of the steep pair is 0.4 / 0.2 = 2 S
-    assert fit.vgs == pytest.approx(volts[start + 1])
-    assert fit.gm == pytest.approx(2.0)
+    assert fit.vgs == pytest.approx(volts[start + 1], rel=1e-6, abs=0)
+    assert fit.gm == pytest.approx(2.0, rel=1e-6, abs=0)
     want = volts[start + 1] - current[start + 1] / 2.0 - 0.025
-    assert fit.threshold == pytest.approx(want)
+    assert fit.threshold == pytest.approx(want, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("volts, current, message", [
