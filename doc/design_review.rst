@@ -17,7 +17,7 @@ The project is built in stages. Built so far:
 - ``etlow lib --supply nom|mid|near`` for all six cells of the study and
   ``etlow_buf_1``, with NLDM tables, an arc for every side state, leakage and
   internal power, index refinement and the unseen-point gate;
-- ``etlow lib --twins``, with ``signoff run signoff/twins.toml`` in CI;
+- ``etlow lib --twins``, judged by ``signoff run signoff/twins.toml`` in CI;
 - the pending list and its check in CI;
 - ``etlow corners``, the factorial, OFAT and adaptive corner searches;
 - ``etlow mc`` with the random, LHS and Sobol samplers, the derived model
@@ -32,8 +32,9 @@ The project is built in stages. Built so far:
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
   are equal copies of the locked specification and are included by the two
   configurations;
-- CI, which regenerates the ``near`` library and the twins library into
-  ``build/lib`` for their ``[[rebuilt]]`` pairs.
+- CI, which regenerates the ``near`` library into ``build/lib`` for its
+  ``[[rebuilt]]`` pair and holds its rebuilt edge rows to the committed
+  ones. The twins library is rebuilt outside CI (DR22).
 
 A finding whose part is not built yet names the row of the pending list
 (``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
@@ -120,8 +121,8 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built in part. CI regenerates the ``near`` library and the twins
-       library whole and pairs each with its committed copy. With the corner,
+     - Built in part. CI regenerates the ``near`` library whole and pairs it
+       with its committed copy, and since DR22 no longer the twins library. With the corner,
        Monte Carlo and bootstrap stages, the ``nom`` and ``mid`` libraries
        (719 s and 636 s of a clean-clone run on 2 cores) took CI past 45
        minutes, so the sample shrank as the plan's budget rule prescribes. The other fourteen
@@ -155,7 +156,7 @@ Findings
      - No command wrote the twins library, and the plan set no gate between
        our own cells and their twins.
      - serious
-     - ``etlow lib --twins`` writes the twins library, CI regenerates it and
+     - ``etlow lib --twins`` writes the twins library, and
        ``signoff/twins.toml`` gates its median against the kit's tables. Our
        own cells use other devices and sizes, so the kit's tables are no
        reference for their values. Their distance from the twins is reported
@@ -278,6 +279,23 @@ Findings
        ``study:both_mode_bias:tt_025C_0v80`` names the cause. Not built: the
        kurtosis figure with ``plan:lvf``, and the 4000-sample ranking with
        ``plan:compare``.
+   * - DR19
+     - The slow libraries are not the slowest below 1.8 V. At ``near`` the
+       factorial worst of every arc and edge lies at sf or fs, because the
+       kit's sf section slows the ``pfet_01v8`` far more than ss does and fs
+       the ``nfet_01v8``. ``etlow_nor3_1`` A rise is 485.2 ns at sf, -40 C,
+       0.72 V against 188.3 ns in ``ss_n40C_0v72``, 2.58 times (Design review
+       of the etlow plan, case DR19).
+     - serious
+     - Skewed-process libraries (sf and fs at the slow and fast supply
+       levels, both temperatures) join the lock after the comparison step.
+       Until then every shortfall stands on the pending list, and the README
+       says that the ss libraries are not the setup worst case below 1.8 V.
+     - Built in part. ``etlow corners`` compares the slow and fast libraries
+       with the factorial worst and best of every arc and edge
+       (``reports/corners.md``, ``tests/test_corners.py``), each shortfall
+       stands under ``study:corners:``, and the README gives the 2.58 times
+       from that report. Not built: ``plan:skewed_corners``.
    * - DR22
      - Rebuilding the twins library took 1066 s of the 2546 s that CI ran on
        2 cores, and LVF and timed paths are still to come, so CI would pass
@@ -315,7 +333,13 @@ Findings
        and fall apart. ``tests/test_stage.py`` holds a receiver driven alone
        by the edge captured in its chain to the chain, and
        ``tests/test_drive.py`` and ``tests/test_waveform.py`` the edge and
-       its interpolation.
+       its interpolation. Every reader of a library refuses a waveform row
+       whose 20 to 80 % time is not its slew within the rounding of its
+       times, and a waveform name given twice (``tests/test_waveform.py``).
+       ``etlow stage`` refuses a library of our cells without its edges, and
+       edge rows that do not hold each input, slew and edge of the library
+       once (``tests/test_edges.py``, ``tests/test_stage.py``). In CI it
+       holds the rebuilt ``near`` edge rows to ``lib/etlow_tt_025C_0v80.edges.csv``.
 
 Keys refused on the pending list
 --------------------------------

@@ -54,6 +54,13 @@ def supplies(path=SUPPLIES) -> dict:
     return {name: float(entry["vdd"]) for name, entry in data["supply"].items()}
 
 
+def typical_library(supply: str, root=".") -> Path:
+    path = Path(root) / "lib" / f"etlow_{Condition('tt', 25, supplies()[supply]).name}.lib"
+    if not path.is_file():
+        raise CharacterisationError(f"{path} is missing; run etlow lib --supply {supply} first")
+    return path
+
+
 # SUBJECTS AND ARCS
 
 @dataclass(frozen=True)

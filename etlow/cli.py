@@ -7,6 +7,7 @@ from .corners import CornerError
 from .mc import MonteCarloError
 from .report import ReportError
 from .chain import ChainError
+from .edges import EdgeError
 from .stage import StageError
 from .waveform import WaveformError
 
@@ -96,6 +97,7 @@ def parser() -> argparse.ArgumentParser:
     stage.add_argument("--library", help="the library to judge (default: lib/ at the supply's typical corner)")
     stage.add_argument("--out", default="build/stage/stage.csv", help="the rows of every case")
     stage.add_argument("--compare", help="committed rows that the figures of this run must match")
+    stage.add_argument("--compare-edges", help="committed edge rows that the edge rows beside the library must match")
     stage.add_argument("--pending", help="the pending list, which must name every goal miss of this run")
     stage.set_defaults(run=_stage)
 
@@ -171,7 +173,7 @@ def main(argv=None) -> int:
     try:
         return args.run(args)
     except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError,
-            ReportError, StageError, WaveformError, ChainError, OSError) as error:
+            ReportError, StageError, WaveformError, ChainError, EdgeError, OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

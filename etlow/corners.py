@@ -43,13 +43,6 @@ def corner_label(corner: tuple) -> str:
     return f"{process} {temp:g} C {vdd:.3g} V {slew * 1e12:.4g} ps {load * 1e15:.4g} fF"
 
 
-def typical_library(supply: str, root=".") -> Path:
-    path = Path(root) / "lib" / f"etlow_{Condition('tt', 25, characterise.supplies()[supply]).name}.lib"
-    if not path.is_file():
-        raise CornerError(f"{path} is missing; run etlow lib --supply {supply} first")
-    return path
-
-
 # FACTORIAL RUN
 
 @dataclass
@@ -120,10 +113,10 @@ def _pilots(arcs, temps, vdds, guess) -> dict:
 
 def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, temps=TEMPS, root=".") -> Study:
     vdds = supply_levels(characterise.supplies()[supply], vdd_count)
-    index = liberty.timing_index(typical_library(supply, root), subject.name)
+    index = liberty.timing_index(characterise.typical_library(supply, root), subject.name)
     # every corner takes the input edges of the supply's typical library, measured at tt and 25 C, because
     # a driver's edge at a skewed corner can sit behind an edge a hundred times slower
-    drives = liberty.driver_waveforms(typical_library(supply, root))
+    drives = liberty.driver_waveforms(characterise.typical_library(supply, root))
     arcs = characterise.arcs_of(subject)
     levels = {pin: search.Levels(vdds, tuple(temps), PROCESSES, three_points(slews), three_points(loads))
               for pin, (slews, loads) in index.items()}

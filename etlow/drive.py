@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 LOW, HIGH = 0.2, 0.8       # the libraries' slew thresholds, as shares of the swing
+TIME_DIGITS = 6            # significant digits of a waveform time in ns, as the library writes it
 
 
 class DriveError(Exception):
@@ -87,6 +88,17 @@ def check(drive: Drive):
                 raise DriveError(f"{where} starts at {row[0]!r} s, not at 0")
             if np.any(np.diff(row) <= 0):
                 raise DriveError(f"{where} is not monotonic")
+
+
+def check_slews(drive: Drive):
+    """Every row's 20 to 80 % time must be its index slew, within the rounding of the two times."""
+    rounding = 0.5 * 10.0 ** (1 - TIME_DIGITS)
+    for edge in ("rise", "fall"):
+        for slew, row in zip(drive.slews, drive.rows(edge)):
+            low, high = np.interp([LOW, HIGH], drive.levels, row)
+            if abs((high - low) - slew) > rounding * (abs(low) + abs(high)):
+                raise DriveError(f"{drive.name}: the {edge} row at {slew * 1e12:.4g} ps has a 20 to 80 % time of "
+                                 f"{(high - low) * 1e12:.4g} ps")
 
 
 def ramp_drive() -> Drive:

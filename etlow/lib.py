@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from . import characterise, kit, waveform
+from . import characterise, edges, kit, waveform
 from .characterise import Condition
 
 
@@ -31,13 +31,13 @@ def command(args) -> int:
     for condition, subjects, prefix, generator in jobs:
         library = f"{prefix}_{condition.name}"
         # the kit's own header declares a ramp, so the twins keep one to stay like with like
-        edges = None if prefix == "twins" else measure_edges
+        measure = None if prefix == "twins" else measure_edges
         result = characterise.characterise_library(subjects, condition, library, out / f"{library}.lib", generator,
-                                                   edges)
+                                                   measure)
         print("\n".join(characterise.report_lines(result, condition)))
         characterise.write_summary(result, out / f"{library}.csv")
         if result.edges is not None:
-            waveform.write_rows(result.edges, out / f"{library}.edges.csv")
+            edges.write_rows(result.edges.rows, out / f"{library}.edges.csv")
         if result.left_out:
             print(f"etlow: {len(result.left_out)} cells left out of {library}", file=sys.stderr)
     return 0

@@ -417,7 +417,7 @@ def driver_waveforms(path: Path) -> dict:
     """The named driver waveforms of the input pins, as (cell, pin) -> Drive. A library whose pins name
     none gives an empty dict, and its inputs take the straight ramp; one that names them for some inputs
     only is refused."""
-    from .drive import Drive, DriveError
+    from .drive import Drive, DriveError, check_slews
     library = parse_liberty(Path(path).read_text())
     named = {}
     for group in library.get_groups("normalized_driver_waveform"):
@@ -431,7 +431,10 @@ def driver_waveforms(path: Path) -> dict:
         except (TypeError, ValueError) as error:
             raise LibertyError(f"{path}: the driver waveform {name} is garbled ({error})") from None
         rows = tuple(tuple(_descale(value, TIME_SCALE) for value in row) for row in values)
-        named[str(name).strip('"')] = (slews, levels, rows)
+        name = str(name).strip('"')
+        if name in named:
+            raise LibertyError(f"{path}: the driver waveform {name} is given twice")
+        named[name] = (slews, levels, rows)
     found, bare = {}, []
     for cell in library.get_groups("cell"):
         cell_name = str(cell.args[0]).strip('"')
@@ -455,6 +458,7 @@ def driver_waveforms(path: Path) -> dict:
                 raise LibertyError(f"{where}: its rise and fall waveforms differ in their index")
             try:
                 found[(cell_name, pin_name)] = Drive(f"{cell_name}_{pin_name}", levels, slews, rise, fall)
+                check_slews(found[(cell_name, pin_name)])
             except DriveError as error:
                 raise LibertyError(f"{where}: {error}") from None
     if found and bare:

@@ -115,23 +115,16 @@ class SamplePoint(characterise.Point):
     sample: int = 0
 
 
-def typical_library(supply: str, root=".") -> Path:
-    path = Path(root) / "lib" / f"etlow_{Condition('tt', 25, characterise.supplies()[supply]).name}.lib"
-    if not path.is_file():
-        raise MonteCarloError(f"{path} is missing; run etlow lib --supply {supply} first")
-    return path
-
-
 def typical_pilot(arcs, supply: str, condition: Condition, root=".") -> characterise.Pilot:
     """The pilot of the arcs, with each input driven by the edge of the typical library, as there."""
     guide, _ = characterise.pilot(sorted(arcs, key=lambda arc: arc.key), condition)
-    guide.drives = liberty.driver_waveforms(typical_library(supply, root))
+    guide.drives = liberty.driver_waveforms(characterise.typical_library(supply, root))
     return guide
 
 
 def middle_points(subject: characterise.Subject, supply: str, root=".") -> list[tuple]:
     """(arc, edge, slew, load) of every arc and edge at the middle of its index in the typical library."""
-    index = liberty.timing_index(typical_library(supply, root), subject.name)
+    index = liberty.timing_index(characterise.typical_library(supply, root), subject.name)
     found = []
     for arc in characterise.arcs_of(subject):
         slews, loads = index[arc.pin]

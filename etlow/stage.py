@@ -1,12 +1,11 @@
 import csv
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import chain, characterise, liberty, pending, tables
+from . import chain, characterise, edges, liberty, pending, tables
 from .characterise import Condition
 from .drive import RAMP
 
@@ -14,6 +13,7 @@ GOAL_PCT = 5.0
 GOAL_ABS = 2e-12
 MATCH_PCT = 0.5             # a rerun against the committed figures
 MATCH_ABS = 0.5e-12
+LOAD_MATCH_ABS = 1e-18      # the edge's lumped load, a thousandth of the smallest input's capacitance
 DRIVER = "etlow_inv_1"
 # driver input slew and extra load: log place in the driver's slew index, share of its max_capacitance
 DRIVES = ((0.2, 0.0), (0.5, 0.4), (0.85, 0.9))
@@ -73,8 +73,8 @@ def _states(arc: characterise.Arc) -> list:
 
 
 def cases(found: dict, cells: list) -> list[Case]:
-    driver = characterise.own_subjects([DRIVER])[0]
-    driver_slews = timing_of(found, characterise.arcs_of(driver)[0])["cell_rise"][0]
+    driver = driver_arc()
+    driver_slews = timing_of(found, driver)["cell_rise"][0]
     made = []
     for subject in characterise.own_subjects(cells):
         for arc in characterise.arcs_of(subject):
@@ -83,7 +83,7 @@ def cases(found: dict, cells: list) -> list[Case]:
                 for place, share in DRIVES:
                     for load_place in LOADS:
                         made.append(Case(arc, edge, log_place(driver_slews, place),
-                                         tables.round_sig(share * driver.max_capacitance, 3),
+                                         tables.round_sig(share * driver.subject.max_capacitance, 3),
                                          log_place(loads, load_place)))
     return made
 
@@ -99,8 +99,11 @@ def lookup(table, slew: float, load: float, what: str) -> float:
     return tables.bilinear(slews, loads, values, slew, load)
 
 
-def chain_point(case: Case, found: dict) -> chain.ChainPoint:
-    driver_arc = characterise.arcs_of(characterise.own_subjects([DRIVER])[0])[0]
+def driver_arc() -> characterise.Arc:
+    return characterise.arcs_of(characterise.own_subjects([DRIVER])[0])[0]
+
+
+def chain_point(case: Case, found: dict, driver_arc: characterise.Arc) -> chain.ChainPoint:
     in_edge = case.arc.input_edge(case.edge)
     source = in_edge if driver_arc.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
     first, second = timing_of(found, driver_arc), timing_of(found, case.arc)
@@ -129,7 +132,8 @@ def driven(library: Path) -> str:
 def run(library: Path, condition: Condition, cells: list = characterise.LIBRARY_CELLS) -> list[Result]:
     found = liberty.timing_tables(library)
     made = cases(found, cells)
-    figures = chain.run([chain_point(case, found) for case in made], condition)
+    driver = driver_arc()
+    figures = chain.run([chain_point(case, found, driver) for case in made], condition)
     results = []
     for case, values in zip(made, figures):
         timing = timing_of(found, case.arc)
@@ -187,22 +191,7 @@ def write_rows(made: list[dict], path: Path):
 
 
 def read_rows(path: Path) -> list[dict]:
-    path = Path(path)
-    if not path.is_file():
-        raise StageError(f"{path} is missing")
-    with open(path, newline="") as source:
-        made = list(csv.DictReader(source))
-    if not made or set(FIELDS) - set(made[0]):
-        raise StageError(f"{path} holds no row or lacks a field")
-    for row in made:
-        for name in FIELDS[6:]:
-            try:
-                value = float(row[name])
-            except (TypeError, ValueError):
-                raise StageError(f"{path}: garbled {name} {row[name]!r}") from None
-            if not math.isfinite(value):
-                raise StageError(f"{path}: {name} is not finite")
-    return made
+    return tables.read_csv(path, FIELDS, FIELDS[6:], StageError)
 
 
 def row_key(row: dict) -> tuple:
@@ -221,6 +210,26 @@ def compare_rows(found: list[dict], committed: list[dict]) -> list[str]:
             new, old = float(mine[key][name]), float(theirs[key][name])
             if abs(new - old) > max(MATCH_PCT / 100 * abs(old), MATCH_ABS * 1e12):
                 misses.append(f"{' '.join(key)}: {name} {new:.6g} against {old:.6g} committed")
+    return sorted(misses)
+
+
+def compare_edge_rows(found: list[dict], committed: list[dict]) -> list[str]:
+    """Edge rows of a rebuilt library against the committed ones: the same rows and labels, loads within
+    MATCH_PCT or LOAD_MATCH_ABS, and 20 to 80 % times within MATCH_PCT or MATCH_ABS."""
+    def label(key):
+        return f"edge {key[0]} {key[2]} at {key[1]:g} ps"
+
+    mine = {edges.row_key(row): row for row in found}
+    theirs = {edges.row_key(row): row for row in committed}
+    misses = [f"{label(key)}: no committed row" for key in mine if key not in theirs]
+    misses += [f"{label(key)}: the committed row was not rebuilt" for key in theirs if key not in mine]
+    for key in mine.keys() & theirs.keys():
+        if mine[key]["reached"] != theirs[key]["reached"]:
+            misses.append(f"{label(key)}: reached {mine[key]['reached']} against {theirs[key]['reached']} committed")
+        for name, absolute in (("load_ff", LOAD_MATCH_ABS * 1e15), ("measured_ps", MATCH_ABS * 1e12)):
+            new, old = float(mine[key][name]), float(theirs[key][name])
+            if abs(new - old) > max(MATCH_PCT / 100 * abs(old), absolute):
+                misses.append(f"{label(key)}: {name} {new:.6g} against {old:.6g} committed")
     return sorted(misses)
 
 
@@ -290,9 +299,15 @@ def command(args) -> int:
     library = Path(args.library or Path("lib") / f"etlow_{condition.name}.lib")
     if not library.is_file():
         raise StageError(f"{library} is missing")
+    # a rebuilt library that lost its edges would be judged against a ramp, and pass against nothing
+    drives = liberty.driver_waveforms(library)
+    if not drives:
+        raise StageError(f"{library} names no measured input edge, while every library of our cells drives its "
+                         "inputs with one")
+    edge_rows = edges.read_rows(library.with_suffix(".edges.csv"), drives)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    made = rows(run(library, condition), f"etlow_{condition.name}", driven(library))
+    made = rows(run(library, condition), f"etlow_{condition.name}", "measured")
     write_rows(made, out)
     for summary in summarise(made):
         print(f"{condition.name} {made[0]['driven']} stage {summary.figure}: {summary.count} cases, mean |error| "
@@ -304,6 +319,8 @@ def command(args) -> int:
     misses = []
     if args.compare:
         misses += compare_rows(made, read_rows(args.compare))
+    if args.compare_edges:
+        misses += compare_edge_rows(edge_rows, edges.read_rows(args.compare_edges, drives))
     if args.pending:
         try:
             listed, _ = pending.read(args.pending)

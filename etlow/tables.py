@@ -1,7 +1,9 @@
 """Two-dimensional tables: indexes, bilinear interpolation, refinement and the unseen-point gate."""
 
+import csv
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -57,6 +59,26 @@ def miss_ratio(table: float, simulated: float, pct: float, absolute: float) -> f
     if not (math.isfinite(table) and math.isfinite(simulated)):
         raise ValueError(f"non-finite value: table {table}, simulation {simulated}")
     return abs(table - simulated) / max(pct / 100 * abs(simulated), absolute)
+
+
+def read_csv(path, fields: list, numeric: list, error=ValueError) -> list[dict]:
+    """The rows of a CSV file that holds every field, each numeric field a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    with open(path, newline="") as source:
+        found = list(csv.DictReader(source))
+    if not found or set(fields) - set(found[0]):
+        raise error(f"{path} holds no row or lacks a field")
+    for row in found:
+        for name in numeric:
+            try:
+                value = float(row[name])
+            except (TypeError, ValueError):
+                raise error(f"{path}: garbled {name} {row[name]!r}") from None
+            if not math.isfinite(value):
+                raise error(f"{path}: {name} is not finite")
+    return found
 
 
 def midpoint(low: float, high: float) -> float:

@@ -1,4 +1,3 @@
-import csv
 import shlex
 import sys
 from dataclasses import dataclass
@@ -7,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, characterise, liberty, provenance, spice, stage, tables
-from .drive import HIGH, LOW, Drive, DriveError
+from . import chain, characterise, edges, liberty, provenance, spice, stage, tables
+from .drive import HIGH, LOW, TIME_DIGITS, Drive, DriveError
 
 DRIVER = "etlow_inv_1"
 # Steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last steps hold
@@ -17,7 +16,6 @@ DRIVER = "etlow_inv_1"
 LEVELS = (0.0, 0.005, 0.01) + tuple(round(0.02 * k, 2) for k in range(1, 50)) + (0.99, 0.995, 1.0)
 ENDS = (0.002, 0.998)        # crossings written as the shares 0 and 1, because the edge only nears its rails
 ROUNDS = 3                   # runs of each slew and edge, each load solved from the runs before
-TIME_DIGITS = 6              # significant digits of a time in ns, as the library writes it
 # Readers differ between rows of the waveform table: OpenSTA interpolates each time on the slew, and
 # signoff stretches one row to the slew. Rows this close keep the two within the arcs bound.
 ROWS_BETWEEN = 3             # rows measured between two slews of the library's index
@@ -43,16 +41,6 @@ class Setup:
 
 
 CHOSEN = Setup()
-
-
-@dataclass
-class Row:
-    pin: str                 # the receiving input, as CELL/PIN
-    slew: float              # s, the index slew
-    edge: str                # the driver's output edge, which is the next cell's input edge
-    load: float              # F, lumped on the driver's output
-    measured: float          # s, 20 to 80 % time of the chosen run before scaling
-    reached: bool            # False where even no lumped load gives a slower edge than the slew
 
 
 @dataclass
@@ -176,15 +164,16 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
         _, slew, edge = key
         (low_load, _, low_slew), _ = guide.response[(arc.key, edge)]
         loads[key] = max(low_load + (slew - low_slew) / slope(edge), 0.0)
-    for _ in range(ROUNDS):
+    for round_number in range(ROUNDS):
+        if round_number:
+            for key in keys:
+                loads[key] = next_load(histories[key], key[1], slope(key[2]))
         points = [_point(arc, fanout(receiver), slew, edge, loads[(receiver, slew, edge)], guide, setup.shaped)
                   for receiver, slew, edge in keys]
         for key, values in zip(keys, chain.run(points, condition)):
             times = row_times(values)
             histories[key].append((loads[key], twenty_eighty(times)))
             runs[key].append(times)
-        for key in keys:
-            loads[key] = next_load(histories[key], key[1], slope(key[2]))
 
     drives, rows = {}, []
     for receiver in receivers:
@@ -196,7 +185,7 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
                 best = min(range(len(history)), key=lambda k: (abs(history[k][1] - slew), k))
                 load, got = history[best]
                 found[edge].append(rounded(runs[key][best] * (slew / got)))
-                rows.append(Row(f"{receiver.subject.name}/{receiver.pin}", slew, edge, load, got,
+                rows.append(edges.Row(f"{receiver.subject.name}/{receiver.pin}", slew, edge, load, got,
                                 not (load == 0.0 and got > slew)))
         try:
             drives[(receiver.subject.name, receiver.pin)] = Drive(
@@ -206,44 +195,12 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
     return Measured(drives, rows)
 
 
-EDGE_FIELDS = ["pin", "slew_ps", "edge", "load_ff", "measured_ps", "reached"]
-
-
-def write_rows(measured: Measured, path):
-    with open(path, "w", newline="") as out:
-        writer = csv.writer(out)
-        writer.writerow(EDGE_FIELDS)
-        for row in measured.rows:
-            writer.writerow([row.pin, f"{row.slew * 1e12:.5g}", row.edge, f"{row.load * 1e15:.4g}",
-                             f"{row.measured * 1e12:.5g}", int(row.reached)])
-
-
 # REPORT
 
 # None is the straight ramp
 CANDIDATES = (None, Setup(receivers="0"), Setup(receivers="1"), Setup(receivers="2"), Setup(receivers="4"),
               Setup("etlow_buf_1", "0"), Setup("etlow_buf_1", "1"), Setup(shaped=False), CHOSEN)
 SHOWN_LEVELS = (0.0, 0.1, 0.2, 0.5, 0.8, 0.9, 0.95, 0.98, 1.0)
-
-
-def read_edge_rows(path) -> list[dict]:
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path} is missing; etlow lib writes it beside the library")
-    with open(path, newline="") as source:
-        found = list(csv.DictReader(source))
-    if not found or set(EDGE_FIELDS) - set(found[0]):
-        raise WaveformError(f"{path} holds no row or lacks a field")
-    for row in found:
-        try:
-            figures = [float(row[name]) for name in ("slew_ps", "load_ff", "measured_ps")]
-        except (TypeError, ValueError):
-            raise WaveformError(f"{path}: garbled row {row}") from None
-        if not (figures[0] > 0 and figures[1] >= 0 and figures[2] > 0) or not all(map(np.isfinite, figures)):
-            raise WaveformError(f"{path}: a slew, load or time out of range in {row}")
-        if row["reached"] not in ("0", "1"):
-            raise WaveformError(f"{path}: garbled reached {row['reached']!r}")
-    return found
 
 
 def candidate_errors(results, condition, slews) -> list[tuple]:
@@ -385,7 +342,7 @@ def command(args) -> int:
             base = liberty_slews(measured)[::ROWS_BETWEEN + 1]
             candidates, candidate_library = candidate_errors(results, condition, base), name
     for path in sorted(Path("lib").glob("etlow_*.lib"), key=lambda path: (path.stem[6:8] != "tt", path.stem)):
-        libraries.append((path, read_edge_rows(path.with_suffix(".edges.csv"))))
+        libraries.append((path, edges.read_rows(path.with_suffix(".edges.csv"), liberty.driver_waveforms(path))))
     report_path = Path(args.report)
     stage.write_rows(stage_rows, report_path.with_name("stage.csv"))
     command_line = "etlow waveform " + " ".join(shlex.quote(word) for word in sys.argv[2:])

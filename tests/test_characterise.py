@@ -5,22 +5,14 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from etlow import characterise, cli, kit, liberty, views
+from etlow import characterise, cli, kit, liberty, tables, views
+
+from probes import small_library
 
 LIBRARIES = sorted(glob.glob("lib/*.lib") + glob.glob("lib/sample/*.lib"))
 
 
 # HEADER
-
-def small_library(path):
-    table = liberty.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
-    pin_a = liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
-    pin_y = liberty.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
-                        timings=[liberty.Timing("A", "negative_unate", [table])])
-    view = liberty.CellView("probe_inv", 1.0, [pin_a, pin_y])
-    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
-                  liberty.read_header())
-
 
 def test_written_header_equals_the_kit_header(tmp_path):
     path = tmp_path / "probe.lib"
@@ -172,8 +164,8 @@ def test_verilog_delays_are_the_middle_entries_of_the_near_library():
         delays = liberty.verilog_delays(path, name)
         assert {pin for pin, *_ in found} == set(cells.CELLS[name].inputs) == set(delays)
         for pin, output, rise, fall in found:
-            assert float(rise) == pytest.approx(delays[pin][0], rel=1e-3)
-            assert float(fall) == pytest.approx(delays[pin][1], rel=1e-3)
+            assert float(rise) == pytest.approx(delays[pin][0], rel=1e-3, abs=0)
+            assert float(fall) == pytest.approx(delays[pin][1], rel=1e-3, abs=0)
 
 
 def test_middle_entry_is_taken_from_the_geometric_middle(tmp_path):
@@ -187,7 +179,7 @@ def test_middle_entry_is_taken_from_the_geometric_middle(tmp_path):
     liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 1e-9], [liberty.CellView("probe", 1.0, [pin_a, pin_y])],
                   "a test", liberty.read_header())
     rise, fall_delay = liberty.verilog_delays(path, "probe")["A"]
-    assert (rise, fall_delay) == (pytest.approx(0.04), pytest.approx(0.08))     # slew 100 ps, load 3 fF
+    assert (rise, fall_delay) == (pytest.approx(0.04, rel=1e-6, abs=0), pytest.approx(0.08, rel=1e-6, abs=0))     # slew 100 ps, load 3 fF
     assert liberty.verilog_delays(path, "absent") is None
 
 
@@ -229,6 +221,16 @@ def test_default_group_takes_the_slowest_state_point_by_point(order):
     assert len([timing for timing in timings if timing.when]) == 2
     assert powers[-1].when == ""
     assert powers[-1].tables[0].values == pytest.approx(np.full((2, 2), 1.5e-15), rel=1e-9, abs=0)
+
+
+# UNSEEN-POINT VERDICT
+
+@pytest.mark.parametrize("ratios, passed", [((1.0, 0.5), True), ((0.5, 1.0), True), ((1.0001, 0.5), False),
+                                            ((0.5, 1.0001), False)])
+def test_a_pin_passes_up_to_a_worst_ratio_of_exactly_one(ratios, passed):
+    worst = {name: tables.Worst(name, ratio, 1e-10, 1e-10, 1e-11, 1e-15)
+             for name, ratio in zip(("0_rise_delay", "0_fall_slew"), ratios)}
+    assert characterise.PinResult([], None, {}, worst).passed is passed
 
 
 # COMMITTED LIBRARIES

@@ -1,3 +1,4 @@
+import argparse
 import math
 
 import pytest
@@ -88,7 +89,7 @@ def simulator(monkeypatch):
             found.append(None if failed else {"delay": delay(corner)})
         return found
 
-    monkeypatch.setattr(corners, "typical_library", lambda supply, root=".": "typical.lib")
+    monkeypatch.setattr(characterise, "typical_library", lambda supply, root=".": "typical.lib")
     monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": "slow guess")
     monkeypatch.setattr(liberty, "driver_waveforms", lambda path: {})
     monkeypatch.setattr(liberty, "timing_index", lambda path, cell: {"A": (SLEWS, LOADS)})
@@ -132,7 +133,7 @@ def test_every_corner_takes_the_edge_of_the_typical_library(simulator, monkeypat
     for corner, point in found.points[(ARC.key, "rise")].items():
         assert point.drive is drive
         # the stop time of the straight ramp, and the longer span of the edge on top
-        assert point.stop == pytest.approx(0.72e-9 + drive.span(point.slew) - RAMP.span(point.slew), rel=1e-12)
+        assert point.stop == pytest.approx(0.72e-9 + drive.span(point.slew) - RAMP.span(point.slew), rel=1e-12, abs=0)
 
 
 def test_rerun_worst_runs_the_worst_alone_and_fine(simulator):
@@ -192,6 +193,28 @@ def test_rerun_alone_band_includes_its_edge():
     assert corners.rerun_misses(found) == []
 
 
+# REPORT AND COMMAND
+
+def test_the_report_row_names_its_arc_and_edge():
+    found = study()
+    text = corners.report([found], {id(found): corners.searches(found)}, "etlow corners --probe", None)
+    rows = [line for line in text.splitlines() if line.startswith("| `etlow_probe/A`")]
+    assert len(rows) == 1 and rows[0].startswith("| `etlow_probe/A` | rise | ss -40 C 0.72 V")
+
+
+@pytest.mark.parametrize("scale, code", [(1.0, 0), (1.1, 1)])
+def test_the_command_returns_exactly_one_when_a_rerun_misses(monkeypatch, tmp_path, scale, code):
+    def rerun(found):
+        _, value = search.worst(found.tables[(ARC.key, "rise")])
+        found.reruns[(ARC.key, "rise")] = scale * value
+
+    monkeypatch.setattr(corners, "factorial", lambda subject, supply, vdd_count, temps: study())
+    monkeypatch.setattr(corners, "rerun_worst", rerun)
+    args = argparse.Namespace(cell=["etlow_inv_1"], method=["ofat"], supply=["near"], vdd=3, temps=[-40.0, 25.0, 125.0],
+                              out=str(tmp_path), report=str(tmp_path / "corners.md"), compare=None, skew=False)
+    assert corners.command(args) == code
+
+
 # LIBRARY CORNERS
 
 def test_slow_library_meets_a_worst_at_ss():
@@ -206,7 +229,7 @@ def test_slow_library_falls_short_of_a_worse_sf():
     bracket = [b for b in corners.brackets(study(sf_worst)) if b.corner == "slow"][0]
     assert not bracket.met
     assert bracket.target[2] == "sf"
-    assert bracket.shortfall_pct == pytest.approx(100 * (1 - 1.5 / (1.3 * 1.3)))
+    assert bracket.shortfall_pct == pytest.approx(100 * (1 - 1.5 / (1.3 * 1.3)), abs=1e-9)
 
 
 @pytest.mark.parametrize("kind", ["slow", "fast"])

@@ -1,9 +1,11 @@
+import argparse
 import dataclasses
+import shutil
 
 import numpy as np
 import pytest
 
-from etlow import chain, characterise, liberty, stage, waveform
+from etlow import chain, characterise, edges, liberty, stage, waveform
 from etlow.characterise import Condition
 from etlow.drive import Drive
 
@@ -42,9 +44,23 @@ def test_goal_of_two_picoseconds_below_forty(table, passed):
     assert (result(20e-12, table).delay_ratio <= 1) is passed
 
 
+# results just past and just within each goal, on both sides of the simulation
+NEAR_GOAL = [(105.1e-12, 100e-12, True), (104.9e-12, 100e-12, False), (94.9e-12, 100e-12, True),
+             (95.1e-12, 100e-12, False), (22.1e-12, 20e-12, True), (21.9e-12, 20e-12, False),
+             (17.9e-12, 20e-12, True), (18.1e-12, 20e-12, False)]
+
+
+@pytest.mark.parametrize("table, simulated, over", NEAR_GOAL)
+def test_summary_counts_a_case_just_past_the_goal(table, simulated, over):
+    made = stage.rows([result(simulated, table, simulated, table)], "etlow_tt_025C_0v80", "measured")
+    delay, slew = stage.summarise(made)
+    assert (delay.over, slew.over) == ((1, 1) if over else (0, 0))
+    assert len(stage.pending_rows(made)) == (1 if over else 0)
+
+
 def test_error_is_the_table_less_the_simulation():
-    assert stage.error_pct(110.0, 100.0) == pytest.approx(10.0)
-    assert stage.error_pct(90.0, 100.0) == pytest.approx(-10.0)
+    assert stage.error_pct(110.0, 100.0) == pytest.approx(10.0, abs=1e-9)
+    assert stage.error_pct(90.0, 100.0) == pytest.approx(-10.0, abs=1e-9)
 
 
 # SUMMARY
@@ -55,7 +71,7 @@ def test_summary_takes_the_worst_case_in_either_order(order):
     delay, slew = stage.summarise(made)
     assert delay.worst_pct == 7.5 and delay.worst["load_ff"] == "2" and delay.over == 2
     assert slew.worst_pct == 3.0 and slew.worst["load_ff"] == "3" and slew.over == 0
-    assert delay.mean_pct == pytest.approx(15.5 / 3)
+    assert delay.mean_pct == pytest.approx(15.5 / 3, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -126,6 +142,33 @@ def test_committed_rows_that_are_missing_or_garbled_fail(tmp_path):
         stage.read_rows(path)
 
 
+# COMMAND
+
+def arguments(library, **change):
+    found = argparse.Namespace(supply="near", library=str(library), out="unused.csv", compare=None, compare_edges=None,
+                               pending=None)
+    vars(found).update(change)
+    return found
+
+
+def test_a_library_of_our_cells_without_its_edges_fails_the_stage_check(tmp_path):
+    text = open("lib/etlow_tt_025C_0v80.lib").read()
+    bare = "\n".join(line for line in text.splitlines() if "driver_waveform_rise" not in line
+                     and "driver_waveform_fall" not in line)
+    path = tmp_path / "etlow_tt_025C_0v80.lib"
+    path.write_text(bare)
+    assert liberty.driver_waveforms(path) == {}
+    with pytest.raises(stage.StageError, match="names no measured input edge"):
+        stage.command(arguments(path))
+
+
+def test_a_library_without_its_edge_rows_fails_the_stage_check(tmp_path):
+    path = tmp_path / "etlow_tt_025C_0v80.lib"
+    shutil.copy("lib/etlow_tt_025C_0v80.lib", path)
+    with pytest.raises(edges.EdgeError, match="etlow_tt_025C_0v80.edges.csv is missing"):
+        stage.command(arguments(path))
+
+
 # TABLES
 
 TABLE = (np.array([100e-12, 200e-12, 400e-12]), np.array([1e-15, 3e-15, 9e-15]),
@@ -144,10 +187,17 @@ def test_lookup_outside_the_index_fails(slew, load):
         stage.lookup(TABLE, slew, load, "probe")
 
 
+def test_the_receiver_loads_of_the_near_library():
+    found = liberty.timing_tables("lib/etlow_tt_025C_0v80.lib")
+    made = stage.cases(found, ["etlow_inv_1"])
+    assert sorted({case.load for case in made}) == pytest.approx([1.512e-15, 9.564e-15], rel=0, abs=0)
+    assert len(made) == 2 * len(stage.DRIVES) * len(stage.LOADS)
+
+
 def test_log_place_spans_the_index():
     index = [10e-12, 1000e-12]
     assert stage.log_place(index, 0.0) == 10e-12 and stage.log_place(index, 1.0) == 1000e-12
-    assert stage.log_place(index, 0.5) == pytest.approx(100e-12, rel=1e-12)
+    assert stage.log_place(index, 0.5) == pytest.approx(100e-12, rel=1e-12, abs=0)
 
 
 # CHAINS
@@ -161,7 +211,7 @@ def test_the_stage_chain_switches_the_receiver_output_the_case_names(cell, pin, 
                if arc.pin == pin and arc.side == side)
     for edge in ("rise", "fall"):
         case = stage.Case(arc, edge, 200e-12, 2e-15, 3e-15)
-        assert stage.chain_point(case, found).node_edges()[2] == edge
+        assert stage.chain_point(case, found, stage.driver_arc()).node_edges()[2] == edge
 
 
 def test_node_edges_follow_each_stage_sense():
@@ -198,13 +248,13 @@ def test_the_chain_stage_agrees_with_the_receiver_driven_by_the_edge_of_its_chai
     stage_values, edge_values = chain.run([whole], NEAR)[0], chain.run([edge], NEAR)[0]
     times = waveform.row_times(edge_values)
     in_slew = waveform.twenty_eighty(times)
-    assert in_slew == pytest.approx(stage_values["in"], rel=1e-3)
+    assert in_slew == pytest.approx(stage_values["in"], rel=1e-3, abs=0)
     own = Drive("chain", waveform.LEVELS, (in_slew,), (tuple(times),), (tuple(times),))
     out_edge = whole.node_edges()[2]
     alone = characterise.Point(receiver, in_slew, loads[1], out_edge, 10e-9, resolve=50e-12, drive=own)
     figures = characterise.run_points([alone], NEAR)[0]
-    assert figures["delay"] == pytest.approx(stage_values["delay"], rel=0.005)
-    assert figures["slew"] == pytest.approx(stage_values["out"], rel=0.015)
+    assert figures["delay"] == pytest.approx(stage_values["delay"], rel=0.005, abs=0)
+    assert figures["slew"] == pytest.approx(stage_values["out"], rel=0.015, abs=0)
 
 
 # LIBRARY TABLES
@@ -229,7 +279,7 @@ def test_timing_tables_are_read_in_seconds_and_farads_by_state(tmp_path):
     slews, loads, values = found[("probe_nand", "B", "A", "negative_unate")]["cell_fall"]
     assert list(slews) == [1e-11, 2e-11] and list(loads) == [1e-15, 2e-15]
     assert values == pytest.approx(np.array([[2e-11, 4e-11], [6e-11, 8e-11]]), rel=1e-12, abs=0)
-    assert found[("probe_nand", "B", "", "negative_unate")]["rise_transition"][2][1, 0] == pytest.approx(9e-10, rel=1e-12)
+    assert found[("probe_nand", "B", "", "negative_unate")]["rise_transition"][2][1, 0] == pytest.approx(9e-10, rel=1e-12, abs=0)
 
 
 def test_two_timing_groups_of_one_state_are_refused(tmp_path):

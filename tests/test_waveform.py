@@ -1,24 +1,17 @@
 import dataclasses
 import glob
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from etlow import chain, characterise, liberty, waveform
+from etlow import chain, characterise, liberty, pending, waveform
 from etlow.characterise import Condition
-from etlow.drive import Drive, transition
+from etlow.drive import RAMP, Drive, transition
+
+from probes import small_library
 
 NEAR = Condition("tt", 25, 0.8)
-
-
-def small_library(path, drives):
-    table = liberty.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
-    pin_a = liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11)
-    pin_y = liberty.Pin("Y", "output", function="(!A)", max_capacitance=2e-15,
-                        timings=[liberty.Timing("A", "negative_unate", [table])])
-    view = liberty.CellView("probe_inv", 1.0, [pin_a, pin_y])
-    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [view], "a test",
-                  liberty.read_header(), drives)
 
 
 def probe_drive() -> Drive:
@@ -33,21 +26,34 @@ def probe_drive() -> Drive:
 def test_edge_slews_hold_the_index_and_three_rows_inside_each_interval():
     found = waveform.edge_slews([1e-10, 1.6e-9, 2.56e-8])
     assert found[0] == 1e-10 and found[4] == 1.6e-9 and found[8] == 2.56e-8 and len(found) == 9
-    assert found[1:4] == pytest.approx([2e-10, 4e-10, 8e-10], rel=1e-12)
+    assert found[1:4] == pytest.approx([2e-10, 4e-10, 8e-10], rel=1e-12, abs=0)
     with pytest.raises(waveform.WaveformError, match="too dense"):
         waveform.edge_slews([1.0001e-10, 1.0002e-10])
 
 
 def test_next_load_follows_the_slope_of_the_last_two_runs():
-    assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 200e-12, 1.0) == pytest.approx(3e-15, rel=1e-9)
+    assert waveform.next_load([(1e-15, 100e-12), (2e-15, 150e-12)], 200e-12, 1.0) == pytest.approx(3e-15, rel=1e-9, abs=0)
 
 
 def test_next_load_takes_the_pilot_slope_after_one_run():
-    assert waveform.next_load([(1e-15, 100e-12)], 120e-12, 10e3) == pytest.approx(3e-15, rel=1e-9)
+    assert waveform.next_load([(1e-15, 100e-12)], 120e-12, 10e3) == pytest.approx(3e-15, rel=1e-9, abs=0)
 
 
 def test_a_falling_secant_keeps_the_pilot_slope():
-    assert waveform.next_load([(1e-15, 150e-12), (2e-15, 140e-12)], 160e-12, 10e3) == pytest.approx(3e-15, rel=1e-9)
+    # a miss stays a test case and must stand on the pending list under this key; a pass must not
+    load = waveform.next_load([(1e-15, 150e-12), (2e-15, 140e-12)], 160e-12, 10e3)
+    key = "test:next_load:falling_secant"
+    rows = {row.key for row in pending.read(Path(__file__).resolve().parents[1] / "signoff" / "pending")[0]}
+    if load == pytest.approx(3e-15, rel=1e-9, abs=0):
+        assert key not in rows, f"{key} passes now and must leave signoff/pending"
+    else:
+        assert key in rows, f"next load {load * 1e15:.3f} fF against 3 fF, and {key} is not on signoff/pending"
+
+
+def test_a_falling_secant_steps_from_the_last_run_by_the_pilot_slope():
+    # 2 fF and 20 ps more at 10 ps/fF
+    assert waveform.next_load([(1e-15, 150e-12), (2e-15, 140e-12)], 160e-12, 10e3) == pytest.approx(
+        4e-15, rel=1e-9, abs=0)
 
 
 def test_next_load_never_goes_below_no_load():
@@ -109,23 +115,68 @@ def test_a_garbled_waveform_in_a_library_is_refused(tmp_path, edit, says):
         liberty.driver_waveforms(path)
 
 
-def test_inputs_that_name_no_waveform_beside_ones_that_do_are_refused(tmp_path):
-    path = tmp_path / "probe.lib"
-    small_library(path, {("probe_inv", "A"): probe_drive()})
-    text = path.read_text().replace('pin ("A") {', 'pin ("B") {\n            direction : input;\n        }\n        pin ("A") {')
-    path.write_text(text)
-    with pytest.raises(liberty.LibertyError, match="probe_inv/B names no driver waveform"):
-        liberty.driver_waveforms(path)
-
-
-def test_rise_and_fall_waveforms_on_other_indexes_are_refused(tmp_path):
+# each time is written to six significant digits, so the 20 to 80 % time of the 10 ps row may be off by
+# 5e-6 of 3.1 ps plus 13.1 ps, 0.081 fs
+@pytest.mark.parametrize("eighty, passed", [("0.01310008", True), ("0.0131001", False), ("0.01309992", True),
+                                            ("0.0130999", False)])
+def test_a_row_whose_twenty_to_eighty_time_is_not_its_slew_is_refused(tmp_path, eighty, passed):
     path = tmp_path / "probe.lib"
     small_library(path, {("probe_inv", "A"): probe_drive()})
     text = path.read_text()
-    fall = text.index('driver_waveform_name : "probe_inv_A_fall";')
-    path.write_text(text[:fall] + text[fall:].replace('index_1 ("0.01, 0.02");', 'index_1 ("0.01, 0.03");', 1))
-    with pytest.raises(liberty.LibertyError, match="differ in their index"):
+    path.write_text(text.replace('"0, 0.0031, 0.0072, 0.0131, 0.0263"', f'"0, 0.0031, 0.0072, {eighty}, 0.0263"'))
+    if passed:
         liberty.driver_waveforms(path)
+    else:
+        with pytest.raises(liberty.LibertyError, match="probe_inv/A: probe_inv_A: the rise row at 10 ps"):
+            liberty.driver_waveforms(path)
+
+
+def test_a_row_of_another_slew_in_a_committed_library_is_refused(tmp_path):
+    # the 2.2 ns row of etlow_inv_4 A rise written where its 1.186 ns row stands
+    text = open("lib/etlow_tt_025C_0v80.lib").read()
+    start = text.index('driver_waveform_name : "etlow_inv_4_A_rise";')
+    values = text.index("values (", start)
+    rows = text[values:text.index(");", values)].split("\n")[1:]
+    assert len(rows) == 25
+    moved = text[:values] + text[values:].replace(rows[20].rstrip(", \\"), rows[24].rstrip(", \\"), 1)
+    path = tmp_path / "etlow_tt_025C_0v80.lib"
+    path.write_text(moved)
+    with pytest.raises(liberty.LibertyError, match="etlow_inv_4/A: etlow_inv_4_A: the rise row at 1186 ps has a 20 to "
+                                                   "80 % time of 2200 ps"):
+        liberty.driver_waveforms(path)
+
+
+def edited_library_fails(tmp_path, edit, says):
+    path = tmp_path / "probe.lib"
+    small_library(path, {("probe_inv", "A"): probe_drive()})
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(liberty.LibertyError, match=says):
+        liberty.driver_waveforms(path)
+
+
+def test_a_waveform_name_given_twice_is_refused(tmp_path):
+    def doubled(text):
+        start = text.index('    normalized_driver_waveform ("driver_waveform_template") {\n'
+                           '        driver_waveform_name : "probe_inv_A_rise"')
+        group = text[start:text.index("    }\n", start) + len("    }\n")]
+        slower = group.replace('"0, 0.0031, 0.0072, 0.0131, 0.0263"', '"0, 0.0062, 0.0144, 0.0262, 0.0526"')
+        return text.replace(group, group + slower)
+
+    edited_library_fails(tmp_path, doubled, "the driver waveform probe_inv_A_rise is given twice")
+
+
+def test_inputs_that_name_no_waveform_beside_ones_that_do_are_refused(tmp_path):
+    edited_library_fails(tmp_path, lambda text: text.replace(
+        'pin ("A") {', 'pin ("B") {\n            direction : input;\n        }\n        pin ("A") {'),
+        "probe_inv/B names no driver waveform")
+
+
+def test_rise_and_fall_waveforms_on_other_indexes_are_refused(tmp_path):
+    def moved(text):
+        fall = text.index('driver_waveform_name : "probe_inv_A_fall";')
+        return text[:fall] + text[fall:].replace('index_1 ("0.01, 0.02");', 'index_1 ("0.01, 0.03");', 1)
+
+    edited_library_fails(tmp_path, moved, "differ in their index")
 
 
 def test_garbled_waveform_values_are_refused(tmp_path):
@@ -134,23 +185,6 @@ def test_garbled_waveform_values_are_refused(tmp_path):
     path.write_text(path.read_text().replace('"0, 0.0031, 0.0072, 0.0131, 0.0263"', '"0, 0.0031, 0.0072"'))
     with pytest.raises(liberty.LibertyError, match="garbled"):
         liberty.driver_waveforms(path)
-
-
-@pytest.mark.parametrize("text, says", [
-    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2\n", "garbled row"),
-    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2,101\n", "garbled reached"),
-    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,0,rise,2,101,1\n", "out of range"),
-    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,nan,101,1\n", "out of range"),
-    ("pin,slew_ps,edge,load_ff,measured_ps,reached\netlow_inv_1/A,100,rise,2,101,yes\n", "garbled reached"),
-    ("pin,slew_ps\netlow_inv_1/A,100\n", "lacks a field"),
-])
-def test_garbled_edge_rows_are_refused(tmp_path, text, says):
-    path = tmp_path / "edges.csv"
-    path.write_text(text)
-    with pytest.raises(waveform.WaveformError, match=says):
-        waveform.read_edge_rows(path)
-    with pytest.raises(waveform.WaveformError, match="missing"):
-        waveform.read_edge_rows(tmp_path / "none.csv")
 
 
 def test_a_waveform_without_a_row_at_a_slew_of_the_library_is_refused(tmp_path):
@@ -163,6 +197,16 @@ def test_a_waveform_without_a_row_at_a_slew_of_the_library_is_refused(tmp_path):
 def test_an_input_without_a_waveform_is_refused(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no driver waveform for probe_inv/A"):
         small_library(tmp_path / "probe.lib", {("probe_inv", "B"): probe_drive()})
+
+
+# REPORT
+
+def test_the_shape_table_of_a_ramp():
+    header, rule, rise, fall = waveform.shape_table(RAMP)
+    assert header == "| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |"
+    assert rule == "|---|" + "---|" * 9
+    assert rise == "| rise | -0.83 | -0.67 | -0.50 | +0.00 | +0.50 | +0.67 | +0.75 | +0.80 | +0.83 |"
+    assert fall == rise.replace("rise", "fall")
 
 
 # COMMITTED LIBRARIES
@@ -234,5 +278,5 @@ def test_the_edge_agrees_with_a_second_run_at_half_the_step(measured):
     fine = chain.run([dataclasses.replace(point, resolve=point.resolve / 2)], NEAR)[0]
     times = waveform.row_times(coarse)
     again = waveform.row_times(fine)
-    assert times[1:] == pytest.approx(again[1:], rel=0.01)
-    assert waveform.twenty_eighty(times) == pytest.approx(row.measured, rel=1e-6)
+    assert times[1:] == pytest.approx(again[1:], rel=0.01, abs=0)
+    assert waveform.twenty_eighty(times) == pytest.approx(row.measured, rel=1e-6, abs=0)

@@ -1,0 +1,138 @@
+import glob
+from pathlib import Path
+
+import pytest
+
+from etlow import edges, liberty, stage
+from etlow.drive import Drive
+
+LIBRARY = Path("lib/etlow_tt_025C_0v80.lib")
+HEADER = ",".join(edges.FIELDS)
+
+
+@pytest.fixture(scope="module")
+def near_drives():
+    return liberty.driver_waveforms(LIBRARY)
+
+
+def probe_drives() -> dict:
+    levels = (0.0, 0.2, 0.8, 1.0)
+    rows = ((0.0, 1e-11, 2e-11, 3e-11), (0.0, 2e-11, 4e-11, 6e-11))
+    return {("probe_inv", "A"): Drive("probe_inv_A", levels, (1e-11, 2e-11), rows, rows)}
+
+
+def probe_rows(**change) -> list[dict]:
+    found = [{"pin": "probe_inv/A", "slew_ps": slew, "edge": edge, "load_ff": "2", "measured_ps": slew, "reached": "1"}
+             for slew in ("10", "20") for edge in ("rise", "fall")]
+    found[0].update(change)
+    return found
+
+
+def write(path, found: list[dict]):
+    path.write_text(HEADER + "\n" + "".join(",".join(row[name] for name in edges.FIELDS) + "\n" for row in found))
+    return path
+
+
+# READING AGAINST THE LIBRARY
+
+def test_every_committed_edge_file_holds_the_rows_of_its_library():
+    paths = sorted(glob.glob("lib/etlow_*.lib"))
+    assert len(paths) == 15
+    for path in paths:
+        drives = liberty.driver_waveforms(path)
+        found = edges.read_rows(Path(path).with_suffix(".edges.csv"), drives)
+        assert len(found) == 14 * 25 * 2, path
+
+
+def test_the_probe_rows_are_read(tmp_path):
+    assert len(edges.read_rows(write(tmp_path / "edges.csv", probe_rows()), probe_drives())) == 4
+
+
+def test_a_truncated_edge_file_is_refused(tmp_path, near_drives):
+    lines = LIBRARY.with_suffix(".edges.csv").read_text().splitlines()
+    path = tmp_path / "edges.csv"
+    path.write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(edges.EdgeError, match="holds 1 rows for the library's 700"):
+        edges.read_rows(path, near_drives)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"pin": "probe_inv/B"}, "lacks probe_inv/A rise at 10 ps"),
+    ({"slew_ps": "15"}, "lacks probe_inv/A rise at 10 ps"),
+    ({"edge": "fall"}, "holds the row probe_inv/A fall at 10 ps twice"),
+    ({"edge": "up"}, "garbled edge 'up'"),
+    ({"slew_ps": "10.01"}, "lacks probe_inv/A rise at 10 ps"),
+])
+def test_a_row_of_another_pin_slew_or_edge_is_refused(tmp_path, change, says):
+    with pytest.raises(edges.EdgeError, match=says):
+        edges.read_rows(write(tmp_path / "edges.csv", probe_rows(**change)), probe_drives())
+
+
+def test_a_row_that_the_library_lacks_is_refused(tmp_path):
+    found = probe_rows() + [dict(probe_rows()[0], slew_ps="30")]
+    with pytest.raises(edges.EdgeError, match="probe_inv/A rise at 30 ps, which the library's driver waveforms lack"):
+        edges.read_rows(write(tmp_path / "edges.csv", found), probe_drives())
+
+
+@pytest.mark.parametrize("text, says", [
+    (HEADER + "\nprobe_inv/A,10,rise,2\n", "garbled measured_ps None"),
+    (HEADER + "\nprobe_inv/A,10,rise,2,10\n", "garbled reached"),
+    (HEADER + "\nprobe_inv/A,0,rise,2,10,1\n", "out of range"),
+    (HEADER + "\nprobe_inv/A,10,rise,nan,10,1\n", "not finite"),
+    (HEADER + "\nprobe_inv/A,10,rise,-1,10,1\n", "out of range"),
+    (HEADER + "\nprobe_inv/A,10,rise,2,10,yes\n", "garbled reached"),
+    ("pin,slew_ps\nprobe_inv/A,10\n", "lacks a field"),
+    ("", "holds no row"),
+])
+def test_garbled_edge_rows_are_refused(tmp_path, text, says):
+    path = tmp_path / "edges.csv"
+    path.write_text(text)
+    with pytest.raises(edges.EdgeError, match=says):
+        edges.read_rows(path, probe_drives())
+    with pytest.raises(edges.EdgeError, match="missing"):
+        edges.read_rows(tmp_path / "none.csv", probe_drives())
+
+
+def test_rows_go_back_in_as_written(tmp_path):
+    written = [edges.Row("probe_inv/A", slew, edge, 2.345e-15, 1.0001 * slew, slew > 1e-11)
+               for slew in (1e-11, 2e-11) for edge in ("rise", "fall")]
+    edges.write_rows(written, tmp_path / "edges.csv")
+    found = edges.read_rows(tmp_path / "edges.csv", probe_drives())
+    assert [(row["slew_ps"], row["load_ff"], row["measured_ps"], row["reached"]) for row in found] == [
+        ("10", "2.345", "10.001", "0"), ("10", "2.345", "10.001", "0"),
+        ("20", "2.345", "20.002", "1"), ("20", "2.345", "20.002", "1")]
+
+
+# REBUILT AGAINST COMMITTED
+
+@pytest.mark.parametrize("name, value, passed", [
+    ("load_ff", "2.01", True), ("load_ff", "2.011", False), ("load_ff", "1.9901", True), ("load_ff", "1.989", False),
+    ("measured_ps", "201", True), ("measured_ps", "201.1", False), ("measured_ps", "199", True),
+    ("measured_ps", "198.9", False),
+])
+def test_rebuilt_edges_within_half_a_percent(name, value, passed):
+    committed = probe_rows(load_ff="2", measured_ps="200")
+    assert (stage.compare_edge_rows(probe_rows(**{"load_ff": "2", "measured_ps": "200", name: value}),
+                                    committed) == []) is passed
+
+
+@pytest.mark.parametrize("name, value, passed", [
+    ("load_ff", "0.001", True), ("load_ff", "0.0011", False), ("measured_ps", "10.5", True),
+    ("measured_ps", "10.51", False), ("measured_ps", "9.5", True), ("measured_ps", "9.49", False),
+])
+def test_rebuilt_edges_within_the_absolute_limits(name, value, passed):
+    committed = probe_rows(load_ff="0", measured_ps="10")
+    assert (stage.compare_edge_rows(probe_rows(**{"load_ff": "0", "measured_ps": "10", name: value}),
+                                    committed) == []) is passed
+
+
+@pytest.mark.parametrize("built, committed", [("0", "1"), ("1", "0")])
+def test_a_rebuilt_edge_with_the_other_label_is_a_miss(built, committed):
+    misses = stage.compare_edge_rows(probe_rows(reached=built), probe_rows(reached=committed))
+    assert misses == [f"edge probe_inv/A rise at 10 ps: reached {built} against {committed} committed"]
+
+
+def test_rows_missing_on_either_side_of_the_edge_comparison_are_named():
+    misses = stage.compare_edge_rows(probe_rows()[1:], probe_rows()[:3])
+    assert misses == ["edge probe_inv/A fall at 20 ps: no committed row",
+                      "edge probe_inv/A rise at 10 ps: the committed row was not rebuilt"]

@@ -21,7 +21,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
 | `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
-| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables. The worst case of each arc and output edge past 5 % or 2 ps is printed as a pending row, and `--pending signoff/pending` fails the run where the list lacks one or holds one that passes |
+| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv] [--compare-edges lib/etlow_tt_025C_0v80.edges.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables. The worst case of each arc and output edge past 5 % or 2 ps is printed as a pending row, and `--pending signoff/pending` fails the run where the list lacks one or holds one that passes. A library that names no measured input edge, or whose edge rows beside it do not hold exactly one row for each input, slew and edge of its waveforms, fails. `--compare-edges` holds those rows to committed ones: the same rows and reached labels, loads within 0.5 % or 0.001 fF, 20 to 80 % times within 0.5 % or 0.5 ps |
 | `etlow waveform --ramp FOLDER --ramp-commit COMMIT` | `reports/waveform.md` and `reports/stage.csv`: the measured input edges of every library, the choice of driver and load, and the stage errors of the typical libraries with the measured edge and with the ramp libraries in FOLDER |
 | `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
 | `etlow mc --cell CELL ... --supply near --variation mismatch\|process\|both --sampler random lhs sobol -n 50 --seed S` | result files under `build/mc` named by cell, supply, variation, sampler, n and seed, the 200-sample reference of the same mode, and `reports/mc.md` with its summary `reports/mc.csv` |
@@ -34,9 +34,11 @@ A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supp
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
+Below 1.8 V the ss libraries are not the setup worst case. At `near` the factorial worst of every arc and edge lies at sf or fs, and the slow libraries fall short of it on all 38, by up to 61.2 % on `etlow_nor3_1` A rise, so a team that signs off with them at `near` is up to 2.58 times optimistic on a rising output (`etlow corners --supply nom mid near --skew` at commit f32cd63, `reports/corners.md`; design review, case DR19). This holds until the skewed-process libraries exist (`plan:skewed_corners` on the pending list).
+
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates the `near` library into `build/lib` with its input edges measured afresh, runs the stage check at `near` against the committed rows of `reports/stage.csv`, runs both sign-off configurations and prints the pending list. The `nom` and `mid` typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates the `near` library into `build/lib` with its input edges measured afresh, runs the stage check at `near` against the committed rows of `reports/stage.csv` and the rebuilt edge rows against `lib/etlow_tt_025C_0v80.edges.csv`, runs both sign-off configurations and prints the pending list. The `nom` and `mid` typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
