@@ -24,6 +24,8 @@ class ChainPoint:
     levels: tuple = ()       # shares of the swing whose crossing times "edge" measures
     node: int = 0            # the node that "edge" measures; 0 is the last
     drive: Drive = RAMP
+    tap: int = 0             # the node that the fanout hangs on; 0 is the last
+    fanout_load: float = 0.0     # F on each fanout output; 0 leaves them open
 
     def node_edges(self) -> list[str]:
         edges = [self.edge]
@@ -33,8 +35,11 @@ class ChainPoint:
         return edges
 
 
+TAIL = (0.5, 0.9, 0.95)      # shares of the swing whose crossing times "pair" takes at the receiver's input
+
+
 def topology(point: ChainPoint) -> tuple:
-    return point.stages, point.fanout, point.watch, point.levels, point.node
+    return point.stages, point.fanout, point.watch, point.levels, point.node, point.tap, point.fanout_load
 
 
 def _instance(name: str, arc, input_node: str, output_node: str) -> str:
@@ -56,7 +61,7 @@ def _measures(point: ChainPoint, j: int, vdd: float) -> tuple[list[str], list[st
             lines.append(f"meas tran m{j}_t{k} when v(n{node})={level:.6g} {edge}=last")
             names.append(f"m{j}_t{k}")
         return lines, names
-    if point.watch != "stage":
+    if point.watch not in ("stage", "pair"):
         raise ChainError(f"no chain measurement {point.watch!r}")
     half = vdd / 2
 
@@ -66,11 +71,26 @@ def _measures(point: ChainPoint, j: int, vdd: float) -> tuple[list[str], list[st
         return (f"meas tran m{j}_{name} trig v(n{node}) val={first:.6g} {edge}=1 "
                 f"targ v(n{node}) val={second:.6g} {edge}=1")
 
-    lines = [slew_line("in", last - 1),
-             f"meas tran m{j}_delay trig v(n{last - 1}) val={half:.6g} {edges[last - 1]}=1 "
-             f"targ v(n{last}) val={half:.6g} {edges[last]}=1",
-             slew_line("out", last)]
-    return lines, [f"m{j}_in", f"m{j}_delay", f"m{j}_out"]
+    def delay_line(name: str, node: int) -> str:
+        return (f"meas tran m{j}_{name} trig v(n{node - 1}) val={half:.6g} {edges[node - 1]}=1 "
+                f"targ v(n{node}) val={half:.6g} {edges[node]}=1")
+
+    if point.watch == "stage":
+        lines = [slew_line("in", last - 1), delay_line("delay", last), slew_line("out", last)]
+        return lines, [f"m{j}_in", f"m{j}_delay", f"m{j}_out"]
+
+    # the driver is the stage before the last, the receiver the last
+    if last < 3:
+        raise ChainError("a pair needs a stage that feeds the driver")
+    lines = [slew_line("driver_in", last - 2), delay_line("driver_delay", last - 1), slew_line("in", last - 1),
+             delay_line("delay", last), slew_line("out", last)]
+    names = [f"m{j}_driver_in", f"m{j}_driver_delay", f"m{j}_in", f"m{j}_delay", f"m{j}_out"]
+    edge = edges[last - 1]
+    for k, share in enumerate(TAIL):
+        level = share * vdd if edge == "rise" else (1 - share) * vdd
+        lines.append(f"meas tran m{j}_tail{k} when v(n{last - 1})={level:.6g} {edge}=1")
+        names.append(f"m{j}_tail{k}")
+    return lines, names
 
 
 def chain_deck(points: list[ChainPoint], condition, tag: str) -> spice.Deck:
@@ -83,7 +103,9 @@ def chain_deck(points: list[ChainPoint], condition, tag: str) -> spice.Deck:
     for k, arc in enumerate(first.stages, 1):
         stages += [_instance(f"xs{k}", arc, f"n{k - 1}", f"n{k}"), f"cl{k} n{k} 0 1f"]
     last = len(first.stages)
-    stages += [_instance(f"xf{k}", arc, f"n{last}", f"f{k}") for k, arc in enumerate(first.fanout, 1)]
+    stages += [_instance(f"xf{k}", arc, f"n{first.tap or last}", f"f{k}") for k, arc in enumerate(first.fanout, 1)]
+    if first.fanout_load:
+        stages += [f"cf{k} f{k} 0 {spice.spice_number(first.fanout_load)}" for k in range(1, len(first.fanout) + 1)]
 
     steps, measures = [], []
     for j, point in enumerate(points):

@@ -17,6 +17,7 @@ LOAD_POINTS = 7
 MAX_ADDED = 16
 PILOT_SLEW = 5e-12      # s; a 1 ps ramp stops ngspice with "timestep too small" at ff, 125 C, 1.98 V
 PER_DECK = 24
+CAPACITANCE = "window"    # the definition of input pin capacitance that the libraries of our cells write
 LEAKAGE_GMIN = 1e-15      # S; the default 1e-12 adds pA to every node, as much as the leakage itself
 FIGURES = ("delay", "slew")
 TABLE_NAMES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
@@ -248,9 +249,12 @@ def _steps(points: list[Point], deck_vdd: float, step_scale: float,
             f"tran {spice.spice_number(step / 4)} {spice.spice_number(point.stop)} 0 {spice.spice_number(step)}",
         ]
         if point.charge:
-            lines.append(f"meas tran m{j}_charge integ i({source}) from={spice.spice_number(start)} "
-                         f"to={spice.spice_number(point.stop)}")
-            measures.append(f"m{j}_charge")
+            low_time, high_time = np.interp([0.2, 0.8], point.drive.levels, point.drive.times(point.slew, in_edge))
+            lines += [f"meas tran m{j}_charge integ i({source}) from={spice.spice_number(start)} "
+                      f"to={spice.spice_number(point.stop)}",
+                      f"meas tran m{j}_window integ i({source}) from={spice.spice_number(start + low_time)} "
+                      f"to={spice.spice_number(start + high_time)}"]
+            measures += [f"m{j}_charge", f"m{j}_window"]
         else:
             out = arc.subject.output
             first_level, second_level = (low, high) if point.edge == "rise" else (high, low)
@@ -434,8 +438,10 @@ def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews:
     return PinResult(arcs, grid, grid.tables(), worst)
 
 
-def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
-    """Charge drawn from each input source over the swing, at the smallest load, per input edge."""
+def pin_capacitances(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
+    """(cell, pin, input edge) -> {definition: F} at the smallest load, the larger side state of each:
+    "swing", the charge drawn from the input source over the whole edge over the supply, and "window",
+    the charge within the input's own 20 to 80 % time over 0.6 of the supply."""
     points = []
     for arc in arcs:
         for edge in ("rise", "fall"):
@@ -445,14 +451,22 @@ def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: f
     found = {}
     for point, values in zip(points, results):
         in_edge = point.arc.input_edge(point.edge)
-        # the source delivers charge into a rising input, so its current is negative there
-        charge = -values["charge"] if in_edge == "rise" else values["charge"]
-        if charge <= 0:
-            raise CharacterisationError(
-                f"{point.arc.key}: a {in_edge} input drew {values['charge']:.4g} C, of the wrong sign")
         key = (point.arc.subject.name, point.arc.pin, in_edge)
-        found[key] = max(found.get(key, 0.0), charge / condition.vdd)
+        for definition, name, swing in (("swing", "charge", 1.0), ("window", "window", 0.6)):
+            # the source delivers charge into a rising input, so its current is negative there
+            charge = -values[name] if in_edge == "rise" else values[name]
+            if charge <= 0:
+                raise CharacterisationError(
+                    f"{point.arc.key}: a {in_edge} input drew {values[name]:.4g} C, of the wrong sign")
+            capacitance = charge / (swing * condition.vdd)
+            found.setdefault(key, {})[definition] = max(found.get(key, {}).get(definition, 0.0), capacitance)
     return found
+
+
+def pin_capacitance(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float,
+                    definition: str = "swing") -> dict:
+    """(cell, pin, input edge) -> F by one definition of pin_capacitances."""
+    return {key: values[definition] for key, values in pin_capacitances(arcs, condition, guide, slew).items()}
 
 
 # LEAKAGE
@@ -503,11 +517,18 @@ class LibraryResult:
 
 
 def characterise_library(subjects: list[Subject], condition: Condition, library: str, path: Path,
-                         generator: str, measure_edges=None) -> LibraryResult:
+                         generator: str, measure_edges=None, index_subjects: list | None = None,
+                         capacitance="swing") -> LibraryResult:
     """measure_edges(condition, slews, subjects, guide) gives the edge that drives each input, measured
-    at the slews of the index; without it every input is driven by a straight ramp."""
+    at the slews of the index; without it every input is driven by a straight ramp. The slew index spans
+    the output slews of index_subjects (default: the subjects), so a sample of cells can share the index
+    of their whole library. capacitance names a definition of pin_capacitances, or is a function
+    (path, condition) that gives the pin capacitance, (cell, pin, input edge) -> F, from the library written
+    with the charge over the swing, which is then written again with it."""
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
     guide, slews = pilot(arcs, condition)
+    if index_subjects:
+        _, slews = pilot([arc for subject in index_subjects for arc in arcs_of(subject)], condition)
     edges = None
     if measure_edges is not None:
         edges = measure_edges(condition, slews, subjects, guide)
@@ -518,22 +539,28 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
         results = list(pool.map(lambda states: characterise_pin(states, condition, guide, slews,
                                                                 static[states[0].subject.name]), groups))
-    capacitance = pin_capacitance(arcs, condition, guide, slews[len(slews) // 2])
+    charges = pin_capacitances(arcs, condition, guide, slews[len(slews) // 2])
 
-    views, left_out = [], {}
+    left_out = {}
     for subject in subjects:
-        own = [result for result in results if result.arcs[0].subject is subject]
-        misses = [result for result in own if not result.passed]
+        misses = [result for result in results if result.arcs[0].subject is subject and not result.passed]
         if misses:
             worst = max((w for result in misses for w in result.worst.values()), key=lambda w: w.ratio)
             left_out[subject.name] = (f"unseen-point error {worst.error_pct:+.1f}% ({worst.name} at slew "
                                       f"{worst.x * 1e12:.4g} ps, load {worst.y * 1e15:.4g} fF)")
-            continue
-        views.append(_view(subject, own, capacitance, slews, static[subject.name]))
-    header = liberty.read_header()
-    liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
-                  slews, views, generator, header, guide.drives)
-    return LibraryResult(library, path, [view.name for view in views], left_out, results, edges)
+
+    def write(capacitance):
+        views = [_view(subject, [result for result in results if result.arcs[0].subject is subject], capacitance,
+                       slews, static[subject.name]) for subject in subjects if subject.name not in left_out]
+        liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
+                      slews, views, generator, liberty.read_header(), guide.drives)
+        return [view.name for view in views]
+
+    restate = capacitance if callable(capacitance) else None
+    written = write({key: values["swing" if restate else capacitance] for key, values in charges.items()})
+    if restate is not None:
+        written = write(restate(path, condition))
+    return LibraryResult(library, path, written, left_out, results, edges)
 
 
 TIMING_ORDER = [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]

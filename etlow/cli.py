@@ -9,7 +9,7 @@ from .report import ReportError
 from .chain import ChainError
 from .edges import EdgeError
 from .stage import StageError
-from .waveform import WaveformError
+from .waveform import SETUPS, WaveformError
 
 
 def _cells(args) -> int:
@@ -59,6 +59,11 @@ def _stage(args) -> int:
     return stage.command(args)
 
 
+def _edges(args) -> int:
+    from . import stage
+    return stage.edges_command(args)
+
+
 def _waveform(args) -> int:
     from . import waveform
     return waveform.command(args)
@@ -88,23 +93,35 @@ def parser() -> argparse.ArgumentParser:
     which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
     lib.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical",
                      help="tt at 25 C, or the slow or fast corner of the supply's 10 %% band at -40 and at 125 C")
+    lib.add_argument("--cells", nargs="+", help="a sample of the library's cells, on the whole library's slew index")
+    lib.add_argument("--temp", type=float, help="with --corner, the one temperature to write (-40 or 125)")
+    lib.add_argument("--setup", choices=["chosen", *SETUPS], default="chosen",
+                     help="how the input edge is made: the chosen set-up, or a candidate of etlow waveform")
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
     lib.add_argument("--kit", default="sky130")
     lib.set_defaults(run=_lib)
 
-    stage = sub.add_parser("stage", help="a driver and each cell simulated whole, against the typical library")
-    stage.add_argument("--supply", choices=["nom", "mid", "near"], required=True)
-    stage.add_argument("--library", help="the library to judge (default: lib/ at the supply's typical corner)")
+    stage = sub.add_parser("stage", help="every driving arc into every receiving arc, simulated whole, against "
+                           "the library")
+    stage.add_argument("--library", nargs="+", required=True, help="libraries of our cells, lib/etlow_CORNER.lib")
     stage.add_argument("--out", default="build/stage/stage.csv", help="the rows of every case")
+    stage.add_argument("--summary", help="a report of every library by driver kind; the rows of the first library "
+                       "alone then go to --out")
     stage.add_argument("--compare", help="committed rows that the figures of this run must match")
-    stage.add_argument("--compare-edges", help="committed edge rows that the edge rows beside the library must match")
     stage.add_argument("--pending", help="the pending list, which must name every goal miss of this run")
     stage.set_defaults(run=_stage)
 
-    waveform = sub.add_parser("waveform", help="reports/waveform.md: the measured input edges and the stage errors")
-    waveform.add_argument("--ramp", required=True, help="folder of the typical libraries characterised with a ramp")
-    waveform.add_argument("--ramp-commit", required=True, help="the commit whose lib/ the ramp folder holds")
-    waveform.add_argument("--report", default="reports/waveform.md", help="report; the stage rows go beside it")
+    edges = sub.add_parser("edges", help="a rebuilt library's input edge rows against the committed ones")
+    edges.add_argument("library", help="the rebuilt library, with its .edges.csv beside it")
+    edges.add_argument("--compare", required=True, help="the committed edge rows")
+    edges.set_defaults(run=_edges)
+
+    waveform = sub.add_parser("waveform", help="reports/waveform.md: the choice of input edge and pin capacitance")
+    waveform.add_argument("--candidates", required=True, help="folder with a subfolder of libraries for each set-up "
+                          "of etlow lib --setup")
+    waveform.add_argument("--receiver-commit", help="the commit whose lib/ the receiver subfolder copies, if it does")
+    waveform.add_argument("--report", default="reports/waveform.md")
+    waveform.add_argument("--rows", default="build/stage/candidates.csv", help="the stage rows of the choice")
     waveform.set_defaults(run=_waveform)
 
     corners = sub.add_parser("corners", help="worst-case PVT corner search, scored against the full factorial")

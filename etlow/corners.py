@@ -121,6 +121,8 @@ def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, te
     levels = {pin: search.Levels(vdds, tuple(temps), PROCESSES, three_points(slews), three_points(loads))
               for pin, (slews, loads) in index.items()}
     pilots = _pilots(arcs, temps, vdds, slow_guess(supply, root))
+    for guide in pilots.values():
+        guide.drives = drives
 
     def run(process_temp):
         process, temp = process_temp
@@ -134,10 +136,9 @@ def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, te
                     if corner_temp != temp or corner_process != process:
                         continue
                     keys.append(((arc.key, edge), corner))
-                    drive = drives.get((arc.subject.name, arc.pin), characterise.RAMP)
-                    stop = slow.stop(arc, edge, slew, load) + max(drive.span(slew) - characterise.RAMP.span(slew), 0.0)
-                    points.append(characterise.Point(arc, slew, load, edge, stop, resolve=fast.output_slew(arc, edge, load),
-                                                     vdd=vdd, drive=drive))
+                    points.append(characterise.Point(arc, slew, load, edge, slow.stop(arc, edge, slew, load),
+                                                     resolve=fast.output_slew(arc, edge, load), vdd=vdd,
+                                                     drive=slow.drive_of(arc)))
         condition = Condition(process, temp, vdds[len(vdds) // 2])
         results = spice.measure_points(points, lambda chunk, tag: characterise.arc_deck(chunk, condition, tag),
                                        per_deck=characterise.PER_DECK, group=lambda point: point.arc.key,

@@ -1,12 +1,18 @@
 import sys
 from pathlib import Path
 
-from . import characterise, edges, kit, waveform
+from . import characterise, edges, kit, liberty, stage, waveform
 from .characterise import Condition
 
 
-def measure_edges(condition, slews, subjects, guide):
-    return waveform.measure(condition, waveform.edge_slews(slews), waveform.receivers_of(subjects), guide)
+def edge_measure(setup: waveform.Setup):
+    def measure_edges(condition, slews, subjects, guide):
+        return waveform.measure(condition, waveform.edge_slews(slews), waveform.receivers_of(subjects), guide, setup)
+    return measure_edges
+
+
+def matched_capacitance(path, condition) -> dict:
+    return stage.matched_capacitance(stage.simulate(path, condition, alone=True), liberty.timing_tables(path))
 
 
 def command(args) -> int:
@@ -20,20 +26,38 @@ def command(args) -> int:
         points = characterise.supplies()
         if args.supply not in points:
             raise characterise.CharacterisationError(f"etlow/supplies.toml has no supply point '{args.supply}'")
-        subjects = characterise.own_subjects(characterise.LIBRARY_CELLS)
+        unknown = sorted(set(args.cells or []) - set(characterise.LIBRARY_CELLS))
+        if unknown:
+            raise characterise.CharacterisationError(f"{unknown[0]} is not a cell of the library")
+        subjects = characterise.own_subjects(args.cells or characterise.LIBRARY_CELLS)
         generator = f"etlow lib --supply {args.supply}"
         if args.corner == "typical":
             conditions = [Condition("tt", 25, points[args.supply])]
         else:
             conditions = characterise.corner_conditions(args.corner, points[args.supply])
             generator += f" --corner {args.corner}"
+        if args.temp is not None:
+            conditions = [condition for condition in conditions if condition.temp == args.temp]
+            if not conditions:
+                raise characterise.CharacterisationError(f"no {args.corner} library at {args.temp:g} C")
+            generator += f" --temp {args.temp:g}"
+        if args.setup != "chosen":
+            generator += f" --setup {args.setup}"
+        if args.cells:
+            generator += " --cells " + " ".join(args.cells)
         jobs = [(condition, subjects, "etlow", generator) for condition in conditions]
+    setup = waveform.CHOSEN if args.setup == "chosen" else waveform.SETUPS[args.setup]
     for condition, subjects, prefix, generator in jobs:
         library = f"{prefix}_{condition.name}"
         # the kit's own header declares a ramp, so the twins keep one to stay like with like
-        measure = None if prefix == "twins" else measure_edges
+        measure = None if prefix == "twins" or setup is None else edge_measure(setup)
+        # a sample of cells takes the slew index of the whole library
+        index = characterise.own_subjects(characterise.LIBRARY_CELLS) if args.cells else None
+        capacitance = "swing" if prefix == "twins" else characterise.CAPACITANCE
+        if capacitance == "matched":
+            capacitance = matched_capacitance
         result = characterise.characterise_library(subjects, condition, library, out / f"{library}.lib", generator,
-                                                   measure)
+                                                   measure, index, capacitance)
         print("\n".join(characterise.report_lines(result, condition)))
         characterise.write_summary(result, out / f"{library}.csv")
         if result.edges is not None:

@@ -217,7 +217,8 @@ def waveform_lines(driver_slews: list, drives: dict | None) -> list[str]:
         ]
         waveform = [f'            "{row([0, slew / 1.2, slew / 0.6], TIME_SCALE)}"' for slew in driver_slews]
         return lines + [", \\\n".join(waveform) + ");", "    }"]
-    for drive in drives.values():
+    # inputs that share one edge name the same two groups
+    for drive in {drive.name: drive for drive in drives.values()}.values():
         missing = sorted(set(driver_slews) - set(drive.slews))
         if missing:
             raise LibertyError(f"the waveform {drive.name} has no row at the library's slew {missing[0] * 1e12:.4g} ps")
@@ -413,6 +414,28 @@ def timing_tables(path: Path) -> dict:
     return found
 
 
+def pin_capacitances(path: Path) -> dict:
+    """(cell, pin, input edge) -> F, from rise_capacitance and fall_capacitance of every input pin."""
+    library = parse_liberty(Path(path).read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("direction")) != "input":
+                continue
+            pin_name = str(pin.args[0]).strip('"')
+            for edge in ("rise", "fall"):
+                value = pin.get(f"{edge}_capacitance")
+                try:
+                    farads = _descale(value, CAP_SCALE)
+                except (TypeError, ValueError):
+                    raise LibertyError(f"{path}: {cell_name}/{pin_name} has no {edge}_capacitance") from None
+                if not (math.isfinite(farads) and farads > 0):
+                    raise LibertyError(f"{path}: {cell_name}/{pin_name} {edge}_capacitance {value} is not positive")
+                found[(cell_name, pin_name, edge)] = farads
+    return found
+
+
 def driver_waveforms(path: Path) -> dict:
     """The named driver waveforms of the input pins, as (cell, pin) -> Drive. A library whose pins name
     none gives an empty dict, and its inputs take the straight ramp; one that names them for some inputs
@@ -457,7 +480,7 @@ def driver_waveforms(path: Path) -> dict:
             if (slews, levels) != (fall_slews, fall_levels):
                 raise LibertyError(f"{where}: its rise and fall waveforms differ in their index")
             try:
-                found[(cell_name, pin_name)] = Drive(f"{cell_name}_{pin_name}", levels, slews, rise, fall)
+                found[(cell_name, pin_name)] = Drive(names[0].removesuffix("_rise"), levels, slews, rise, fall)
                 check_slews(found[(cell_name, pin_name)])
             except DriveError as error:
                 raise LibertyError(f"{where}: {error}") from None

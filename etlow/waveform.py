@@ -32,15 +32,35 @@ class Setup:
     driver: str = DRIVER
     receivers: str = "pin"   # "pin" for the receiving input itself, or a count of etlow_inv_1 inputs
     shaped: bool = True
+    loaded: float = 0.0      # log place in the receiver's own load index of a load on its output; 0 leaves it open
+
+    @property
+    def shared(self) -> bool:
+        """One edge serves every receiving input, because the receiver is not in the set-up."""
+        return self.receivers != "pin"
+
+    @property
+    def name(self) -> str:
+        return f"{self.driver}_lumped" if self.receivers == "0" else f"{self.driver}_into_{self.receivers}"
 
     @property
     def label(self) -> str:
         into = "the receiving input" if self.receivers == "pin" else (
             f"{self.receivers} etlow_inv_1" if self.receivers != "0" else "a lumped load only")
-        return f"{self.driver} into {into}" + ("" if self.shaped else ", ramp straight into the driver")
+        loaded = ", its output loaded" if self.loaded else ""
+        return f"{self.driver} into {into}{loaded}" + ("" if self.shaped else ", ramp straight into the driver")
+
+    def receiver_load(self, receiver) -> float:
+        if not self.loaded:
+            return 0.0
+        low, high = characterise.MIN_LOAD, receiver.subject.max_capacitance
+        return tables.round_sig(low * (high / low) ** self.loaded, tables.INDEX_DIGITS)
 
 
-CHOSEN = Setup()
+# the candidates of the choice, by the names that etlow lib --setup takes; None is the straight ramp
+SETUPS = {"ramp": None, "receiver": Setup(), "loaded": Setup(loaded=0.5), "inv_1": Setup(receivers="0"),
+          "buf_1": Setup("etlow_buf_1", "0")}
+CHOSEN = SETUPS["loaded"]               # reports/waveform.md
 
 
 @dataclass
@@ -61,7 +81,8 @@ def measure_levels() -> tuple:
     return (ENDS[0],) + LEVELS[1:-1] + (ENDS[1],)
 
 
-def _point(arc, fanout: tuple, slew: float, edge: str, load: float, guide, shaped: bool) -> chain.ChainPoint:
+def _point(arc, fanout: tuple, slew: float, edge: str, load: float, guide, shaped: bool,
+           fanout_load: float = 0.0) -> chain.ChainPoint:
     # the shaping stage switches the other way, and at a skewed corner that edge can be the slow one
     delays, outputs = zip(*(guide.at(arc, either, load) for either in ("rise", "fall")))
     _, end = characterise.ramp(slew)
@@ -71,7 +92,7 @@ def _point(arc, fanout: tuple, slew: float, edge: str, load: float, guide, shape
     if len(stages) % 2 and arc.sense == "negative_unate":
         source = "fall" if edge == "rise" else "rise"
     return chain.ChainPoint(stages, fanout, slew, (load,) * len(stages), source, stop, slew / 2, "edge",
-                            measure_levels())
+                            measure_levels(), fanout_load=fanout_load)
 
 
 def row_times(values: dict) -> np.ndarray:
@@ -148,7 +169,7 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
         raise WaveformError("no receiving input to measure the edge into")
 
     def fanout(receiver) -> tuple:
-        if setup.receivers == "pin":
+        if not setup.shared:
             return (receiver,)
         return (driver_arc("etlow_inv_1"),) * int(setup.receivers)
 
@@ -156,7 +177,8 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
         (low_load, _, low_slew), (high_load, _, high_slew) = guide.response[(arc.key, edge)]
         return (high_slew - low_slew) / (high_load - low_load)
 
-    keys = [(receiver, slew, edge) for receiver in receivers for slew in slews for edge in ("rise", "fall")]
+    targets = [None] if setup.shared else receivers
+    keys = [(target, slew, edge) for target in targets for slew in slews for edge in ("rise", "fall")]
     histories = {key: [] for key in keys}
     runs = {key: [] for key in keys}
     loads = {}
@@ -168,7 +190,8 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
         if round_number:
             for key in keys:
                 loads[key] = next_load(histories[key], key[1], slope(key[2]))
-        points = [_point(arc, fanout(receiver), slew, edge, loads[(receiver, slew, edge)], guide, setup.shaped)
+        points = [_point(arc, fanout(receiver), slew, edge, loads[(receiver, slew, edge)], guide, setup.shaped,
+                         setup.receiver_load(receiver) if receiver else 0.0)
                   for receiver, slew, edge in keys]
         for key, values in zip(keys, chain.run(points, condition)):
             times = row_times(values)
@@ -176,52 +199,111 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
             runs[key].append(times)
 
     drives, rows = {}, []
-    for receiver in receivers:
+    for target in targets:
         found = {"rise": [], "fall": []}
+        chosen = []
         for slew in slews:
             for edge in ("rise", "fall"):
-                key = (receiver, slew, edge)
+                key = (target, slew, edge)
                 history = histories[key]
                 best = min(range(len(history)), key=lambda k: (abs(history[k][1] - slew), k))
                 load, got = history[best]
                 found[edge].append(rounded(runs[key][best] * (slew / got)))
-                rows.append(edges.Row(f"{receiver.subject.name}/{receiver.pin}", slew, edge, load, got,
-                                not (load == 0.0 and got > slew)))
+                chosen.append((slew, edge, load, got))
         try:
-            drives[(receiver.subject.name, receiver.pin)] = Drive(
-                drive_name(receiver), LEVELS, tuple(slews), tuple(found["rise"]), tuple(found["fall"]))
+            drive = Drive(setup.name if setup.shared else drive_name(target), LEVELS, tuple(slews),
+                          tuple(found["rise"]), tuple(found["fall"]))
         except DriveError as error:
             raise WaveformError(f"{condition.name}: {error}") from None
+        for receiver in receivers if setup.shared else [target]:
+            drives[(receiver.subject.name, receiver.pin)] = drive
+            rows += [edges.Row(f"{receiver.subject.name}/{receiver.pin}", slew, edge, load, got,
+                               not (load == 0.0 and got > slew)) for slew, edge, load, got in chosen]
     return Measured(drives, rows)
 
 
 # REPORT
 
-# None is the straight ramp
-CANDIDATES = (None, Setup(receivers="0"), Setup(receivers="1"), Setup(receivers="2"), Setup(receivers="4"),
-              Setup("etlow_buf_1", "0"), Setup("etlow_buf_1", "1"), Setup(shaped=False), CHOSEN)
 SHOWN_LEVELS = (0.0, 0.1, 0.2, 0.5, 0.8, 0.9, 0.95, 0.98, 1.0)
+# the libraries on which the set-up and the definition of pin capacitance are chosen: supply, corner, temperature
+CHOICE = (("near", "typical", 25.0), ("mid", "typical", 25.0), ("nom", "typical", 25.0), ("near", "slow", -40.0),
+          ("near", "fast", -40.0))
+DEFINITIONS = ("swing", "window", "matched")
+REFERENCE = "receiver"       # the set-up whose libraries set each chain's index, stop time and legal loads
 
 
-def candidate_errors(results, condition, slews) -> list[tuple]:
-    """Stage errors that each candidate setup would leave at the chain's cases, from the receivers
-    driven alone by its edge: (setup, delay errors %, slew errors %, delay ratios, slew ratios)."""
-    subjects = characterise.own_subjects(characterise.LIBRARY_CELLS)
-    receivers = receivers_of(subjects)
+def choice_conditions() -> list:
+    points = characterise.supplies()
     found = []
-    for setup in CANDIDATES:
-        drives = {} if setup is None else measure(condition, slews, receivers, setup=setup).drives
-        direct = stage.direct(results, condition, drives)
-        delays = [stage.error_pct(value[0], result.delay) for value, result in zip(direct, results)]
-        slews_pct = [stage.error_pct(value[1], result.slew) for value, result in zip(direct, results)]
-        delay_ratios = [tables_ratio(value[0], result.delay) for value, result in zip(direct, results)]
-        slew_ratios = [tables_ratio(value[1], result.slew) for value, result in zip(direct, results)]
-        found.append((setup, delays, slews_pct, delay_ratios, slew_ratios))
+    for supply, corner, temp in CHOICE:
+        if corner == "typical":
+            found.append(characterise.Condition("tt", temp, points[supply]))
+        else:
+            found += [condition for condition in characterise.corner_conditions(corner, points[supply])
+                      if condition.temp == temp]
     return found
 
 
-def tables_ratio(table: float, simulated: float) -> float:
-    return tables.miss_ratio(table, simulated, stage.GOAL_PCT, stage.GOAL_ABS)
+def library_capacitances(path, condition) -> dict:
+    """(cell, pin, input edge) -> {definition: F}: the charge definitions with the library's own input
+    edges, at the middle slew of the index, as etlow lib measures them."""
+    arcs = stage.library_arcs()
+    guide, slews = characterise.pilot(arcs, condition)
+    guide.drives = liberty.driver_waveforms(path)
+    return characterise.pin_capacitances(arcs, condition, guide, slews[len(slews) // 2])
+
+
+@dataclass
+class Candidate:
+    setup: str               # a name of SETUPS
+    definition: str          # of the pin capacitance
+    library: str
+    rows: list               # stage rows
+
+    def largest_median(self, figure: str = "delay") -> float:
+        """The median chained error of the driver kind farthest from zero."""
+        values = [spread.median[("chained", figure)] for spread in stage.spreads(self.rows) if spread.kind != "all"]
+        return max(values, key=abs)
+
+    def largest_tail(self) -> float:
+        """The 90th percentile of the absolute chained delay error, of the worst driver kind."""
+        groups = {}
+        for row in self.rows:
+            groups.setdefault(stage.driver_kind(row), []).append(abs(float(row["chained_delay_pct"])))
+        return max(float(np.percentile(values, 90)) for values in groups.values())
+
+
+def candidates(folder) -> tuple[list, dict]:
+    """Every set-up and definition at every library of CHOICE, and the chains simulated at each."""
+    found, simulated = [], {}
+    for condition in choice_conditions():
+        name = f"etlow_{condition.name}"
+        paths = {setup: Path(folder) / setup / f"{name}.lib" for setup in SETUPS}
+        for path in paths.values():
+            if not path.is_file():
+                raise WaveformError(f"{path} is missing; etlow lib --setup writes it")
+        # the chains are the same cells whatever the library, so they run once at each condition
+        simulated[name] = stage.simulate(paths[REFERENCE], condition)
+        for setup, path in paths.items():
+            tables_found = liberty.timing_tables(path)
+            capacitance = library_capacitances(path, condition)
+            matched = stage.matched_capacitance(simulated[name], tables_found)
+            for definition in DEFINITIONS:
+                chosen = matched if definition == "matched" else {key: values[definition]
+                                                                  for key, values in capacitance.items()}
+                scored = stage.score(simulated[name], tables_found, chosen)
+                found.append(Candidate(setup, definition, name, stage.rows(scored, name)))
+    return found, simulated
+
+
+def choose(found: list) -> tuple:
+    """The set-up and definition with the smallest largest median chained delay error over driver kinds
+    and libraries, then the smallest 90th percentile."""
+    pairs = {}
+    for candidate in found:
+        pairs.setdefault((candidate.setup, candidate.definition), []).append(candidate)
+    return min(pairs, key=lambda pair: (max(abs(item.largest_median()) for item in pairs[pair]),
+                                        max(item.largest_tail() for item in pairs[pair])))
 
 
 def shape_table(drive: Drive) -> list[str]:
@@ -235,125 +317,111 @@ def shape_table(drive: Drive) -> list[str]:
     return lines
 
 
-def tail_range(drives: dict, edge: str, level: float) -> tuple:
-    values = [float(np.interp(level, drive.levels, row)) for drive in drives.values() for row in drive.shape(edge)]
-    return min(values), max(values)
+def circuit_tails(simulated: list, edge: str) -> list[tuple]:
+    """(90 %, 95 %) after the 50 % point of every receiver's input edge, in units of its 20 to 80 % time."""
+    return [((result.tail[1] - result.tail[0]) / result.receiver_in, (result.tail[2] - result.tail[0]) / result.receiver_in)
+            for result in simulated if result.case.driver_edge == edge]
 
 
-def report(libraries: list, stage_rows: list, candidates: list, candidate_library: str, ramp_commit: str,
-           command_line: str, commit: str) -> str:
-    lines = [f"<!-- {command_line} wrote this report ({commit}) -->", "", "# Input edges of a real driver", "",
+def written_tails(drive: Drive, edge: str) -> tuple:
+    shape = drive.shape(edge)[len(drive.slews) // 2]
+    return tuple(float(np.interp(level, drive.levels, shape)) for level in (0.9, 0.95))
+
+
+def _pct(value: float) -> str:
+    return f"{value:+.2f} %"
+
+
+def report(found: list, simulated: dict, chosen: tuple, folder: str, command_line: str, commit: str,
+           receiver_note: str = "") -> str:
+    names = list(dict.fromkeys(candidate.library for candidate in found))
+    lines = [f"<!-- {command_line} wrote this report ({commit}) -->", "", "# Input edges and pin capacitance", "",
              "Every deck of our cells drives its input with the output edge of a real driver, measured at the "
-             "library's corner and written into the library as its `normalized_driver_waveform`. "
-             f"The edge is that of `{CHOSEN.driver}` driving the receiving input itself and a lumped load "
-             f"beside it. A first `{CHOSEN.driver}` with the same load shapes the driver's input from a "
-             "source ramp of the slew. The lumped load is solved in "
-             f"{ROUNDS} runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to it "
-             f"exactly. Each input has a rising and a falling shape at every index slew, and each input pin "
-             "names them with `driver_waveform_rise` and `driver_waveform_fall`. The times run from the "
-             f"{100 * ENDS[0]:g} % crossing, written as 0, to the {100 * ENDS[1]:g} % crossing, written as 1. "
-             "The twins keep the kit's straight ramp.", "",
-             "## Choice of driver and load", "",
-             f"Each setup below made the edges of `{candidate_library}` at the slews of its index, and each "
-             "receiver of the stage check "
-             "was then driven alone by its edge at the input slew and output load of the chain. That is what a "
-             "library characterised with the setup would hold at the point, less its interpolation. The errors "
-             f"are against the chains simulated whole ({len(candidates[0][1])} cases). The goal is "
-             f"{stage.GOAL_PCT:g} % or {stage.GOAL_ABS * 1e12:g} ps.", "",
-             "| Input edge | Delay, mean error | Delay, mean of abs. error | Delay, worst | Delay cases past goal | "
-             "Slew, mean of abs. error | Slew, worst | Slew cases past goal |",
-             "|---|---|---|---|---|---|---|---|"]
-    for setup, delays, slews, delay_ratios, slew_ratios in candidates:
-        label = "a straight ramp" if setup is None else setup.label + (" (chosen)" if setup == CHOSEN else "")
-        lines.append(f"| {label} | {np.mean(delays):+.2f} % | {np.mean(np.abs(delays)):.2f} % | "
-                     f"{max(delays, key=abs):+.1f} % | {sum(r > 1 for r in delay_ratios)} | "
-                     f"{np.mean(np.abs(slews)):.2f} % | {max(slews, key=abs):+.1f} % | "
-                     f"{sum(r > 1 for r in slew_ratios)} |")
-    smallest = {figure: min(candidates, key=lambda found: np.mean(np.abs(found[column])))[0]
-                for figure, column in (("delay", 1), ("slew", 2))}
-    named = {figure: "a straight ramp" if setup is None else setup.label for figure, setup in smallest.items()}
-    lines += ["", "An error is the table's value less the simulation, over the simulation, so a mean above zero "
-              f"is pessimistic. The smallest mean of abs. error of delay is that of {named['delay']}, and of "
-              f"slew that of {named['slew']}.", ""]
+             "library's corner and written as its `normalized_driver_waveform`. How that edge is made, and how "
+             "the input pin capacitance is defined, decide the sign of every path's error, so both are chosen on "
+             "stages in circuit driven by every driving arc of the library.", "",
+             "## Stage check", "",
+             f"A ramp feeds `{stage.SHAPER}`, whose output drives each driving arc of the library, and the driver "
+             "drives each receiving arc. Every side state of the driver and of the receiver is held and compared "
+             "with its own `when` table. The receiver's output is loaded at "
+             f"{len(stage.LOADS)} points of its load index, and at the second the driver also drives "
+             f"{stage.LOADS[1][1]} more `{stage.BESIDE}` inputs where its `max_capacitance` allows. A stage is the "
+             "driver and its receiver: its delay runs from the driver's input to the receiver's output, and its "
+             "output slew is the receiver's. Each stage is scored twice:", "",
+             "- alone, with the driver's tables at its simulated input slew and at the Liberty capacitance of what "
+             "it drives, and the receiver's tables at the simulated slew at its input;",
+             "- chained as OpenSTA sees it, the same but with the receiver's tables at the output slew that the "
+             "driver's table gives there.", "",
+             "An error is the table's value less the simulation, over the simulation, so an error above zero is "
+             f"pessimistic. Our goal is {stage.GOAL_PCT:g} % or {stage.GOAL_ABS * 1e12:g} ps for every stage, and a "
+             f"median chained error within ±{stage.MEDIAN_GOAL_PCT:g} % for every driver kind.", "",
+             "## Candidates", "",
+             f"The set-ups are those of `etlow lib --setup`, whose libraries stand in `{folder}`. `ramp` is a "
+             "straight ramp. `receiver` is `etlow_inv_1` driving the receiving input itself, its output open, and a "
+             "lumped load beside it, with its own input shaped by another `etlow_inv_1`. `loaded` is the same with "
+             "the receiver's output loaded at the geometric middle of its load index. `inv_1` and `buf_1` drive a "
+             f"lumped load alone. {receiver_note} The pin "
+             "capacitance is the charge over the whole swing (`swing`), the charge within the input's own 20 to "
+             "80 % time over 0.6 of the supply (`window`), or the lumped load at which each driver's delay table "
+             "gives the delay that it showed into the receiver, the median over every driver (`matched`). Each "
+             "entry is the median chained delay error of the driver kind farthest from zero.", "",
+             "| Set-up | Capacitance | " + " | ".join(f"`{name.removeprefix('etlow_')}`" for name in names)
+             + " | Largest | Its slew | 90th percentile of the abs. error |",
+             "|---|---|" + "---|" * (len(names) + 3)]
+    pairs = list(dict.fromkeys((candidate.setup, candidate.definition) for candidate in found))
+    for pair in pairs:
+        items = {candidate.library: candidate for candidate in found if (candidate.setup, candidate.definition) == pair}
+        medians = [items[name].largest_median() for name in names]
+        largest = max(medians, key=abs)
+        slew = max((items[name].largest_median("slew") for name in names), key=abs)
+        tail = max(items[name].largest_tail() for name in names)
+        mark = " (chosen)" if pair == chosen else ""
+        lines.append(f"| `{pair[0]}`{mark} | `{pair[1]}` | " + " | ".join(_pct(value) for value in medians)
+                     + f" | {_pct(largest)} | {_pct(slew)} | {tail:.2f} % |")
+    lines += ["", f"The choice is the pair with the smallest largest median, then the smallest 90th percentile: "
+              f"`{chosen[0]}` with `{chosen[1]}`.", ""]
 
-    lines += ["## Stage errors at the typical libraries", "",
-              f"A ramp into `{stage.DRIVER}`, then each arc of each cell, simulated whole at "
-              f"{len(stage.DRIVES)} driver slews and extra loads and {len(stage.LOADS)} output loads, both "
-              "output edges. The second stage's delay and output slew are compared with the library's tables at "
-              "the first stage's measured output slew and the second stage's load. The ramp rows are the "
-              f"libraries of commit {ramp_commit}, characterised with a straight ramp.", "",
-              "| Library | Input edge | Cases | Delay, mean of abs. error | Delay, worst | Past goal | "
-              "Slew, mean of abs. error | Slew, worst | Past goal |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for library in dict.fromkeys(row["library"] for row in stage_rows):
-        for driven in ("ramp", "measured"):
-            chosen = [row for row in stage_rows if row["library"] == library and row["driven"] == driven]
-            if not chosen:
-                raise WaveformError(f"no {driven} stage rows of {library}")
-            delay, slew = stage.summarise(chosen)
-            lines.append(f"| {library} | {driven} | {delay.count} | {delay.mean_pct:.2f} % | "
-                         f"{float(delay.worst['delay_error_pct']):+.1f} % | {delay.over} | {slew.mean_pct:.2f} % | "
-                         f"{float(slew.worst['slew_error_pct']):+.1f} % | {slew.over} |")
-    lines += ["", "An error is the table's value less the simulation, over the simulation. The rows past the "
-              "goal with the measured edge stand on the pending list under `stage:`.", ""]
+    lines += ["## Driver kinds with the choice", "",
+              "Median, 10th and 90th percentile of the stage errors of each driver kind.", ""]
+    lines += stage.spread_table([row for item in found if (item.setup, item.definition) == chosen for row in item.rows])
+    lines.append("")
 
-    lines += ["## Shape at each corner", "",
-              "Times of each share of the swing, from the 50 % point, in units of the 20 to 80 % time, for "
-              "`etlow_inv_1/A` at the middle slew of the index. The range of the 95 % and 98 % points covers "
-              "every input and slew of the library. A slew that the driver could not reach even with no lumped "
-              "load takes the shape of the fastest edge it reached, scaled.", ""]
-    for path, edge_rows in libraries:
-        drives = liberty.driver_waveforms(path)
-        if not drives:
-            raise WaveformError(f"{path} names no driver waveform")
-        name = Path(path).stem
-        lines += [f"### {name}", ""] + shape_table(drives[("etlow_inv_1", "A")]) + [""]
-        parts = []
+    lines += ["## Tail of the edge", "",
+              "Times of the 90 % and 95 % points after the 50 % point, in units of the 20 to 80 % time: the written "
+              "edge of each set-up at the middle slew of its index, and the receivers' inputs in the stage check "
+              "(median, and 10th to 90th percentile).", "",
+              "| Library | Edge | " + " | ".join(f"`{setup}`" for setup in SETUPS if SETUPS[setup])
+              + " | In circuit, 90 % | In circuit, 95 % |", "|---|---|" + "---|" * (len(SETUPS) + 1)]
+    for name in names:
         for edge in ("rise", "fall"):
-            for level in (0.95, 0.98):
-                low, high = tail_range(drives, edge, level)
-                parts.append(f"{edge} {100 * level:g} % at {low:+.2f} to {high:+.2f}")
-        scaled = sum(row["reached"] == "0" for row in edge_rows)
-        worst = max((abs(float(row["measured_ps"]) / float(row["slew_ps"]) - 1) for row in edge_rows
-                     if row["reached"] == "1"), default=0.0)
-        lines += [f"Over every input: {', '.join(parts)}. {scaled} of {len(edge_rows)} rows were scaled from the "
-                  f"fastest edge reached, and the nearest run of every other row was within {100 * worst:.2f} % "
-                  "of its slew.", ""]
+            written = []
+            for setup in SETUPS:
+                if SETUPS[setup] is None:
+                    continue
+                drive = next(iter(liberty.driver_waveforms(Path(folder) / setup / f"{name}.lib").values()))
+                written.append("{:.2f}, {:.2f}".format(*written_tails(drive, edge)))
+            tails = np.array(circuit_tails(simulated[name], edge))
+            spread = [f"{np.median(tails[:, k]):.2f} ({np.percentile(tails[:, k], 10):.2f} to "
+                      f"{np.percentile(tails[:, k], 90):.2f})" for k in (0, 1)]
+            lines.append(f"| `{name.removeprefix('etlow_')}` | {edge} | " + " | ".join(written) + " | "
+                         + " | ".join(spread) + " |")
+    lines += ["", "A straight ramp reaches its 90 % point 0.67 and its 95 % point 0.75 of its 20 to 80 % time after "
+              "its 50 % point.", ""]
     return "\n".join(lines)
 
 
 def command(args) -> int:
-    points = characterise.supplies()
-    stage_rows, libraries = [], []
-    candidates, candidate_library = None, ""
-    for supply in ("near", "mid", "nom"):
-        condition = characterise.Condition("tt", 25, points[supply])
-        name = f"etlow_{condition.name}"
-        measured, ramp = Path("lib") / f"{name}.lib", Path(args.ramp) / f"{name}.lib"
-        for path in (measured, ramp):
-            if not path.is_file():
-                raise WaveformError(f"{path} is missing")
-        if stage.driven(ramp) != "ramp" or stage.driven(measured) != "measured":
-            raise WaveformError(f"{ramp} must hold a ramp and {measured} measured edges")
-        results = stage.run(measured, condition)
-        stage_rows += stage.rows(stage.run(ramp, condition), name, "ramp") + stage.rows(results, name, "measured")
-        if supply == "near":
-            # the setups are compared on the seven slews of the index alone, to keep the run short
-            base = liberty_slews(measured)[::ROWS_BETWEEN + 1]
-            candidates, candidate_library = candidate_errors(results, condition, base), name
-    for path in sorted(Path("lib").glob("etlow_*.lib"), key=lambda path: (path.stem[6:8] != "tt", path.stem)):
-        libraries.append((path, edges.read_rows(path.with_suffix(".edges.csv"), liberty.driver_waveforms(path))))
-    report_path = Path(args.report)
-    stage.write_rows(stage_rows, report_path.with_name("stage.csv"))
+    found, simulated = candidates(args.candidates)
+    chosen = choose(found)
     command_line = "etlow waveform " + " ".join(shlex.quote(word) for word in sys.argv[2:])
-    report_path.write_text(report(libraries, stage_rows, candidates, candidate_library, args.ramp_commit,
-                                  command_line, f"{provenance.commit_label()}, ngspice-{spice.ngspice_version()}")
-                           + "\n")
-    for line in stage.pending_rows(stage_rows):
-        print(f"pending row: {line}")
+    report_path = Path(args.report)
+    note = (f"The `receiver` libraries are those of commit {args.receiver_commit}, which were characterised with "
+            "that set-up." if args.receiver_commit else "")
+    report_path.write_text(report(found, simulated, chosen, args.candidates, command_line,
+                                  f"{provenance.commit_label()}, ngspice-{spice.ngspice_version()}", note) + "\n")
+    rows = [row for candidate in found if (candidate.setup, candidate.definition) == chosen
+            for row in candidate.rows]
+    Path(args.rows).parent.mkdir(parents=True, exist_ok=True)
+    stage.write_rows(rows, Path(args.rows))
+    print(f"etlow waveform: chose {chosen[0]} with {chosen[1]}; wrote {report_path}")
     return 0
-
-
-def liberty_slews(path) -> list:
-    drives = liberty.driver_waveforms(path)
-    return list(next(iter(drives.values())).slews)

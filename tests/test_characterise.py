@@ -1,11 +1,13 @@
+import dataclasses
 import glob
 import re
+import types
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from etlow import characterise, cli, kit, liberty, tables, views
+from etlow import characterise, cli, kit, liberty, tables, views, waveform
 
 from probes import small_library
 
@@ -223,6 +225,59 @@ def test_default_group_takes_the_slowest_state_point_by_point(order):
     assert powers[-1].tables[0].values == pytest.approx(np.full((2, 2), 1.5e-15), rel=1e-9, abs=0)
 
 
+# PIN CAPACITANCE
+
+def test_a_linear_capacitor_on_the_input_adds_itself_to_every_definition():
+    # the input is an ideal source, so the inverter draws the same charge with and without the capacitor,
+    # and a linear 5 fF takes 5 fF times the swing in the whole edge and in its 20 to 80 % window alike
+    inverter = characterise.own_subjects(["etlow_inv_1"])[0]
+    netlist = (inverter.netlist.strip() + "\n.subckt probe_inv A VGND VNB VPB VPWR Y\n"
+               "x1 A VGND VNB VPB VPWR Y etlow_inv_1\ncx A VGND 5f\n.ends probe_inv")
+    probe = dataclasses.replace(inverter, name="probe_inv", netlist=netlist)
+    condition = characterise.Condition("tt", 25, 0.8)
+    found = {}
+    for subject in (inverter, probe):
+        arcs = characterise.arcs_of(subject)
+        guide, _ = characterise.pilot(arcs, condition)
+        found[subject.name] = characterise.pin_capacitances(arcs, condition, guide, 300e-12)
+    for edge in ("rise", "fall"):
+        own, added = found["etlow_inv_1"][("etlow_inv_1", "A", edge)], found["probe_inv"][("probe_inv", "A", edge)]
+        for definition in ("swing", "window"):
+            assert added[definition] - own[definition] == pytest.approx(5e-15, rel=2e-3, abs=0)
+        # the receiver's Miller charge comes mostly inside the window
+        assert 0.5 < own["window"] / own["swing"] < 1.5
+
+
+def test_a_restated_capacitance_is_written_over_the_charge(monkeypatch, tmp_path):
+    inverter = characterise.own_subjects(["etlow_inv_1"])[0]
+    arc = characterise.arcs_of(inverter)[0]
+    charges = {("etlow_inv_1", "A", edge): {"swing": 4e-15, "window": 3e-15} for edge in ("rise", "fall")}
+    result = characterise.PinResult([arc], None, {}, {})
+    monkeypatch.setattr(characterise, "pilot", lambda arcs, condition, first=None: (characterise.Pilot(), [1e-10, 2e-10]))
+    monkeypatch.setattr(characterise, "leakage", lambda subjects, condition: {"etlow_inv_1": {}})
+    monkeypatch.setattr(characterise, "characterise_pin", lambda *args: result)
+    monkeypatch.setattr(characterise, "pin_capacitances", lambda *args: charges)
+    monkeypatch.setattr(characterise, "_view", lambda subject, results, capacitance, slews, static:
+                        types.SimpleNamespace(name=subject.name, capacitance=capacitance))
+    written = []
+    monkeypatch.setattr(liberty, "write", lambda path, library, corner, process, vdd, temp, slews, views, *rest:
+                        written.append(views[0].capacitance[("etlow_inv_1", "A", "rise")]))
+    monkeypatch.setattr(liberty, "read_header", lambda: {})
+    seen = []
+
+    def restate(path, condition):
+        seen.append(written[-1])
+        return {key: 2.5e-15 for key in charges}
+
+    condition = characterise.Condition("tt", 25, 0.8)
+    for capacitance, expected in (("swing", [4e-15]), ("window", [3e-15]), (restate, [4e-15, 2.5e-15])):
+        written.clear()
+        characterise.characterise_library([inverter], condition, "probe", tmp_path / "probe.lib", "a test",
+                                          capacitance=capacitance)
+        assert written == expected
+    assert seen == [4e-15]
+
+
 # UNSEEN-POINT VERDICT
 
 @pytest.mark.parametrize("ratios, passed", [((1.0, 0.5), True), ((0.5, 1.0), True), ((1.0001, 0.5), False),
@@ -300,15 +355,41 @@ def test_second_lib_run_starts_no_ngspice(tmp_path, monkeypatch):
 
 def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path, monkeypatch):
     from etlow import lib
-    seen = {}
+    seen, indexes, capacitances = {}, {}, {}
 
-    def characterise_library(subjects, condition, library, path, generator, measure_edges=None):
+    def characterise_library(subjects, condition, library, path, generator, measure_edges=None, index_subjects=None,
+                             capacitance="swing"):
         seen[library] = measure_edges
+        indexes[library] = (len(subjects), index_subjects and len(index_subjects))
+        capacitances[library] = capacitance
         return characterise.LibraryResult(library, path, [], {}, [], None)
 
     monkeypatch.setattr(characterise, "characterise_library", characterise_library)
     monkeypatch.setattr(characterise, "report_lines", lambda result, condition: [])
     monkeypatch.setattr(characterise, "write_summary", lambda result, path: None)
+    setups = []
+    monkeypatch.setattr(lib, "edge_measure", lambda setup: setups.append(setup) or "measure")
     assert cli.main(["lib", "--supply", "near", "--out", str(tmp_path)]) == 0
     assert cli.main(["lib", "--twins", "--out", str(tmp_path)]) == 0
-    assert seen == {"etlow_tt_025C_0v80": lib.measure_edges, "twins_tt_025C_1v80": None}
+    assert seen == {"etlow_tt_025C_0v80": "measure", "twins_tt_025C_1v80": None}
+    assert setups == [waveform.CHOSEN]
+    assert cli.main(["lib", "--supply", "near", "--setup", "ramp", "--out", str(tmp_path)]) == 0
+    assert seen["etlow_tt_025C_0v80"] is None
+    assert cli.main(["lib", "--supply", "near", "--corner", "slow", "--temp", "-40", "--setup", "buf_1",
+                     "--out", str(tmp_path)]) == 0
+    assert "etlow_ss_n40C_0v72" in seen and "etlow_ss_125C_0v72" not in seen
+    assert setups[-1] == waveform.SETUPS["buf_1"]
+    assert cli.main(["lib", "--supply", "near", "--corner", "slow", "--temp", "25", "--out", str(tmp_path)]) == 1
+    # a sample of cells takes the slew index of the whole library
+    assert indexes["etlow_tt_025C_0v80"] == (7, None)
+    assert cli.main(["lib", "--supply", "near", "--cells", "etlow_inv_1", "etlow_mux2_1", "--out", str(tmp_path)]) == 0
+    assert indexes["etlow_tt_025C_0v80"] == (2, 7)
+    assert cli.main(["lib", "--supply", "near", "--cells", "etlow_xor2_1", "--out", str(tmp_path)]) == 1
+    # the twins keep the charge over the swing, as the kit defines it; our cells take the chosen definition
+    assert capacitances["twins_tt_025C_1v80"] == "swing"
+    for definition, expected in (("swing", "swing"), ("window", "window"), ("matched", lib.matched_capacitance)):
+        monkeypatch.setattr(characterise, "CAPACITANCE", definition)
+        assert cli.main(["lib", "--supply", "near", "--out", str(tmp_path)]) == 0
+        assert capacitances["etlow_tt_025C_0v80"] == expected
+        assert cli.main(["lib", "--twins", "--out", str(tmp_path)]) == 0
+        assert capacitances["twins_tt_025C_1v80"] == "swing"

@@ -54,12 +54,13 @@ LOADS = (5e-16, 1.5e-15, 3e-15, 8e-15, 2e-14)
 FAILED = (0.8, 25.0, "tt", 3e-10, 3e-15)
 
 
-class FakePilot:
+class FakePilot(characterise.Pilot):
     def __init__(self, condition):
+        super().__init__()
         self.condition = condition
 
     def stop(self, arc, edge, slew, load):
-        return self.condition.vdd * 1e-9
+        return self.condition.vdd * 1e-9 + 1.6 * self.drive_of(arc).span(slew)
 
     def output_slew(self, arc, edge, load):
         return self.condition.vdd * 1e-12
@@ -121,7 +122,7 @@ def test_factorial_pilots_at_both_supply_ends(simulator):
     # the lowest supply sets the stop time and the highest the step
     for corner, point in found.points[(ARC.key, "rise")].items():
         assert (point.vdd, point.slew, point.load) == (corner[0], corner[3], corner[4])
-        assert point.stop == 0.72e-9
+        assert point.stop == pytest.approx(0.72e-9 + 1.6 * RAMP.span(point.slew), rel=1e-12, abs=0)
         assert point.resolve == 0.88e-12
 
 
@@ -132,8 +133,8 @@ def test_every_corner_takes_the_edge_of_the_typical_library(simulator, monkeypat
     found = corners.factorial(SUBJECT, "near")
     for corner, point in found.points[(ARC.key, "rise")].items():
         assert point.drive is drive
-        # the stop time of the straight ramp, and the longer span of the edge on top
-        assert point.stop == pytest.approx(0.72e-9 + drive.span(point.slew) - RAMP.span(point.slew), rel=1e-12, abs=0)
+        # the pilot at the lowest supply sets the stop time, with the edge's own span
+        assert point.stop == pytest.approx(0.72e-9 + 1.6 * drive.span(point.slew), rel=1e-12, abs=0)
 
 
 def test_rerun_worst_runs_the_worst_alone_and_fine(simulator):

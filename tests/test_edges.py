@@ -1,4 +1,6 @@
+import argparse
 import glob
+import shutil
 from pathlib import Path
 
 import pytest
@@ -136,3 +138,36 @@ def test_rows_missing_on_either_side_of_the_edge_comparison_are_named():
     misses = stage.compare_edge_rows(probe_rows()[1:], probe_rows()[:3])
     assert misses == ["edge probe_inv/A fall at 20 ps: no committed row",
                       "edge probe_inv/A rise at 10 ps: the committed row was not rebuilt"]
+
+
+# COMMAND
+
+def rebuilt(tmp_path, change=None) -> Path:
+    path = tmp_path / LIBRARY.name
+    shutil.copy(LIBRARY, path)
+    text = LIBRARY.with_suffix(".edges.csv").read_text()
+    path.with_suffix(".edges.csv").write_text(change(text) if change else text)
+    return path
+
+
+def test_rebuilt_edges_equal_to_the_committed_ones_pass(tmp_path):
+    path = rebuilt(tmp_path)
+    assert stage.edges_command(argparse.Namespace(library=str(path), compare=str(LIBRARY.with_suffix(".edges.csv")))) == 0
+
+
+def test_rebuilt_edges_with_another_label_fail(tmp_path, capsys):
+    lines = LIBRARY.with_suffix(".edges.csv").read_text().splitlines()
+    first = lines[1].rsplit(",", 1)
+    lines[1] = f"{first[0]},{1 - int(first[1])}"
+    path = rebuilt(tmp_path, lambda text: "\n".join(lines) + "\n")
+    assert stage.edges_command(argparse.Namespace(library=str(path), compare=str(LIBRARY.with_suffix(".edges.csv")))) == 1
+    assert "reached" in capsys.readouterr().err
+
+
+def test_a_rebuilt_library_without_edges_fails_the_edge_check(tmp_path):
+    path = rebuilt(tmp_path)
+    text = path.read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if "driver_waveform_rise" not in line
+                              and "driver_waveform_fall" not in line))
+    with pytest.raises(stage.StageError, match="names no measured input edge"):
+        stage.edges_command(argparse.Namespace(library=str(path), compare=str(LIBRARY.with_suffix(".edges.csv"))))

@@ -199,7 +199,83 @@ def test_an_input_without_a_waveform_is_refused(tmp_path):
         small_library(tmp_path / "probe.lib", {("probe_inv", "B"): probe_drive()})
 
 
+# LUMPED SET-UP
+
+def test_a_lumped_edge_is_measured_once_and_serves_every_input(monkeypatch):
+    runs = []
+    real = chain.run
+
+    def counted(points, condition):
+        runs.append(len(points))
+        return real(points, condition)
+
+    monkeypatch.setattr(chain, "run", counted)
+    receivers = [characterise.arcs_of(characterise.own_subjects([cell])[0])[0] for cell in ("etlow_nand2_1", "etlow_inv_4")]
+    found = waveform.measure(NEAR, [400e-12, 900e-12], receivers, setup=waveform.SETUPS["inv_1"])
+    assert runs == [4] * waveform.ROUNDS
+    assert found.drives[("etlow_nand2_1", "A")] is found.drives[("etlow_inv_4", "A")]
+    assert found.drives[("etlow_inv_4", "A")].name == "etlow_inv_1_lumped"
+    assert [(row.pin, row.slew, row.edge) for row in found.rows] == [
+        (pin, slew, edge) for pin in ("etlow_nand2_1/A", "etlow_inv_4/A") for slew in (400e-12, 900e-12)
+        for edge in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("cell, load", [("etlow_nand2_1", 3.162e-15), ("etlow_inv_4", 6.325e-15)])
+def test_the_loaded_receiver_carries_the_middle_of_its_load_index(cell, load):
+    receiver = characterise.arcs_of(characterise.own_subjects([cell])[0])[0]
+    assert waveform.SETUPS["loaded"].receiver_load(receiver) == load
+    assert waveform.SETUPS["receiver"].receiver_load(receiver) == 0.0
+    driver = waveform.driver_arc(waveform.DRIVER)
+    guide, _ = characterise.pilot([driver], NEAR)
+    loaded = waveform._point(driver, (receiver,), 400e-12, "rise", 1e-15, guide, True, load)
+    text = chain.chain_deck([loaded], NEAR, "probe").text
+    assert f"cf1 f1 0 {load:.7g}" in text
+    assert "cf1" not in chain.chain_deck([dataclasses.replace(loaded, fanout_load=0.0)], NEAR, "probe").text
+
+
+def test_inputs_that_share_an_edge_name_one_pair_of_waveforms(tmp_path):
+    path = tmp_path / "probe.lib"
+    drive = dataclasses.replace(probe_drive(), name="shared")
+    table = liberty.Table("cell_rise", [1e-11, 2e-11], [1e-15, 2e-15], np.array([[1e-11, 2e-11], [3e-11, 4e-11]]))
+    pins = [liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 2e-11), liberty.Pin("B", "input", 1e-15, 1e-15, 1e-15, 2e-11),
+            liberty.Pin("Y", "output", function="(!(A&B))", max_capacitance=2e-15,
+                        timings=[liberty.Timing("A", "negative_unate", [table])])]
+    liberty.write(path, "probe", "tt_025C_0v80", 1.0, 0.8, 25, [1e-11, 2e-11], [liberty.CellView("probe_nand", 1.0, pins)],
+                  "a test", liberty.read_header(), {("probe_nand", "A"): drive, ("probe_nand", "B"): drive})
+    text = path.read_text()
+    assert text.count("normalized_driver_waveform (") == 2 and text.count('driver_waveform_rise : "shared_rise";') == 2
+    found = liberty.driver_waveforms(path)
+    assert found[("probe_nand", "A")] == found[("probe_nand", "B")] == drive
+
+
 # REPORT
+
+def candidate(setup, definition, library, delays, kind="etlow_inv_1/A") -> waveform.Candidate:
+    rows = [{"driver": f"{kind}", "chained_delay_pct": str(value), "chained_slew_pct": str(-value),
+             "alone_delay_pct": "0", "alone_slew_pct": "0", "ratio": "0", "library": library} for value in delays]
+    return waveform.Candidate(setup, definition, library, rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_median_is_the_driver_kind_farthest_from_zero(order):
+    item = candidate("inv_1", "swing", "near", [1.0, 2.0, 3.0])
+    item.rows += candidate("inv_1", "swing", "near", [-4.0, -5.0, -6.0], "etlow_nand2_1/A").rows
+    item.rows = item.rows[::order]
+    assert item.largest_median() == -5.0 and item.largest_median("slew") == 5.0
+    assert item.largest_tail() == pytest.approx(5.8, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_choice_takes_the_smallest_largest_median_then_the_tail(order):
+    found = [candidate("inv_1", "swing", "near", [2.0, 2.5, 3.0]), candidate("inv_1", "swing", "mid", [-1.0]),
+             candidate("buf_1", "window", "near", [-2.4, -2.6]), candidate("buf_1", "window", "mid", [0.5]),
+             candidate("ramp", "swing", "near", [-9.0]), candidate("ramp", "swing", "mid", [0.0])]
+    assert waveform.choose(found[::order]) == ("buf_1", "window")
+    # equal largest medians fall to the smaller 90th percentile
+    tied = [candidate("inv_1", "swing", "near", [1.0, 2.0, 3.0]), candidate("buf_1", "window", "near", [2.0, 2.0, 2.0])]
+    assert waveform.choose(tied[::order]) == ("buf_1", "window")
+
+
 
 def test_the_shape_table_of_a_ramp():
     header, rule, rise, fall = waveform.shape_table(RAMP)
@@ -207,6 +283,13 @@ def test_the_shape_table_of_a_ramp():
     assert rule == "|---|" + "---|" * 9
     assert rise == "| rise | -0.83 | -0.67 | -0.50 | +0.00 | +0.50 | +0.67 | +0.75 | +0.80 | +0.83 |"
     assert fall == rise.replace("rise", "fall")
+
+
+def test_the_libraries_take_the_choice_of_the_report():
+    text = open("reports/waveform.md").read()
+    chosen = text.split("The choice is the pair with the smallest largest median")[1].split("\n")[0]
+    setup, definition = (part.strip("`") for part in chosen.split(": ")[1].rstrip(".").split(" with "))
+    assert waveform.SETUPS[setup] == waveform.CHOSEN and characterise.CAPACITANCE == definition
 
 
 # COMMITTED LIBRARIES
@@ -273,7 +356,8 @@ def test_the_edge_agrees_with_a_second_run_at_half_the_step(measured):
     receiver = characterise.arcs_of(characterise.own_subjects(["etlow_nand2_1"])[0])[0]
     driver = waveform.driver_arc(waveform.DRIVER)
     guide, _ = characterise.pilot([driver], NEAR)
-    point = waveform._point(driver, (receiver,), row.slew, "fall", row.load, guide, True)
+    point = waveform._point(driver, (receiver,), row.slew, "fall", row.load, guide, True,
+                            waveform.CHOSEN.receiver_load(receiver))
     coarse = chain.run([point], NEAR)[0]
     fine = chain.run([dataclasses.replace(point, resolve=point.resolve / 2)], NEAR)[0]
     times = waveform.row_times(coarse)
