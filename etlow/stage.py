@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, characterise, edges, liberty, pending, tables
+from . import chain, characterise, edges, liberty, pending, provenance, spice, tables
 from .characterise import Condition
 
 GOAL_PCT = 5.0
@@ -385,7 +385,8 @@ def spread_table(made: list[dict]) -> list[str]:
 
 
 def summary(made: list[dict], command_line: str, rows_path: str) -> str:
-    lines = [f"<!-- {command_line} wrote this report -->", "", "# Stage check", "",
+    lines = [f"<!-- {command_line} wrote this report ({provenance.commit_label()}, ngspice-{spice.ngspice_version()}) "
+             "-->", "", "# Stage check", "",
              f"Every driving arc of each library, fed by `{SHAPER}`, into every receiving arc, simulated whole. A "
              "stage is the driver and its receiver, from the driver's input to the receiver's output. It is scored "
              "alone, with both tables at their simulated input slews and the driver at the Liberty capacitance of "

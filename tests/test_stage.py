@@ -124,7 +124,7 @@ def test_spreads_group_the_side_states_of_one_driver():
 def test_the_summary_gives_every_driver_kind_of_every_library():
     made = [row(1.0), row(-2.0, driver="etlow_inv_4/A"), row(4.0, library="etlow_tt_025C_1v80")]
     text = stage.summary(made, "etlow stage --probe", "build/stage/stage.csv")
-    assert text.startswith("<!-- etlow stage --probe wrote this report -->")
+    assert text.startswith("<!-- etlow stage --probe wrote this report (commit ")
     assert "| `tt_025C_0v80` | etlow_inv_4/A | 1 | -2.00 (-2.0 to -2.0) % |" in text
     assert "| `tt_025C_1v80` | all | 1 | +4.00 (+4.0 to +4.0) % |" in text
 
