@@ -26,7 +26,7 @@ module etlow_buf_1 (
     assign X = (A);
 
     specify
-        (A => X) = (1.045:1.045:1.045, 1.083:1.083:1.083);
+        (A => X) = (1.05:1.05:1.05, 1.086:1.086:1.086);
     endspecify
 endmodule
 `endcelldefine

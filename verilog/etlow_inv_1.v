@@ -26,7 +26,7 @@ module etlow_inv_1 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.5346:0.5346:0.5346, 0.6311:0.6311:0.6311);
+        (A => Y) = (0.5083:0.5083:0.5083, 0.5718:0.5718:0.5718);
     endspecify
 endmodule
 `endcelldefine

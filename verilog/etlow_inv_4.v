@@ -26,7 +26,7 @@ module etlow_inv_4 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.4975:0.4975:0.4975, 0.5804:0.5804:0.5804);
+        (A => Y) = (0.4736:0.4736:0.4736, 0.5668:0.5668:0.5668);
     endspecify
 endmodule
 `endcelldefine
