@@ -26,15 +26,18 @@ The project is built in stages. Built so far:
 - ``etlow replay``, which reads a reference's own draws back from ngspice and
   runs them through the samplers' decks;
 - the measured input edge of a real driver in every library of our cells,
-  and ``etlow stage``, which holds a driver and each cell to the tables;
+  its set-up and the definition of pin capacitance chosen on stages of
+  every driver kind (``etlow waveform``), and ``etlow stage``, which holds
+  every driving arc and each receiving arc to the tables;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
   are equal copies of the locked specification and are included by the two
   configurations;
-- CI, which regenerates the ``near`` library into ``build/lib`` for its
-  ``[[rebuilt]]`` pair and holds its rebuilt edge rows to the committed
-  ones. The twins library is rebuilt outside CI (DR22).
+- CI, which regenerates a fixed sample of cells at ``near`` into
+  ``build/lib/sample`` for its ``[[rebuilt]]`` pair and holds its rebuilt
+  edge rows to the committed ones (DR34). The fifteen libraries and the
+  twins library are rebuilt outside CI.
 
 A finding whose part is not built yet names the row of the pending list
 (``signoff/pending``) that stands for that part, as ``plan:PART``. Its test
@@ -121,16 +124,15 @@ Findings
        library, each paired with its committed copy in a ``[[rebuilt]]``
        entry (1 % or 0.5 ps). The full libraries are judged by the sign-off
        tool's own reruns, and their LVF in the release run.
-     - Built in part. CI regenerates the ``near`` library whole and pairs it
-       with its committed copy, and since DR22 no longer the twins library. With the corner,
-       Monte Carlo and bootstrap stages, the ``nom`` and ``mid`` libraries
-       (719 s and 636 s of a clean-clone run on 2 cores) took CI past 45
-       minutes, so the sample shrank as the plan's budget rule prescribes. The other fourteen
-       libraries are regenerated outside CI,
-       judged by the sign-off tool's reruns on every landing, and held to
-       their committed unseen-point summaries by
+     - Built. CI writes ``lib/sample/etlow_tt_025C_0v80.lib`` afresh, five
+       cells at ``near``, and pairs it with its committed copy. The sample
+       shrank as the plan's budget rule prescribes: with the corner, Monte
+       Carlo and bootstrap stages the ``nom`` and ``mid`` libraries took CI
+       past 45 minutes, the twins library left CI under DR22, and the whole
+       ``near`` library under DR34. Every other library is regenerated
+       outside CI, judged by the sign-off tool's reruns on every landing,
+       and held to its committed unseen-point summary by
        ``tests/test_characterise.py::test_committed_libraries_pass_the_unseen_gate``.
-       The sample library takes over when LVF (``plan:lvf``) no longer fits.
    * - DR7
      - Refinement looked only at the edge midpoints of a grid cell. A table
        shaped like √((a·s)² + (b·C)²) on an index spaced by a factor of 3
@@ -338,8 +340,80 @@ Findings
        times, and a waveform name given twice (``tests/test_waveform.py``).
        ``etlow stage`` refuses a library of our cells without its edges, and
        edge rows that do not hold each input, slew and edge of the library
-       once (``tests/test_edges.py``, ``tests/test_stage.py``). In CI it
-       holds the rebuilt ``near`` edge rows to ``lib/etlow_tt_025C_0v80.edges.csv``.
+       once (``tests/test_edges.py``, ``tests/test_stage.py``). In CI
+       ``etlow edges`` holds the rebuilt edge rows of the sample library to
+       its committed ones. The set-up of the edge was chosen again under
+       DR29.
+
+   * - DR29
+     - The measured edge was chosen on stages driven by ``etlow_inv_1``, the
+       set-up's own driver. On mapped designs driven by every cell, whole
+       paths came out 9 to 21 % pessimistic and the tables a median 5 % slow,
+       because the receiver's open output kicks back on the last fifth of
+       its input and gives the edge a later tail than edges in circuit
+       (Design review of the etlow plan, case DR29).
+     - serious
+     - ``etlow stage`` drives every receiving arc from every driving arc of
+       the library, each fed by a real stage. ``etlow waveform`` scores five
+       edge set-ups and three definitions of pin capacitance on it at
+       ``tt_025C_0v80``, ``tt_025C_1v20``, ``tt_025C_1v80``,
+       ``ss_n40C_0v72`` and ``ff_n40C_0v88``, and takes the pair with the
+       smallest largest median chained delay error over driver kinds. The
+       choice is ``etlow_inv_1`` driving the receiving input with its output
+       loaded at the middle of its load index, and the charge within the
+       input's 20 to 80 % window: largest median -3.93 % against +10.32 %
+       for the edge before (``reports/waveform.md``).
+     - Built. ``reports/waveform.md`` and ``reports/stage.csv``;
+       ``tests/test_waveform.py`` holds the libraries to the report's choice
+       and the choice rule in both orders, ``tests/test_characterise.py`` a
+       linear capacitor on the input against each charge definition, and
+       ``tests/test_stage.py`` the matched capacitance and its inverse. The
+       driver kinds still past ±3 % stand under ``stage:`` on the pending
+       list. The whole path is ``plan:timed_paths``.
+   * - DR30
+     - The stage check scored a stage at ngspice's own input slew, while
+       OpenSTA feeds it the slew of the previous table, which ran about 4 %
+       high, so a median of -1.0 % alone came with pessimistic paths (Design
+       review of the etlow plan, case DR30).
+     - serious
+     - A stage is a driver and its receiver. It is scored alone, with both
+       tables at their simulated input slews and the driver at the Liberty
+       capacitance of what it drives, and chained, with the receiver's
+       tables at the slew that the driver's table gives. The choice is made
+       on the chained delay.
+     - Built. The chained columns of ``reports/stage.csv``;
+       ``tests/test_stage.py::test_alone_and_chained_take_the_simulated_and_the_table_slew``
+       against a table worked by hand.
+   * - DR33
+     - The stage check had no stated bound, so read per stage it would fail
+       every landing and read as a median it could not fail (Design review
+       of the etlow plan, case DR33).
+     - moderate
+     - It is a goal and not a gate. A driving arc under which a stage misses
+       5 % or 2 ps, and a driver kind whose median chained error lies
+       outside ±3 %, stand on the pending list under ``stage:``. CI fails on
+       a rerun that differs from the committed rows, a missing row or a stale
+       ``stage:`` row.
+     - Built. ``etlow stage --compare reports/stage.csv --pending
+       signoff/pending`` in CI at ``near``; ``tests/test_stage.py`` holds
+       stages just past and just within each goal on both sides, the median
+       goal on both sides and the pending rows.
+   * - DR34
+     - CI was 30.6 minutes on 2 cores before the stage check over every
+       driver kind, the paths, LVF and the comparison, which would take it
+       past 60 (Design review of the etlow plan, case DR34).
+     - moderate
+     - The plan's last budget step is taken: CI rebuilds a fixed sample of
+       cells at ``near`` (``etlow_inv_1``, ``etlow_buf_1``, ``etlow_nand2_1``,
+       ``etlow_a21oi_1`` and ``etlow_mux2_1``, the fewest that Yosys's ``abc``
+       maps with and that hold every kind of side state) on the whole
+       library's slew index, written as its
+       own committed library ``lib/sample/etlow_tt_025C_0v80.lib``, and runs
+       the stage check over every driver kind on the committed ``near``
+       library.
+     - ``.ci/run`` and the ``[[rebuilt]]`` entry of ``signoff/etlow.toml``.
+       The stage times of a CI run on 2 cores are in the closing note of the
+       issue that made the change.
 
 Keys refused on the pending list
 --------------------------------

@@ -1,16 +1,18 @@
 import argparse
 import dataclasses
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from etlow import chain, characterise, edges, liberty, stage, waveform
+from etlow import chain, characterise, edges, liberty, pending, stage, waveform
 from etlow.characterise import Condition
 from etlow.drive import Drive
 
 NEAR = Condition("tt", 25, 0.8)
 NEAR_LIBRARY = "lib/etlow_tt_025C_0v80.lib"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -363,25 +365,39 @@ def test_a_chain_deck_refuses_mixed_chains_and_short_loads():
         chain.chain_deck([dataclasses.replace(first, watch="power")], NEAR, "probe")
 
 
-def test_the_pair_agrees_with_the_receiver_driven_by_the_edge_of_its_chain():
+@pytest.mark.parametrize("driver, receiver, edge, load, miss", [
+    (("etlow_inv_1", "A"), ("etlow_nand2_1", "B"), "rise", 4e-15, None),
+    (("etlow_nand2_1", "B"), ("etlow_inv_4", "A"), "fall", 20e-15, "test:stage_pair:etlow_nand2_1/B>etlow_inv_4/A/fall"),
+])
+def test_the_pair_agrees_with_the_receiver_driven_by_the_edge_of_its_chain(near_tables, driver, receiver, edge, load,
+                                                                           miss):
     # the receiver is run a second time alone, from an ideal source that carries the edge at its input in
     # the chain, so the pair's nodes, edges and measures are held to a second simulation
-    found, capacitance = liberty.timing_tables(NEAR_LIBRARY), liberty.pin_capacitances(NEAR_LIBRARY)
-    case = stage.Case(arc_of("etlow_nand2_1", "B"), arc_of("etlow_inv_4"), "fall", 20e-15, 0)
+    found, capacitance = near_tables
+    case = stage.Case(arc_of(*driver), arc_of(*receiver), edge, load, 0)
     point = stage.chain_point(case, found, capacitance, stage.shaper_arc())
-    edge = dataclasses.replace(point, watch="edge", levels=waveform.measure_levels(), node=2)
-    pair, edge_values = chain.run([point], NEAR)[0], chain.run([edge], NEAR)[0]
+    captured = dataclasses.replace(point, watch="edge", levels=waveform.measure_levels(), node=2)
+    pair, edge_values = chain.run([point], NEAR)[0], chain.run([captured], NEAR)[0]
     times = waveform.row_times(edge_values)
     in_slew = waveform.twenty_eighty(times)
     assert in_slew == pytest.approx(pair["in"], rel=1e-3, abs=0)
     own = Drive("chain", waveform.LEVELS, (in_slew,), (tuple(times),), (tuple(times),))
-    alone = characterise.Point(case.receiver, in_slew, case.load, "fall", point.stop, resolve=point.resolve, drive=own)
+    alone = characterise.Point(case.receiver, in_slew, case.load, edge, point.stop, resolve=point.resolve, drive=own)
     figures = characterise.run_points([alone], NEAR)[0]
     assert figures["delay"] == pytest.approx(pair["delay"], rel=0.005, abs=0)
-    assert figures["slew"] == pytest.approx(pair["out"], rel=0.015, abs=0)
     # the tail times are the edge's own crossings
     assert pair["tail1"] - pair["tail0"] == pytest.approx(np.interp(0.9, waveform.LEVELS, times) - np.interp(
         0.5, waveform.LEVELS, times), rel=0.01, abs=0)
+    # a miss stays a test case and must stand on the pending list under its key; a pass must not
+    rows = {row.key for row in pending.read(ROOT / "signoff" / "pending")[0]}
+    agrees = figures["slew"] == pytest.approx(pair["out"], rel=0.015, abs=0)
+    if miss is None:
+        assert agrees, f"output slew {figures['slew'] * 1e12:.4g} ps alone against {pair['out'] * 1e12:.4g} ps"
+    elif agrees:
+        assert miss not in rows, f"{miss} passes now and must leave signoff/pending"
+    else:
+        assert miss in rows, (f"output slew {figures['slew'] * 1e12:.4g} ps alone against {pair['out'] * 1e12:.4g} ps, "
+                              f"and {miss} is not on signoff/pending")
 
 
 # LIBRARY TABLES

@@ -8,7 +8,7 @@ Run from a clone of this repository on a machine with the sky130A kit under `$PD
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
 
-This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`, and the loads and 20 to 80 % times of its measured input edges, `lib/etlow_tt_025C_0v80.edges.csv`. The tests run in the same environment with:
+This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `lib/etlow_tt_025C_0v80.csv`, and the loads and 20 to 80 % times of its measured input edges, `lib/etlow_tt_025C_0v80.edges.csv`. Every input is driven by the output edge of `etlow_inv_1` into that input, whose own output is loaded, and the input pin capacitance is the charge within the input's 20 to 80 % window, a set-up and definition chosen on stages of every driver kind (`reports/waveform.md`). The tests run in the same environment with:
 
     . build/venv/bin/activate && python -m pytest -q
 
@@ -19,10 +19,13 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow cells build` | `netlists/CELL.spice`, `verilog/CELL.v` (delays from the `near` library), `reports/sizing.md` |
 | `etlow vth` | `etlow/supplies.toml`, `reports/vth.md` |
 | `etlow lib --supply nom\|mid\|near` | `lib/etlow_tt_025C_1v80.lib`, `lib/etlow_tt_025C_1v20.lib`, `lib/etlow_tt_025C_0v80.lib` |
-| `etlow lib --supply NAME --corner slow\|fast` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib` |
+| `etlow lib --supply NAME --corner slow\|fast [--temp -40\|125]` | the slow (ss, 10 % low) or fast (ff, 10 % high) libraries of a supply point at -40 and 125 C, such as `lib/etlow_ss_n40C_0v72.lib` and `lib/etlow_ss_125C_0v72.lib`, or the one at `--temp` |
+| `etlow lib --supply near --cells CELL ... --out lib/sample` | a library of a sample of cells on the whole library's slew index, such as the CI sample `lib/sample/etlow_tt_025C_0v80.lib` |
+| `etlow lib ... --setup ramp\|receiver\|loaded\|inv_1\|buf_1 --out FOLDER` | a library whose inputs take a candidate edge of `etlow waveform` instead of the chosen one |
 | `etlow lib --twins` | `lib/twins_tt_025C_1v80.lib`, the kit's own cells with our decks |
-| `etlow stage --supply near [--library PATH] [--compare reports/stage.csv] [--compare-edges lib/etlow_tt_025C_0v80.edges.csv]` | `build/stage/stage.csv`: `etlow_inv_1` and each arc of the library simulated whole, the second stage against the library's tables. The worst case of each arc and output edge past 5 % or 2 ps is printed as a pending row, and `--pending signoff/pending` fails the run where the list lacks one or holds one that passes. A library that names no measured input edge, or whose edge rows beside it do not hold exactly one row for each input, slew and edge of its waveforms, fails. `--compare-edges` holds those rows to committed ones: the same rows and reached labels, loads within 0.5 % or 0.001 fF, 20 to 80 % times within 0.5 % or 0.5 ps |
-| `etlow waveform --ramp FOLDER --ramp-commit COMMIT` | `reports/waveform.md` and `reports/stage.csv`: the measured input edges of every library, the choice of driver and load, and the stage errors of the typical libraries with the measured edge and with the ramp libraries in FOLDER |
+| `etlow stage --library LIB ... [--compare reports/stage.csv] [--pending signoff/pending]` | `build/stage/stage.csv`: every driving arc of each library, fed by `etlow_inv_1`, into every receiving arc, simulated whole and scored against the tables alone and chained. A driving arc with a stage past 5 % or 2 ps, and a driver kind whose median chained error lies outside ±3 %, is printed as a pending row. `--compare` fails on a figure more than 0.5 % or 0.5 ps from the committed rows and `--pending` on a row that the list lacks or a stale one. A library that names no measured input edge, or whose edge rows do not hold one row for each input, slew and edge of its waveforms, fails |
+| `etlow edges LIB --compare EDGES` | the edge rows of a rebuilt library against committed ones: the same rows and reached labels, loads within 0.5 % or 0.001 fF, 20 to 80 % times within 0.5 % or 0.5 ps |
+| `etlow waveform --candidates FOLDER [--receiver-commit COMMIT]` | `reports/waveform.md`: the edge set-ups and definitions of pin capacitance scored on the stage check at five libraries, from the libraries of each set-up in `FOLDER/SETUP/`, and the choice |
 | `etlow corners --supply nom mid near [--cell CELL ...] [--vdd N]` | `reports/corners.md` and its summary `reports/corners.csv`: the worst PVT corner of every arc by the full factorial, OFAT and the adaptive search; factorial tables under `build/corners` |
 | `etlow mc --cell CELL ... --supply near --variation mismatch\|process\|both --sampler random lhs sobol -n 50 --seed S` | result files under `build/mc` named by cell, supply, variation, sampler, n and seed, the 200-sample reference of the same mode, and `reports/mc.md` with its summary `reports/mc.csv` |
 | `etlow pelgrom --cell etlow_inv_1 --supply near` | the mismatch sigma of every arc against a hand calculation from each transistor's threshold sigma; fails beyond 30 % |
@@ -30,15 +33,15 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
-A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library) and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, and `etlow waveform` with the ramp libraries of commit 84e1ceb, the last characterised with a straight ramp, in its `--ramp` folder. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid`, and `etlow boot`; each report names the command that wrote it.
+A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
-Below 1.8 V the ss libraries are not the setup worst case. At `near` the factorial worst of every arc and edge lies at sf or fs, and the slow libraries fall short of it on all 38, by up to 61.2 % on `etlow_nor3_1` A rise, so a team that signs off with them at `near` is up to 2.58 times optimistic on a rising output (`etlow corners --supply nom mid near --skew` at commit f32cd63, `reports/corners.md`; design review, case DR19). This holds until the skewed-process libraries exist (`plan:skewed_corners` on the pending list).
+Below 1.8 V the ss libraries are not the setup worst case. At `near` the factorial worst of every arc and edge lies at sf or fs, and the slow libraries fall short of it on all 38, by up to 61.2 % on `etlow_nor3_1` A rise, so a team that signs off with them at `near` is up to 2.58 times optimistic on a rising output (`etlow corners --supply nom mid near --skew` at commit 356ed05, `reports/corners.md`; design review, case DR19). This holds until the skewed-process libraries exist (`plan:skewed_corners` on the pending list).
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates the `near` library into `build/lib` with its input edges measured afresh, runs the stage check at `near` against the committed rows of `reports/stage.csv` and the rebuilt edge rows against `lib/etlow_tt_025C_0v80.edges.csv`, runs both sign-off configurations and prints the pending list. The `nom` and `mid` typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
@@ -47,5 +50,5 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 - `doc/corners.md`: the worst-case corner search and how its methods are scored
 - `doc/statistics.md`: the kit's statistical switches and how the Monte Carlo sets them
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
-- `reports/waveform.md`: the measured input edges of every library and the stage errors with them and with a ramp
+- `reports/waveform.md`: the choice of input edge and pin capacitance on stages of every driver kind, and `reports/stage.csv`, the stage check of the chosen libraries
 - `doc/design_review.rst`: the faults found in the plan and what covers each

@@ -6,13 +6,13 @@
 
 The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew thresholds, `slew_derate_from_library`) is read from the kit's `sky130_fd_sc_hd__tt_025C_1v80` library and written unchanged. Near threshold a cell's output has a long tail, and the next cell switches inside it, so a straight ramp at the input makes the tables optimistic in a path. Every input of our cells is therefore driven by the output edge of a real driver, measured at the library's own corner:
 
-- The driver is `etlow_inv_1`, driving the receiving input itself (its first side state, output open) and a lumped load beside it. A first `etlow_inv_1` with the same load shapes the driver's input from a source ramp of the slew.
+- The driver is `etlow_inv_1`, driving the receiving input itself (its first side state) and a lumped load beside it. The receiver's output is loaded at the geometric middle of its own load index (3.16 fF, and 6.32 fF for `etlow_inv_4`), because an open output swings fast and kicks back on the last fifth of its input, which gave the edge a later tail than edges in circuit. A first `etlow_inv_1` with the same load shapes the driver's input from a source ramp of the slew.
 - The edge is measured at every slew of the library's index and at three more, spaced geometrically, inside each interval of it. The lumped load is solved in three runs for the 20 to 80 % time of each slew, and the nearest run is scaled to the slew exactly. Where no lumped load at all still gives a slower edge than the slew, the fastest edge reached is scaled.
 - The crossings of 55 shares of the swing are kept: 0.2 % (written as 0), 0.5 and 1 %, every 2 % from 2 to 98 %, 99 and 99.5 %, and 99.8 % (written as 1). The steps of 2 % hold the kink where the receiver's output kicks back on its input, and the last points hold the tail.
 - Each input has a rising and a falling shape at every index slew, written as named `normalized_driver_waveform` groups (`etlow_nand2_1_A_rise` and so on) and named by the pin's `driver_waveform_rise` and `driver_waveform_fall`. Shares run from 0 to 1 on a falling edge too, which is then at vdd × (1 - share).
 - Between rows each time is interpolated linearly on the slew, as OpenSTA reads the table (`DriverWaveform::waveform`). signoff reruns the arcs with the edges that each pin names, but between rows it stretches the lower row to the slew. With the library's seven rows alone, where the shape changes from one row to the next, the two readings differed enough at `ss_n40C_0v72`, `ff_n40C_0v88` and `ff_125C_0v88` that 8 of 3552 arcs items failed (`signoff run signoff/etlow.toml` on the libraries of commit ea0bdc4). The three rows between each pair of index slews keep the readings close. Outside the rows the nearest one is scaled to the slew. The pilot's 5 ps input, which comes before the index exists, is a straight ramp.
 
-The choice of driver and load, the shapes at every corner and the stage errors with the ramp and with the measured edge are in `reports/waveform.md`. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
+The set-up of the edge and the definition of pin capacitance were chosen on the stage check, which drives every receiving arc of the library from every driving arc, each driver fed by `etlow_inv_1`. Each stage, a driver and its receiver, is scored chained as OpenSTA sees it: the driver's tables at the Liberty capacitance of what it drives, and the receiver's tables at the slew that the driver's table gives. Five set-ups and three definitions were scored at `tt_025C_0v80`, `tt_025C_1v20`, `tt_025C_1v80`, `ss_n40C_0v72` and `ff_n40C_0v88`, and the pair with the smallest largest median chained delay error over driver kinds was taken. `reports/waveform.md` gives every candidate, the errors of each driver kind and the tail of the edges, and `reports/stage.csv` holds the stages of the chosen libraries. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
 
 A deck holds one cell, one input and one side state, and steps through its points with `alter` on the input edge and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input edge gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
 
@@ -48,10 +48,10 @@ Each input gets one `timing` group for every state of the other inputs in which 
 | `leakage_power` | power delivered by every source in `.op` for each input vector, at `gmin` = 1e-15 S, because the default 1e-12 S adds as much current as the leakage itself |
 | `cell_leakage_power` | mean over the input vectors |
 | `rise_power`, `fall_power` | energy from VPWR and VPB over the point's window, less the mean leakage of the states before and after, and less C·V² of the load on a rising output (pJ) |
-| `rise_capacitance`, `fall_capacitance` | charge drawn from the input source over the swing, at the middle slew and 0.5 fF, the largest over the side states |
+| `rise_capacitance`, `fall_capacitance` | charge drawn from the input source within the input edge's own 20 to 80 % time, over 0.6 of the supply, at the middle slew and 0.5 fF, the largest over the side states |
 | `capacitance` | mean of the two |
 
-`tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and pin capacitance against the charge of a step through a resistor. Because the charge is taken until the cell has settled, rise and fall capacitance agree to within a few tenths of a percent.
+The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input.
 
 ## Verilog
 

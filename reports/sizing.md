@@ -1,4 +1,4 @@
-<!-- etlow cells build wrote this report (commit 65b6ec3, ngspice-45) -->
+<!-- etlow cells build wrote this report (commit 356ed05, ngspice-45) -->
 # On-current balance of the etlow cells
 
 Each node held at the opposite rail by a voltage source, inputs at one single conducting path, `.op` at 0.80 V, tt, 25 C (deck `etlow/decks/onstate.sp`). Ratio is the worst pull-up over the worst pull-down current; the bound is 1/1.2 to 1.2.

@@ -1,178 +1,140 @@
-<!-- etlow waveform --ramp build/ramp --ramp-commit 84e1ceb wrote this report (commit a7bdbb5, ngspice-45) -->
+<!-- etlow waveform --candidates build/candidates --receiver-commit d9fe9d8 wrote this report (commit 3b985dd, ngspice-45) -->
 
-# Input edges of a real driver
+# Input edges and pin capacitance
 
-Every deck of our cells drives its input with the output edge of a real driver, measured at the library's corner and written into the library as its `normalized_driver_waveform`. The edge is that of `etlow_inv_1` driving the receiving input itself and a lumped load beside it. A first `etlow_inv_1` with the same load shapes the driver's input from a source ramp of the slew. The lumped load is solved in 3 runs for the 20 to 80 % time of each index slew, and the nearest run is scaled to it exactly. Each input has a rising and a falling shape at every index slew, and each input pin names them with `driver_waveform_rise` and `driver_waveform_fall`. The times run from the 0.2 % crossing, written as 0, to the 99.8 % crossing, written as 1. The twins keep the kit's straight ramp.
+Every deck of our cells drives its input with the output edge of a real driver, measured at the library's corner and written as its `normalized_driver_waveform`. How that edge is made, and how the input pin capacitance is defined, decide the sign of every path's error, so both are chosen on stages in circuit driven by every driving arc of the library.
 
-## Choice of driver and load
+## Stage check
 
-Each setup below made the edges of `etlow_tt_025C_0v80` at the slews of its index, and each receiver of the stage check was then driven alone by its edge at the input slew and output load of the chain. That is what a library characterised with the setup would hold at the point, less its interpolation. The errors are against the chains simulated whole (228 cases). The goal is 5 % or 2 ps.
+A ramp feeds `etlow_inv_1`, whose output drives each driving arc of the library, and the driver drives each receiving arc. Every side state of the driver and of the receiver is held and compared with its own `when` table. The receiver's output is loaded at 2 points of its load index, and at the second the driver also drives 2 more `etlow_inv_1` inputs where its `max_capacitance` allows. A stage is the driver and its receiver: its delay runs from the driver's input to the receiver's output, and its output slew is the receiver's. Each stage is scored twice:
 
-| Input edge | Delay, mean error | Delay, mean of abs. error | Delay, worst | Delay cases past goal | Slew, mean of abs. error | Slew, worst | Slew cases past goal |
+- alone, with the driver's tables at its simulated input slew and at the Liberty capacitance of what it drives, and the receiver's tables at the simulated slew at its input;
+- chained as OpenSTA sees it, the same but with the receiver's tables at the output slew that the driver's table gives there.
+
+An error is the table's value less the simulation, over the simulation, so an error above zero is pessimistic. Our goal is 5 % or 2 ps for every stage, and a median chained error within ±3 % for every driver kind.
+
+## Candidates
+
+The set-ups are those of `etlow lib --setup`, whose libraries stand in `build/candidates`. `ramp` is a straight ramp. `receiver` is `etlow_inv_1` driving the receiving input itself, its output open, and a lumped load beside it, with its own input shaped by another `etlow_inv_1`. `loaded` is the same with the receiver's output loaded at the geometric middle of its load index. `inv_1` and `buf_1` drive a lumped load alone. The `receiver` libraries are those of commit d9fe9d8, which were characterised with that set-up. The pin capacitance is the charge over the whole swing (`swing`), the charge within the input's own 20 to 80 % time over 0.6 of the supply (`window`), or the lumped load at which each driver's delay table gives the delay that it showed into the receiver, the median over every driver (`matched`). Each entry is the median chained delay error of the driver kind farthest from zero.
+
+| Set-up | Capacitance | `tt_025C_0v80` | `tt_025C_1v20` | `tt_025C_1v80` | `ss_n40C_0v72` | `ff_n40C_0v88` | Largest | Its slew | 90th percentile of the abs. error |
+|---|---|---|---|---|---|---|---|---|---|
+| `ramp` | `swing` | -17.89 % | -7.59 % | -3.85 % | -14.75 % | -19.08 % | -19.08 % | -8.21 % | 26.70 % |
+| `ramp` | `window` | -19.27 % | -10.96 % | -5.59 % | -17.57 % | -23.19 % | -23.19 % | -8.23 % | 30.50 % |
+| `ramp` | `matched` | -14.98 % | -5.74 % | -3.16 % | -11.19 % | -16.95 % | -16.95 % | -8.13 % | 33.38 % |
+| `receiver` | `swing` | +10.32 % | +4.91 % | +4.96 % | +8.77 % | +9.29 % | +10.32 % | +1.26 % | 15.68 % |
+| `receiver` | `window` | +7.58 % | +3.23 % | +4.07 % | +4.48 % | -3.46 % | +7.58 % | -2.69 % | 10.81 % |
+| `receiver` | `matched` | +7.29 % | +2.43 % | -2.54 % | +3.89 % | -3.06 % | +7.29 % | -2.32 % | 10.88 % |
+| `loaded` | `swing` | +6.23 % | +4.22 % | +3.28 % | +8.39 % | +8.29 % | +8.39 % | -2.08 % | 15.14 % |
+| `loaded` (chosen) | `window` | -3.52 % | +2.59 % | +2.43 % | +1.74 % | -3.93 % | -3.93 % | -2.91 % | 11.93 % |
+| `loaded` | `matched` | +4.03 % | +2.37 % | -2.28 % | +2.66 % | -2.78 % | +4.03 % | -2.91 % | 9.47 % |
+| `inv_1` | `swing` | -7.02 % | +2.48 % | +1.11 % | -6.02 % | -8.07 % | -8.07 % | -4.91 % | 12.75 % |
+| `inv_1` | `window` | -9.06 % | -4.72 % | -1.76 % | -8.97 % | -11.05 % | -11.05 % | -5.84 % | 17.39 % |
+| `inv_1` | `matched` | -6.24 % | -2.61 % | -2.70 % | -6.48 % | -7.93 % | -7.93 % | -4.24 % | 16.26 % |
+| `buf_1` | `swing` | -4.57 % | +4.30 % | +2.37 % | -5.66 % | -5.99 % | -5.99 % | -3.40 % | 11.01 % |
+| `buf_1` | `window` | -7.56 % | -3.01 % | +1.78 % | -8.43 % | -9.39 % | -9.39 % | -4.86 % | 16.78 % |
+| `buf_1` | `matched` | -4.39 % | -2.46 % | -2.26 % | -5.42 % | -5.81 % | -5.81 % | -2.90 % | 16.34 % |
+
+The choice is the pair with the smallest largest median, then the smallest 90th percentile: `loaded` with `window`.
+
+## Driver kinds with the choice
+
+Median, 10th and 90th percentile of the stage errors of each driver kind.
+
+| Library | Driver | Stages | Chained delay | Chained slew | Alone delay | Alone slew | Past goal |
 |---|---|---|---|---|---|---|---|
-| a straight ramp | -13.77 % | 13.77 % | -29.8 % | 224 | 8.46 % | -57.1 % | 85 |
-| etlow_inv_1 into a lumped load only | -5.04 % | 5.04 % | -13.2 % | 103 | 3.86 % | -35.8 % | 50 |
-| etlow_inv_1 into 1 etlow_inv_1 | -0.13 % | 2.24 % | +9.2 % | 18 | 2.04 % | -24.3 % | 19 |
-| etlow_inv_1 into 2 etlow_inv_1 | +3.43 % | 3.84 % | +13.1 % | 65 | 2.35 % | +28.8 % | 35 |
-| etlow_inv_1 into 4 etlow_inv_1 | +7.06 % | 7.07 % | +19.5 % | 138 | 3.44 % | +45.7 % | 41 |
-| etlow_buf_1 into a lumped load only | -2.89 % | 2.90 % | -11.8 % | 33 | 3.28 % | -34.5 % | 42 |
-| etlow_buf_1 into 1 etlow_inv_1 | +1.19 % | 1.88 % | +9.1 % | 19 | 1.89 % | -23.6 % | 17 |
-| etlow_inv_1 into the receiving input, ramp straight into the driver | +1.56 % | 1.64 % | +12.8 % | 18 | 1.48 % | +13.9 % | 14 |
-| etlow_inv_1 into the receiving input (chosen) | +0.32 % | 1.66 % | +12.6 % | 13 | 1.25 % | +13.1 % | 10 |
+| `tt_025C_0v80` | etlow_a21oi_1/A1 | 76 | -2.39 (-5.7 to +1.0) % | -1.43 (-7.7 to +0.0) % | -1.75 (-4.4 to +0.7) % | -1.20 (-6.9 to +0.2) % | 31 |
+| `tt_025C_0v80` | etlow_a21oi_1/A2 | 76 | -2.76 (-5.8 to +0.0) % | -1.44 (-7.3 to +0.0) % | -2.41 (-4.4 to +0.3) % | -1.32 (-6.5 to +0.2) % | 29 |
+| `tt_025C_0v80` | etlow_a21oi_1/B1 | 228 | -3.52 (-7.1 to +0.6) % | -0.82 (-8.3 to +0.3) % | -2.72 (-5.8 to +0.5) % | -0.83 (-7.1 to +0.3) % | 106 |
+| `tt_025C_0v80` | etlow_buf_1/A | 76 | -2.05 (-6.4 to -0.4) % | -0.25 (-2.5 to +1.2) % | -1.91 (-5.5 to -0.2) % | -0.22 (-2.2 to +1.3) % | 24 |
+| `tt_025C_0v80` | etlow_inv_1/A | 76 | -1.33 (-7.2 to +1.9) % | -0.20 (-2.4 to +1.2) % | -1.55 (-6.2 to +1.5) % | -0.22 (-2.3 to +1.3) % | 22 |
+| `tt_025C_0v80` | etlow_inv_4/A | 76 | +3.33 (+1.0 to +5.8) % | +0.93 (-0.1 to +6.8) % | +2.44 (+0.8 to +4.6) % | +0.85 (-0.1 to +6.9) % | 23 |
+| `tt_025C_0v80` | etlow_mux2_1/A0 | 152 | -0.89 (-5.0 to +0.3) % | -0.13 (-1.6 to +1.4) % | -1.04 (-4.3 to +0.4) % | -0.10 (-1.5 to +1.4) % | 22 |
+| `tt_025C_0v80` | etlow_mux2_1/A1 | 152 | -0.91 (-5.2 to +0.3) % | -0.12 (-1.7 to +1.4) % | -1.01 (-4.5 to +0.4) % | -0.12 (-1.6 to +1.4) % | 26 |
+| `tt_025C_0v80` | etlow_mux2_1/S | 152 | +0.21 (-4.0 to +3.9) % | -0.13 (-1.6 to +1.4) % | +0.34 (-3.5 to +4.0) % | -0.11 (-1.5 to +1.4) % | 16 |
+| `tt_025C_0v80` | etlow_nand2_1/A | 76 | -1.73 (-7.0 to +1.6) % | -0.34 (-4.2 to +0.5) % | -1.76 (-5.6 to +0.7) % | -0.31 (-3.8 to +0.9) % | 26 |
+| `tt_025C_0v80` | etlow_nand2_1/B | 76 | -2.29 (-6.2 to +0.5) % | -0.36 (-4.1 to +0.7) % | -1.99 (-5.5 to +0.6) % | -0.36 (-3.5 to +0.7) % | 27 |
+| `tt_025C_0v80` | etlow_nor3_1/A | 76 | -2.42 (-4.9 to +0.8) % | -0.97 (-8.0 to -0.2) % | -2.13 (-4.2 to +0.8) % | -0.95 (-8.0 to -0.1) % | 23 |
+| `tt_025C_0v80` | etlow_nor3_1/B | 76 | -1.97 (-4.3 to +1.0) % | -1.96 (-8.5 to -0.2) % | -1.79 (-3.7 to +1.0) % | -1.92 (-7.8 to -0.1) % | 24 |
+| `tt_025C_0v80` | etlow_nor3_1/C | 76 | -2.68 (-4.9 to +0.1) % | -2.91 (-10.7 to -0.2) % | -2.18 (-4.0 to +0.5) % | -2.81 (-9.4 to -0.1) % | 29 |
+| `tt_025C_0v80` | all | 1444 | -1.54 (-5.7 to +2.4) % | -0.35 (-5.7 to +0.9) % | -1.42 (-4.8 to +2.2) % | -0.34 (-5.0 to +1.1) % | 428 |
+| `tt_025C_1v20` | etlow_a21oi_1/A1 | 72 | -0.16 (-4.2 to +3.3) % | -0.59 (-5.0 to +0.1) % | +0.81 (-3.5 to +3.3) % | -0.48 (-4.2 to +0.3) % | 15 |
+| `tt_025C_1v20` | etlow_a21oi_1/A2 | 72 | -0.67 (-3.1 to +1.9) % | -0.61 (-4.1 to +0.0) % | +0.16 (-1.9 to +2.2) % | -0.45 (-3.2 to +0.2) % | 10 |
+| `tt_025C_1v20` | etlow_a21oi_1/B1 | 216 | -1.24 (-3.7 to +1.2) % | -0.89 (-6.5 to -0.1) % | -0.87 (-2.8 to +1.3) % | -0.68 (-6.1 to -0.1) % | 50 |
+| `tt_025C_1v20` | etlow_buf_1/A | 72 | -0.96 (-3.3 to +0.9) % | -0.06 (-1.7 to +0.9) % | -0.92 (-2.4 to +1.1) % | -0.01 (-0.8 to +0.9) % | 4 |
+| `tt_025C_1v20` | etlow_inv_1/A | 72 | -0.54 (-3.0 to +1.8) % | -0.06 (-1.6 to +1.0) % | -0.42 (-2.2 to +1.9) % | -0.01 (-0.9 to +0.8) % | 4 |
+| `tt_025C_1v20` | etlow_inv_4/A | 76 | +2.59 (+1.3 to +5.3) % | +1.58 (+0.1 to +4.8) % | +2.23 (+1.3 to +4.4) % | +1.43 (+0.1 to +4.9) % | 11 |
+| `tt_025C_1v20` | etlow_mux2_1/A0 | 144 | -0.25 (-2.2 to +1.0) % | +0.14 (-0.5 to +1.6) % | -0.17 (-1.5 to +1.3) % | +0.32 (-0.2 to +2.0) % | 6 |
+| `tt_025C_1v20` | etlow_mux2_1/A1 | 144 | -0.24 (-2.2 to +1.0) % | +0.17 (-0.5 to +1.6) % | -0.17 (-1.4 to +1.3) % | +0.34 (-0.2 to +2.0) % | 6 |
+| `tt_025C_1v20` | etlow_mux2_1/S | 144 | +0.60 (-1.2 to +2.5) % | +0.12 (-0.5 to +1.6) % | +0.82 (-0.9 to +2.7) % | +0.31 (-0.2 to +2.0) % | 8 |
+| `tt_025C_1v20` | etlow_nand2_1/A | 72 | -0.36 (-3.1 to +1.8) % | -0.50 (-3.6 to +0.1) % | -0.62 (-2.3 to +1.5) % | -0.45 (-3.6 to +0.4) % | 8 |
+| `tt_025C_1v20` | etlow_nand2_1/B | 72 | -0.93 (-2.8 to +1.7) % | -0.23 (-3.7 to +0.3) % | -0.59 (-2.0 to +1.5) % | -0.23 (-3.3 to +0.6) % | 9 |
+| `tt_025C_1v20` | etlow_nor3_1/A | 72 | -1.61 (-5.5 to +1.6) % | -1.58 (-8.2 to -0.2) % | -0.46 (-5.0 to +1.9) % | -0.95 (-8.2 to -0.1) % | 22 |
+| `tt_025C_1v20` | etlow_nor3_1/B | 72 | +0.64 (-5.3 to +3.5) % | -0.20 (-8.6 to +4.6) % | +1.51 (-5.0 to +3.6) % | -0.20 (-8.2 to +5.7) % | 28 |
+| `tt_025C_1v20` | etlow_nor3_1/C | 72 | +1.41 (-5.3 to +3.9) % | -0.16 (-8.8 to +6.7) % | +1.82 (-4.9 to +4.1) % | -0.18 (-8.2 to +8.3) % | 38 |
+| `tt_025C_1v20` | all | 1372 | -0.32 (-3.3 to +3.0) % | -0.14 (-3.7 to +1.6) % | -0.16 (-2.7 to +3.0) % | -0.10 (-3.0 to +1.9) % | 219 |
+| `tt_025C_1v80` | etlow_a21oi_1/A1 | 72 | +2.02 (-2.4 to +4.4) % | -0.07 (-3.7 to +2.7) % | +2.35 (-2.1 to +4.4) % | +0.04 (-3.1 to +3.6) % | 8 |
+| `tt_025C_1v80` | etlow_a21oi_1/A2 | 72 | +0.91 (-1.5 to +2.6) % | -0.16 (-2.8 to +2.2) % | +1.17 (-1.2 to +2.7) % | +0.13 (-1.8 to +3.5) % | 5 |
+| `tt_025C_1v80` | etlow_a21oi_1/B1 | 216 | +0.58 (-1.0 to +3.7) % | -0.88 (-4.9 to +0.1) % | +0.97 (-0.7 to +3.8) % | -0.57 (-3.6 to +0.3) % | 27 |
+| `tt_025C_1v80` | etlow_buf_1/A | 72 | +0.56 (-0.6 to +2.9) % | -0.07 (-1.4 to +0.9) % | +0.84 (-0.2 to +2.9) % | +0.07 (-0.6 to +1.1) % | 4 |
+| `tt_025C_1v80` | etlow_inv_1/A | 72 | +1.20 (-0.1 to +5.0) % | -0.03 (-1.2 to +1.2) % | +1.54 (+0.2 to +4.7) % | +0.06 (-0.6 to +1.0) % | 8 |
+| `tt_025C_1v80` | etlow_inv_4/A | 76 | +2.43 (+1.5 to +5.0) % | +1.26 (+0.1 to +4.6) % | +2.54 (+1.6 to +4.9) % | +1.31 (+0.1 to +4.5) % | 9 |
+| `tt_025C_1v80` | etlow_mux2_1/A0 | 144 | +0.53 (-0.4 to +2.4) % | +0.25 (-0.4 to +2.2) % | +0.87 (-0.0 to +2.3) % | +0.61 (-0.1 to +2.5) % | 8 |
+| `tt_025C_1v80` | etlow_mux2_1/A1 | 144 | +0.56 (-0.4 to +2.3) % | +0.28 (-0.4 to +2.1) % | +0.86 (-0.0 to +2.2) % | +0.63 (-0.0 to +2.4) % | 8 |
+| `tt_025C_1v80` | etlow_mux2_1/S | 144 | +1.29 (-0.2 to +3.3) % | +0.20 (-0.5 to +1.9) % | +1.61 (+0.1 to +3.3) % | +0.55 (-0.1 to +2.0) % | 8 |
+| `tt_025C_1v80` | etlow_nand2_1/A | 72 | +1.01 (-0.8 to +4.0) % | -0.39 (-3.2 to +0.2) % | +1.15 (-0.4 to +3.7) % | -0.42 (-2.8 to +0.6) % | 5 |
+| `tt_025C_1v80` | etlow_nand2_1/B | 72 | +0.54 (-0.3 to +2.3) % | -0.26 (-3.5 to +1.7) % | +0.86 (+0.1 to +2.3) % | -0.13 (-2.8 to +2.1) % | 5 |
+| `tt_025C_1v80` | etlow_nor3_1/A | 72 | +0.97 (-3.1 to +3.6) % | -1.45 (-5.7 to -0.2) % | +1.44 (-3.2 to +3.4) % | -1.03 (-5.2 to +0.2) % | 14 |
+| `tt_025C_1v80` | etlow_nor3_1/B | 72 | +1.17 (-4.4 to +3.1) % | -0.65 (-5.1 to +7.7) % | +1.52 (-3.9 to +3.1) % | -0.45 (-4.3 to +9.3) % | 25 |
+| `tt_025C_1v80` | etlow_nor3_1/C | 72 | +1.42 (-4.1 to +3.3) % | -0.55 (-5.4 to +11.3) % | +1.76 (-3.8 to +3.3) % | -0.37 (-4.3 to +13.0) % | 31 |
+| `tt_025C_1v80` | all | 1372 | +0.95 (-1.4 to +3.5) % | -0.05 (-3.0 to +2.3) % | +1.17 (-1.1 to +3.5) % | +0.09 (-2.5 to +2.8) % | 165 |
+| `ss_n40C_0v72` | etlow_a21oi_1/A1 | 76 | +0.02 (-4.5 to +2.7) % | -0.17 (-1.7 to +6.2) % | +0.17 (-1.1 to +3.4) % | -0.10 (-0.9 to +11.5) % | 22 |
+| `ss_n40C_0v72` | etlow_a21oi_1/A2 | 76 | -1.22 (-3.3 to +3.7) % | -0.12 (-1.6 to +8.2) % | -0.70 (-2.1 to +4.1) % | -0.10 (-0.8 to +13.2) % | 22 |
+| `ss_n40C_0v72` | etlow_a21oi_1/B1 | 228 | +0.94 (-4.4 to +3.7) % | -0.06 (-1.1 to +6.8) % | +0.70 (-1.3 to +4.5) % | -0.02 (-0.6 to +11.0) % | 69 |
+| `ss_n40C_0v72` | etlow_buf_1/A | 76 | -1.13 (-9.9 to -0.5) % | -0.17 (-12.0 to -0.0) % | -1.06 (-5.8 to -0.6) % | -0.16 (-9.4 to -0.0) % | 27 |
+| `ss_n40C_0v72` | etlow_inv_1/A | 76 | -0.86 (-11.8 to +2.5) % | -0.21 (-12.1 to -0.0) % | -0.03 (-6.9 to +1.8) % | -0.18 (-9.4 to -0.0) % | 28 |
+| `ss_n40C_0v72` | etlow_inv_4/A | 76 | -1.09 (-4.2 to +1.4) % | -0.02 (-0.5 to +19.6) % | -1.20 (-3.1 to +2.5) % | -0.01 (-0.5 to +23.5) % | 25 |
+| `ss_n40C_0v72` | etlow_mux2_1/A0 | 152 | -1.01 (-8.6 to -0.5) % | -0.18 (-13.2 to +0.0) % | -1.00 (-5.3 to -0.6) % | -0.16 (-9.3 to +0.0) % | 54 |
+| `ss_n40C_0v72` | etlow_mux2_1/A1 | 152 | -1.10 (-8.8 to -0.5) % | -0.18 (-13.3 to +0.0) % | -1.04 (-5.4 to -0.6) % | -0.16 (-9.4 to +0.0) % | 54 |
+| `ss_n40C_0v72` | etlow_mux2_1/S | 152 | -0.97 (-7.9 to +3.0) % | -0.19 (-13.2 to -0.0) % | -0.84 (-4.8 to +2.9) % | -0.19 (-9.3 to -0.0) % | 54 |
+| `ss_n40C_0v72` | etlow_nand2_1/A | 76 | -0.76 (-10.5 to +3.3) % | -0.22 (-10.2 to -0.0) % | -0.21 (-5.9 to +2.1) % | -0.19 (-6.9 to -0.0) % | 28 |
+| `ss_n40C_0v72` | etlow_nand2_1/B | 76 | +0.10 (-8.9 to +0.9) % | -0.19 (-8.3 to -0.0) % | -0.20 (-4.5 to +1.3) % | -0.16 (-5.2 to +0.0) % | 26 |
+| `ss_n40C_0v72` | etlow_nor3_1/A | 76 | +1.74 (-1.6 to +5.3) % | -0.02 (-0.5 to +15.3) % | +1.38 (-0.4 to +6.2) % | -0.00 (-0.4 to +16.6) % | 31 |
+| `ss_n40C_0v72` | etlow_nor3_1/B | 76 | -0.42 (-1.2 to +4.6) % | -0.11 (-0.8 to +15.3) % | -0.08 (-1.2 to +5.3) % | -0.03 (-0.7 to +16.5) % | 30 |
+| `ss_n40C_0v72` | etlow_nor3_1/C | 76 | -0.63 (-1.5 to +4.3) % | -0.15 (-1.2 to +15.3) % | -0.34 (-1.5 to +4.9) % | -0.03 (-1.1 to +16.5) % | 31 |
+| `ss_n40C_0v72` | all | 1444 | -0.74 (-7.2 to +3.1) % | -0.14 (-9.5 to +4.4) % | -0.59 (-3.6 to +3.4) % | -0.10 (-4.8 to +8.2) % | 501 |
+| `ff_n40C_0v88` | etlow_a21oi_1/A1 | 76 | -2.73 (-5.9 to +0.8) % | -0.98 (-6.7 to +7.1) % | +0.11 (-5.4 to +2.5) % | -0.60 (-6.2 to +12.8) % | 42 |
+| `ff_n40C_0v88` | etlow_a21oi_1/A2 | 76 | -3.93 (-6.6 to +2.5) % | -0.97 (-6.5 to +8.8) % | +1.01 (-6.6 to +3.9) % | -0.48 (-5.8 to +14.0) % | 44 |
+| `ff_n40C_0v88` | etlow_a21oi_1/B1 | 228 | -2.76 (-6.6 to +3.1) % | -0.52 (-4.9 to +6.7) % | +0.72 (-6.5 to +4.0) % | -0.37 (-3.5 to +10.8) % | 108 |
+| `ff_n40C_0v88` | etlow_buf_1/A | 76 | -2.97 (-9.5 to -1.3) % | -0.41 (-5.3 to +0.2) % | -2.19 (-4.6 to -0.7) % | -0.33 (-4.3 to +2.9) % | 30 |
+| `ff_n40C_0v88` | etlow_inv_1/A | 76 | -1.97 (-11.9 to +1.2) % | -0.44 (-5.7 to +0.2) % | -2.03 (-4.6 to +1.0) % | -0.34 (-4.4 to +2.9) % | 27 |
+| `ff_n40C_0v88` | etlow_inv_4/A | 76 | +0.94 (-0.7 to +3.9) % | +0.14 (-0.7 to +8.9) % | +0.68 (-0.7 to +3.6) % | +0.14 (-0.7 to +10.0) % | 21 |
+| `ff_n40C_0v88` | etlow_mux2_1/A0 | 152 | -1.56 (-7.5 to -0.4) % | -0.32 (-4.3 to +0.5) % | -1.35 (-3.4 to +0.0) % | -0.31 (-3.5 to +3.0) % | 44 |
+| `ff_n40C_0v88` | etlow_mux2_1/A1 | 152 | -1.67 (-7.9 to -0.7) % | -0.35 (-4.8 to +0.4) % | -1.48 (-3.5 to -0.2) % | -0.31 (-4.1 to +2.9) % | 44 |
+| `ff_n40C_0v88` | etlow_mux2_1/S | 152 | -0.72 (-6.7 to +3.0) % | -0.31 (-4.6 to +0.5) % | -0.39 (-2.5 to +3.0) % | -0.31 (-3.6 to +3.1) % | 45 |
+| `ff_n40C_0v88` | etlow_nand2_1/A | 76 | -0.95 (-9.9 to +2.3) % | -0.39 (-3.9 to +0.8) % | -1.39 (-3.3 to +2.0) % | -0.39 (-3.1 to +3.2) % | 26 |
+| `ff_n40C_0v88` | etlow_nand2_1/B | 76 | -3.19 (-8.0 to +0.8) % | -0.39 (-3.9 to +1.3) % | -1.73 (-5.0 to +1.5) % | -0.31 (-2.1 to +3.8) % | 29 |
+| `ff_n40C_0v88` | etlow_nor3_1/A | 76 | +0.07 (-2.8 to +3.8) % | -0.36 (-2.6 to +7.6) % | +2.56 (-2.9 to +4.9) % | -0.02 (-2.0 to +12.5) % | 27 |
+| `ff_n40C_0v88` | etlow_nor3_1/B | 76 | -1.84 (-5.1 to +2.9) % | -0.48 (-6.4 to +7.5) % | +1.75 (-5.2 to +3.8) % | -0.23 (-6.2 to +12.5) % | 38 |
+| `ff_n40C_0v88` | etlow_nor3_1/C | 76 | -2.01 (-5.8 to +2.4) % | -0.45 (-9.7 to +7.6) % | +0.83 (-5.9 to +3.3) % | -0.23 (-9.4 to +12.5) % | 43 |
+| `ff_n40C_0v88` | all | 1444 | -1.71 (-6.9 to +2.4) % | -0.36 (-5.3 to +4.0) % | -1.05 (-4.4 to +3.4) % | -0.30 (-3.8 to +6.2) % | 568 |
 
-An error is the table's value less the simulation, over the simulation, so a mean above zero is pessimistic. The smallest mean of abs. error of delay is that of etlow_inv_1 into the receiving input, ramp straight into the driver, and of slew that of etlow_inv_1 into the receiving input.
+## Tail of the edge
 
-## Stage errors at the typical libraries
+Times of the 90 % and 95 % points after the 50 % point, in units of the 20 to 80 % time: the written edge of each set-up at the middle slew of its index, and the receivers' inputs in the stage check (median, and 10th to 90th percentile).
 
-A ramp into `etlow_inv_1`, then each arc of each cell, simulated whole at 3 driver slews and extra loads and 2 output loads, both output edges. The second stage's delay and output slew are compared with the library's tables at the first stage's measured output slew and the second stage's load. The ramp rows are the libraries of commit 84e1ceb, characterised with a straight ramp.
+| Library | Edge | `receiver` | `loaded` | `inv_1` | `buf_1` | In circuit, 90 % | In circuit, 95 % |
+|---|---|---|---|---|---|---|---|
+| `tt_025C_0v80` | rise | 1.08, 1.70 | 0.94, 1.31 | 0.85, 1.10 | 0.87, 1.13 | 0.94 (0.84 to 1.16) | 1.34 (1.12 to 1.52) |
+| `tt_025C_0v80` | fall | 0.81, 1.08 | 0.75, 0.98 | 0.70, 0.88 | 0.74, 0.94 | 0.79 (0.71 to 0.85) | 1.03 (0.92 to 1.18) |
+| `tt_025C_1v20` | rise | 1.08, 1.47 | 0.91, 1.36 | 0.83, 1.14 | 0.89, 1.22 | 0.95 (0.85 to 1.10) | 1.34 (1.14 to 1.71) |
+| `tt_025C_1v20` | fall | 0.95, 1.34 | 0.86, 1.22 | 0.81, 1.08 | 0.83, 1.12 | 0.86 (0.75 to 0.96) | 1.19 (1.02 to 1.42) |
+| `tt_025C_1v80` | rise | 1.02, 1.36 | 0.91, 1.42 | 0.85, 1.18 | 0.93, 1.30 | 0.92 (0.82 to 1.16) | 1.31 (1.10 to 1.78) |
+| `tt_025C_1v80` | fall | 0.96, 1.28 | 0.89, 1.45 | 0.85, 1.15 | 0.88, 1.20 | 0.88 (0.75 to 1.04) | 1.24 (0.95 to 1.62) |
+| `ss_n40C_0v72` | rise | 1.22, 1.42 | 1.09, 1.44 | 0.89, 1.07 | 0.88, 1.06 | 1.00 (0.85 to 1.19) | 1.21 (1.06 to 1.41) |
+| `ss_n40C_0v72` | fall | 0.61, 0.71 | 0.60, 0.70 | 0.59, 0.68 | 0.60, 0.69 | 0.59 (0.57 to 0.64) | 0.70 (0.65 to 0.75) |
+| `ff_n40C_0v88` | rise | 1.48, 1.81 | 1.21, 1.97 | 1.00, 1.32 | 1.00, 1.31 | 1.09 (0.89 to 1.36) | 1.40 (1.13 to 1.75) |
+| `ff_n40C_0v88` | fall | 0.71, 0.91 | 0.67, 0.85 | 0.64, 0.78 | 0.70, 0.88 | 0.74 (0.66 to 0.80) | 0.95 (0.83 to 1.07) |
 
-| Library | Input edge | Cases | Delay, mean of abs. error | Delay, worst | Past goal | Slew, mean of abs. error | Slew, worst | Past goal |
-|---|---|---|---|---|---|---|---|---|
-| etlow_tt_025C_0v80 | ramp | 228 | 13.76 % | -29.7 % | 223 | 8.44 % | -57.2 % | 85 |
-| etlow_tt_025C_0v80 | measured | 228 | 1.70 % | +14.1 % | 12 | 1.32 % | +13.2 % | 10 |
-| etlow_tt_025C_1v20 | ramp | 228 | 8.68 % | -18.2 % | 214 | 7.30 % | -27.2 % | 104 |
-| etlow_tt_025C_1v20 | measured | 228 | 1.35 % | +3.9 % | 0 | 0.93 % | +6.7 % | 4 |
-| etlow_tt_025C_1v80 | ramp | 228 | 4.34 % | -12.5 % | 85 | 4.12 % | +24.8 % | 57 |
-| etlow_tt_025C_1v80 | measured | 228 | 1.16 % | +3.8 % | 0 | 0.94 % | +7.9 % | 2 |
-
-An error is the table's value less the simulation, over the simulation. The rows past the goal with the measured edge stand on the pending list under `stage:`.
-
-## Shape at each corner
-
-Times of each share of the swing, from the 50 % point, in units of the 20 to 80 % time, for `etlow_inv_1/A` at the middle slew of the index. The range of the 95 % and 98 % points covers every input and slew of the library. A slew that the driver could not reach even with no lumped load takes the shape of the fastest edge it reached, scaled.
-
-### etlow_tt_025C_0v80
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.67 | -0.53 | -0.40 | +0.00 | +0.60 | +1.08 | +1.70 | +2.06 | +2.93 |
-| fall | -0.91 | -0.68 | -0.48 | +0.00 | +0.52 | +0.81 | +1.08 | +1.51 | +2.22 |
-
-Over every input: rise 95 % at +1.08 to +1.99, rise 98 % at +1.35 to +2.48, fall 95 % at +0.88 to +1.30, fall 98 % at +1.08 to +1.74. 387 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 0.24 % of its slew.
-
-### etlow_tt_025C_1v20
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.78 | -0.59 | -0.42 | +0.00 | +0.58 | +1.08 | +1.47 | +1.88 | +2.93 |
-| fall | -0.76 | -0.59 | -0.43 | +0.00 | +0.57 | +0.95 | +1.34 | +1.73 | +2.69 |
-
-Over every input: rise 95 % at +1.07 to +2.07, rise 98 % at +1.38 to +3.68, fall 95 % at +1.04 to +1.69, fall 98 % at +1.34 to +2.92. 389 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 0.28 % of its slew.
-
-### etlow_tt_025C_1v80
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.80 | -0.59 | -0.43 | +0.00 | +0.57 | +1.02 | +1.36 | +1.76 | +2.83 |
-| fall | -0.71 | -0.56 | -0.42 | +0.00 | +0.58 | +0.96 | +1.28 | +1.67 | +2.64 |
-
-Over every input: rise 95 % at +1.09 to +1.94, rise 98 % at +1.42 to +3.91, fall 95 % at +1.09 to +2.03, fall 98 % at +1.41 to +2.93. 390 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.80 % of its slew.
-
-### etlow_ff_125C_0v88
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.97 | -0.67 | -0.47 | +0.00 | +0.53 | +0.94 | +1.40 | +1.80 | +2.80 |
-| fall | -0.72 | -0.56 | -0.42 | +0.00 | +0.58 | +0.95 | +1.26 | +1.62 | +2.63 |
-
-Over every input: rise 95 % at +1.01 to +1.94, rise 98 % at +1.30 to +3.11, fall 95 % at +1.07 to +1.79, fall 98 % at +1.38 to +2.50. 372 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.88 % of its slew.
-
-### etlow_ff_125C_1v32
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.89 | -0.62 | -0.44 | +0.00 | +0.56 | +0.99 | +1.33 | +1.72 | +2.75 |
-| fall | -0.70 | -0.55 | -0.42 | +0.00 | +0.58 | +0.95 | +1.27 | +1.67 | +2.72 |
-
-Over every input: rise 95 % at +1.04 to +1.97, rise 98 % at +1.35 to +2.71, fall 95 % at +1.14 to +2.01, fall 98 % at +1.48 to +2.74. 380 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.17 % of its slew.
-
-### etlow_ff_125C_1v98
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.92 | -0.61 | -0.44 | +0.00 | +0.56 | +0.95 | +1.28 | +1.67 | +2.75 |
-| fall | -0.70 | -0.55 | -0.41 | +0.00 | +0.59 | +0.93 | +1.25 | +1.65 | +2.75 |
-
-Over every input: rise 95 % at +1.07 to +1.87, rise 98 % at +1.39 to +4.22, fall 95 % at +1.16 to +2.02, fall 98 % at +1.50 to +2.71. 387 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 2.26 % of its slew.
-
-### etlow_ff_n40C_0v88
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.45 | -0.37 | -0.29 | +0.00 | +0.71 | +1.48 | +1.81 | +2.18 | +3.07 |
-| fall | -1.10 | -0.77 | -0.52 | +0.00 | +0.48 | +0.71 | +0.91 | +1.16 | +2.04 |
-
-Over every input: rise 95 % at +1.26 to +1.96, rise 98 % at +1.54 to +2.44, fall 95 % at +0.74 to +1.16, fall 98 % at +0.89 to +1.65. 384 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.69 % of its slew.
-
-### etlow_ff_n40C_1v32
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.68 | -0.52 | -0.38 | +0.00 | +0.62 | +1.16 | +1.51 | +1.91 | +2.95 |
-| fall | -0.80 | -0.62 | -0.45 | +0.00 | +0.55 | +0.87 | +1.25 | +1.64 | +2.57 |
-
-Over every input: rise 95 % at +1.09 to +1.88, rise 98 % at +1.41 to +3.10, fall 95 % at +1.00 to +1.51, fall 98 % at +1.27 to +2.77. 405 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 0.44 % of its slew.
-
-### etlow_ff_n40C_1v98
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.73 | -0.55 | -0.41 | +0.00 | +0.59 | +1.00 | +1.32 | +1.70 | +2.71 |
-| fall | -0.78 | -0.61 | -0.46 | +0.00 | +0.54 | +0.89 | +1.20 | +1.56 | +2.49 |
-
-Over every input: rise 95 % at +1.08 to +1.73, rise 98 % at +1.43 to +3.24, fall 95 % at +1.03 to +1.84, fall 98 % at +1.33 to +2.89. 396 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 2.37 % of its slew.
-
-### etlow_ss_125C_0v72
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -1.17 | -0.76 | -0.52 | +0.00 | +0.48 | +0.75 | +1.06 | +1.62 | +2.35 |
-| fall | -0.72 | -0.56 | -0.42 | +0.00 | +0.58 | +0.95 | +1.19 | +1.46 | +2.11 |
-
-Over every input: rise 95 % at +0.85 to +1.77, rise 98 % at +1.06 to +3.10, fall 95 % at +0.94 to +1.30, fall 98 % at +1.14 to +1.86. 361 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.65 % of its slew.
-
-### etlow_ss_125C_1v08
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.93 | -0.66 | -0.47 | +0.00 | +0.53 | +0.94 | +1.39 | +1.80 | +2.81 |
-| fall | -0.70 | -0.55 | -0.41 | +0.00 | +0.59 | +1.03 | +1.37 | +1.76 | +2.74 |
-
-Over every input: rise 95 % at +1.01 to +1.91, rise 98 % at +1.30 to +3.08, fall 95 % at +1.09 to +1.90, fall 98 % at +1.41 to +2.74. 374 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.40 % of its slew.
-
-### etlow_ss_125C_1v62
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.90 | -0.63 | -0.45 | +0.00 | +0.55 | +0.98 | +1.33 | +1.73 | +2.81 |
-| fall | -0.65 | -0.52 | -0.39 | +0.00 | +0.61 | +0.97 | +1.29 | +1.67 | +2.65 |
-
-Over every input: rise 95 % at +1.05 to +1.99, rise 98 % at +1.36 to +4.46, fall 95 % at +1.15 to +2.05, fall 98 % at +1.48 to +2.77. 384 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 1.39 % of its slew.
-
-### etlow_ss_n40C_0v72
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.55 | -0.46 | -0.37 | +0.00 | +0.63 | +1.22 | +1.42 | +1.59 | +1.95 |
-| fall | -1.30 | -0.84 | -0.55 | +0.00 | +0.45 | +0.61 | +0.71 | +0.81 | +1.48 |
-
-Over every input: rise 95 % at +1.05 to +1.47, rise 98 % at +1.18 to +1.65, fall 95 % at +0.56 to +0.75, fall 98 % at +0.61 to +0.90. 439 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 3.74 % of its slew.
-
-### etlow_ss_n40C_1v08
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.61 | -0.48 | -0.36 | +0.00 | +0.64 | +1.24 | +1.53 | +1.86 | +2.67 |
-| fall | -1.04 | -0.74 | -0.51 | +0.00 | +0.49 | +0.77 | +1.05 | +1.46 | +2.37 |
-
-Over every input: rise 95 % at +1.06 to +1.72, rise 98 % at +1.29 to +2.11, fall 95 % at +0.85 to +1.47, fall 98 % at +1.07 to +1.99. 378 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 0.79 % of its slew.
-
-### etlow_ss_n40C_1v62
-
-| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
-|---|---|---|---|---|---|---|---|---|---|
-| rise | -0.75 | -0.57 | -0.42 | +0.00 | +0.58 | +1.08 | +1.43 | +1.84 | +2.92 |
-| fall | -0.77 | -0.59 | -0.44 | +0.00 | +0.56 | +0.94 | +1.32 | +1.71 | +2.66 |
-
-Over every input: rise 95 % at +1.06 to +1.93, rise 98 % at +1.40 to +3.30, fall 95 % at +1.02 to +1.73, fall 98 % at +1.31 to +3.03. 391 of 700 rows were scaled from the fastest edge reached, and the nearest run of every other row was within 0.50 % of its slew.
+A straight ramp reaches its 90 % point 0.67 and its 95 % point 0.75 of its 20 to 80 % time after its 50 % point.
 
