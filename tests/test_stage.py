@@ -219,8 +219,10 @@ def capacitance_of(receiver: float) -> dict:
         ("etlow_inv_1", "A", edge): 5e-15 for edge in ("rise", "fall")}
 
 
-@pytest.mark.parametrize("receiver, beside", [(9.9e-15, [0, 2]), (10.1e-15, [0, 1]), (14.9e-15, [0, 1]),
-                                              (15.1e-15, [0, 0]), (20e-15, [0, 0]), (20.1e-15, [])])
+# the driver, etlow_inv_1, takes 20 fF, and each receiver beside it 5 fF
+@pytest.mark.parametrize("receiver, beside", [(9.9e-15, [0, 2]), (10e-15, [0, 2]), (10.1e-15, [0, 1]),
+                                              (14.9e-15, [0, 1]), (15e-15, [0, 1]), (15.1e-15, [0, 0]),
+                                              (20e-15, [0, 0]), (20.1e-15, [])])
 def test_receivers_beside_stay_within_the_max_capacitance_of_the_driver(receiver, beside):
     found = liberty.timing_tables(NEAR_LIBRARY)
     made = stage.cases(found, capacitance_of(receiver), [arc_of("etlow_inv_1")], [arc_of("etlow_inv_4")])
@@ -290,8 +292,9 @@ def test_inverse_off_the_grid_and_past_either_end():
         stage.inverse(loads, [10e-12, 30e-12, 20e-12], 25e-12)
 
 
+@pytest.mark.parametrize("last", [190e-12, 210e-12])
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_matched_capacitance_is_the_median_over_the_drivers(order):
+def test_the_matched_capacitance_is_the_median_over_the_drivers(order, last):
     slews, loads = np.array([100e-12, 300e-12]), np.array([1e-15, 11e-15])
     # delay 100 ps plus 10 ps per fF, and 1 ps more per 10 ps of input slew
     values = np.array([[100e-12 + 10e-12 * (load * 1e15) + 0.1 * slew for load in loads] for slew in slews])
@@ -299,10 +302,11 @@ def test_the_matched_capacitance_is_the_median_over_the_drivers(order):
     found = {("etlow_inv_1", "A", "", "negative_unate"): driver, ("etlow_buf_1", "A", "", "positive_unate"):
              {"cell_fall": (slews, loads, values)}}
     made = []
-    for delay, beside in ((170e-12, 0), (150e-12, 0), (190e-12, 0), (400e-12, 2)):
+    for delay, beside in ((170e-12, 0), (150e-12, 0), (last, 0), (400e-12, 2)):
         case = stage.Case(arc_of("etlow_inv_1"), arc_of("etlow_inv_4"), "rise", 2e-15, beside)
         made.append(stage.Simulated(case, 200e-12, delay, 1e-10, 1e-10, 1e-10, (0.0, 0.0, 0.0)))
-    # 200 ps of input adds 20 ps, so 170 ps is 5 fF; the case with receivers beside is left out
+    # 200 ps of input adds 20 ps, so 170 ps is 5 fF; the case with receivers beside is left out, and a third
+    # delay of 210 ps (9 fF) moves the mean but not the median
     found_caps = stage.matched_capacitance(made[::order], found)
     assert found_caps == {("etlow_inv_4", "A", "fall"): pytest.approx(5e-15, rel=1e-9, abs=0)}
 
@@ -345,6 +349,16 @@ def test_every_driver_kind_switches_the_edges_that_the_case_names(driver, near_t
         point = stage.chain_point(case, found, capacitance, stage.shaper_arc())
         assert point.node_edges()[2:] == [case.driver_edge, edge]
         assert point.tap == 2 and len(point.fanout) == 2 and point.watch == "pair"
+
+
+def test_the_receivers_beside_hang_on_the_driver_output():
+    point = chain.ChainPoint((arc_of("etlow_inv_1"),) * 3, (arc_of("etlow_inv_4"),) * 2, 1e-10, (1e-15,) * 3, "rise",
+                             1e-9, 1e-10, "pair", tap=2)
+    text = chain.chain_deck([point], NEAR, "probe").text
+    assert "xf1 n2 VGND VNB VPB VPWR f1 etlow_inv_4" in text and "xf2 n2 VGND VNB VPB VPWR f2 etlow_inv_4" in text
+    # without a tap they hang on the last node
+    assert "xf1 n3 VGND VNB VPB VPWR f1 etlow_inv_4" in chain.chain_deck([dataclasses.replace(point, tap=0)], NEAR,
+                                                                            "probe").text
 
 
 def test_node_edges_follow_each_stage_sense():
