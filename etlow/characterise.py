@@ -518,13 +518,11 @@ class LibraryResult:
 
 def characterise_library(subjects: list[Subject], condition: Condition, library: str, path: Path,
                          generator: str, measure_edges=None, index_subjects: list | None = None,
-                         capacitance="swing") -> LibraryResult:
+                         capacitance: str = "swing") -> LibraryResult:
     """measure_edges(condition, slews, subjects, guide) gives the edge that drives each input, measured
     at the slews of the index; without it every input is driven by a straight ramp. The slew index spans
     the output slews of index_subjects (default: the subjects), so a sample of cells can share the index
-    of their whole library. capacitance names a definition of pin_capacitances, or is a function
-    (path, condition) that gives the pin capacitance, (cell, pin, input edge) -> F, from the library written
-    with the charge over the swing, which is then written again with it."""
+    of their whole library. capacitance names the definition of pin_capacitances that the library writes."""
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
     guide, slews = pilot(arcs, condition)
     if index_subjects:
@@ -539,28 +537,22 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
         results = list(pool.map(lambda states: characterise_pin(states, condition, guide, slews,
                                                                 static[states[0].subject.name]), groups))
-    charges = pin_capacitances(arcs, condition, guide, slews[len(slews) // 2])
+    written = pin_capacitance(arcs, condition, guide, slews[len(slews) // 2], capacitance)
 
-    left_out = {}
+    views, left_out = [], {}
     for subject in subjects:
-        misses = [result for result in results if result.arcs[0].subject is subject and not result.passed]
+        own = [result for result in results if result.arcs[0].subject is subject]
+        misses = [result for result in own if not result.passed]
         if misses:
             worst = max((w for result in misses for w in result.worst.values()), key=lambda w: w.ratio)
             left_out[subject.name] = (f"unseen-point error {worst.error_pct:+.1f}% ({worst.name} at slew "
                                       f"{worst.x * 1e12:.4g} ps, load {worst.y * 1e15:.4g} fF)")
-
-    def write(capacitance):
-        views = [_view(subject, [result for result in results if result.arcs[0].subject is subject], capacitance,
-                       slews, static[subject.name]) for subject in subjects if subject.name not in left_out]
-        liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
-                      slews, views, generator, liberty.read_header(), guide.drives)
-        return [view.name for view in views]
-
-    restate = capacitance if callable(capacitance) else None
-    written = write({key: values["swing" if restate else capacitance] for key, values in charges.items()})
-    if restate is not None:
-        written = write(restate(path, condition))
-    return LibraryResult(library, path, written, left_out, results, edges)
+            continue
+        views.append(_view(subject, own, written, slews, static[subject.name]))
+    header = liberty.read_header()
+    liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
+                  slews, views, generator, header, guide.drives)
+    return LibraryResult(library, path, [view.name for view in views], left_out, results, edges)
 
 
 TIMING_ORDER = [("rise", "delay"), ("fall", "delay"), ("rise", "slew"), ("fall", "slew")]

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from . import characterise, edges, kit, liberty, stage, waveform
+from . import characterise, edges, kit, waveform
 from .characterise import Condition
 
 
@@ -9,10 +9,6 @@ def edge_measure(setup: waveform.Setup):
     def measure_edges(condition, slews, subjects, guide):
         return waveform.measure(condition, waveform.edge_slews(slews), waveform.receivers_of(subjects), guide, setup)
     return measure_edges
-
-
-def matched_capacitance(path, condition) -> dict:
-    return stage.matched_capacitance(stage.simulate(path, condition, alone=True), liberty.timing_tables(path))
 
 
 def command(args) -> int:
@@ -53,9 +49,8 @@ def command(args) -> int:
         measure = None if prefix == "twins" or setup is None else edge_measure(setup)
         # a sample of cells takes the slew index of the whole library
         index = characterise.own_subjects(characterise.LIBRARY_CELLS) if args.cells else None
+        # the twins keep the charge over the swing, as the kit defines their capacitance
         capacitance = "swing" if prefix == "twins" else characterise.CAPACITANCE
-        if capacitance == "matched":
-            capacitance = matched_capacitance
         result = characterise.characterise_library(subjects, condition, library, out / f"{library}.lib", generator,
                                                    measure, index, capacitance)
         print("\n".join(characterise.report_lines(result, condition)))

@@ -153,15 +153,12 @@ def clamped(table, slew: float, load: float) -> float:
                            min(max(load, loads[0]), loads[-1]))
 
 
-def simulate(library: Path, condition: Condition, drivers: list | None = None, receivers: list | None = None,
-             alone: bool = False) -> list[Simulated]:
-    """The chains of every case of the library's own cells, with its index, stop times and legal loads;
-    with alone, only the cases without further receivers."""
+def simulate(library: Path, condition: Condition, drivers: list | None = None,
+             receivers: list | None = None) -> list[Simulated]:
+    """The chains of every case of the library's own cells, with its index, stop times and legal loads."""
     found, capacitance = liberty.timing_tables(library), liberty.pin_capacitances(library)
     own = library_arcs([cell for cell in characterise.LIBRARY_CELLS if any(key[0] == cell for key in found)])
     made = cases(found, capacitance, drivers or own, receivers or own)
-    if alone:
-        made = [case for case in made if not case.beside]
     shaper = shaper_arc()
     figures = chain.run([chain_point(case, found, capacitance, shaper) for case in made], condition)
     return [Simulated(case, values["driver_in"], values["driver_delay"], values["in"], values["delay"], values["out"],

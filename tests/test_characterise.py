@@ -248,7 +248,7 @@ def test_a_linear_capacitor_on_the_input_adds_itself_to_every_definition():
         assert 0.5 < own["window"] / own["swing"] < 1.5
 
 
-def test_a_restated_capacitance_is_written_over_the_charge(monkeypatch, tmp_path):
+def test_the_library_writes_the_definition_that_it_is_given(monkeypatch, tmp_path):
     inverter = characterise.own_subjects(["etlow_inv_1"])[0]
     arc = characterise.arcs_of(inverter)[0]
     charges = {("etlow_inv_1", "A", edge): {"swing": 4e-15, "window": 3e-15} for edge in ("rise", "fall")}
@@ -263,19 +263,12 @@ def test_a_restated_capacitance_is_written_over_the_charge(monkeypatch, tmp_path
     monkeypatch.setattr(liberty, "write", lambda path, library, corner, process, vdd, temp, slews, views, *rest:
                         written.append(views[0].capacitance[("etlow_inv_1", "A", "rise")]))
     monkeypatch.setattr(liberty, "read_header", lambda: {})
-    seen = []
-
-    def restate(path, condition):
-        seen.append(written[-1])
-        return {key: 2.5e-15 for key in charges}
-
     condition = characterise.Condition("tt", 25, 0.8)
-    for capacitance, expected in (("swing", [4e-15]), ("window", [3e-15]), (restate, [4e-15, 2.5e-15])):
+    for capacitance, expected in (("swing", 4e-15), ("window", 3e-15)):
         written.clear()
         characterise.characterise_library([inverter], condition, "probe", tmp_path / "probe.lib", "a test",
                                           capacitance=capacitance)
-        assert written == expected
-    assert seen == [4e-15]
+        assert written == [expected]
 
 
 # UNSEEN-POINT VERDICT
@@ -387,7 +380,7 @@ def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path,
     assert cli.main(["lib", "--supply", "near", "--cells", "etlow_xor2_1", "--out", str(tmp_path)]) == 1
     # the twins keep the charge over the swing, as the kit defines it; our cells take the chosen definition
     assert capacitances["twins_tt_025C_1v80"] == "swing"
-    for definition, expected in (("swing", "swing"), ("window", "window"), ("matched", lib.matched_capacitance)):
+    for definition, expected in (("swing", "swing"), ("window", "window")):
         monkeypatch.setattr(characterise, "CAPACITANCE", definition)
         assert cli.main(["lib", "--supply", "near", "--out", str(tmp_path)]) == 0
         assert capacitances["etlow_tt_025C_0v80"] == expected
