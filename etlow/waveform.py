@@ -43,13 +43,6 @@ class Setup:
     def name(self) -> str:
         return f"{self.driver}_lumped" if self.receivers == "0" else f"{self.driver}_into_{self.receivers}"
 
-    @property
-    def label(self) -> str:
-        into = "the receiving input" if self.receivers == "pin" else (
-            f"{self.receivers} etlow_inv_1" if self.receivers != "0" else "a lumped load only")
-        loaded = ", its output loaded" if self.loaded else ""
-        return f"{self.driver} into {into}{loaded}" + ("" if self.shaped else ", ramp straight into the driver")
-
     def receiver_load(self, receiver) -> float:
         if not self.loaded:
             return 0.0
@@ -407,6 +400,13 @@ def report(found: list, simulated: dict, chosen: tuple, folder: str, command_lin
                          + " | ".join(spread) + " |")
     lines += ["", "A straight ramp reaches its 90 % point 0.67 and its 95 % point 0.75 of its 20 to 80 % time after "
               "its 50 % point.", ""]
+
+    lines += ["## Shape of the chosen edge", "",
+              "Times of each share of the swing from the 50 % point, in units of the 20 to 80 % time, of the edge "
+              f"into `etlow_inv_1/A` at the middle slew of the index, with the `{chosen[0]}` set-up.", ""]
+    for name in names:
+        drive = liberty.driver_waveforms(Path(folder) / chosen[0] / f"{name}.lib")[("etlow_inv_1", "A")]
+        lines += [f"### `{name.removeprefix('etlow_')}`", ""] + shape_table(drive) + [""]
     return "\n".join(lines)
 
 
