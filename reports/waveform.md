@@ -1,4 +1,4 @@
-<!-- etlow waveform --candidates build/candidates --receiver-commit d9fe9d8 wrote this report (commit 3b985dd, ngspice-45) -->
+<!-- etlow waveform --candidates build/candidates --receiver-commit d9fe9d8 wrote this report (commit 92736b0, ngspice-45) -->
 
 # Input edges and pin capacitance
 
@@ -137,4 +137,43 @@ Times of the 90 % and 95 % points after the 50 % point, in units of the 20 to 80
 | `ff_n40C_0v88` | fall | 0.71, 0.91 | 0.67, 0.85 | 0.64, 0.78 | 0.70, 0.88 | 0.74 (0.66 to 0.80) | 0.95 (0.83 to 1.07) |
 
 A straight ramp reaches its 90 % point 0.67 and its 95 % point 0.75 of its 20 to 80 % time after its 50 % point.
+
+## Shape of the chosen edge
+
+Times of each share of the swing from the 50 % point, in units of the 20 to 80 % time, of the edge into `etlow_inv_1/A` at the middle slew of the index, with the `loaded` set-up.
+
+### `tt_025C_0v80`
+
+| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | -0.68 | -0.54 | -0.41 | +0.00 | +0.59 | +0.94 | +1.31 | +2.39 | +3.32 |
+| fall | -0.92 | -0.68 | -0.49 | +0.00 | +0.51 | +0.75 | +0.98 | +1.28 | +3.08 |
+
+### `tt_025C_1v20`
+
+| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | -0.82 | -0.62 | -0.45 | +0.00 | +0.55 | +0.91 | +1.36 | +2.25 | +3.41 |
+| fall | -0.80 | -0.62 | -0.46 | +0.00 | +0.54 | +0.86 | +1.22 | +2.05 | +3.19 |
+
+### `tt_025C_1v80`
+
+| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | -0.85 | -0.62 | -0.45 | +0.00 | +0.55 | +0.91 | +1.42 | +2.10 | +3.25 |
+| fall | -0.75 | -0.59 | -0.45 | +0.00 | +0.55 | +0.89 | +1.45 | +1.96 | +3.04 |
+
+### `ss_n40C_0v72`
+
+| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | -0.57 | -0.48 | -0.38 | +0.00 | +0.62 | +1.09 | +1.44 | +1.62 | +1.98 |
+| fall | -1.29 | -0.84 | -0.56 | +0.00 | +0.44 | +0.60 | +0.70 | +0.78 | +1.06 |
+
+### `ff_n40C_0v88`
+
+| Input edge | 0 % | 10 % | 20 % | 50 % | 80 % | 90 % | 95 % | 98 % | 100 % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | -0.51 | -0.42 | -0.33 | +0.00 | +0.67 | +1.21 | +1.97 | +2.39 | +3.34 |
+| fall | -1.10 | -0.77 | -0.53 | +0.00 | +0.47 | +0.67 | +0.85 | +1.07 | +3.07 |
 
