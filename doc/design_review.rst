@@ -31,6 +31,9 @@ The project is built in stages. Built so far:
   every driving arc and each receiving arc to the tables;
 - slow and fast libraries of each supply point at -40 and 125 C
   (``--corner slow|fast``), twelve in all;
+- ``etlow paths``, which maps designs with Yosys, makes them legal with
+  OpenROAD's ``repair_design``, writes SPEF, and holds OpenSTA's whole paths
+  to ngspice runs of the same netlist, with the SDF written and read back;
 - the lock: ``signoff/etlow.limits.toml`` and ``signoff/twins.limits.toml``
   are equal copies of the locked specification and are included by the two
   configurations;
@@ -369,7 +372,7 @@ Findings
        linear capacitor on the input against each charge definition, and
        ``tests/test_stage.py`` the matched capacitance and its inverse. The
        driver kinds still past ±3 % stand under ``stage:`` on the pending
-       list. The whole path is ``plan:timed_paths``.
+       list. The whole path is held by ``etlow paths`` (DR31, DR32).
    * - DR30
      - The stage check scored a stage at ngspice's own input slew, while
        OpenSTA feeds it the slew of the previous table, which ran about 4 %
@@ -384,6 +387,39 @@ Findings
      - Built. The chained columns of ``reports/stage.csv``;
        ``tests/test_stage.py::test_alone_and_chained_take_the_simulated_and_the_table_slew``
        against a table worked by hand.
+   * - DR31
+     - OpenSTA takes the slowest ``when`` arc where no case analysis is set,
+       while the deck runs the state that its vector sets, so a path
+       through a side-state arc compared a state that was not simulated
+       (Design review of the etlow plan, case DR31).
+     - serious
+     - ``etlow paths`` gives the side inputs that the deck holds to OpenSTA
+       as ``set_case_analysis``, and the gate compares that figure. The
+       path without case analysis is reported beside it.
+     - Built. ``tests/test_paths.py::test_side_state_arc_timed_with_and_without_case_analysis``
+       times an A21OI B1 stage in its three side states: with case analysis
+       the state with both A inputs low is the fastest rise, and without it
+       every state takes the slowest. In ``reports/paths.md`` the chain,
+       which runs B1 in each of its three states, differs by up to 3.1
+       points between the two figures (``ss_n40C_0v72``, falling output,
+       +3.73 % with case analysis and +6.86 % without).
+   * - DR32
+     - A tighter ``max_capacitance`` was an allowed fix for a path miss,
+       but ``abc -liberty`` neither buffers nor sizes against it, so the
+       mapped netlist and OpenSTA's extrapolated delay would stay as they
+       were (Design review of the etlow plan, case DR32).
+     - serious
+     - Every mapped design is made legal with ``repair_design`` on an
+       abstract LEF of our cells, and OpenSTA's ``report_check_types
+       -max_capacitance -max_slew -violators`` on our own wires must then
+       print nothing. A violator that remains fails the run with its pin
+       and figure. A hand-made design is checked the same way and is not
+       repaired.
+     - Built. ``tests/test_legal.py`` repairs a mapped 4:1 multiplexer of
+       4-bit words that violates both limits and reads the check report,
+       and ``tests/test_paths.py::test_design_past_max_capacitance_fails``
+       refuses a hand-made design past the limits. In CI every run of
+       ``etlow paths`` checks its designs.
    * - DR33
      - The stage check had no stated bound, so read per stage it would fail
        every landing and read as a median it could not fail (Design review
@@ -438,8 +474,7 @@ names an accuracy gate when it contains one of these words, in any case:
 
 A key of the bare form ``plan:PART``, where PART holds only letters, digits
 and underscores, names a part of the plan that is not built. Such a part has
-no measurement that could miss, so ``plan:timed_paths`` and ``plan:lvf`` may
-stand on the list. A ``plan:`` key that carries anything more, such as a cell
+no measurement that could miss, so ``plan:lvf`` may stand on the list. A ``plan:`` key that carries anything more, such as a cell
 or corner after a slash or colon, is judged like every other key.
 
 Second review

@@ -125,12 +125,7 @@ def chain_deck(points: list[ChainPoint], condition, tag: str) -> spice.Deck:
     values = {
         "name": cells,
         "what": f"{len(points)} points, {first.watch}",
-        "corner": condition.name,
-        "models": kit.model_block(condition.process),
-        "temp": spice.spice_number(condition.temp),
-        "options": spice.OPTIONS,
-        "netlists": "\n".join(subject.netlist.strip() for subject in subjects.values()),
-        "vdd": spice.spice_number(vdd),
+        **spice.corner_values(condition, subjects.values()),
         "stages": "\n".join(stages),
         "steps": "\n".join(steps),
     }

@@ -8,6 +8,9 @@ from .mc import MonteCarloError
 from .report import ReportError
 from .chain import ChainError
 from .edges import EdgeError
+from .legal import LegalError
+from .paths import PathError
+from .sensitise import SensitiseError
 from .stage import StageError
 from .waveform import SETUPS, WaveformError
 
@@ -67,6 +70,11 @@ def _edges(args) -> int:
 def _waveform(args) -> int:
     from . import waveform
     return waveform.command(args)
+
+
+def _paths(args) -> int:
+    from . import paths
+    return paths.command(args)
 
 
 def _lib(args) -> int:
@@ -179,6 +187,19 @@ def parser() -> argparse.ArgumentParser:
     boot.add_argument("--compare", help="a committed summary that the figures of this run must match")
     boot.set_defaults(run=_boot)
 
+    paths = sub.add_parser("paths", help="whole timed paths of OpenSTA against ngspice, with SPEF and SDF")
+    paths.add_argument("--supply", choices=["nom", "mid", "near"])
+    paths.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical")
+    paths.add_argument("--temp", type=float, choices=[-40, 125], help="one temperature of the slow or fast corner")
+    paths.add_argument("--design", nargs="+", help="designs of the designs file (default: every one)")
+    paths.add_argument("--designs", default="tests/cases/paths/designs.toml")
+    paths.add_argument("--lib", default="lib", help="the folder of the libraries")
+    paths.add_argument("--library", nargs="+", help="libraries of our cells, lib/etlow_CORNER.lib, instead of --supply")
+    paths.add_argument("--rows", help="the row of every path (default: paths.csv in --out)")
+    paths.add_argument("--out", default="build/paths")
+    paths.add_argument("--report", help="a Markdown report of every path")
+    paths.set_defaults(run=_paths)
+
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
     report.add_argument("--root", default=".")
     report.set_defaults(run=_report)
@@ -190,7 +211,8 @@ def main(argv=None) -> int:
     try:
         return args.run(args)
     except (kit.KitError, spice.SpiceError, CharacterisationError, CornerError, MonteCarloError, liberty.LibertyError,
-            ReportError, StageError, WaveformError, ChainError, EdgeError, OSError) as error:
+            ReportError, StageError, WaveformError, ChainError, EdgeError, PathError, LegalError, SensitiseError,
+            OSError) as error:
         print(f"etlow: {error}", file=sys.stderr)
         return 1
 

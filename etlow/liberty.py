@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from . import kit
 
@@ -36,6 +36,17 @@ UNITS = {"time_unit": '"1ns"', "voltage_unit": '"1V"', "leakage_power_unit": '"1
 
 class LibertyError(Exception):
     pass
+
+
+def read_library(path, error=LibertyError):
+    """The parsed library, or the error class given, for a file that cannot be read or parsed."""
+    path = Path(path)
+    try:
+        return parse_liberty(path.read_text())
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from failure
+    except LibertyParserError as failure:
+        raise error(f"{path} is not readable Liberty: {failure}") from failure
 
 
 def header_text(path) -> str:

@@ -86,6 +86,18 @@ def spice_number(value: float) -> str:
     return f"{value:.7g}"
 
 
+def corner_values(condition, subjects) -> dict:
+    """The placeholders of a deck's corner: models, temperature, options, cell netlists and supply."""
+    return {
+        "corner": condition.name,
+        "models": kit.model_block(condition.process),
+        "temp": spice_number(condition.temp),
+        "options": OPTIONS,
+        "netlists": "\n".join(subject.netlist.strip() for subject in subjects),
+        "vdd": spice_number(condition.vdd),
+    }
+
+
 # CACHE KEY
 
 def ngspice_executable() -> str:

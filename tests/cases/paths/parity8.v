@@ -1,0 +1,9 @@
+// Parity of an eight-bit word.
+module parity8 (
+    input  wire [7:0] d,
+    output wire       odd
+);
+
+    assign odd = ^d;
+
+endmodule

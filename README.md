@@ -4,7 +4,7 @@ etlow characterises sky130 standard cells from the nominal 1.8 V supply down to 
 
 ## Set-up and use
 
-Run from a clone of this repository on a machine with the sky130A kit under `$PDK_ROOT`, ngspice 45, Yosys and OpenSTA:
+Run from a clone of this repository on a machine with the sky130A kit under `$PDK_ROOT`, ngspice 45, Yosys, OpenSTA and OpenROAD (with the sky130hd platform of OpenROAD flow scripts under `$FLOW_HOME`):
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]" && etlow lib --supply near
 
@@ -31,9 +31,10 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow pelgrom --cell etlow_inv_1 --supply near` | the mismatch sigma of every arc against a hand calculation from each transistor's threshold sigma; fails beyond 30 % |
 | `etlow replay --cell etlow_a21oi_1 --supply near --variation both [--blocks SEED ...]` | `reports/replay.md`: the reference's own draws read back from ngspice and run through the samplers' decks, the lean of its seed block, and the sigmas of other seed blocks |
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
+| `etlow paths --supply NAME [--corner typical\|slow\|fast] [--temp -40\|125] [--design NAME ...] [--report FILE]` | whole timed paths of the designs in `tests/cases/paths/designs.toml`, mapped by Yosys, made legal by OpenROAD's `repair_design`, timed by OpenSTA with SPEF and against ngspice, with the SDF written and read back; `build/paths/paths.csv` and `stages.csv`. A path more than 10 % from ngspice fails. `--library LIB ...` takes library files instead of a supply |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
-A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.
+A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, `etlow paths --library` on the three typical libraries, `ss_n40C_0v72`, `ss_125C_0v72` and `ff_n40C_0v88` with `--rows reports/paths.csv --report reports/paths.md`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.
 
 The supply points are read from `etlow/supplies.toml`. Simulation results are cached under `build/cache` by the deck text, the model files and the ngspice version, so a rerun starts no ngspice process. `ETLOW_JOBS` sets the number of parallel ngspice runs (default: every core).
 
@@ -41,7 +42,7 @@ Below 1.8 V the ss libraries are not the setup worst case. At `near` the factori
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at fifteen corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, times the chain through every arc kind and the mapped 4-bit adder at `near` and `ss_n40C_0v72` against ngspice with SPEF and the SDF read back, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twelve slow and fast libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
@@ -49,6 +50,7 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 - `doc/liberty.md`: how the libraries are characterised
 - `doc/corners.md`: the worst-case corner search and how its methods are scored
 - `doc/statistics.md`: the kit's statistical switches and how the Monte Carlo sets them
+- `doc/paths.md`: the timed paths, their wires, driving cells and sensitisation, and the SPEF and SDF checks
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
 - `reports/waveform.md`: the choice of input edge and pin capacitance on stages of every driver kind, and `reports/stage.csv`, the stage check of the chosen libraries
 - `doc/design_review.rst`: the faults found in the plan and what covers each

@@ -1,0 +1,63 @@
+# Timed paths
+
+`etlow paths` holds whole paths of OpenSTA to ngspice runs of the same gate-level netlist. Each path is timed on our Liberty, with SPEF for its wires, and simulated at transistor level with our cell netlists, the same wires, the same driving cells and the same output load. The gate is 10 % on the path delay, and our own goal is 5 %.
+
+## Designs
+
+The designs are in `tests/cases/paths/designs.toml`.
+
+| Design | Source | What it holds |
+|---|---|---|
+| `chain` | hand-made, `chain.v` | every arc kind of the seven cells in series: `etlow_inv_4`, `etlow_inv_1`, `etlow_buf_1`, NAND2 A and B, NOR3 A, B and C, A21OI A1 and A2, A21OI B1 under each of its three side states, MUX2 A0 and A1, and MUX2 S in both senses |
+| `weak` | hand-made, `weak.v` | `etlow_buf_1` into `etlow_inv_4` three times, then `etlow_inv_1` into the MUX2 select |
+| `adder4` | RTL, mapped by Yosys | a 4-bit ripple-carry adder |
+| `parity8` | RTL, mapped by Yosys | the parity of an 8-bit word |
+
+The side inputs of the hand-made designs are ports, and the designs file gives the levels that sensitise each stage in the state it is meant to test. At 1.8 V the input of `etlow_inv_4` takes 24.0 fF, more than the 20 fF `max_capacitance` of every x1 cell, so only an x4 cell may drive it. The chain therefore starts with `etlow_inv_4`, driven by an `etlow_inv_4` driving cell. The `weak` design is not legal at `tt_025C_1v80` and `tt_025C_1v20`, where `etlow_buf_1` would drive 25.7 and 20.8 fF. The designs file says so, and `etlow paths` still checks it there and fails if the design has become legal. Weak drivers into the largest legal input at those supplies are the MUX2 select stages of the chain.
+
+## Flow
+
+1. Yosys maps RTL with `synth -flatten` and `abc -liberty` on the library of the corner, or reads a hand-made netlist as written.
+2. A mapped design is made legal with OpenROAD's `repair_design` (`sta/legal.tcl`), because `abc` does not look at `max_capacitance`. OpenROAD needs LEF, so `etlow/legal.py` writes an abstract of each cell on the `unithd` site from its Liberty area, and reads the sky130hd technology LEF of OpenROAD flow scripts in place. The inputs are buffered with `buffer_ports`, the design is placed, and `repair_design` keeps 10 % below both limits on its own estimate of the wires. Our wires are heavier than that estimate, so where our own check still finds a violator, the repair is run again at 20 and then 30 %.
+3. OpenSTA (`sta/paths.tcl`) reads the netlist and the SPEF, and `report_check_types -max_capacitance -max_slew -violators` must print nothing. A violator that remains fails the run with its pin and figure.
+4. OpenSTA reports up to ten paths into each output and edge, worst first. The first one that an input vector sensitises is taken.
+5. The path is timed again with the held inputs as `set_case_analysis`, which selects the `when` arc of the state that ngspice runs, and once without, where OpenSTA takes the slowest side state. The gate compares the first. The second is reported beside it.
+6. OpenSTA writes SDF. A fresh OpenSTA reads it back with no warning, `report_annotated_delay` must show every cell and net arc annotated, and the annotated path delay must equal the Liberty path delay within the SDF's rounding of 1 fs per delay. Every `COND` of the SDF must be an `sdf_cond` of the library.
+7. ngspice runs the whole netlist, with the launching input switched and every other input held.
+
+Every OpenSTA run fails on a line holding a warning or an error.
+
+## Boundary and wires
+
+| Item | Value |
+|---|---|
+| Driving cell | `etlow_buf_1` on every input (the chain's launching input: `etlow_inv_4`), `set_driving_cell` in OpenSTA and instantiated in the deck |
+| Its input edge | the library's own `normalized_driver_waveform` of that cell's input, at the geometric middle of its slew index |
+| Output load | 4 fF on every output, `set_load` and a capacitor |
+| Wire | a pi of 10 um of met1 from the driver to each load: 8.929 ohm, with 0.862 fF at each end |
+
+The met1 figures are the correlated ones of the sky130hd platform of OpenROAD flow scripts (`setRC.tcl`): 8.929e-4 kohm and 1.72375e-4 pF per um. `etlow paths` writes them as SPEF, which OpenSTA reads with `read_spef` and `report_parasitic_annotation` must count no unannotated driver, and the same resistors and capacitors go into the deck.
+
+OpenSTA counts only the load-dependent part of a driving cell's delay in an input's arrival. A delay is therefore taken from the first stage's input pin, on the design's input net, to the endpoint, in OpenSTA and in ngspice alike, and the driving cell's own stage is left out of the comparison. It still gives the first stage a real edge.
+
+## Sensitisation
+
+`etlow/sensitise.py` evaluates the netlist with the Liberty function of each cell. A vector of the other inputs sensitises a path when, with the launching input low and then high, every stage's input and output take the path's edges, the endpoint takes the reported edge, and every side input of every path stage holds the same level before and after. Vectors are tried in a fixed order, the levels that the designs file prefers first, up to 65536 of them. A path that needs a toggling side input is passed over and the next one is tried. Both are named in the report.
+
+A side input that lies in the launching input's fan-out cone can still glitch between its two equal levels, as in trees of NAND gates that build XOR. The deck measures the highest and lowest voltage of each such input. A move of more than 10 % of the supply is reported. A side input that crosses half the supply has switched its stage, so the path is not valid and is reported so, with no error figure.
+
+## Gate and report
+
+The error is OpenSTA's delay less ngspice's, over ngspice's. A compared path more than 10 % from ngspice fails `etlow paths`, and so does a design with no compared path. Both are accuracy gates and never stand on the pending list. A path that misses is mended in the model, through the edge set-up, the pin capacitance or a tighter `max_capacitance` that `repair_design` then buffers, never by a wider bound.
+
+`reports/paths.md` gives every path at every corner that was run, with the worst-state figure, the SDF figure and the worst stage. Paths past 5 % are listed with the error of every stage. `build/paths/stages.csv` holds every stage's delay and output slew in both tools.
+
+## Results
+
+`reports/paths.md` and `reports/paths.csv` were written by `etlow paths --library` on the six libraries named there, and the report's first line names the commit. All 92 compared paths lie within the gate. The worst is +5.49 % (`adder4`, `sum[1]` falling, at `tt_025C_1v80`), the only one past our goal, and every other corner stays within -3.03 to +4.86 %. Single stages reach ±10 to 17 % on mapped designs, with errors of both signs that cancel along a path.
+
+The largest stage errors are on the chain, at the stage after an A21OI B1 in its fastest state (`aoi_b01/B1`: +23.8 % at `tt_025C_0v80`, +50.1 % at `ss_n40C_0v72`). The cause lies in OpenSTA, not in a table. With both A inputs held low by case analysis, OpenSTA takes the delay of `aoi_b00` from the `when "!A1&!A2"` group, but its output slew from the default group without `when`, which holds the slowest state. That slew is 40 to 50 % longer than ngspice's, and the next stage's delay is computed from it. OpenSTA's `sta_cond_default_arcs_enabled`, which would drop the default groups, disables every group without `when` of a cell that has any conditional group, including the single-state A1 and A2 groups of the A21OI, so it breaks the path and is not used.
+
+## `max_capacitance`
+
+`max_capacitance` is 20 fF per unit of drive, which is where each load index ends, and the timed paths leave it as it is: with `repair_design` at these limits every compared path at the six corners of `reports/paths.md` lies within the gate. LVF is run next on the load indexes that this fixes.
