@@ -402,7 +402,10 @@ Findings
        every state takes the slowest. In ``reports/paths.md`` the chain,
        which runs B1 in each of its three states, differs by up to 3.1
        points between the two figures (``ss_n40C_0v72``, falling output,
-       +3.73 % with case analysis and +6.86 % without).
+       +3.73 % with case analysis and +6.86 % without). Case analysis
+       selects the state's delay only: OpenSTA 3.1.0 takes an output's
+       slew over every side-state group, so a stage after an A21OI B1 in
+       its fastest state sees the slowest state's slew (``doc/paths.md``).
    * - DR32
      - A tighter ``max_capacitance`` was an allowed fix for a path miss,
        but ``abc -liberty`` neither buffers nor sizes against it, so the

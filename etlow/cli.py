@@ -198,6 +198,7 @@ def parser() -> argparse.ArgumentParser:
     paths.add_argument("--rows", help="the row of every path (default: paths.csv in --out)")
     paths.add_argument("--out", default="build/paths")
     paths.add_argument("--report", help="a Markdown report of every path")
+    paths.add_argument("--pending", help="the pending list, which must name every path past our goal of 5 %%")
     paths.set_defaults(run=_paths)
 
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")

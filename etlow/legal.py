@@ -178,7 +178,9 @@ def legalise(liberty: Path, netlist: Path, top: str, out: Path, work: Path, load
         if not path.is_file():
             raise LegalError(f"{design}: {path} does not exist")
 
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not os.environ.get("FLOW_HOME"):
+        raise LegalError(f"{design}: FLOW_HOME does not name the OpenROAD flow scripts")
+    flow_home = Path(os.environ["FLOW_HOME"])
     tech_lef = flow_home / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
     if not tech_lef.is_file():
         raise LegalError(f"{design}: no sky130hd technology LEF at {tech_lef}")
@@ -210,7 +212,7 @@ def legalise(liberty: Path, netlist: Path, top: str, out: Path, work: Path, load
         except FileNotFoundError as error:
             raise LegalError(f"{design}: openroad is not on PATH") from error
 
-        # Kill the whole group, so that no helper process outlives a hung run
+        # Kill the whole process group, so that no child process outlives a hung run
         try:
             process.wait(timeout=TIMEOUT)
         except subprocess.TimeoutExpired as error:

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, kit, legal, liberty, provenance, sensitise, spice, stage, tables
+from . import characterise, kit, legal, liberty, pending, provenance, sensitise, spice, stage, tables
 from .characterise import Condition
 
 GATE_PCT = 10.0             # a whole path against ngspice; past it CI fails
@@ -855,6 +855,33 @@ def gate_misses(results: list[Compared]) -> list[str]:
     return misses
 
 
+def goal_key(result: Compared) -> str:
+    return f"goal:{result.library.removeprefix('etlow_')}:{result.design}/{result.endpoint}/{result.edge}"
+
+
+def goal_rows(results: list[Compared], where: str = "reports/paths.md") -> list[str]:
+    """A pending row for each compared path past GOAL_PCT, with its worst stage."""
+    lines = []
+    for result in results:
+        if result.status == "compared" and abs(result.error_pct) > GOAL_PCT:
+            name, delay_pct, slew_pct = result.worst_stage()
+            lines.append(f"{goal_key(result)}  OpenSTA is {result.error_pct:+.2f} % from ngspice on this path, past "
+                         f"our goal of {GOAL_PCT:g} % (the gate is {GATE_PCT:g} %). Its worst stage is {name}, "
+                         f"{delay_pct:+.1f} % in delay and {slew_pct:+.1f} % in output slew, in {where}.")
+    return lines
+
+
+def goal_misses(results: list[Compared], keys: set) -> list[str]:
+    """Goal misses that the pending list lacks, and goal rows of the libraries and designs run here under
+    which nothing misses now."""
+    missing = {line.split()[0] for line in goal_rows(results)}
+    run = {f"goal:{result.library.removeprefix('etlow_')}:{result.design}/" for result in results}
+    found = [f"{key} misses the goal and is not on the pending list" for key in sorted(missing - keys)]
+    found += [f"{key} stands on the pending list, but nothing misses under it now" for key in sorted(keys - missing)
+              if key.startswith(tuple(run))]
+    return found
+
+
 def worst_result(results: list[Compared]) -> Compared | None:
     compared = [result for result in results if result.status == "compared"]
     return max(compared, key=lambda result: abs(result.error_pct), default=None)
@@ -991,11 +1018,19 @@ def command(args) -> int:
     if args.report:
         command_line = "etlow paths " + " ".join(sys.argv[2:]) if sys.argv[1:2] == ["paths"] else "etlow paths"
         Path(args.report).write_text(report(results, command_line))
+    for line in goal_rows(results):
+        print(f"pending row: {line}")
     misses = gate_misses(results)
+    if args.pending:
+        try:
+            listed, _ = pending.read(args.pending)
+        except pending.PendingError as error:
+            raise PathError(str(error)) from None
+        misses += goal_misses(results, {row.key for row in listed})
     for miss in misses:
         print(f"etlow paths: {miss}", file=sys.stderr)
     worst = worst_result(results)
     if worst is not None:
         print(f"etlow paths: worst compared path {worst.library} {worst.design} {worst.endpoint} {worst.edge} "
-              f"{worst.error_pct:+.2f} %, {len(misses)} misses of the {GATE_PCT:g} % gate")
+              f"{worst.error_pct:+.2f} %, {len(misses)} misses")
     return 1 if misses else 0

@@ -155,3 +155,11 @@ def test_legalise_wrong_top_fails(tmp_path, mux4):
 def test_legalise_missing_netlist_fails(tmp_path):
     with pytest.raises(legal.LegalError, match="absent.v does not exist"):
         legal.legalise(LIBERTY, LEGAL / "absent.v", "mux4", tmp_path / "out.v", tmp_path / "work", load=0.005)
+
+
+def test_legalise_without_flow_scripts_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    netlist = tmp_path / "small.v"
+    netlist.write_text("module small (a, y);\n  input a;\n  output y;\n  etlow_inv_1 u1 (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(legal.LegalError, match="FLOW_HOME"):
+        legal.legalise(LIBERTY, netlist, "small", tmp_path / "out.v", tmp_path / "work", load=0.004)

@@ -384,3 +384,29 @@ def test_side_input_that_moves_past_half_the_supply_has_switched(functions):
     assert inside.stages[1][1] == pytest.approx(0.8e-9, abs=1e-15)
     past = paths.simulated(dict(values, g0_min=0.39), point, 0.8)
     assert past.switched == ["u2/B"]
+
+
+# GOAL ROWS
+
+def test_path_just_past_the_goal_is_a_pending_row():
+    rows = paths.goal_rows([compared(5.01, endpoint="p"), compared(-5.01, endpoint="q"), compared(4.99),
+                            compared(-4.99)])
+    assert [row.split()[0] for row in rows] == ["goal:tt_025C_0v80:d/p/rise", "goal:tt_025C_0v80:d/q/rise"]
+
+
+def test_goal_row_missing_or_stale_fails():
+    results = [compared(6.0, endpoint="p"), compared(1.0, endpoint="q")]
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise"}) == []
+    assert paths.goal_misses(results, set()) == [
+        "goal:tt_025C_0v80:d/p/rise misses the goal and is not on the pending list"]
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise", "goal:tt_025C_0v80:d/q/rise"}) == [
+        "goal:tt_025C_0v80:d/q/rise stands on the pending list, but nothing misses under it now"]
+    # rows of a library or design that was not run are left alone
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise", "goal:tt_025C_1v80:d/q/rise",
+                                       "goal:tt_025C_0v80:other/q/rise"}) == []
+
+
+def test_goal_rows_are_no_accuracy_rows():
+    from etlow import pending
+    rows, _ = pending.parse(paths.goal_rows([compared(6.0)])[0] + "\n")
+    assert pending.accuracy_rows(rows) == []

@@ -31,7 +31,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow pelgrom --cell etlow_inv_1 --supply near` | the mismatch sigma of every arc against a hand calculation from each transistor's threshold sigma; fails beyond 30 % |
 | `etlow replay --cell etlow_a21oi_1 --supply near --variation both [--blocks SEED ...]` | `reports/replay.md`: the reference's own draws read back from ngspice and run through the samplers' decks, the lean of its seed block, and the sigmas of other seed blocks |
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
-| `etlow paths --supply NAME [--corner typical\|slow\|fast] [--temp -40\|125] [--design NAME ...] [--report FILE]` | whole timed paths of the designs in `tests/cases/paths/designs.toml`, mapped by Yosys, made legal by OpenROAD's `repair_design`, timed by OpenSTA with SPEF and against ngspice, with the SDF written and read back; `build/paths/paths.csv` and `stages.csv`. A path more than 10 % from ngspice fails. `--library LIB ...` takes library files instead of a supply |
+| `etlow paths --supply NAME [--corner typical\|slow\|fast] [--temp -40\|125] [--design NAME ...] [--report FILE] [--pending signoff/pending]` | whole timed paths of the designs in `tests/cases/paths/designs.toml`, mapped by Yosys, made legal by OpenROAD's `repair_design`, timed by OpenSTA with SPEF and against ngspice, with the SDF written and read back; `build/paths/paths.csv` and `stages.csv`. A path more than 10 % from ngspice fails, and a path past our goal of 5 % is printed as a pending row, which `--pending` requires on the list. `--library LIB ...` takes library files instead of a supply |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner` runs (each writes the -40 C and the 125 C library), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, `etlow paths --library` on the three typical libraries, `ss_n40C_0v72`, `ss_125C_0v72` and `ff_n40C_0v88` with `--rows reports/paths.csv --report reports/paths.md`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.

@@ -50,13 +50,13 @@ A side input that lies in the launching input's fan-out cone can still glitch be
 
 The error is OpenSTA's delay less ngspice's, over ngspice's. A compared path more than 10 % from ngspice fails `etlow paths`, and so does a design with no compared path. Both are accuracy gates and never stand on the pending list. A path that misses is mended in the model, through the edge set-up, the pin capacitance or a tighter `max_capacitance` that `repair_design` then buffers, never by a wider bound.
 
-`reports/paths.md` gives every path at every corner that was run, with the worst-state figure, the SDF figure and the worst stage. Paths past 5 % are listed with the error of every stage. `build/paths/stages.csv` holds every stage's delay and output slew in both tools.
+A compared path past our goal stands on the pending list as `goal:CORNER:DESIGN/ENDPOINT/EDGE`, with its worst stage. `etlow paths --pending signoff/pending` fails when such a row is missing, or when a row of a library and design that it ran no longer misses. `reports/paths.md` gives every path at every corner that was run, with the worst-state figure, the SDF figure and the worst stage. Paths past 5 % are listed with the error of every stage. `build/paths/stages.csv` holds every stage's delay and output slew in both tools.
 
 ## Results
 
 `reports/paths.md` and `reports/paths.csv` were written by `etlow paths --library` on the six libraries named there, and the report's first line names the commit. All 92 compared paths lie within the gate. The worst is +5.49 % (`adder4`, `sum[1]` falling, at `tt_025C_1v80`), the only one past our goal, and every other corner stays within -3.03 to +4.86 %. Single stages reach ±10 to 17 % on mapped designs, with errors of both signs that cancel along a path.
 
-The largest stage errors are on the chain, at the stage after an A21OI B1 in its fastest state (`aoi_b01/B1`: +23.8 % at `tt_025C_0v80`, +50.1 % at `ss_n40C_0v72`). The cause lies in OpenSTA, not in a table. With both A inputs held low by case analysis, OpenSTA takes the delay of `aoi_b00` from the `when "!A1&!A2"` group, but its output slew from the default group without `when`, which holds the slowest state. That slew is 40 to 50 % longer than ngspice's, and the next stage's delay is computed from it. OpenSTA's `sta_cond_default_arcs_enabled`, which would drop the default groups, disables every group without `when` of a cell that has any conditional group, including the single-state A1 and A2 groups of the A21OI, so it breaks the path and is not used.
+The largest stage errors are on the chain, at the stage after an A21OI B1 in its fastest state (`aoi_b01/B1`: +23.8 % at `tt_025C_0v80`, +50.1 % at `ss_n40C_0v72`). The cause lies in OpenSTA, not in a table. With both A inputs of `aoi_b00` held low by case analysis, OpenSTA takes its delay from the `when "!A1&!A2"` group (1074.3 ps at `tt_025C_0v80`, the table's own value), but its output slew of 928.2 ps from the slowest state, where that group's table gives 650.8 ps and ngspice 665.8 ps. The next stage's delay is then computed from a slew 40 % long. The slew stayed at 928.2 ps in two probes on copies of the library: with the default group of B1 removed, and with `when` on every group of the A21OI and OpenSTA's `sta_cond_default_arcs_enabled` set to 0, where `report_disabled_edges` listed the default group and the groups of the other two states as disabled. OpenSTA 3.1.0 therefore takes an output's slew over every side-state group of the input, whatever case analysis sets, so the gate compares like with like in delay and not in slew. That stage adds 36 ns to a chain of 2.13 us at `ss_n40C_0v72`, so the chain stays within +4.9 % at every corner.
 
 ## `max_capacitance`
 
