@@ -899,13 +899,20 @@ def report(results: list[Compared], command_line: str) -> str:
              f"stage's input pin to the endpoint, so the driving cell's own delay is left out of both. The error is "
              f"OpenSTA's delay less ngspice's, over ngspice's. The gate is {GATE_PCT:g} %, our goal {GOAL_PCT:g} %. "
              f"The worst-state column is OpenSTA without case analysis, which takes the slowest side state of each "
-             f"arc, and the SDF column is a fresh OpenSTA on the written SDF.", ""]
+             f"arc, and the SDF column is a fresh OpenSTA on the written SDF. The longest of each design in that column is "
+             f"marked as its worst path.", ""]
     for library in dict.fromkeys(result.library for result in results):
         chosen = [result for result in results if result.library == library]
         lines += [f"## `{library}`", "",
                   "| Design | Endpoint | Edge | From | Stages | OpenSTA (ps) | ngspice (ps) | Error | Worst state | "
                   "SDF (ps) | Worst stage |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
+        # each design's worst path, as OpenSTA times it without case analysis
+        critical = {}
+        for result in chosen:
+            if result.status == "compared" and (result.design not in critical
+                                               or result.worst.delay > critical[result.design].worst.delay):
+                critical[result.design] = result
         for result in chosen:
             if not result.endpoint:
                 continue
@@ -914,7 +921,8 @@ def report(results: list[Compared], command_line: str) -> str:
                              f"{len(result.stages)} | | | {result.status} | | | |")
                 continue
             name, delay_pct, slew_pct = result.worst_stage()
-            lines.append(f"| {result.design} | `{result.endpoint}` | {result.edge} | `{result.launch}` "
+            mark = " (worst path)" if critical.get(result.design) is result else ""
+            lines.append(f"| {result.design} | `{result.endpoint}`{mark} | {result.edge} | `{result.launch}` "
                          f"{result.launch_edge} | {len(result.stages)} | {result.case.delay * 1e12:.1f} | "
                          f"{result.spice.delay * 1e12:.1f} | {result.error_pct:+.2f} % | "
                          f"{result.worst_error_pct:+.2f} % | {result.sdf.delay * 1e12:.1f} | `{name}` "

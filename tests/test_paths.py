@@ -410,3 +410,12 @@ def test_goal_rows_are_no_accuracy_rows():
     from etlow import pending
     rows, _ = pending.parse(paths.goal_rows([compared(6.0)])[0] + "\n")
     assert pending.accuracy_rows(rows) == []
+
+
+def test_report_marks_the_worst_path_in_both_orders(monkeypatch):
+    monkeypatch.setattr(paths.provenance, "commit_label", lambda: "commit test")
+    monkeypatch.setattr(paths.spice, "ngspice_version", lambda: "45")
+    short, long = compared(1.0, endpoint="p"), compared(2.0, endpoint="q")
+    for order in ([short, long], [long, short]):
+        text = paths.report(order, "etlow paths")
+        assert "`q` (worst path)" in text and "`p` (worst path)" not in text
