@@ -134,8 +134,6 @@ def map_design(design: Design, library: Path, work: Path) -> Path:
     return out
 
 
-STA_NOISE = re.compile(r"^(OpenSTA |License |This is free software|under certain|This program comes|"
-                       r"\s*$)")
 STA_PROBLEM = re.compile(r"\b(Warning|Error)\b|\[(WARNING|ERROR)\b", re.IGNORECASE)
 
 
@@ -497,10 +495,7 @@ def deck(points: list, condition: Condition, tag: str) -> spice.Deck:
         output = pin_node(point, numbers, item.instance, item.output)
         for share, label in ((0.2, "lo"), (0.5, "mid"), (0.8, "hi")):
             crossing(f"s{k}_{label}", output, out_edge, share)
-    end = node_name(point.endpoint, ("port", point.endpoint), numbers)
-    out_edge = point.stage_edges[-1][1]
-    for share, label in ((0.2, "lo"), (0.5, "mid"), (0.8, "hi")):
-        crossing(f"end_{label}", end, out_edge, share)
+    crossing("end", node_name(point.endpoint, ("port", point.endpoint), numbers), point.stage_edges[-1][1], 0.5)
     for k, (instance, pin, _) in enumerate(point.watch):
         node = pin_node(point, numbers, instance, pin)
         measures += [f"meas tran m0_g{k}_max max v({node})", f"meas tran m0_g{k}_min min v({node})"]
@@ -531,7 +526,6 @@ def other(edge: str) -> str:
 class Simulated:
     delay: float                 # s, first stage's input pin to the endpoint
     stages: list                 # (delay, output slew) of each stage
-    end_slew: float
     glitches: list               # V, the largest move of each watched side input from its held level
     switched: list               # watched side inputs that crossed half the supply
 
@@ -547,8 +541,7 @@ def simulated(values: dict, point: PathPoint, vdd: float) -> Simulated:
         glitches.append(move)
         if move > vdd / 2:
             switched.append(f"{instance}/{pin}")
-    return Simulated(values["end_mid"] - values["s0_in"], figures, abs(values["end_hi"] - values["end_lo"]),
-                     glitches, switched)
+    return Simulated(values["end"] - values["s0_in"], figures, glitches, switched)
 
 
 # ONE DESIGN
@@ -615,10 +608,11 @@ def held_list(held: dict) -> list:
     return [item for port in sorted(held) for item in (port, held[port])]
 
 
-def path_call(tag: str, launch: str, launch_edge: str, stages, endpoint: str, edge: str, held: dict) -> str:
+def path_call(tag: str, launch: str, launch_edge: str, stages, endpoint: str, edge: str, held: dict,
+              worst: bool = True) -> str:
     throughs = [f"{item.instance}/{item.input}" for item in stages]
     return (f"etlow_path {tcl_word(tag)} {tcl_word(launch)} {launch_edge} {tcl_list(throughs)} {tcl_word(endpoint)} "
-            f"{edge} {tcl_list(held_list(held))}")
+            f"{edge} {tcl_list(held_list(held))} {int(worst)}")
 
 
 def choose(candidates: list[Timed], netlist, functions, edge: str, prefer: dict) -> tuple:
@@ -655,7 +649,11 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
         netlist = read_netlist(work / "netlist.tsv", design.module)
         found = nets(netlist, functions)
         spef = work / f"{design.module}.spef"
-        spef.write_text(spef_text(found, design.module, escaped_names(netlist_file.read_text())))
+        text = spef_text(found, design.module, escaped_names(netlist_file.read_text()))
+        misses = spef_misses(text, found)
+        if misses:
+            raise PathError(f"{spef}: " + "; ".join(misses[:4]))
+        spef.write_text(text)
         constrain = constraints(design, found_tables, netlist.inputs)
 
         # legality on our own wires, and candidate paths
@@ -706,8 +704,8 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
     # the written SDF, read back by a fresh OpenSTA
     sdf = work / f"{design.name}.sdf"
     lines = [read] + constrain + [f"read_sdf {tcl_word(sdf)}", f"etlow_annotated {tcl_word(work / 'annotated.txt')}"]
-    lines += [path_call(str(work / (tag + ".sdf")), r.launch, r.launch_edge, r.stages, r.endpoint, r.edge, dict(r.held))
-              for r, tag, _ in calls]
+    lines += [path_call(str(work / (tag + ".sdf")), r.launch, r.launch_edge, r.stages, r.endpoint, r.edge, dict(r.held),
+                        worst=False) for r, tag, _ in calls]
     run_sta(lines, work, design.name, "sdf")
     check_annotated((work / "annotated.txt").read_text(), design.name)
     cond_misses = sdf_cond_misses(sdf.read_text(), liberty_sdf_conds(library))

@@ -77,8 +77,8 @@ proc etlow_candidates {folder count} {
 
 # ONE PATH
 # Timed once with the side inputs that the deck holds as case analysis, which selects the when arcs of
-# the simulated state, and once without, where the slowest state of each arc is taken.
-proc etlow_path {file launch launch_edge throughs endpoint edge held} {
+# the simulated state, and with worst once without, where the slowest state of each arc is taken.
+proc etlow_path {file launch launch_edge throughs endpoint edge held worst} {
     set through_args {}
     foreach pin $throughs {
         lappend through_args -through [get_pins $pin]
@@ -91,7 +91,9 @@ proc etlow_path {file launch launch_edge throughs endpoint edge held} {
     foreach {port level} $held {
         unset_case_analysis [get_ports $port]
     }
-    etlow_report $file.worst {*}$path_args
+    if {$worst} {
+        etlow_report $file.worst {*}$path_args
+    }
 }
 
 # SDF

@@ -197,7 +197,7 @@ def compared(error_pct: float, design="d", endpoint="y") -> paths.Compared:
                                        paths.Point(endpoint, "", "", spice_delay * (1 + error_pct / 100), 1e-10)))
     result = paths.Compared("etlow_tt_025C_0v80", design, endpoint, "rise", "compared", "a", "rise",
                             (sensitise.Stage("u", "A", "Y"),), (), case, case, case,
-                            paths.Simulated(spice_delay, [(spice_delay, 1e-10)], 1e-10, [], []))
+                            paths.Simulated(spice_delay, [(spice_delay, 1e-10)], [], []))
     return result
 
 
@@ -239,9 +239,9 @@ def test_worst_stage_pick_in_both_orders():
                                          paths.Point("v/A", "v", "c", 1.1e-9, 1e-10),
                                          paths.Point("v/Y", "v", "c", 2.05e-9, 1e-10),
                                          paths.Point("y", "", "", 2.05e-9, 1e-10)))
-    result.spice = paths.Simulated(2e-9, [(1e-9, 1e-10), (1e-9, 1e-10)], 1e-10, [], [])
+    result.spice = paths.Simulated(2e-9, [(1e-9, 1e-10), (1e-9, 1e-10)], [], [])
     assert result.worst_stage()[0] == "u/A"
-    result.spice = paths.Simulated(2e-9, [(1.1e-9, 1e-10), (0.9e-9, 1e-10)], 1e-10, [], [])
+    result.spice = paths.Simulated(2e-9, [(1.1e-9, 1e-10), (0.9e-9, 1e-10)], [], [])
     assert result.worst_stage()[0] == "v/A"
 
 
@@ -376,7 +376,7 @@ def test_inverting_driving_cell_takes_the_other_edge(functions):
 def test_side_input_that_moves_past_half_the_supply_has_switched(functions):
     point = small_point(functions, watch=(("u2", "B", 1),))
     values = {"s0_in": 1e-9, "s0_lo": 1.5e-9, "s0_mid": 2e-9, "s0_hi": 2.5e-9, "s1_in": 2e-9, "s1_lo": 2.6e-9,
-              "s1_mid": 3e-9, "s1_hi": 3.4e-9, "end_lo": 2.7e-9, "end_mid": 3.1e-9, "end_hi": 3.5e-9,
+              "s1_mid": 3e-9, "s1_hi": 3.4e-9, "end": 3.1e-9,
               "g0_max": 0.8, "g0_min": 0.41}
     inside = paths.simulated(values, point, 0.8)
     assert inside.switched == [] and inside.glitches[0] == pytest.approx(0.39, abs=1e-9)
