@@ -319,6 +319,7 @@ class Pilot:
     """Delay and output slew at the smallest and the largest load, per arc and output edge."""
     response: dict = field(default_factory=dict)    # (arc key, edge) -> [(load, delay, slew), (load, delay, slew)]
     drives: dict = field(default_factory=dict)      # (cell, pin) -> Drive of the points it makes; RAMP if absent
+    first: object = None                            # the first stop time it started from; None for first_stop
 
     def drive_of(self, arc: Arc) -> Drive:
         return self.drives.get((arc.subject.name, arc.pin), RAMP)
@@ -341,6 +342,18 @@ class Pilot:
                      drive=self.drive_of(arc))
 
 
+def first_guess(supply: str, condition: Condition, root="."):
+    """The first stop time of every pilot at a condition of a supply point: the corner study's slow guess
+    at sf and fs, and None (first_stop) elsewhere.
+
+    At sf or fs and -40 C a minimum-load point near threshold needs a hundred times the guess from the
+    supply alone, past its growths. The ss libraries keep first_stop, because the slow guess is read from them."""
+    if condition.process not in SKEWED:
+        return None
+    from .corners import slow_guess
+    return slow_guess(supply, root)
+
+
 def pilot(arcs: list[Arc], condition: Condition, first=None) -> tuple[Pilot, list[float]]:
     """Fast-input runs at both ends of each load range; they set stop times and the slew index.
 
@@ -350,7 +363,7 @@ def pilot(arcs: list[Arc], condition: Condition, first=None) -> tuple[Pilot, lis
     points = [Point(arc, PILOT_SLEW, load, edge, guess(arc, edge, load))
               for arc in arcs for load in (MIN_LOAD, arc.subject.max_capacitance) for edge in ("rise", "fall")]
     results = run_points(points, condition)
-    found = Pilot()
+    found = Pilot(first=first)
     for point, values in zip(points, results):
         key = (point.arc.key, point.edge)
         found.response.setdefault(key, []).append((point.load, values["delay"], values["slew"]))
@@ -518,15 +531,16 @@ class LibraryResult:
 
 def characterise_library(subjects: list[Subject], condition: Condition, library: str, path: Path,
                          generator: str, measure_edges=None, index_subjects: list | None = None,
-                         capacitance: str = "swing") -> LibraryResult:
+                         capacitance: str = "swing", first=None) -> LibraryResult:
     """measure_edges(condition, slews, subjects, guide) gives the edge that drives each input, measured
     at the slews of the index; without it every input is driven by a straight ramp. The slew index spans
     the output slews of index_subjects (default: the subjects), so a sample of cells can share the index
-    of their whole library. capacitance names the definition of pin_capacitances that the library writes."""
+    of their whole library. capacitance names the definition of pin_capacitances that the library writes,
+    and first the first stop time of the pilots (see first_guess)."""
     arcs = [arc for subject in subjects for arc in arcs_of(subject)]
-    guide, slews = pilot(arcs, condition)
+    guide, slews = pilot(arcs, condition, first)
     if index_subjects:
-        _, slews = pilot([arc for subject in index_subjects for arc in arcs_of(subject)], condition)
+        _, slews = pilot([arc for subject in index_subjects for arc in arcs_of(subject)], condition, first)
     edges = None
     if measure_edges is not None:
         edges = measure_edges(condition, slews, subjects, guide)
@@ -669,14 +683,43 @@ def write_summary(result: LibraryResult, path: Path):
 # No single temperature is slowest for every arc, so each corner is written at both ends of the range
 CORNERS = {"slow": ("ss", 0.9), "fast": ("ff", 1.1)}
 CORNER_TEMPS = (-40.0, 125.0)
+# Below 1.8 V the kit's sf and fs sections are slower than ss on one edge, so they join both sets
+SKEWED = ("sf", "fs")
+SKEWED_CORNERS = ("skewed",)
+SETS = {"slow": ("ss", "sf", "fs"), "fast": ("ff", "sf", "fs")}
 
 
 def corner_conditions(corner: str, vdd: float) -> list[Condition]:
-    """The slow (ss, 10 % below) or fast (ff, 10 % above) conditions of a supply point, one per temperature."""
+    """The slow (ss, 10 % below) or fast (ff, 10 % above) conditions of a supply point, one per temperature,
+    or the skewed ones: sf and fs at the slow and at the fast voltage, at both temperatures."""
+    if corner == "skewed":
+        return [Condition(process, temp, round(vdd * factor, 2)) for factor in (CORNERS["slow"][1], CORNERS["fast"][1])
+                for process in SKEWED for temp in CORNER_TEMPS]
     if corner not in CORNERS:
-        raise CharacterisationError(f"unknown corner '{corner}': etlow knows {', '.join(CORNERS)}")
+        raise CharacterisationError(f"unknown corner '{corner}': etlow knows {', '.join((*CORNERS, *SKEWED_CORNERS))}")
     process, factor = CORNERS[corner]
     return [Condition(process, temp, round(vdd * factor, 2)) for temp in CORNER_TEMPS]
+
+
+def sign_off_set(which: str, vdd: float) -> list[Condition]:
+    """The libraries that a setup (slow) or hold (fast) sign-off of a supply point runs over: ss or ff, sf and
+    fs at the slow or the fast voltage, each at both temperatures."""
+    if which not in SETS:
+        raise CharacterisationError(f"unknown sign-off set '{which}': etlow knows {', '.join(SETS)}")
+    factor = CORNERS[which][1]
+    return [Condition(process, temp, round(vdd * factor, 2)) for process in SETS[which] for temp in CORNER_TEMPS]
+
+
+def parse_corner(name: str) -> Condition:
+    """The condition of a corner name such as sf_n40C_0v72; a name that does not read back the same fails."""
+    match = re.fullmatch(r"([a-z]{2})_(n?)(\d{2,3})C_(\d)v(\d{2})", name)
+    if not match or match.group(1) not in ("tt", *SETS["slow"], *SETS["fast"]):
+        raise CharacterisationError(f"'{name}' is not a corner name such as tt_025C_1v80 or sf_n40C_0v72")
+    process, sign, degrees, volts, hundredths = match.groups()
+    condition = Condition(process, -float(degrees) if sign else float(degrees), float(f"{volts}.{hundredths}"))
+    if condition.name != name:
+        raise CharacterisationError(f"'{name}' is not a corner name such as tt_025C_1v80 or sf_n40C_0v72")
+    return condition
 
 
 def committed_gate(path: Path, pending_keys: set) -> list[str]:

@@ -99,10 +99,13 @@ def parser() -> argparse.ArgumentParser:
     which = lib.add_mutually_exclusive_group(required=True)
     which.add_argument("--supply", choices=["nom", "mid", "near"], help="supply point of etlow/supplies.toml")
     which.add_argument("--twins", action="store_true", help="the kit's own cells at tt_025C_1v80")
-    lib.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical",
-                     help="tt at 25 C, or the slow or fast corner of the supply's 10 %% band at -40 and at 125 C")
+    lib.add_argument("--corner", choices=["typical", "slow", "fast", "skewed"], default="typical",
+                     help="tt at 25 C, the slow (ss) or fast (ff) corner of the supply's 10 %% band at -40 and at "
+                     "125 C, or sf and fs at both ends of the band and both temperatures (skewed)")
     lib.add_argument("--cells", nargs="+", help="a sample of the library's cells, on the whole library's slew index")
     lib.add_argument("--temp", type=float, help="with --corner, the one temperature to write (-40 or 125)")
+    lib.add_argument("--only", nargs="+", metavar="CORNER", help="with --corner, the libraries to write by corner "
+                     "name, such as sf_n40C_0v72")
     lib.add_argument("--setup", choices=["chosen", *SETUPS], default="chosen",
                      help="how the input edge is made: the chosen set-up, or a candidate of etlow waveform")
     lib.add_argument("--out", default="lib", help="folder for the Liberty files (default: lib)")
@@ -189,7 +192,7 @@ def parser() -> argparse.ArgumentParser:
 
     paths = sub.add_parser("paths", help="whole timed paths of OpenSTA against ngspice, with SPEF and SDF")
     paths.add_argument("--supply", choices=["nom", "mid", "near"])
-    paths.add_argument("--corner", choices=["typical", "slow", "fast"], default="typical")
+    paths.add_argument("--corner", choices=["typical", "slow", "fast", "skewed"], default="typical")
     paths.add_argument("--temp", type=float, choices=[-40, 125], help="one temperature of the slow or fast corner")
     paths.add_argument("--design", nargs="+", help="designs of the designs file (default: every one)")
     paths.add_argument("--designs", default="tests/cases/paths/designs.toml")

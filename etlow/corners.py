@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, liberty, provenance, search, spice, tables, vth
+from . import characterise, liberty, provenance, search, spice, stage, tables, vth
 from .characterise import Condition
 
 COMMAND = "etlow corners"
@@ -260,23 +260,62 @@ def _level(factor: str, value) -> str:
 
 # LIBRARY CORNERS
 
+# supply points whose sign-off sets hold the sf and fs libraries; elsewhere a set is its ss or ff pair
+SKEWED_SUPPLIES = ("near",)
+
+
+def set_conditions(supply: str, which: str) -> list[Condition]:
+    """The libraries of the slow (setup) or fast (hold) sign-off set of a supply point."""
+    found = characterise.sign_off_set(which, characterise.supplies()[supply])
+    if supply not in SKEWED_SUPPLIES:
+        found = [condition for condition in found if condition.process not in characterise.SKEWED]
+    return found
+
+
+def set_libraries(supply: str, root=".") -> dict:
+    """{"slow" or "fast": {corner name: timing tables}} of the written libraries of a supply point's sets.
+    A missing library fails, so a set never shrinks to the libraries at hand."""
+    found = {}
+    for which in ("slow", "fast"):
+        found[which] = {}
+        for condition in set_conditions(supply, which):
+            path = Path(root) / "lib" / f"etlow_{condition.name}.lib"
+            if not path.is_file():
+                raise CornerError(f"{path} of the {which} set of {supply} is missing; the set is not measured "
+                                  "without it")
+            found[which][condition.name] = liberty.timing_tables(path)
+    return found
+
+
+def library_delay(found: dict, library: str, arc: characterise.Arc, edge: str, slew: float, load: float,
+                  states: int) -> float:
+    """The delay of one arc's own side state in a written library, carried on linearly past its index as
+    OpenSTA does, because each library has its own slew index."""
+    when = arc.when if states > 1 else ""
+    key = (arc.subject.name, arc.pin, when, arc.sense)
+    if key not in found:
+        raise CornerError(f"{library} holds no timing group of {arc.key}; a set is not measured without it")
+    return stage.lookup(found[key][f"cell_{edge}"], slew, load, f"{library} {arc.key}", extend=True)
+
+
 @dataclass
 class Bracket:
     key: tuple
-    corner: str                  # slow or fast
+    corner: str                  # slow or fast set
     target: tuple                # factorial worst (slow) or best (fast) corner
     target_value: float
-    library: tuple               # the library corner that comes closest
-    library_value: float
+    library: str                 # the library of the set that comes closest
+    library_value: float         # its table at the slew and load of the target
+    values: dict = field(default_factory=dict)      # library -> table value there, every library of the set
 
     @property
     def shortfall_pct(self) -> float:
-        """How far the library corner falls short of the target, as a share of the target; at most 0 is met."""
+        """How far the set falls short of the target, as a share of the target; at most 0 is met."""
         return 100 * self.shortfall / abs(self.target_value)
 
     @property
     def shortfall(self) -> float:
-        """s by which the library corner is faster than the worst, or slower than the best."""
+        """s by which the set's slowest library is faster than the worst, or its fastest slower than the best."""
         if self.corner == "slow":
             return self.target_value - self.library_value
         return self.library_value - self.target_value
@@ -286,22 +325,25 @@ class Bracket:
         return self.shortfall <= search.band(self.target_value)
 
 
-def brackets(study: Study) -> list[Bracket]:
-    """Whether the two slow libraries reach the factorial worst and the two fast ones its best, at the
-    slew and load of that corner."""
+def brackets(study: Study, libraries: dict) -> list[Bracket]:
+    """Whether the slow set's slowest library reaches the factorial worst and the fast set's fastest its
+    best, each library's own tables looked up at the slew and load of that corner."""
     found = []
+    states = {}
+    for arc in study.arcs.values():
+        states[arc.pin] = states.get(arc.pin, 0) + 1
     for key, table in study.tables.items():
         if not study.complete(key):
             continue
-        for corner, pick, process, vdd, choose in (("slow", search.worst, "ss", study.vdds[0], max),
-                                                   ("fast", search.best, "ff", study.vdds[-1], min)):
+        arc = study.arcs[key[0]]
+        for corner, pick, choose in (("slow", search.worst, max), ("fast", search.best, min)):
             target, value = pick(table)
-            candidates = [(vdd, temp, process, target[3], target[4]) for temp in characterise.CORNER_TEMPS]
-            missing = [c for c in candidates if c not in table]
-            if missing:
-                raise CornerError(f"the factorial grid lacks the library corner {corner_label(missing[0])}")
-            library = choose(candidates, key=table.__getitem__)
-            found.append(Bracket(key, corner, target, value, library, table[library]))
+            if not libraries.get(corner):
+                raise CornerError(f"the {corner} set of {study.supply} holds no library")
+            values = {name: library_delay(tables_found, name, arc, key[1], target[3], target[4], states[arc.pin])
+                      for name, tables_found in libraries[corner].items()}
+            library = choose(values, key=values.__getitem__)
+            found.append(Bracket(key, corner, target, value, library, values[library], values))
     return found
 
 
@@ -405,7 +447,8 @@ def _ns(value: float) -> str:
     return f"{value * 1e9:.4g}"
 
 
-def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict | None) -> str:
+def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict | None,
+           study_brackets: dict) -> str:
     methods = [method for method in METHODS if any(method in found for study in studies
                                                     for found in outcomes[id(study)].values())]
     lines = [f"<!-- {command_line} wrote this report ({provenance.commit_label()}, ngspice-{spice.ngspice_version()}) -->",
@@ -485,30 +528,46 @@ def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict |
             lines.append("")
 
     # LIBRARY CORNERS
-    lines += ["## Slow and fast libraries against the factorial search", "",
-              "For every arc and edge, the slower of the two slow library corners (ss, supply 10 % low, -40 and "
-              "125 C) is compared with the factorial worst, and the faster of the two fast ones (ff, supply 10 % "
-              "high) with the factorial best, each at the slew and load of that corner. A shortfall beyond the tie "
-              "band is a finding and stands on the pending list under `study:corners:`.", "",
-              "| Supply | Library | Met | Short | Largest shortfall |", "|---|---|---|---|---|"]
-    shortfalls = []
+    lines += ["## Sign-off sets against the factorial search", "",
+              "A setup sign-off runs over the slow set of a supply point and a hold sign-off over its fast set. "
+              "At `near` the slow set is ss, sf and fs with the supply 10 % low and the fast set ff, sf and fs "
+              "with it 10 % high, each at -40 and 125 C. At `mid` and `nom` no sf or fs library is written yet, "
+              "so their sets hold the ss or ff pair alone. For every arc and edge, each written library of a set "
+              "is looked up in its own tables at the slew and load of the factorial worst (slow set) or best "
+              "(fast set), carried on past its index as OpenSTA does. The set's slowest (or fastest) library is "
+              "compared with the factorial value. A shortfall beyond the tie band is a finding and stands on the "
+              "pending list under `study:corners:`. The factorial takes the typical library's input edge and "
+              "each library its own, so part of a difference is the edge.", "",
+              "| Supply | Set | Libraries | Met | Short | Largest shortfall |", "|---|---|---|---|---|---|"]
+    shortfalls, extremes = [], []
     for supply in dict.fromkeys(study.supply for study in studies):
         for corner in ("slow", "fast"):
-            found = [(study, bracket) for study in studies if study.supply == supply for bracket in brackets(study)
-                     if bracket.corner == corner]
+            found = [(study, bracket) for study in studies if study.supply == supply
+                     for bracket in study_brackets[id(study)] if bracket.corner == corner]
             short = [(study, bracket) for study, bracket in found if not bracket.met]
             largest = max(found, key=lambda item: item[1].shortfall_pct)[1] if found else None
-            lines.append(f"| `{supply}` | {corner} | {len(found) - len(short)} | {len(short)} | " +
-                         (f"{largest.shortfall_pct:+.2f} % (`{largest.key[0]}` {largest.key[1]})" if largest else "") + " |")
+            names = list(found[0][1].values) if found else []
+            lines.append(f"| `{supply}` | {corner} | {', '.join(f'`{name}`' for name in names)} | "
+                         f"{len(found) - len(short)} | {len(short)} | " +
+                         (f"{largest.shortfall_pct:+.2f} % (`{largest.key[0]}` {largest.key[1]})" if largest else "")
+                         + " |")
             shortfalls += short
+            counts = {name: sum(bracket.library == name for _, bracket in found) for name in names}
+            extremes.append((supply, corner, counts, len(found)))
+    lines.append("")
+    lines += ["The library of each set that gives the set's slowest (slow set) or fastest (fast set) delay, "
+              "counted over arcs and edges:", "", "| Supply | Set | Library | Arcs and edges |", "|---|---|---|---|"]
+    for supply, corner, counts, total in extremes:
+        for name, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
+            lines.append(f"| `{supply}` | {corner} | `{name}` | {count} of {total} |")
     lines.append("")
     if shortfalls:
-        lines += ["| Arc | Edge | Supply | Library | Factorial corner | ns | Closest library corner | ns | Shortfall |",
+        lines += ["| Arc | Edge | Supply | Set | Factorial corner | ns | Closest library | ns | Shortfall |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for study, bracket in shortfalls:
             lines.append(f"| `{bracket.key[0]}` | {bracket.key[1]} | `{study.supply}` | {bracket.corner} | "
                          f"{corner_label(bracket.target)} | {_ns(bracket.target_value)} | "
-                         f"{corner_label(bracket.library)} | {_ns(bracket.library_value)} | "
+                         f"`{bracket.library}` | {_ns(bracket.library_value)} | "
                          f"{bracket.shortfall_pct:.2f} % |")
         lines.append("")
 
@@ -544,6 +603,14 @@ def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict |
 
 # COMMAND
 
+def pending_row(study: Study, bracket: Bracket) -> str:
+    worst = bracket.corner == "slow"
+    return (f"study:corners:{bracket.key[0]}/{bracket.key[1]}/{study.supply}/{bracket.corner}  The {bracket.corner} "
+            f"set falls {bracket.shortfall_pct:.2f} % short of the factorial {'worst' if worst else 'best'} "
+            f"{_ns(bracket.target_value)} ns at {corner_label(bracket.target)}: its "
+            f"{'slowest' if worst else 'fastest'} library there, {bracket.library}, gives {_ns(bracket.library_value)} ns.")
+
+
 def command(args) -> int:
     subjects = characterise.own_subjects(args.cell or characterise.LIBRARY_CELLS)
     methods = tuple(dict.fromkeys(("factorial",) + tuple(args.method)))
@@ -561,19 +628,18 @@ def command(args) -> int:
                     print(f"{COMMAND}: {subject.name} {key[0]} {key[1]} did not switch at "
                           f"{corner_label(study.failures(key)[0])}", file=sys.stderr)
     skew = skew_thresholds() if args.skew else None
+    libraries = {supply: set_libraries(supply) for supply in args.supply}
+    study_brackets = {id(study): brackets(study, libraries[study.supply]) for study in studies}
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["corners"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text(report(studies, outcomes, command_line, skew))
+    report_path.write_text(report(studies, outcomes, command_line, skew, study_brackets))
     rows = [row for study in studies for row in summary_rows(study, outcomes[id(study)])]
     write_summary(rows, report_path.with_suffix(".csv"))
     for study in studies:
-        for bracket in brackets(study):
+        for bracket in study_brackets[id(study)]:
             if not bracket.met:
-                print(f"pending row: study:corners:{bracket.key[0]}/{bracket.key[1]}/{study.supply}/{bracket.corner}  "
-                      f"The {bracket.corner} libraries fall {bracket.shortfall_pct:.2f} % short of the factorial "
-                      f"{'worst' if bracket.corner == 'slow' else 'best'} {_ns(bracket.target_value)} ns at "
-                      f"{corner_label(bracket.target)}.")
+                print(f"pending row: {pending_row(study, bracket)}")
     if args.compare:
         failures += compare_summaries(Path(args.compare), report_path.with_suffix(".csv"))
     for line in failures:

@@ -17,7 +17,7 @@ def command(args) -> int:
     kit.kit_root(args.kit)
     if args.twins:
         subjects = characterise.twin_subjects(characterise.TWIN_CELLS, args.kit)
-        jobs = [(Condition("tt", 25, 1.8), subjects, "twins", "etlow lib --twins")]
+        jobs = [(Condition("tt", 25, 1.8), subjects, "twins", "etlow lib --twins", None)]
     else:
         points = characterise.supplies()
         if args.supply not in points:
@@ -37,13 +37,21 @@ def command(args) -> int:
             if not conditions:
                 raise characterise.CharacterisationError(f"no {args.corner} library at {args.temp:g} C")
             generator += f" --temp {args.temp:g}"
+        if args.only:
+            named = [characterise.parse_corner(name) for name in args.only]
+            absent = [condition.name for condition in named if condition not in conditions]
+            if absent:
+                raise characterise.CharacterisationError(f"{absent[0]} is not a {args.corner} library of {args.supply}")
+            conditions = [condition for condition in conditions if condition in named]
+            generator += " --only " + " ".join(args.only)
         if args.setup != "chosen":
             generator += f" --setup {args.setup}"
         if args.cells:
             generator += " --cells " + " ".join(args.cells)
-        jobs = [(condition, subjects, "etlow", generator) for condition in conditions]
+        jobs = [(condition, subjects, "etlow", generator, characterise.first_guess(args.supply, condition))
+                for condition in conditions]
     setup = waveform.CHOSEN if args.setup == "chosen" else waveform.SETUPS[args.setup]
-    for condition, subjects, prefix, generator in jobs:
+    for condition, subjects, prefix, generator, first in jobs:
         library = f"{prefix}_{condition.name}"
         # the kit's own header declares a ramp, so the twins keep one to stay like with like
         measure = None if prefix == "twins" or setup is None else edge_measure(setup)
@@ -52,7 +60,7 @@ def command(args) -> int:
         # the twins keep the charge over the swing, as the kit defines their capacitance
         capacitance = "swing" if prefix == "twins" else characterise.CAPACITANCE
         result = characterise.characterise_library(subjects, condition, library, out / f"{library}.lib", generator,
-                                                   measure, index, capacitance)
+                                                   measure, index, capacitance, first)
         print("\n".join(characterise.report_lines(result, condition)))
         characterise.write_summary(result, out / f"{library}.csv")
         if result.edges is not None:

@@ -116,8 +116,10 @@ class SamplePoint(characterise.Point):
 
 
 def typical_pilot(arcs, supply: str, condition: Condition, root=".") -> characterise.Pilot:
-    """The pilot of the arcs, with each input driven by the edge of the typical library, as there."""
-    guide, _ = characterise.pilot(sorted(arcs, key=lambda arc: arc.key), condition)
+    """The pilot of the arcs, with each input driven by the edge of the typical library, as there. At sf
+    and fs it starts from the corner study's slow guess, as the library's own pilot does."""
+    guide, _ = characterise.pilot(sorted(arcs, key=lambda arc: arc.key), condition,
+                                  characterise.first_guess(supply, condition, root))
     guide.drives = liberty.driver_waveforms(characterise.typical_library(supply, root))
     return guide
 

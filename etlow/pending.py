@@ -1,4 +1,5 @@
 import argparse
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -86,11 +87,66 @@ def accuracy_rows(rows: list[Row]) -> list[Row]:
     return [row for row in rows if gate(row.key)]
 
 
+# SIGN-OFF VERDICT
+
+LEFT_OUT = re.compile(r"(?P<cell>[A-Za-z]\w*)/(?P<corner>\w+)/present")
+
+
+def open_misses(report: dict) -> tuple[list[str], list[str]]:
+    """(what stops the verdict, cells left out). A SIGNOFF OPEN verdict is taken only while every item that
+    failed is a cell left out of a library (NAME:liberty:CELL/CORNER/present) that the pending list holds."""
+    verdict = report.get("verdict")
+    if verdict == "PASS":
+        return [], []
+    if verdict != "OPEN":
+        return [f"the verdict is {verdict!r}, not PASS or OPEN"], []
+    misses, left_out = [], []
+    for check, found in report.get("checks", {}).items():
+        for item in found.get("items", []):
+            if item.get("status") == "pass":
+                continue
+            name = item.get("name", "")
+            match = LEFT_OUT.fullmatch(name)
+            if check != "liberty" or not match or not item.get("pending"):
+                misses.append(f"{check} {name}: {item.get('status')}, {item.get('text', '')}")
+                continue
+            left_out.append(f"{match['cell']} is not signed off at {match['corner']}: {item['pending']}")
+    if not left_out and not misses:
+        misses.append("the verdict is OPEN, yet no item failed")
+    return misses, left_out
+
+
+def read_report(path) -> dict:
+    try:
+        report = json.loads(Path(path).read_text(encoding="utf-8"))
+    except OSError as error:
+        raise PendingError(f"cannot read {path}: {error.strerror}") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PendingError(f"{path} is not a sign-off report: {error}") from error
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise PendingError(f"{path} is not a sign-off report: it has no checks")
+    return report
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m etlow.pending",
                                      description="print the pending list and refuse accuracy gates on it")
     parser.add_argument("path", nargs="?", default="signoff/pending")
+    parser.add_argument("--verdict", metavar="REPORT",
+                        help="a signoff report.json whose OPEN verdict is taken only for cells left out of a library")
     args = parser.parse_args(argv)
+
+    if args.verdict:
+        try:
+            misses, left_out = open_misses(read_report(args.verdict))
+        except PendingError as error:
+            print(f"pending: {error}", file=sys.stderr)
+            return 2
+        for line in left_out:
+            print(f"pending: {line}")
+        for line in misses:
+            print(f"pending: {args.verdict}: {line}", file=sys.stderr)
+        return 1 if misses else 0
 
     try:
         rows, _ = read(args.path)

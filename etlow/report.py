@@ -6,6 +6,7 @@ import numpy as np
 
 from . import cells, liberty, tables
 from .characterise import CORNER_TEMPS, CORNERS, Condition, corner_conditions, supplies
+from .corners import SKEWED_SUPPLIES
 
 COMMAND = "etlow report"
 
@@ -94,17 +95,23 @@ def split_label(count: int, total: int) -> str:
 
 
 def temperature_lines(root: Path, points: dict) -> list[str]:
-    lines = ["## Temperature of the slow and fast libraries", "",
-             "No single temperature is slowest for every arc, so each slow and fast library is written at both "
-             "ends of the range. The table gives, per default delay table, the temperature at which the arc is "
-             "slower (slow libraries) or faster (fast libraries), over the grid points of the -40 C library that "
+    lines = ["## Temperature of the slow, fast and skewed libraries", "",
+             "No single temperature is slowest for every arc, so each slow, fast and skewed library is written at "
+             "both ends of the range. The table gives, per default delay table, the temperature at which the arc is "
+             "slower (slow libraries, and sf and fs at the slow voltage) or faster (fast libraries, and sf and fs "
+             "at the fast voltage), over the grid points of the -40 C library that "
              "lie inside the index of the 125 C one, with the 125 C table interpolated bilinearly. Arcs whose "
              "worst temperature differs from that of most arcs of the same library pair are named below it.", ""]
     for name, vdd in points.items():
-        for corner in CORNERS:
-            cold, hot = (root / "lib" / f"etlow_{condition.name}.lib" for condition in corner_conditions(corner, vdd))
+        pairs = [(corner, corner_conditions(corner, vdd), corner) for corner in CORNERS]
+        if name in SKEWED_SUPPLIES:
+            # sf and fs at the slow voltage stand in the slow set, and at the fast voltage in the fast set
+            skewed = corner_conditions("skewed", vdd)
+            pairs += [("slow" if skewed[k].vdd < vdd else "fast", skewed[k:k + 2], "skewed") for k in range(0, len(skewed), 2)]
+        for corner, (cold_condition, hot_condition), option in pairs:
+            cold, hot = (root / "lib" / f"etlow_{condition.name}.lib" for condition in (cold_condition, hot_condition))
             if not cold.is_file() or not hot.is_file():
-                raise ReportError(f"{cold} or {hot} is missing; run etlow lib --supply {name} --corner {corner}")
+                raise ReportError(f"{cold} or {hot} is missing; run etlow lib --supply {name} --corner {option}")
             split = temperature_split(cold, hot, corner)
             labels = {key: split_label(*counts) for key, counts in split.items()}
             common = max(set(labels.values()), key=list(labels.values()).count)

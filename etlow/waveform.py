@@ -154,7 +154,7 @@ def measure(condition, slews, receivers: list, guide=None, setup: Setup = CHOSEN
     run nearest it is scaled to it exactly."""
     arc = driver_arc(setup.driver)
     if guide is None or any((arc.key, edge) not in guide.response for edge in ("rise", "fall")):
-        guide, _ = characterise.pilot([arc], condition)
+        guide, _ = characterise.pilot([arc], condition, guide.first if guide is not None else None)
     slews = [float(slew) for slew in slews]
     if not slews or any(not slew > 0 for slew in slews) or np.any(np.diff(slews) <= 0):
         raise WaveformError(f"the slew index {slews} is not positive and ascending")

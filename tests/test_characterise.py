@@ -348,11 +348,12 @@ def test_second_lib_run_starts_no_ngspice(tmp_path, monkeypatch):
 
 def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path, monkeypatch):
     from etlow import lib
-    seen, indexes, capacitances = {}, {}, {}
+    seen, indexes, capacitances, firsts = {}, {}, {}, {}
 
     def characterise_library(subjects, condition, library, path, generator, measure_edges=None, index_subjects=None,
-                             capacitance="swing"):
+                             capacitance="swing", first=None):
         seen[library] = measure_edges
+        firsts[library] = first
         indexes[library] = (len(subjects), index_subjects and len(index_subjects))
         capacitances[library] = capacitance
         return characterise.LibraryResult(library, path, [], {}, [], None)
@@ -386,3 +387,18 @@ def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path,
         assert capacitances["etlow_tt_025C_0v80"] == expected
         assert cli.main(["lib", "--twins", "--out", str(tmp_path)]) == 0
         assert capacitances["twins_tt_025C_1v80"] == "swing"
+    # the skewed libraries of near, and their pilots from the corner study's slow guess
+    from etlow import corners
+    monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": f"slow guess of {supply}")
+    seen.clear()
+    assert cli.main(["lib", "--supply", "near", "--corner", "skewed", "--out", str(tmp_path)]) == 0
+    assert sorted(seen) == sorted(f"etlow_{process}_{temp}C_{vdd}" for process in ("sf", "fs")
+                                  for temp in ("n40", "125") for vdd in ("0v72", "0v88"))
+    assert {firsts[name] for name in seen} == {"slow guess of near"}
+    seen.clear()
+    assert cli.main(["lib", "--supply", "near", "--corner", "skewed", "--only", "fs_125C_0v88", "sf_n40C_0v72",
+                     "--out", str(tmp_path)]) == 0
+    assert sorted(seen) == ["etlow_fs_125C_0v88", "etlow_sf_n40C_0v72"]
+    assert cli.main(["lib", "--supply", "near", "--corner", "slow", "--out", str(tmp_path)]) == 0
+    assert firsts["etlow_ss_n40C_0v72"] is None and firsts["etlow_ss_125C_0v72"] is None
+    assert firsts["etlow_tt_025C_0v80"] is None

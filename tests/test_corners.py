@@ -198,7 +198,8 @@ def test_rerun_alone_band_includes_its_edge():
 
 def test_the_report_row_names_its_arc_and_edge():
     found = study()
-    text = corners.report([found], {id(found): corners.searches(found)}, "etlow corners --probe", None)
+    text = corners.report([found], {id(found): corners.searches(found)}, "etlow corners --probe", None,
+                          {id(found): corners.brackets(found, sets())})
     rows = [line for line in text.splitlines() if line.startswith("| `etlow_probe/A`")]
     assert len(rows) == 1 and rows[0].startswith("| `etlow_probe/A` | rise | ss -40 C 0.72 V")
 
@@ -211,6 +212,7 @@ def test_the_command_returns_exactly_one_when_a_rerun_misses(monkeypatch, tmp_pa
 
     monkeypatch.setattr(corners, "factorial", lambda subject, supply, vdd_count, temps: study())
     monkeypatch.setattr(corners, "rerun_worst", rerun)
+    monkeypatch.setattr(corners, "set_libraries", lambda supply: sets())
     args = argparse.Namespace(cell=["etlow_inv_1"], method=["ofat"], supply=["near"], vdd=3, temps=[-40.0, 25.0, 125.0],
                               out=str(tmp_path), report=str(tmp_path / "corners.md"), compare=None, skew=False)
     assert corners.command(args) == code
@@ -218,81 +220,185 @@ def test_the_command_returns_exactly_one_when_a_rerun_misses(monkeypatch, tmp_pa
 
 # LIBRARY CORNERS
 
-def test_slow_library_meets_a_worst_at_ss():
-    bracket = [b for b in corners.brackets(study()) if b.corner == "slow"][0]
+LIBRARY_SLEWS = (4e-11, 1e-10, 5e-10, 2.5e-9)      # each library has an index of its own
+LIBRARY_LOADS = (5e-16, 4e-15, 2.5e-14)
+
+
+def library(condition, function=delay):
+    """Timing tables of the probe arc in one written library at a condition, from function on its own index."""
+    tables_found = {}
+    for edge in ("rise", "fall"):
+        values = [[function((condition.vdd, condition.temp, condition.process, slew, load)) for load in LIBRARY_LOADS]
+                  for slew in LIBRARY_SLEWS]
+        tables_found[f"cell_{edge}"] = (LIBRARY_SLEWS, LIBRARY_LOADS, values)
+    return {(SUBJECT.name, "A", "", "negative_unate"): tables_found}
+
+
+def sets(function=delay, supply_vdd=0.8):
+    return {which: {condition.name: library(condition, function)
+                    for condition in characterise.sign_off_set(which, supply_vdd)} for which in ("slow", "fast")}
+
+
+def bracket_of(found, kind, libraries=None):
+    return [b for b in corners.brackets(found, libraries or sets()) if b.corner == kind][0]
+
+
+def test_the_sets_of_near_hold_ss_or_ff_and_the_skewed_libraries():
+    assert [c.name for c in corners.set_conditions("near", "slow")] == [
+        "ss_n40C_0v72", "ss_125C_0v72", "sf_n40C_0v72", "sf_125C_0v72", "fs_n40C_0v72", "fs_125C_0v72"]
+    assert [c.name for c in corners.set_conditions("near", "fast")] == [
+        "ff_n40C_0v88", "ff_125C_0v88", "sf_n40C_0v88", "sf_125C_0v88", "fs_n40C_0v88", "fs_125C_0v88"]
+    assert [c.name for c in corners.set_conditions("mid", "slow")] == ["ss_n40C_1v08", "ss_125C_1v08"]
+
+
+def test_slow_set_meets_a_worst_at_ss():
+    bracket = bracket_of(study(), "slow")
     assert bracket.met
-    assert bracket.library == (0.72, -40.0, "ss", 2e-9, 2e-14)
+    assert bracket.library == "ss_n40C_0v72"
+    assert bracket.target == (0.72, -40.0, "ss", 2e-9, 2e-14)
+    assert len(bracket.values) == 6
 
 
-def test_slow_library_falls_short_of_a_worse_sf():
+def test_slow_set_reaches_a_worse_sf_through_its_sf_library():
     def sf_worst(corner):
         return delay(corner) * (1.3 if corner[2] == "sf" else 1.0)
-    bracket = [b for b in corners.brackets(study(sf_worst)) if b.corner == "slow"][0]
-    assert not bracket.met
+    bracket = bracket_of(study(sf_worst), "slow", sets(sf_worst))
     assert bracket.target[2] == "sf"
-    assert bracket.shortfall_pct == pytest.approx(100 * (1 - 1.5 / (1.3 * 1.3)), abs=1e-9)
+    assert bracket.library == "sf_n40C_0v72"
+    assert bracket.met
+
+
+def test_a_library_faster_than_the_factorial_corner_it_stands_for_falls_short():
+    def sf_worst(corner):
+        return delay(corner) * (1.3 if corner[2] == "sf" else 1.0)
+    bracket = bracket_of(study(sf_worst), "slow", sets(delay))
+    assert not bracket.met
+    assert bracket.library == "ss_n40C_0v72"
+    assert bracket.shortfall_pct == pytest.approx(100 * (1 - 1.5 / (1.3 * 1.3)), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["slow", "fast"])
 @pytest.mark.parametrize("hot_slower", [False, True])
-def test_library_takes_its_temperature_in_either_order(kind, hot_slower):
+def test_a_set_takes_its_extreme_library_in_either_order(kind, hot_slower):
     def inverted(corner):
         temp = corner[1]
         factor = 1 + 0.002 * temp if hot_slower else 1 - 0.002 * temp
         return delay(corner[:1] + (25.0,) + corner[2:]) * factor
-    bracket = [b for b in corners.brackets(study(inverted)) if b.corner == kind][0]
+    bracket = bracket_of(study(inverted), kind, sets(inverted))
     assert bracket.met
     hot = hot_slower == (kind == "slow")
-    assert bracket.library[1] == (125.0 if hot else -40.0)
+    assert bracket.library == ("ss" if kind == "slow" else "ff") + ("_125C" if hot else "_n40C") + \
+        ("_0v72" if kind == "slow" else "_0v88")
 
 
-@pytest.mark.parametrize("scale, met", [(1.0049, True), (1.00502, True), (1.0051, False)])
-def test_slow_library_band_edge(scale, met):
-    def sf_worst(corner):
-        return delay(corner) * (1.5 * scale / 1.3 if corner[2] == "sf" else 1.0)
-    bracket = [b for b in corners.brackets(study(sf_worst)) if b.corner == "slow"][0]
-    assert bracket.target == (0.72, -40.0, "sf", 2e-9, 2e-14)
-    assert bracket.library == (0.72, -40.0, "ss", 2e-9, 2e-14)
-    assert bracket.met is met
-
-
-def test_fast_library_meets_a_best_at_ff():
-    bracket = [b for b in corners.brackets(study()) if b.corner == "fast"][0]
-    assert bracket.met
-    assert bracket.target == bracket.library == (0.88, 125.0, "ff", 5e-11, 5e-16)
-    assert bracket.shortfall == 0
+@pytest.mark.parametrize("kind, first, second", [("slow", "sf_n40C_0v72", "fs_125C_0v72"),
+                                                 ("slow", "fs_125C_0v72", "sf_n40C_0v72"),
+                                                 ("fast", "sf_n40C_0v88", "fs_125C_0v88"),
+                                                 ("fast", "fs_125C_0v88", "sf_n40C_0v88")])
+def test_the_set_pick_with_unequal_values_in_both_orders(kind, first, second):
+    libraries = sets()
+    # the two libraries differ by 1 %, and the chosen one is the slower (slow set) or the faster (fast set)
+    scales = {first: 10.0 if kind == "slow" else 0.1, second: 10.1 if kind == "slow" else 0.099}
+    for name, scale in scales.items():
+        condition = characterise.parse_corner(name)
+        libraries[kind][name] = library(condition, lambda corner, scale=scale: scale * delay(
+            (0.8, 25.0, "tt", corner[3], corner[4])))
+    assert bracket_of(study(), kind, libraries).library == second
 
 
 @pytest.mark.parametrize("scale, met", [(1.0049, True), (1.0051, False)])
-def test_fast_library_band_edge(scale, met):
+def test_slow_set_band_edge(scale, met):
+    def sf_worst(corner):
+        return delay(corner) * (1.5 * scale / 1.3 if corner[2] == "sf" else 1.0)
+    bracket = bracket_of(study(sf_worst), "slow")
+    assert bracket.target == (0.72, -40.0, "sf", 2e-9, 2e-14)
+    assert bracket.library == "ss_n40C_0v72"
+    assert bracket.met is met
+
+
+def test_fast_set_meets_a_best_at_ff():
+    bracket = bracket_of(study(), "fast")
+    assert bracket.met
+    assert bracket.target == (0.88, 125.0, "ff", 5e-11, 5e-16)
+    assert bracket.library == "ff_125C_0v88"
+
+
+@pytest.mark.parametrize("scale, met", [(1.0049, True), (1.0051, False)])
+def test_fast_set_band_edge(scale, met):
     def fs_best(corner):
         return delay(corner) * (0.7 / (0.9 * scale) if corner[2] == "fs" else 1.0)
-    bracket = [b for b in corners.brackets(study(fs_best)) if b.corner == "fast"][0]
+    libraries = sets()
+    for name in [name for name in libraries["fast"] if name.startswith("fs_")]:
+        del libraries["fast"][name]
+        libraries["fast"][name] = library(characterise.parse_corner(name), lambda corner: delay(corner) * 10)
+    bracket = bracket_of(study(fs_best), "fast", libraries)
     assert bracket.target == (0.88, 125.0, "fs", 5e-11, 5e-16)
-    assert bracket.library == (0.88, 125.0, "ff", 5e-11, 5e-16)
+    assert bracket.library == "ff_125C_0v88"
     assert bracket.met is met
+
+
+def test_a_set_looks_its_libraries_up_off_their_grid_and_past_their_index():
+    # the factorial's slew 2e-9 and load 2e-14 lie off the grid of each library, in its last interval of both
+    # axes; the delay is bilinear in slew and load, so the lookup gives it exactly
+    bracket = bracket_of(study(), "slow")
+    assert bracket.values["sf_125C_0v72"] == pytest.approx(delay((0.72, 125.0, "sf", 2e-9, 2e-14)), rel=1e-9, abs=0)
+    assert bracket.values["fs_n40C_0v72"] == pytest.approx(delay((0.72, -40.0, "fs", 2e-9, 2e-14)), rel=1e-9, abs=0)
+    # the factorial's best lies at the slew 5e-11, below the first slew of this index, and is carried on to it
+    libraries = sets()
+    later = tuple(slew * 2 for slew in LIBRARY_SLEWS)
+    values = [[delay((0.88, 125.0, "ff", slew, load)) for load in LIBRARY_LOADS] for slew in later]
+    libraries["fast"]["ff_125C_0v88"] = {(SUBJECT.name, "A", "", "negative_unate"): {
+        f"cell_{edge}": (later, LIBRARY_LOADS, values) for edge in ("rise", "fall")}}
+    fast = bracket_of(study(), "fast", libraries)
+    assert fast.values["ff_125C_0v88"] == pytest.approx(delay((0.88, 125.0, "ff", 5e-11, 5e-16)), rel=1e-9, abs=0)
+
+
+def test_a_set_missing_one_of_its_libraries_fails_and_does_not_shrink(monkeypatch, tmp_path):
+    monkeypatch.setattr(liberty, "timing_tables", lambda path: {})
+    (tmp_path / "lib").mkdir()
+    for which in ("slow", "fast"):
+        for condition in corners.set_conditions("near", which):
+            if condition.name != "fs_125C_0v72":
+                (tmp_path / "lib" / f"etlow_{condition.name}.lib").write_text("")
+    with pytest.raises(corners.CornerError, match="etlow_fs_125C_0v72.lib of the slow set of near is missing"):
+        corners.set_libraries("near", root=tmp_path)
+
+
+def test_a_library_without_the_cell_fails_the_set():
+    libraries = sets()
+    libraries["slow"]["sf_125C_0v72"] = {}
+    with pytest.raises(corners.CornerError, match="sf_125C_0v72 holds no timing group of etlow_probe/A"):
+        corners.brackets(study(), libraries)
+
+
+def test_an_empty_set_fails():
+    with pytest.raises(corners.CornerError, match="holds no library"):
+        corners.brackets(study(), {"slow": {}, "fast": sets()["fast"]})
+
+
+def test_a_side_state_takes_its_own_when_group():
+    subject = characterise.Subject("etlow_probe2", ("A", "B"), "Y", "(!(A|B))", "", 1.0, 2e-14)
+    arc = characterise.arcs_of(subject)[0]
+    assert arc.when == "!B"
+    single = {("etlow_probe2", "A", "", "negative_unate"): {"cell_rise": (LIBRARY_SLEWS, LIBRARY_LOADS, [[1.0] * 3] * 4)}}
+    own = {("etlow_probe2", "A", "!B", "negative_unate"): {"cell_rise": (LIBRARY_SLEWS, LIBRARY_LOADS, [[2.0] * 3] * 4)}}
+    assert corners.library_delay({**single, **own}, "x", arc, "rise", 1e-10, 3e-15, 1) == 1.0
+    assert corners.library_delay({**single, **own}, "x", arc, "rise", 1e-10, 3e-15, 2) == 2.0
 
 
 def test_library_band_includes_its_edge():
     # twice the floor less the floor is exact in binary, so the shortfall equals the band
-    slow = corners.Bracket((ARC.key, "rise"), "slow", LEVELS.nominal(), 0.4e-12, LEVELS.nominal(), 0.2e-12)
-    fast = corners.Bracket((ARC.key, "rise"), "fast", LEVELS.nominal(), 0.2e-12, LEVELS.nominal(), 0.4e-12)
+    slow = corners.Bracket((ARC.key, "rise"), "slow", LEVELS.nominal(), 0.4e-12, "ss_n40C_0v72", 0.2e-12)
+    fast = corners.Bracket((ARC.key, "rise"), "fast", LEVELS.nominal(), 0.2e-12, "ff_n40C_0v88", 0.4e-12)
     assert slow.shortfall == fast.shortfall == 0.2e-12
     assert slow.met and fast.met
 
 
-def test_library_corner_missing_from_the_grid_fails():
-    found = study()
-    del found.tables[(ARC.key, "rise")][(0.72, 125.0, "ss", 2e-9, 2e-14)]
-    with pytest.raises(corners.CornerError, match="lacks"):
-        corners.brackets(found)
-
-
-def test_fast_library_against_a_negative_best():
+def test_fast_set_against_a_negative_best():
     def early(corner):
         value = delay(corner)
         return -value if corner[2] == "fs" and corner[3] == 2e-9 else value
-    bracket = [b for b in corners.brackets(study(early)) if b.corner == "fast"][0]
+    bracket = bracket_of(study(early), "fast")
     assert bracket.target_value < 0
     assert not bracket.met
     assert bracket.shortfall_pct > 100
@@ -339,7 +445,7 @@ def test_incomplete_arcs_are_left_out():
     found = study(edges=("rise", "fall"))
     found.tables[(ARC.key, "fall")][LEVELS.nominal()] = None
     assert set(corners.searches(found)) == {(ARC.key, "rise")}
-    assert {bracket.key for bracket in corners.brackets(found)} == {(ARC.key, "rise")}
+    assert {bracket.key for bracket in corners.brackets(found, sets())} == {(ARC.key, "rise")}
     assert corners.worst_over_nominal(found) == []
 
 

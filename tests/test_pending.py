@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -129,3 +130,64 @@ def test_accuracy_row_found_in_both_orders():
     last, _ = pending.parse(f"{LEFT_OUT}\n{accuracy}\n")
     assert [row.key for row in pending.accuracy_rows(first)] == ["twins:reference"]
     assert [row.key for row in pending.accuracy_rows(last)] == ["twins:reference"]
+
+
+# SIGN-OFF VERDICT
+
+CELL_OPEN = {"name": "etlow_inv_4/sf_n40C_0v72/present", "status": "fail", "may_stand": True,
+             "text": "etlow_inv_4 is not in the lib of corner sf_n40C_0v72", "pending": "unseen-point error +6.1 %"}
+CORNER_OPEN = {"name": "sf_n40C_0v72/present", "status": "fail", "may_stand": True,
+               "text": "corner sf_n40C_0v72 has no lib, so nothing is judged at it", "pending": "not built"}
+PASSED = {"name": "tt_025C_0v80/opensta", "status": "pass", "text": "0 complaints from OpenSTA"}
+
+
+def report(verdict, liberty=(), arcs=()):
+    return {"verdict": verdict, "checks": {"liberty": {"status": "open" if liberty else "pass", "items": [PASSED, *liberty]},
+                                           "arcs": {"status": "open" if arcs else "pass", "items": [PASSED, *arcs]}}}
+
+
+def test_a_pass_is_taken():
+    assert pending.open_misses(report("PASS")) == ([], [])
+
+
+def test_open_on_cells_left_out_is_taken_and_named():
+    other = dict(CELL_OPEN, name="etlow_nor3_1/fs_n40C_0v72/present")
+    misses, left_out = pending.open_misses(report("OPEN", [CELL_OPEN, other]))
+    assert misses == []
+    assert left_out == ["etlow_inv_4 is not signed off at sf_n40C_0v72: unseen-point error +6.1 %",
+                        "etlow_nor3_1 is not signed off at fs_n40C_0v72: unseen-point error +6.1 %"]
+
+
+@pytest.mark.parametrize("liberty, arcs", [([CORNER_OPEN], []), ([CELL_OPEN, CORNER_OPEN], []),
+                                           ([CORNER_OPEN, CELL_OPEN], []),
+                                           ([CELL_OPEN], [dict(CELL_OPEN, name="etlow_inv_4/tt_025C_0v80/cell_rise")]),
+                                           ([dict(CELL_OPEN, pending="")], []), ([], [])])
+def test_open_on_anything_else_is_refused(liberty, arcs):
+    misses, _ = pending.open_misses(report("OPEN", liberty, arcs))
+    assert misses
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "PARTIAL", "ERROR", None])
+def test_other_verdicts_are_refused(verdict):
+    misses, _ = pending.open_misses(report(verdict, [CELL_OPEN]))
+    assert misses == [f"the verdict is {verdict!r}, not PASS or OPEN"]
+
+
+def test_the_verdict_command_on_an_open_report(tmp_path, capsys):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report("OPEN", [CELL_OPEN])))
+    assert pending.main(["--verdict", str(path)]) == 0
+    assert "etlow_inv_4 is not signed off at sf_n40C_0v72" in capsys.readouterr().out
+    path.write_text(json.dumps(report("OPEN", [CORNER_OPEN])))
+    assert pending.main(["--verdict", str(path)]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"verdict": "PASS"}', "[1, 2]", "\xff\xfe"])
+def test_a_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_bytes(text.encode("latin-1"))
+    assert pending.main(["--verdict", str(path)]) == 2
+
+
+def test_a_missing_report_fails(tmp_path):
+    assert pending.main(["--verdict", str(tmp_path / "report.json")]) == 2

@@ -12,7 +12,8 @@ prefer = { nand_a_b = 1, nand_b_a = 1, nor_a_b = 0, nor_a_c = 0, nor_b_a = 0, no
 file = "weak.v"
 synthesise = false
 prefer = { mux_a0 = 0, mux_a1 = 1 }
-only = ["tt_025C_0v80", "ss_n40C_0v72", "ss_125C_0v72", "ff_n40C_0v88"]
+only = ["tt_025C_0v80", "ss_n40C_0v72", "ss_125C_0v72", "ff_n40C_0v88", "sf_n40C_0v72", "sf_125C_0v72", "fs_n40C_0v72",
+        "fs_125C_0v72", "sf_n40C_0v88", "sf_125C_0v88", "fs_n40C_0v88", "fs_125C_0v88"]
 reason = "etlow_inv_4's input takes 24.0 fF at tt_025C_1v80 and 19.1 fF at tt_025C_1v20, which with 1.7 fF of wire is past the 20 fF max_capacitance of etlow_buf_1"
 
 [adder4]

@@ -25,9 +25,16 @@ Both searches pick points of the factorial grid, so each pick is scored by its f
 
 Asinh rather than ln is fitted because a slow input edge into a fast corner can move the output past 50 % before the input, and such a delay is negative.
 
-## Slow and fast libraries
+## Sign-off sets
 
-For every arc and edge the report compares the slower of the two slow library corners (ss, supply 10 % low, -40 and 125 C) with the factorial worst, and the faster of the two fast library corners (ff, supply 10 % high) with the factorial best, each at the slew and load of that corner. A shortfall beyond the tie band is a finding. It stands on the pending list under `study:corners:ARC/EDGE/SUPPLY/slow` or `.../fast` with its measured distance, and the locked corners stay as they are.
+A setup sign-off runs over the slow set of a supply point and a hold sign-off over its fast set. Below 1.8 V the kit's sf section slows the `pfet_01v8` far more than ss does and fs slows the `nfet_01v8`, so at `near` each set holds the skewed libraries beside its ss or ff pair:
+
+| Set | Libraries at `near` |
+|---|---|
+| slow (setup) | ss, sf and fs at 0.72 V, each at -40 and 125 C |
+| fast (hold) | ff, sf and fs at 0.88 V, each at -40 and 125 C |
+
+At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`), so their sets hold the ss or ff pair alone. Every set is measured from the written libraries themselves. For each arc, side state and edge, each library of the set is looked up in the `when` group of that state at the slew and load of the factorial worst (slow set) or best (fast set), bilinearly and carried on linearly past its own slew index as OpenSTA does. The set's slowest or fastest library is compared with the factorial value, so a library that misses the corner that it stands for shows. A set whose library is missing, or lacks the cell, is not measured and the command fails. A shortfall beyond the tie band stands on the pending list under `study:corners:ARC/EDGE/SUPPLY/slow` or `.../fast` with its measured distance. The factorial drives every corner with the typical library's input edge while each library takes its own, so a small part of a difference is the edge.
 
 ## CI
 

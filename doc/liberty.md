@@ -1,6 +1,6 @@
 # Characterisation
 
-`etlow lib` writes one Liberty file per supply point at tt and 25 C, two slow and two fast libraries for each supply point, and one library of the kit's twins at 1.8 V. Every value comes from our own ngspice runs through `etlow/spice.py` and the deck templates in `etlow/decks/`.
+`etlow lib` writes one Liberty file per supply point at tt and 25 C, two slow and two fast libraries for each supply point, eight skewed-process libraries at `near`, and one library of the kit's twins at 1.8 V. Every value comes from our own ngspice runs through `etlow/spice.py` and the deck templates in `etlow/decks/`.
 
 ## Conditions and decks
 
@@ -14,7 +14,7 @@ The header (delay model, units, 50 % delay thresholds, 20 and 80 % slew threshol
 
 The set-up of the edge and the definition of pin capacitance were chosen on the stage check, which drives every receiving arc of the library from every driving arc, each driver fed by `etlow_inv_1`. Each stage, a driver and its receiver, is scored chained as OpenSTA sees it: the driver's tables at the Liberty capacitance of what it drives, and the receiver's tables at the slew that the driver's table gives. Five set-ups and three definitions were scored at `tt_025C_0v80`, `tt_025C_1v20`, `tt_025C_1v80`, `ss_n40C_0v72` and `ff_n40C_0v88`, and the pair with the smallest largest median chained delay error over driver kinds was taken. `reports/waveform.md` gives every candidate, the errors of each driver kind and the tail of the edges, and `reports/stage.csv` holds the stages of the chosen libraries. The twins keep a straight ramp whose 20 to 80 % time is the index slew, so the full swing takes slew / 0.6, because the kit's own header declares `driver_waveform_name : "ramp"` and their comparison with the kit's tables must stay like with like.
 
-A deck holds one cell, one input and one side state, and steps through its points with `alter` on the input edge and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input edge gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
+A deck holds one cell, one input and one side state, and steps through its points with `alter` on the input edge and the load. Each point measures the 50 % delay, the 20 to 80 % output slew and the charge drawn from VPWR and VPB. The stop time comes from a pilot run and grows fourfold, at most three times, when the output has not crossed. At sf and fs the pilots of the library, of its edges and of its Monte Carlo start from the corner study's slow guess, three times the slower ss library's delay plus output slew at the first slew of its index, because at sf, -40 C and 0.72 V the slowest points at the smallest load need about 335 ns, past the 220 ns that three growths of a guess from the supply alone reach. The ss libraries keep the guess from the supply, since the slow guess is read from them. The maximum step is the stop time over 400, and no more than a 25th of the fastest output slew that the pilot saw at that load, because a slow input edge gives a long stop time while the restored output of a MUX2 still switches in under 200 ps. The four grid corners of every side state are run again at half the step and `reltol=1e-4`, and a change above 0.5 % and 0.2 ps fails the library.
 
 ## Corners
 
@@ -23,8 +23,9 @@ A deck holds one cell, one input and one side state, and steps through its point
 | typical | tt | the supply point | 25 C |
 | slow (`--corner slow`) | ss | 10 % below | -40 C and 125 C, one library each |
 | fast (`--corner fast`) | ff | 10 % above | -40 C and 125 C, one library each |
+| skewed (`--corner skewed`, `near` only) | sf and fs | 10 % below and 10 % above | -40 C and 125 C, one library each |
 
-No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Setup is signed off at both slow libraries and hold at both fast ones. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search. `etlow corners` checks them against all 405 combinations of its factorial search, and `reports/corners.md` gives the shortfall of every arc.
+No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Below 1.8 V the kit's sf and fs sections are slower than ss on one edge each, so at `near` setup is signed off over ss, sf and fs at 0.72 V and hold over ff, sf and fs at 0.88 V, both temperatures each (`doc/corners.md`). At `mid` and `nom` setup is signed off at both slow libraries and hold at both fast ones until their skewed libraries exist. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search. `etlow corners` checks them against all 405 combinations of its factorial search, and `reports/corners.md` gives the shortfall of every arc.
 
 ## Index
 
