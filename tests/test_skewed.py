@@ -135,14 +135,16 @@ def second_delay(process: str, library: Path, tmp_path: Path) -> tuple[float, fl
     table = timing.get_groups("cell_rise")[0]
     slews = np.array(table.get_array("index_1")).ravel()
     loads = np.array(table.get_array("index_2")).ravel()
-    i, j = len(slews) // 2, len(loads) // 2
-    expected = float(table.get_array("values")[i, j]) * 1e-9
     name = str(pins["A"]["driver_waveform_fall"]).strip('"')
     waveform = next(group for group in parse_liberty(library.read_text()).get_groups("normalized_driver_waveform")
                     if str(group["driver_waveform_name"]).strip('"') == name)
-    rows = np.array(waveform.get_array("index_1")).ravel()
+    rows = list(np.array(waveform.get_array("index_1")).ravel())
     shares = np.array(waveform.get_array("index_2")).ravel()
-    times = waveform.get_array("values")[list(rows).index(slews[i])] * 1e-9
+    # the middle slew of the table that is a row of the waveform, since refinement adds slews of its own
+    i = min((k for k in range(len(slews)) if slews[k] in rows), key=lambda k: abs(k - len(slews) // 2))
+    j = len(loads) // 2
+    expected = float(table.get_array("values")[i, j]) * 1e-9
+    times = waveform.get_array("values")[rows.index(slews[i])] * 1e-9
     vdd = 0.72
     start = 1e-9
     pwl = " ".join([f"0 {vdd}"] + [f"{start + t:.6e} {(1 - share) * vdd:.6g}" for t, share in zip(times, shares)])
