@@ -318,11 +318,18 @@ def first_stop(vdd: float, load: float) -> float:
 class Pilot:
     """Delay and output slew at the smallest and the largest load, per arc and output edge."""
     response: dict = field(default_factory=dict)    # (arc key, edge) -> [(load, delay, slew), (load, delay, slew)]
-    drives: dict = field(default_factory=dict)      # (cell, pin) -> Drive of the points it makes; RAMP if absent
+    drives: dict = field(default_factory=dict)      # (cell, pin) -> Drive of the points it makes; none: RAMP
     first: object = None                            # the first stop time it started from; None for first_stop
 
     def drive_of(self, arc: Arc) -> Drive:
-        return self.drives.get((arc.subject.name, arc.pin), RAMP)
+        """The input edge of an arc's points. Without drives every input takes the straight ramp, as the
+        twins and a library that declares no measured edge do; with them an input that they lack fails."""
+        if not self.drives:
+            return RAMP
+        if (arc.subject.name, arc.pin) not in self.drives:
+            raise CharacterisationError(f"{arc.subject.name}/{arc.pin} has no measured input edge, and only a "
+                                        "library without measured edges takes the straight ramp")
+        return self.drives[(arc.subject.name, arc.pin)]
 
     def at(self, arc: Arc, edge: str, load: float) -> tuple[float, float]:
         (low_load, *low), (high_load, *high) = self.response[(arc.key, edge)]

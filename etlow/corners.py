@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, liberty, provenance, search, spice, stage, tables, vth
+from . import characterise, edges, liberty, provenance, search, spice, stage, tables, vth
 from .characterise import Condition
 
 COMMAND = "etlow corners"
@@ -116,7 +116,7 @@ def factorial(subject: characterise.Subject, supply: str, vdd_count: int = 3, te
     index = liberty.timing_index(characterise.typical_library(supply, root), subject.name)
     # every corner takes the input edges of the supply's typical library, measured at tt and 25 C, because
     # a driver's edge at a skewed corner can sit behind an edge a hundred times slower
-    drives = liberty.driver_waveforms(characterise.typical_library(supply, root))
+    drives = edges.library_drives(characterise.typical_library(supply, root))
     arcs = characterise.arcs_of(subject)
     levels = {pin: search.Levels(vdds, tuple(temps), PROCESSES, three_points(slews), three_points(loads))
               for pin, (slews, loads) in index.items()}

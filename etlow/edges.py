@@ -1,6 +1,7 @@
 import csv
 from collections import Counter
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import tables
 
@@ -63,3 +64,35 @@ def read_rows(path, drives: dict) -> list[dict]:
 def _label(key: tuple) -> str:
     pin, slew, edge = key
     return f"{pin} {edge} at {slew:g} ps"
+
+
+def library_drives(library) -> dict:
+    """(cell, pin) -> Drive of every input whose edge was measured for a library of our cells, those of a
+    cell left out of it too. The inputs come from the edge rows written beside the library. A written input
+    takes the waveforms that it names, and one of a left-out cell those named after it (CELL_PIN_rise and
+    CELL_PIN_fall), which the library holds whether the cell is written or not."""
+    from . import liberty
+    library = Path(library)
+    written = liberty.driver_waveforms(library)
+    if not written:
+        raise EdgeError(f"{library} names no measured input edge, while every library of our cells drives its "
+                        "inputs with one")
+    rows_path = library.with_suffix(".edges.csv")
+    pins = {row["pin"] for row in tables.read_csv(rows_path, FIELDS, ["slew_ps", "load_ff", "measured_ps"], EdgeError)}
+    named = liberty.named_waveforms(library)
+    found = {}
+    for pin in sorted(pins):
+        cell, _, name = pin.partition("/")
+        if (cell, name) in written:
+            found[(cell, name)] = written[(cell, name)]
+            continue
+        try:
+            found[(cell, name)] = liberty.waveform_drive(named, [f"{cell}_{name}_rise", f"{cell}_{name}_fall"],
+                                                         f"{rows_path}: {pin}")
+        except liberty.LibertyError as error:
+            raise EdgeError(str(error)) from None
+    absent = sorted(set(written) - set(found))
+    if absent:
+        raise EdgeError(f"{rows_path} holds no row of {'/'.join(absent[0])}, which {library.name} writes")
+    read_rows(rows_path, found)
+    return found

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "legal.tcl"
 TIMEOUT = 300  # seconds for one OpenROAD run
 BUFFER = "etlow_buf_1"  # input port buffers
+PASSES = 3  # repair_design runs in one legalisation
 
 # SKY130 HD ROW
 SITE = Decimal("0.46")  # um
@@ -164,6 +165,33 @@ def violators(report: str) -> list[Violator]:
     return found
 
 
+# WIRED LIBRARY
+
+CAP_SCALE = 1e12  # farads to pF, the library's capacitance unit
+
+
+def wired_library(liberty: Path, out: Path, wire: float) -> Path:
+    """A copy of the library whose input pins carry the capacitance of their wire (F) as well, so that a
+    repair on it without parasitics sees each load as a check on fixed wires per load pin does."""
+    liberty = Path(liberty)
+    library = read_library(liberty, LegalError)
+    cells = library.get_groups("cell")
+    if not cells:
+        raise LegalError(f"{liberty} holds no cell")
+    for cell in cells:
+        for pin in cell.get_groups("pin"):
+            if str(pin.get("direction") or "").strip('"') != "input":
+                continue
+            for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                value = pin.get(name)
+                if value is None:
+                    raise LegalError(f"{liberty}: input {str(cell.args[0]).strip(chr(34))}/"
+                                     f"{str(pin.args[0]).strip(chr(34))} has no {name}")
+                pin[name] = round(float(value) + wire * CAP_SCALE, 9)
+    Path(out).write_text(str(library) + "\n")
+    return Path(out)
+
+
 # REPAIR
 
 def _count(pattern: str, log: str) -> int:
@@ -171,7 +199,13 @@ def _count(pattern: str, log: str) -> int:
 
 
 def legalise(liberty: Path, netlist: Path, top: str, out: Path, work: Path, load: float,
-             driver=("etlow_buf_1", "X"), margin: float = 10) -> Legalised:
+             driver=("etlow_buf_1", "X"), margin: float = 10, parasitics: str = "placement",
+             avoid: tuple = ()) -> Legalised:
+    """repair_design on a placement of the netlist. parasitics "placement" estimates the wires from the
+    placement, and "none" leaves them to the library, as wired_library writes it. The cells of avoid are
+    never inserted or sized to."""
+    if parasitics not in ("placement", "none"):
+        raise LegalError(f"no parasitics {parasitics!r}: placement or none")
     liberty, netlist, out, work = (Path(path).resolve() for path in (liberty, netlist, out, work))
     design = f"{top} ({netlist.name})"
     for path in (liberty, netlist):
@@ -203,7 +237,8 @@ def legalise(liberty: Path, netlist: Path, top: str, out: Path, work: Path, load
                        LEGAL_CELL_LEF=str(cell_lef), LEGAL_LIBERTY=str(liberty), LEGAL_NETLIST=str(netlist),
                        LEGAL_TOP=top, LEGAL_DRIVER=cell, LEGAL_DRIVER_PIN=pin, LEGAL_BUFFER=BUFFER,
                        LEGAL_LOAD=repr(float(load)), LEGAL_OUT=str(out), LEGAL_REPORT=str(report),
-                       LEGAL_MARGIN=repr(float(margin)))
+                       LEGAL_MARGIN=repr(float(margin)), LEGAL_PARASITICS=parasitics, LEGAL_AVOID=" ".join(avoid),
+                       LEGAL_PASSES=str(PASSES))
     with log.open("w") as stream:
         try:
             process = subprocess.Popen(["openroad", "-no_init", "-exit", str(SCRIPT)], stdout=stream,

@@ -447,12 +447,9 @@ def pin_capacitances(path: Path) -> dict:
     return found
 
 
-def driver_waveforms(path: Path) -> dict:
-    """The named driver waveforms of the input pins, as (cell, pin) -> Drive. A library whose pins name
-    none gives an empty dict, and its inputs take the straight ramp; one that names them for some inputs
-    only is refused."""
-    from .drive import Drive, DriveError, check_slews
-    library = parse_liberty(Path(path).read_text())
+def named_waveforms(path: Path, library=None) -> dict:
+    """Every normalized_driver_waveform of a library by its name, as (slews, levels, rows) in seconds."""
+    library = library or parse_liberty(Path(path).read_text())
     named = {}
     for group in library.get_groups("normalized_driver_waveform"):
         name = group.get("driver_waveform_name")
@@ -469,6 +466,32 @@ def driver_waveforms(path: Path) -> dict:
         if name in named:
             raise LibertyError(f"{path}: the driver waveform {name} is given twice")
         named[name] = (slews, levels, rows)
+    return named
+
+
+def waveform_drive(named: dict, names: list, where: str):
+    """The Drive of an input from its rising and falling waveform names."""
+    from .drive import Drive, DriveError, check_slews
+    for name in names:
+        if name not in named:
+            raise LibertyError(f"{where} names the driver waveform {name}, which the library lacks")
+    (slews, levels, rise), (fall_slews, fall_levels, fall) = named[names[0]], named[names[1]]
+    if (slews, levels) != (fall_slews, fall_levels):
+        raise LibertyError(f"{where}: its rise and fall waveforms differ in their index")
+    try:
+        found = Drive(names[0].removesuffix("_rise"), levels, slews, rise, fall)
+        check_slews(found)
+    except DriveError as error:
+        raise LibertyError(f"{where}: {error}") from None
+    return found
+
+
+def driver_waveforms(path: Path) -> dict:
+    """The named driver waveforms of the input pins, as (cell, pin) -> Drive. A library whose pins name
+    none gives an empty dict, and its inputs take the straight ramp; one that names them for some inputs
+    only is refused."""
+    library = parse_liberty(Path(path).read_text())
+    named = named_waveforms(path, library)
     found, bare = {}, []
     for cell in library.get_groups("cell"):
         cell_name = str(cell.args[0]).strip('"')
@@ -483,18 +506,7 @@ def driver_waveforms(path: Path) -> dict:
             where = f"{path}: {cell_name}/{pin_name}"
             if None in names:
                 raise LibertyError(f"{where} names a driver waveform for one edge only")
-            names = [str(name).strip('"') for name in names]
-            for name in names:
-                if name not in named:
-                    raise LibertyError(f"{where} names the driver waveform {name}, which the library lacks")
-            (slews, levels, rise), (fall_slews, fall_levels, fall) = named[names[0]], named[names[1]]
-            if (slews, levels) != (fall_slews, fall_levels):
-                raise LibertyError(f"{where}: its rise and fall waveforms differ in their index")
-            try:
-                found[(cell_name, pin_name)] = Drive(names[0].removesuffix("_rise"), levels, slews, rise, fall)
-                check_slews(found[(cell_name, pin_name)])
-            except DriveError as error:
-                raise LibertyError(f"{where}: {error}") from None
+            found[(cell_name, pin_name)] = waveform_drive(named, [str(name).strip('"') for name in names], where)
     if found and bare:
         raise LibertyError(f"{path}: {bare[0]} names no driver waveform while other inputs do")
     return found

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import cells, characterise, kit, liberty, provenance, sampling, spice
+from . import cells, characterise, edges, kit, liberty, provenance, sampling, spice
 from .characterise import Condition
 
 COMMAND = "etlow mc"
@@ -120,7 +120,8 @@ def typical_pilot(arcs, supply: str, condition: Condition, root=".") -> characte
     and fs it starts from the corner study's slow guess, as the library's own pilot does."""
     guide, _ = characterise.pilot(sorted(arcs, key=lambda arc: arc.key), condition,
                                   characterise.first_guess(supply, condition, root))
-    guide.drives = liberty.driver_waveforms(characterise.typical_library(supply, root))
+    # from the edge rows, so a cell left out of the typical library keeps its measured edge
+    guide.drives = edges.library_drives(characterise.typical_library(supply, root))
     return guide
 
 

@@ -21,9 +21,9 @@ CANDIDATES = 10             # paths tried into each endpoint and edge, worst fir
 VECTORS = 1 << 16           # input vectors tried on one path
 STA_TIMEOUT = 120           # s, one OpenSTA run
 YOSYS_TIMEOUT = 300
-# repair_design keeps this share (%) below max_capacitance and max_transition on its own estimate of the wires,
-# and takes the next where our heavier wires still leave a violator
-MARGINS = (10, 20, 30)
+# repair_design keeps this share (%) below max_capacitance and max_transition, and takes the next where our check
+# still finds a violator; it sees our own wires through the library, so the first is none
+MARGINS = (0, 5, 10)
 GLITCH_SHARE = 0.1          # a held side input that moves by more than this share of the supply has glitched
 
 # The wire of each load is a pi of met1 from the driver, at the sky130hd platform's correlated met1 figures
@@ -77,8 +77,8 @@ def designs(path: Path = DESIGNS) -> dict[str, Design]:
     for name, entry in data.items():
         unknown = set(entry) - {"file", "synthesise", "prefer", "drivers", "only", "reason", "top"}
         if unknown or "file" not in entry or not isinstance(entry.get("synthesise"), bool):
-            raise PathError(f"{path}: design {name} needs file and synthesise, and takes prefer, drivers, only and "
-                            "reason")
+            raise PathError(f"{path}: design {name} needs file and synthesise, and takes prefer, drivers, only, "
+                            "reason and top")
         prefer = entry.get("prefer", {})
         if any(level not in (0, 1) for level in prefer.values()):
             raise PathError(f"{path}: design {name} prefers a level other than 0 or 1")
@@ -88,6 +88,28 @@ def designs(path: Path = DESIGNS) -> dict[str, Design]:
                              dict(entry.get("drivers", {})), tuple(entry.get("only", ())), entry.get("reason", ""),
                              entry.get("top", ""))
     return found
+
+
+# CELLS THAT NO OTHER CELL MAY DRIVE
+
+def undrivable(library: Path) -> tuple:
+    """Cells with an input whose capacitance with its wire lies above the max_capacitance of every other
+    cell, so that only a cell of their own kind may drive them and a repair could never make them legal.
+    At nom and mid that is etlow_inv_4, whose input takes more than any x1 cell may drive."""
+    found = liberty.read_library(library, PathError)
+    limits, inputs = {}, {}
+    for cell in found.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            direction = str(pin.get("direction") or "").strip('"')
+            if direction == "output" and pin.get("max_capacitance") is not None:
+                limits[name] = float(pin.get("max_capacitance")) / liberty.CAP_SCALE
+            elif direction == "input":
+                inputs[name] = max(inputs.get(name, 0.0), float(pin.get("capacitance")) / liberty.CAP_SCALE)
+    if not limits:
+        raise PathError(f"{library} gives no cell a max_capacitance")
+    return tuple(sorted(name for name, capacitance in inputs.items()
+                        if all(capacitance + wire()[1] > limit for other, limit in limits.items() if other != name)))
 
 
 # TOOLS
@@ -115,23 +137,50 @@ def _run(command: list, work: Path, name: str, timeout: int, log: str) -> str:
     return output
 
 
-def map_design(design: Design, library: Path, work: Path) -> Path:
-    """The gate-level Verilog of a design on the library: synthesised by abc, or read as written."""
+# a buffer that insbuf put on a constant, written as Yosys writes an instance
+CONSTANT_BUFFER = re.compile(rf"^\s*{DRIVER[0]}\s+(\S+)\s*\(\s*\.A\((1'[bh][01])\),\s*\.X\(([^()\s]+)\)\s*\);\s*\n",
+                             re.MULTILINE)
+
+
+@dataclass
+class Mapped:
+    netlist: Path
+    constants: dict          # output port -> 0 or 1, held by an assign and not timed
+
+
+def map_design(design: Design, library: Path, work: Path, avoid: tuple = ()) -> Mapped:
+    """The gate-level Verilog of a design on the library: synthesised by abc, or read as written.
+
+    An output that equals an input or another net gets a buffer of the library, so that the deck and the
+    SPEF carry every net. An output held at a constant keeps its assign, because the library has no tie
+    cell, and is named in constants. abc leaves the cells of avoid unused."""
     if not design.file.is_file():
         raise PathError(f"{design.file} is missing")
     out = work / "mapped.v"
     steps = [f'read_liberty -lib "{library.resolve()}"', f'read_verilog "{design.file.resolve()}"']
     if design.synthesise:
-        steps += [f"synth -flatten -top {design.module}", f'abc -liberty "{library.resolve()}"', "opt_clean -purge",
-                  "splitnets -ports"]
+        dont_use = "".join(f" -dont_use {cell}" for cell in avoid)
+        steps += [f"synth -flatten -top {design.module}", f'abc -liberty "{library.resolve()}"{dont_use}', "opt_clean -purge",
+                  f"insbuf -buf {DRIVER[0]} A {DRIVER[1]}", "splitnets -ports"]
     else:
         steps += [f"hierarchy -check -top {design.module}"]
     steps += [f'write_verilog -noattr -noexpr -defparam "{out}"']
     _run(["yosys", "-q", "-p", "; ".join(steps)], work, design.name, YOSYS_TIMEOUT, "yosys.log")
     text = out.read_text()
-    if "assign " in text:
+    constants = {}
+    if design.synthesise:
+        for match in CONSTANT_BUFFER.finditer(text):
+            constants[match.group(3)] = int(match.group(2)[-1])
+        text = CONSTANT_BUFFER.sub("", text)
+        if constants:
+            closing = text.rindex("endmodule")
+            text = text[:closing] + "".join(f"  assign {port} = 1'b{level};\n" for port, level in constants.items()) \
+                + text[closing:]
+            out.write_text(text)
+    held = {f"assign {port} = 1'b{level};" for port, level in constants.items()}
+    if any(line.strip().startswith("assign ") and line.strip() not in held for line in text.splitlines()):
         raise PathError(f"{design.name}: the mapped netlist holds an assign, which neither the deck nor SPEF carries")
-    return out
+    return Mapped(out, constants)
 
 
 STA_PROBLEM = re.compile(r"\b(Warning|Error)\b|\[(WARNING|ERROR)\b", re.IGNORECASE)
@@ -562,6 +611,7 @@ class Compared:
     sdf: Timed | None = None     # OpenSTA on the written SDF
     spice: Simulated | None = None
     tried: list = field(default_factory=list)    # paths passed over, and why
+    margin: float | None = None  # % of repair_design's margin at which the design was made legal; None: not repaired
 
     @property
     def error_pct(self) -> float:
@@ -635,18 +685,30 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
     drives = liberty.driver_waveforms(library)
 
     # mapped, made legal, and named as OpenSTA names it
-    mapped = map_design(design, library, work)
+    avoided = undrivable(library)
+    mapped = map_design(design, library, work, avoided)
     functions = sensitise.functions(library)
+    held = {port.lstrip("\\").strip(): level for port, level in mapped.constants.items()}
+    if design.synthesise:
+        # repair_design sees the wire of every load pin through the library's input capacitances, and that of
+        # every output in its load, as our check on the SPEF does; an estimate from its placement does not
+        wired = legal.wired_library(library, work / "wired.lib", wire()[1])
     for margin in MARGINS if design.synthesise else (None,):
-        netlist_file = mapped
+        netlist_file = mapped.netlist
         if margin is not None:
             # repair_design takes the load in the library unit, pF
-            legal.legalise(library, mapped, design.module, work / "legal.v", work / "legal", OUTPUT_LOAD * 1e12,
-                           margin=margin)
+            legal.legalise(wired, mapped.netlist, design.module, work / "legal.v", work / "legal",
+                           (OUTPUT_LOAD + wire()[1]) * 1e12, margin=margin, parasitics="none", avoid=avoided)
             netlist_file = work / "legal.v"
         read = f"etlow_read {tcl_word(library)} {tcl_word(netlist_file)} {design.module}"
         run_sta([read, f"etlow_netlist {tcl_word(work / 'netlist.tsv')}"], work, design.name, "netlist")
         netlist = read_netlist(work / "netlist.tsv", design.module)
+        missing = sorted(set(held) - set(netlist.outputs))
+        if missing:
+            raise PathError(f"{design.name}: the constant output {missing[0]} is not an output of the netlist")
+        # an output held at a constant has no path and no net of its own
+        netlist = sensitise.Netlist(netlist.top, netlist.inputs, [port for port in netlist.outputs if port not in held],
+                                    netlist.instances)
         found = nets(netlist, functions)
         spef = work / f"{design.module}.spef"
         text = spef_text(found, design.module, escaped_names(netlist_file.read_text()))
@@ -660,7 +722,8 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
         run_sta([read, f"read_spef {tcl_word(spef)}", "report_parasitic_annotation -report_unannotated > "
                  + tcl_word(work / "annotation.txt")] + constrain
                 + [f"etlow_violators {tcl_word(work / 'violators.txt')}",
-                   f"etlow_candidates {tcl_word(work)} {CANDIDATES}"], work, design.name, "candidates")
+                   f"etlow_candidates {tcl_word(work)} {CANDIDATES} {tcl_list(netlist.outputs)}"], work,
+                design.name, "candidates")
         check_annotation((work / "annotation.txt").read_text(), design.name)
         violators = legal.violators((work / "violators.txt").read_text())
         if not violators:
@@ -675,13 +738,15 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
     if violators:
         raise PathError(f"{design.name} at {condition.name} is not legal: {said}")
 
-    results, calls = [], []
+    results = [Compared(library.stem, design.name, port, "", f"held at {level} by an assign, not timed", margin=margin)
+               for port, level in held.items()]
+    calls = []
     for endpoint in netlist.outputs:
         for edge in ("rise", "fall"):
             candidates = read_report(work / f"candidates.{endpoint}.{edge}")
             timed, stages, chosen, passed = choose(candidates, netlist, functions, edge, design.prefer)
             result = Compared(library.stem, design.name, endpoint, edge, "compared" if timed else "no vector",
-                              tried=passed)
+                              tried=passed, margin=margin)
             results.append(result)
             if timed is None:
                 continue
@@ -846,8 +911,9 @@ def gate_misses(results: list[Compared]) -> list[str]:
             misses.append(f"{result.library} {result.design} {result.endpoint} {result.edge}: OpenSTA "
                           f"{result.case.delay * 1e12:.1f} ps against ngspice {result.spice.delay * 1e12:.1f} ps, "
                           f"{result.error_pct:+.2f} % (gate {GATE_PCT:g} %)")
+    # a design that is not legal where the designs file says so, or that failed and is named apart, has none
     for key in dict.fromkeys((result.library, result.design) for result in results
-                             if not result.status.startswith("not legal")):
+                             if not result.status.startswith(("not legal", "failed"))):
         if not any(result.status == "compared" for result in results if (result.library, result.design) == key):
             misses.append(f"{key[0]} {key[1]}: no path was compared")
     return misses
@@ -878,6 +944,12 @@ def goal_misses(results: list[Compared], keys: set) -> list[str]:
     found += [f"{key} stands on the pending list, but nothing misses under it now" for key in sorted(keys - missing)
               if key.startswith(tuple(run))]
     return found
+
+
+def glitches(results: list[Compared]) -> list[Compared]:
+    """Simulated paths with a held side input that moved by more than GLITCH_SHARE of the supply."""
+    return [result for result in results if result.spice and max(result.spice.glitches, default=0.0)
+            > GLITCH_SHARE * float(result.library.rsplit("_", 1)[1].replace("v", "."))]
 
 
 def worst_result(results: list[Compared]) -> Compared | None:
@@ -926,7 +998,11 @@ def report(results: list[Compared], command_line: str) -> str:
                          f"{result.worst_error_pct:+.2f} % | {result.sdf.delay * 1e12:.1f} | `{name}` "
                          f"{delay_pct:+.1f} % (slew {slew_pct:+.1f} %) |")
         lines.append("")
-        lines += [f"{result.design} is {result.status}.\n" for result in chosen if not result.endpoint]
+        lines += [f"{result.design}: {result.status}.\n" for result in chosen if not result.endpoint]
+        margins = {result.design: result.margin for result in chosen if result.margin is not None}
+        if margins:
+            lines += ["Made legal by `repair_design` at a margin of " + ", ".join(
+                f"{margin:g} % ({name})" for name, margin in margins.items()) + ".", ""]
         beyond = [result for result in chosen if result.status == "compared" and abs(result.error_pct) > GOAL_PCT]
         if beyond:
             lines += [f"Paths beyond the goal of {GOAL_PCT:g} %, with every stage's delay and output slew error:", ""]
@@ -937,8 +1013,7 @@ def report(results: list[Compared], command_line: str) -> str:
                              f"{stages_text}")
             lines.append("")
         passed = [(result, text) for result in chosen for text in result.tried]
-        glitched = [result for result in chosen if result.spice and max(result.spice.glitches, default=0.0)
-                    > GLITCH_SHARE * float(result.library.rsplit("_", 1)[1].replace("v", "."))]
+        glitched = glitches(chosen)
         if passed or glitched:
             lines += ["Paths passed over, and held side inputs that moved:", ""]
             lines += [f"- {result.design} `{result.endpoint}` {result.edge}: {text}" for result, text in passed]
@@ -997,12 +1072,22 @@ def command(args) -> int:
     unknown = sorted(set(chosen) - set(known))
     if unknown:
         raise PathError(f"{args.designs} has no design {unknown[0]}")
-    results = []
+    results, failed = [], []
     for library, condition in libraries_of(args):
         if not library.is_file():
             raise PathError(f"{library} is missing")
         for name in chosen:
-            found = run_design(known[name], library, condition, Path(args.out) / condition.name / name)
+            # one design that fails must not hide the others, so it is named and the run goes on
+            try:
+                found = run_design(known[name], library, condition, Path(args.out) / condition.name / name)
+            except (PathError, legal.LegalError, sensitise.SensitiseError, spice.SpiceError, liberty.LibertyError,
+                    characterise.CharacterisationError) as error:
+                failed.append(f"{name} at {condition.name} failed: {error}")
+                results.append(Compared(library.stem, name, "", "", f"failed: {error}"))
+                print(f"{condition.name} {name}: failed: {error}")
+                continue
+            if found and found[0].margin is not None:
+                print(f"{condition.name} {name}: legal after repair_design at a margin of {found[0].margin:g} %")
             for result in found:
                 if result.status == "compared":
                     stage_name, delay_pct, _ = result.worst_stage()
@@ -1026,7 +1111,7 @@ def command(args) -> int:
         Path(args.report).write_text(report(results, command_line))
     for line in goal_rows(results):
         print(f"pending row: {line}")
-    misses = gate_misses(results)
+    misses = gate_misses(results) + failed
     if args.pending:
         try:
             listed, _ = pending.read(args.pending)

@@ -12,6 +12,9 @@ set load       $::env(LEGAL_LOAD)      ;# pF on every output
 set out        $::env(LEGAL_OUT)
 set report     $::env(LEGAL_REPORT)
 set margin     $::env(LEGAL_MARGIN)    ;# % kept below max_capacitance and max_transition
+set parasitics $::env(LEGAL_PARASITICS) ;# placement, or none where the library carries the wires
+set avoid      $::env(LEGAL_AVOID)     ;# cells never inserted or sized to
+set passes     $::env(LEGAL_PASSES)    ;# repair_design runs
 
 # DESIGN
 read_lef $tech_lef
@@ -19,6 +22,10 @@ read_lef $cell_lef
 read_liberty $liberty
 read_verilog $netlist
 link_design $top
+
+foreach cell $avoid {
+    set_dont_use [get_lib_cells */$cell]
+}
 
 # BOUNDARY
 set_driving_cell -lib_cell $driver -pin $driver_pin [all_inputs]
@@ -39,11 +46,19 @@ buffer_ports -inputs -buffer_cell $buffer
 global_placement -skip_io -density 0.5
 
 # PARASITICS
-source $flow_home/platforms/sky130hd/setRC.tcl
-estimate_parasitics -placement
+# Without them the wires are those that the library adds to every input pin, as our own check reads them
+if {$parasitics eq "placement"} {
+    source $flow_home/platforms/sky130hd/setRC.tcl
+    estimate_parasitics -placement
+}
 
 # REPAIR
-repair_design -cap_margin $margin -slew_margin $margin
+# One pass can leave the buffers that it inserted over the limit where each load is a large part of it (a
+# select input of etlow_mux2_1 takes 18 of the 20 fF of a buffer at 1.8 V), and the next pass splits them.
+# A pass with nothing to repair inserts nothing.
+for {set pass 0} {$pass < $passes} {incr pass} {
+    repair_design -cap_margin $margin -slew_margin $margin
+}
 
 # CHECK
 # The check goes to its own file, so that nothing else in the log is read as a row.

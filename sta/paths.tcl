@@ -64,10 +64,13 @@ proc etlow_report {file args} {
 }
 
 # CANDIDATE PATHS
-# The worst paths into every output and edge, each in files of its own.
-proc etlow_candidates {folder count} {
+# The worst paths into every output and edge that is timed, each in files of its own.
+proc etlow_candidates {folder count outputs} {
     foreach port [all_outputs] {
         set name [get_full_name $port]
+        if {[lsearch -exact $outputs $name] < 0} {
+            continue
+        }
         foreach edge {rise fall} {
             etlow_report [file join $folder "candidates.$name.$edge"] -${edge}_to $port -group_path_count $count \
                 -endpoint_path_count $count -unique_paths_to_endpoint

@@ -402,3 +402,28 @@ def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path,
     assert cli.main(["lib", "--supply", "near", "--corner", "slow", "--out", str(tmp_path)]) == 0
     assert firsts["etlow_ss_n40C_0v72"] is None and firsts["etlow_ss_125C_0v72"] is None
     assert firsts["etlow_tt_025C_0v80"] is None
+
+
+# DECKS OF run_points
+
+@pytest.mark.parametrize("fine, step, options", [(None, "2.5e-12", "reltol=1e-3"), (False, "2.5e-12", "reltol=1e-3"),
+                                                 (True, "1.25e-12", "reltol=1e-4")])
+def test_run_points_writes_the_coarse_deck_unless_asked_for_the_fine_one(monkeypatch, fine, step, options):
+    from etlow import spice
+    written = []
+
+    def measure_points(points, make_deck, per_deck=24, group=None, keep_failures=False):
+        written.append(make_deck(points, "probe").text)
+        return [{} for _ in points]
+
+    monkeypatch.setattr(spice, "measure_points", measure_points)
+    arc = characterise.arcs_of(characterise.own_subjects(["etlow_inv_1"])[0])[0]
+    point = characterise.Point(arc, 1e-10, 1e-15, "rise", 1e-9)
+    condition = characterise.Condition("tt", 25.0, 0.8)
+    if fine is None:
+        characterise.run_points([point], condition)
+    else:
+        characterise.run_points([point], condition, fine=fine)
+    tran = [line for line in written[0].splitlines() if line.startswith("tran ")]
+    assert tran == [f"tran {float(step) / 4:.7g} 1e-09 0 {step}"]
+    assert options in written[0]

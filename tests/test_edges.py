@@ -171,3 +171,60 @@ def test_a_rebuilt_library_without_edges_fails_the_edge_check(tmp_path):
                               and "driver_waveform_fall" not in line))
     with pytest.raises(stage.StageError, match="names no measured input edge"):
         stage.edges_command(argparse.Namespace(library=str(path), compare=str(LIBRARY.with_suffix(".edges.csv"))))
+
+
+# EDGES OF A LIBRARY'S CELLS, WRITTEN OR LEFT OUT (DR39)
+
+def without_cell(text: str, cell: str) -> str:
+    start = text.index(f'    cell ("{cell}") {{')
+    depth, end = 0, start
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0 and text[end] == "}":
+            break
+        end += 1
+    return text[:start] + text[end + 2:]
+
+
+def test_a_cell_left_out_of_a_library_keeps_its_measured_edges(tmp_path, near_drives):
+    copy = tmp_path / LIBRARY.name
+    copy.write_text(without_cell(LIBRARY.read_text(), "etlow_nor3_1"))
+    shutil.copy(LIBRARY.with_suffix(".edges.csv"), copy.with_suffix(".edges.csv"))
+    assert ("etlow_nor3_1", "A") not in liberty.driver_waveforms(copy)
+    found = edges.library_drives(copy)
+    assert found == edges.library_drives(LIBRARY) == near_drives
+    assert {pin for cell, pin in found if cell == "etlow_nor3_1"} == {"A", "B", "C"}
+
+
+def test_a_left_out_cell_whose_waveforms_are_gone_fails(tmp_path):
+    copy = tmp_path / LIBRARY.name
+    text = without_cell(LIBRARY.read_text(), "etlow_nor3_1")
+    copy.write_text(text.replace('driver_waveform_name : "etlow_nor3_1_B_fall"', 'driver_waveform_name : "other_fall"'))
+    shutil.copy(LIBRARY.with_suffix(".edges.csv"), copy.with_suffix(".edges.csv"))
+    with pytest.raises(edges.EdgeError, match="etlow_nor3_1/B names the driver waveform etlow_nor3_1_B_fall"):
+        edges.library_drives(copy)
+
+
+def test_library_drives_need_the_rows_and_the_waveforms(tmp_path):
+    copy = tmp_path / LIBRARY.name
+    shutil.copy(LIBRARY, copy)
+    with pytest.raises(edges.EdgeError, match="missing"):
+        edges.library_drives(copy)
+    rows = LIBRARY.with_suffix(".edges.csv").read_text().splitlines(keepends=True)
+    copy.with_suffix(".edges.csv").write_text("".join(row for row in rows if not row.startswith("etlow_inv_4/A,")))
+    with pytest.raises(edges.EdgeError, match="holds no row of etlow_inv_4/A"):
+        edges.library_drives(copy)
+    with pytest.raises(edges.EdgeError, match="names no measured input edge"):
+        edges.library_drives(Path("lib/twins_tt_025C_1v80.lib"))
+
+
+def test_a_pilot_refuses_an_input_without_its_measured_edge(near_drives):
+    from etlow import characterise
+    from etlow.drive import RAMP
+    arc = characterise.arcs_of(characterise.own_subjects(["etlow_nor3_1"])[0])[0]
+    guide = characterise.Pilot(drives={key: drive for key, drive in near_drives.items() if key[0] != "etlow_nor3_1"})
+    with pytest.raises(characterise.CharacterisationError, match="etlow_nor3_1/A has no measured input edge"):
+        guide.drive_of(arc)
+    assert characterise.Pilot(drives=near_drives).drive_of(arc) is near_drives[("etlow_nor3_1", "A")]
+    # a library that declares no measured edge, as the twins' does, takes the ramp
+    assert characterise.Pilot().drive_of(arc) is RAMP

@@ -163,3 +163,72 @@ def test_legalise_without_flow_scripts_fails(tmp_path, monkeypatch):
     netlist.write_text("module small (a, y);\n  input a;\n  output y;\n  etlow_inv_1 u1 (.A(a), .Y(y));\nendmodule\n")
     with pytest.raises(legal.LegalError, match="FLOW_HOME"):
         legal.legalise(LIBERTY, netlist, "small", tmp_path / "out.v", tmp_path / "work", load=0.004)
+
+
+# WIRES THROUGH THE LIBRARY (DR35)
+
+WIRE = 1.72375e-15      # F, 10 um of met1 to one load pin
+
+
+def input_capacitances(path: Path) -> dict:
+    from liberty.parser import parse_liberty
+    found = {}
+    for cell in parse_liberty(path.read_text()).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            direction = str(pin.get("direction"))
+            found[(str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))] = (
+                direction, tuple(None if pin.get(name) is None else float(pin.get(name))
+                                 for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")))
+    return found
+
+
+def test_the_wired_library_adds_the_wire_to_every_input_and_nothing_else(tmp_path):
+    before = input_capacitances(LIBERTY)
+    after = input_capacitances(legal.wired_library(LIBERTY, tmp_path / "wired.lib", WIRE))
+    assert set(after) == set(before)
+    for key, (direction, values) in before.items():
+        if direction == "input":
+            assert after[key][1][:3] == pytest.approx([value + 0.00172375 for value in values[:3]], rel=0, abs=1e-9)
+        else:
+            assert after[key] == (direction, values)
+
+
+def test_a_wired_library_needs_every_input_capacitance(tmp_path):
+    # the case library gives its inputs a capacitance and no rise or fall capacitance
+    with pytest.raises(legal.LegalError, match="input case_inv/A has no rise_capacitance"):
+        legal.wired_library(CASES / "inv_nand2.lib", tmp_path / "wired.lib", WIRE)
+    path = tmp_path / "bare.lib"
+    path.write_text("library (x) {\n")
+    with pytest.raises(legal.LegalError):
+        legal.wired_library(path, tmp_path / "wired.lib", WIRE)
+
+
+def test_legalise_refuses_unknown_parasitics(tmp_path, mux4):
+    with pytest.raises(legal.LegalError, match="no parasitics 'spef'"):
+        legal.legalise(LIBERTY, mux4, "mux4", tmp_path / "out.v", tmp_path / "work", load=0.005, parasitics="spef")
+
+
+@pytest.fixture(scope="module")
+def fanout(tmp_path_factory):
+    """The eight-way select of tests/cases/paths/fanout.v, mapped at 1.8 V."""
+    nom = ROOT / "lib" / "etlow_tt_025C_1v80.lib"
+    netlist = tmp_path_factory.mktemp("fanout") / "fanout_mapped.v"
+    script = "; ".join([f'read_liberty -lib "{nom}"', f'read_verilog "{CASES / "paths" / "fanout.v"}"',
+                        "synth -flatten -top fanout", f'abc -liberty "{nom}" -dont_use etlow_inv_4', "opt_clean -purge",
+                        "splitnets -ports", f'write_verilog -noattr -noexpr "{netlist}"'])
+    environment = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
+    subprocess.run(["yosys", "-q", "-p", script], env=environment, capture_output=True, check=True, timeout=120)
+    return nom, netlist
+
+
+@pytest.mark.parametrize("passes, left", [(1, True), (2, False)])
+def test_a_second_pass_splits_what_the_first_left_on_eight_select_inputs(tmp_path, monkeypatch, fanout, passes, left):
+    # a select input takes 18.06 fF with its wire at 1.8 V, so one buffer of 20 fF drives exactly one
+    nom, netlist = fanout
+    monkeypatch.setattr(legal, "PASSES", passes)
+    wired = legal.wired_library(nom, tmp_path / "wired.lib", WIRE)
+    result = legal.legalise(wired, netlist, "fanout", tmp_path / "out.v", tmp_path / "work", load=0.004 + 0.00172375,
+                            margin=0, parasitics="none", avoid=("etlow_inv_4",))
+    assert bool(result.violators) is left
+    assert "etlow_inv_4" not in result.netlist.read_text()
+    assert "estimate_parasitics" not in result.log.read_text()

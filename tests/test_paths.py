@@ -301,7 +301,8 @@ def test_parasitic_annotation_report_is_read():
 def test_side_state_arc_timed_with_and_without_case_analysis(tmp_path):
     design = paths.designs(CASES / "cases.toml")["side_state"]
     mapped = paths.map_design(design, NEAR, tmp_path)
-    read = f"etlow_read {paths.tcl_word(NEAR)} {paths.tcl_word(mapped)} side_state"
+    assert mapped.constants == {}
+    read = f"etlow_read {paths.tcl_word(NEAR)} {paths.tcl_word(mapped.netlist)} side_state"
     stages = [sensitise.Stage("aoi", "B1", "Y")]
     calls = [paths.path_call(str(tmp_path / f"p{k}"), "a", "fall", stages, "y", "rise", {"a1": a1, "a2": a2})
              for k, (a1, a2) in enumerate(((0, 0), (0, 1), (1, 0)))]
@@ -419,3 +420,121 @@ def test_report_marks_the_worst_path_in_both_orders(monkeypatch):
     for order in ([short, long], [long, short]):
         text = paths.report(order, "etlow paths")
         assert "`q` (worst path)" in text and "`p` (worst path)" not in text
+
+
+# DESIGNS FILE, ASSIGNS AND FAILING DESIGNS (DR35)
+
+def test_a_bad_designs_entry_names_every_key_it_takes(tmp_path):
+    path = tmp_path / "designs.toml"
+    path.write_text('[x]\nfile = "x.v"\nsynthesise = true\nmodule = "y"\n')
+    with pytest.raises(paths.PathError, match="needs file and synthesise, and takes prefer, drivers, only, reason "
+                                              "and top"):
+        paths.designs(path)
+
+
+def test_an_output_passed_through_gets_a_buffer_and_a_constant_keeps_its_assign(tmp_path):
+    design = paths.designs(CASES / "cases.toml")["passthrough"]
+    mapped = paths.map_design(design, NEAR, tmp_path)
+    text = mapped.netlist.read_text()
+    assert mapped.constants == {"k": 0}
+    assert [line.strip() for line in text.splitlines() if "assign" in line] == ["assign k = 1'b0;"]
+    assert text.count("etlow_buf_1") == 2            # y = a and w = z, each through a buffer
+    assert "1'h0" not in text
+
+
+def test_a_hand_made_netlist_with_an_assign_still_fails(tmp_path):
+    design = paths.designs(CASES / "cases.toml")["assign_through"]
+    with pytest.raises(paths.PathError, match="the mapped netlist holds an assign, which neither the deck nor SPEF "
+                                              "carries"):
+        paths.map_design(design, NEAR, tmp_path)
+
+
+def test_a_failing_design_between_two_good_ones_is_named_and_the_others_run(tmp_path, capsys):
+    from etlow import cli
+    code = cli.main(["paths", "--library", str(NEAR), "--designs", str(CASES / "failing.toml"),
+                     "--out", str(tmp_path), "--report", str(tmp_path / "paths.md")])
+    out, err = capsys.readouterr()
+    assert code == 1
+    report = (tmp_path / "paths.md").read_text()
+    for name in ("first", "last"):
+        assert f"| {name} | `y`" in report
+    assert "assign_through: failed: assign_through: the mapped netlist holds an assign" in report
+    assert "etlow paths: assign_through at tt_025C_0v80 failed" in err
+    assert err.count("failed") == 1
+
+
+def test_a_failed_design_is_no_missing_path_of_the_gate():
+    result = paths.Compared("etlow_tt_025C_0v80", "d", "", "", "failed: a tool error")
+    assert paths.gate_misses([result]) == []
+
+
+# WIRES IN THE REPAIR (DR35)
+
+def test_etlow_inv_4_is_undrivable_at_nom_and_mid_and_not_at_near():
+    assert paths.undrivable(ROOT / "lib" / "etlow_tt_025C_1v80.lib") == ("etlow_inv_4",)
+    assert paths.undrivable(ROOT / "lib" / "etlow_tt_025C_1v20.lib") == ("etlow_inv_4",)
+    assert paths.undrivable(NEAR) == ()
+
+
+def probe_library(tmp_path, big: float, limit: float, other_limit: float):
+    """Two cells: a big input of big pF, whose own output may drive limit, and an x1 cell of other_limit."""
+    text = f"""library ("probe") {{
+  cell ("big") {{ area : 1; pin ("A") {{ direction : input; capacitance : {big}; }}
+    pin ("Y") {{ direction : output; function : "(!A)"; max_capacitance : {limit}; }} }}
+  cell ("small") {{ area : 1; pin ("A") {{ direction : input; capacitance : 0.002; }}
+    pin ("Y") {{ direction : output; function : "(!A)"; max_capacitance : {other_limit}; }} }}
+}}
+"""
+    path = tmp_path / "probe.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("big, undrivable", [(0.0182, ()), (0.0183, ("big",))])
+def test_a_cell_just_past_every_other_cells_limit_is_undrivable(tmp_path, big, undrivable):
+    # 1.72375 fF of wire: 18.2 fF with it is 19.924 fF, within 20 fF, and 18.3 fF is 20.024 fF, past it
+    assert paths.undrivable(probe_library(tmp_path, big, 0.08, 0.02)) == undrivable
+
+
+@pytest.mark.parametrize("limits", [(0.02, 0.03), (0.03, 0.02)])
+def test_a_cell_that_one_other_cell_may_drive_is_drivable_in_either_order(tmp_path, limits):
+    # the big input, 25 fF with its wire, is past one of the two other limits and within the other
+    path = tmp_path / "two.lib"
+    text = probe_library(tmp_path, 0.0233, 0.08, limits[0]).read_text()
+    text = text.replace('}\n}\n', f"""}}
+  cell ("third") {{ area : 1; pin ("A") {{ direction : input; capacitance : 0.002; }}
+    pin ("Y") {{ direction : output; function : "(!A)"; max_capacitance : {limits[1]}; }} }}
+}}
+""")
+    path.write_text(text)
+    assert paths.undrivable(path) == ()
+
+
+def test_undrivable_fails_on_a_library_without_limits(tmp_path):
+    path = tmp_path / "bare.lib"
+    path.write_text('library ("bare") { cell ("a") { area : 1; pin ("A") { direction : input; capacitance : 1; } } }\n')
+    with pytest.raises(paths.PathError, match="max_capacitance"):
+        paths.undrivable(path)
+    path.write_text('library ("bare") { cell (\n')
+    with pytest.raises(paths.PathError):
+        paths.undrivable(path)
+
+
+# GLITCHES AND THE FIGURE WITHOUT CASE ANALYSIS
+
+@pytest.mark.parametrize("moves, flagged", [((0.0799,), False), ((0.0801,), True), ((0.01, 0.0801), True),
+                                            ((0.0801, 0.01), True), ((0.01, 0.02), False)])
+def test_a_held_input_glitches_past_a_tenth_of_the_supply(moves, flagged):
+    # at 0.8 V a tenth of the supply is 80 mV; the largest move of any held input decides
+    result = compared(1.0)
+    result.spice = paths.Simulated(result.spice.delay, result.spice.stages, list(moves), [])
+    assert (paths.glitches([result]) == [result]) is flagged
+
+
+@pytest.mark.parametrize("worst_pct", [7.5, -4.0])
+def test_the_worst_state_figure_of_known_delays(worst_pct):
+    result = compared(1.0)
+    delay = result.spice.delay * (1 + worst_pct / 100)
+    result.worst = paths.Timed("a", "y", (paths.Point("a", "", "", 0.0, 1e-10), paths.Point("u/A", "u", "c", 0.0, 1e-10),
+                                          paths.Point("y", "", "", delay, 1e-10)))
+    assert result.worst_error_pct == pytest.approx(worst_pct, rel=1e-9, abs=0)

@@ -231,6 +231,10 @@ def test_the_loaded_receiver_carries_the_middle_of_its_load_index(cell, load):
     text = chain.chain_deck([loaded], NEAR, "probe").text
     assert f"cf1 f1 0 {load:.7g}" in text
     assert "cf1" not in chain.chain_deck([dataclasses.replace(loaded, fanout_load=0.0)], NEAR, "probe").text
+    # the default leaves the receiver's output open
+    open_output = waveform._point(driver, (receiver,), 400e-12, "rise", 1e-15, guide, True)
+    assert open_output.fanout_load == 0.0
+    assert "cf1" not in chain.chain_deck([open_output], NEAR, "probe").text
 
 
 def test_inputs_that_share_an_edge_name_one_pair_of_waveforms(tmp_path):

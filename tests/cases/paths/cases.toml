@@ -21,3 +21,11 @@ top = "side_state"
 synthesise = false
 only = ["tt_025C_1v80"]
 reason = "it is a case of the tests"
+
+[passthrough]
+file = "passthrough.v"
+synthesise = true
+
+[assign_through]
+file = "assign.v"
+synthesise = false

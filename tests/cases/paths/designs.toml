@@ -23,3 +23,11 @@ synthesise = true
 [parity8]
 file = "parity8.v"
 synthesise = true
+
+[fanout]
+file = "fanout.v"
+synthesise = true
+
+[passthrough]
+file = "passthrough.v"
+synthesise = true

@@ -12,20 +12,23 @@ The designs are in `tests/cases/paths/designs.toml`.
 | `weak` | hand-made, `weak.v` | `etlow_buf_1` into `etlow_inv_4` three times, then `etlow_inv_1` into the MUX2 select |
 | `adder4` | RTL, mapped by Yosys | a 4-bit ripple-carry adder |
 | `parity8` | RTL, mapped by Yosys | the parity of an 8-bit word |
+| `fanout` | RTL, mapped by Yosys | one select into eight MUX2 select inputs, the largest inputs of the library at `nom` and `mid` |
+| `passthrough` | RTL, mapped by Yosys | an output that passes an input straight through, one that repeats another output, and one held at 0 |
 
 The side inputs of the hand-made designs are ports, and the designs file gives the levels that sensitise each stage in the state it is meant to test. At 1.8 V the input of `etlow_inv_4` takes 24.0 fF, more than the 20 fF `max_capacitance` of every x1 cell, so only an x4 cell may drive it. The chain therefore starts with `etlow_inv_4`, driven by an `etlow_inv_4` driving cell. The `weak` design is not legal at `tt_025C_1v80` and `tt_025C_1v20`, where `etlow_buf_1` would drive 25.7 and 20.8 fF. The designs file says so, and `etlow paths` still checks it there and fails if the design has become legal. Weak drivers into the largest legal input at those supplies are the MUX2 select stages of the chain.
 
 ## Flow
 
-1. Yosys maps RTL with `synth -flatten` and `abc -liberty` on the library of the corner, or reads a hand-made netlist as written.
-2. A mapped design is made legal with OpenROAD's `repair_design` (`sta/legal.tcl`), because `abc` does not look at `max_capacitance`. OpenROAD needs LEF, so `etlow/legal.py` writes an abstract of each cell on the `unithd` site from its Liberty area, and reads the sky130hd technology LEF of OpenROAD flow scripts in place. The inputs are buffered with `buffer_ports`, the design is placed, and `repair_design` keeps 10 % below both limits on its own estimate of the wires. Our wires are heavier than that estimate, so where our own check still finds a violator, the repair is run again at 20 and then 30 %.
-3. OpenSTA (`sta/paths.tcl`) reads the netlist and the SPEF, and `report_check_types -max_capacitance -max_slew -violators` must print nothing. A violator that remains fails the run with its pin and figure.
-4. OpenSTA reports up to ten paths into each output and edge, worst first. The first one that an input vector sensitises is taken.
-5. The path is timed again with the held inputs as `set_case_analysis`, which selects the `when` arc of the state that ngspice runs, and once without, where OpenSTA takes the slowest side state. The gate compares the first. The second is reported beside it.
-6. OpenSTA writes SDF. A fresh OpenSTA reads it back with no warning, `report_annotated_delay` must show every cell and net arc annotated, and the annotated path delay must equal the Liberty path delay within the SDF's rounding of 1 fs per delay. Every `COND` of the SDF must be an `sdf_cond` of the library.
-7. ngspice runs the whole netlist, with the launching input switched and every other input held.
+1. Yosys maps RTL with `synth -flatten` and `abc -liberty` on the library of the corner, or reads a hand-made netlist as written. An output that equals an input or another net gets an `etlow_buf_1` (`insbuf`), so that the deck and the SPEF carry every net. An output held at a constant keeps its `assign`, because the library has no tie cell, and is reported as held and not timed. A hand-made netlist with an `assign` fails.
+2. A mapped design is made legal with OpenROAD's `repair_design` (`sta/legal.tcl`), because `abc` does not look at `max_capacitance`. OpenROAD needs LEF, so `etlow/legal.py` writes an abstract of each cell on the `unithd` site from its Liberty area, and reads the sky130hd technology LEF of OpenROAD flow scripts in place. The inputs are buffered with `buffer_ports` and the design is placed. `repair_design` must see the load that our check reads, a fixed wire for every load pin, which its own estimate from the placement does not give: a buffer that drives eight pins carries 13.8 fF of our wire, and no margin on that estimate converged on such a net. So the repair reads a copy of the library whose input capacitances include the wire of each pin, with the wire of each output in its load, and no parasitics of its own. It runs three passes, because one pass can leave its own buffers over the limit where each load is a large part of it (a MUX2 select takes 18.06 of a buffer's 20 fF at 1.8 V), and the next splits them. Where our check still finds a violator, the repair is run again with 5 and then 10 % kept below both limits. A design that is still not legal fails with its violators.
+3. A cell whose input with its wire takes more than every other cell's `max_capacitance` can be driven only by its own kind, and no repair makes it legal. At `nom` and `mid` that is `etlow_inv_4`, so there neither `abc` (`-dont_use`) nor `repair_design` (`set_dont_use`) places it.
+4. OpenSTA (`sta/paths.tcl`) reads the netlist and the SPEF, and `report_check_types -max_capacitance -max_slew -violators` must print nothing. A violator that remains fails the run with its pin and figure.
+5. OpenSTA reports up to ten paths into each output and edge, worst first. The first one that an input vector sensitises is taken.
+6. The path is timed again with the held inputs as `set_case_analysis`, which selects the `when` arc of the state that ngspice runs, and once without, where OpenSTA takes the slowest side state. The gate compares the first. The second is reported beside it.
+7. OpenSTA writes SDF. A fresh OpenSTA reads it back with no warning, `report_annotated_delay` must show every cell and net arc annotated, and the annotated path delay must equal the Liberty path delay within the SDF's rounding of 1 fs per delay. Every `COND` of the SDF must be an `sdf_cond` of the library.
+8. ngspice runs the whole netlist, with the launching input switched and every other input held.
 
-Every OpenSTA run fails on a line holding a warning or an error.
+Every OpenSTA run fails on a line holding a warning or an error. `etlow paths` runs every design and corner that it is given. A design that fails at a corner (not legal after the repair, a tool error) is named with its reason in the report and at the end of the output, the others are timed, and the command then exits non-zero.
 
 ## Boundary and wires
 
