@@ -349,6 +349,38 @@ class Pilot:
                      drive=self.drive_of(arc))
 
 
+def slow_guess(supply: str, root="."):
+    """First stop times from the two slow libraries of the supply: the input ramp, then three times the
+    slower library's delay plus output slew at the first slew of its index.
+
+    The default guess scales with the supply alone, and near threshold a cold ss, sf or fs corner is
+    a hundred times slower than that, so its pilot would not cross within the growths allowed."""
+    libraries = []
+    for condition in corner_conditions("slow", supplies()[supply]):
+        path = Path(root) / "lib" / f"etlow_{condition.name}.lib"
+        if not path.is_file():
+            raise CharacterisationError(f"{path} is missing; run etlow lib --supply {supply} --corner slow first")
+        libraries.append(liberty.default_tables(path))
+
+    def at_first_slew(table, load: float) -> float:
+        _, loads, values = table
+        capacitance = min(max(load * liberty.CAP_SCALE, loads[0]), loads[-1])
+        return float(np.interp(capacitance, loads, np.asarray(values)[0])) / liberty.TIME_SCALE
+
+    def guess(arc, edge, load):
+        found = []
+        for library in libraries:
+            for (cell, pin, sense, name), table in library.items():
+                if cell == arc.subject.name and pin == arc.pin and name == f"cell_{edge}":
+                    found.append(at_first_slew(table, load)
+                                 + at_first_slew(library[(cell, pin, sense, f"{edge}_transition")], load))
+        if not found:
+            raise CharacterisationError(f"the slow libraries of {supply} hold no {edge} table of {arc.key}")
+        # rounded up, so a small change of the libraries leaves the pilot decks and their cache alone
+        return tables.round_up(ramp(PILOT_SLEW)[1] + 3 * max(found), 2)
+    return guess
+
+
 def first_guess(supply: str, condition: Condition, root="."):
     """The first stop time of every pilot at a condition of a supply point: the corner study's slow guess
     at sf and fs, and None (first_stop) elsewhere.
@@ -357,7 +389,6 @@ def first_guess(supply: str, condition: Condition, root="."):
     supply alone, past its growths. The ss libraries keep first_stop, because the slow guess is read from them."""
     if condition.process not in SKEWED:
         return None
-    from .corners import slow_guess
     return slow_guess(supply, root)
 
 

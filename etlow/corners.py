@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, edges, liberty, provenance, search, spice, stage, tables, vth
-from .characterise import Condition
+from .characterise import Condition, slow_guess
 
 COMMAND = "etlow corners"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -66,38 +66,6 @@ class Study:
 
 
 SLOW_PROCESSES = ("ss", "sf", "fs")
-
-
-def slow_guess(supply: str, root="."):
-    """First stop times from the two slow libraries of the supply: the input ramp, then three times the
-    slower library's delay plus output slew at the first slew of its index.
-
-    The default guess scales with the supply alone, and near threshold a cold ss, sf or fs corner is
-    a hundred times slower than that, so its pilot would not cross within the growths allowed."""
-    libraries = []
-    for condition in characterise.corner_conditions("slow", characterise.supplies()[supply]):
-        path = Path(root) / "lib" / f"etlow_{condition.name}.lib"
-        if not path.is_file():
-            raise CornerError(f"{path} is missing; run etlow lib --supply {supply} --corner slow first")
-        libraries.append(liberty.default_tables(path))
-
-    def at_first_slew(table, load: float) -> float:
-        _, loads, values = table
-        capacitance = min(max(load * liberty.CAP_SCALE, loads[0]), loads[-1])
-        return float(np.interp(capacitance, loads, np.asarray(values)[0])) / liberty.TIME_SCALE
-
-    def guess(arc, edge, load):
-        found = []
-        for library in libraries:
-            for (cell, pin, sense, name), table in library.items():
-                if cell == arc.subject.name and pin == arc.pin and name == f"cell_{edge}":
-                    found.append(at_first_slew(table, load)
-                                 + at_first_slew(library[(cell, pin, sense, f"{edge}_transition")], load))
-        if not found:
-            raise CornerError(f"the slow libraries of {supply} hold no {edge} table of {arc.key}")
-        # rounded up, so a small change of the libraries leaves the pilot decks and their cache alone
-        return tables.round_up(characterise.ramp(characterise.PILOT_SLEW)[1] + 3 * max(found), 2)
-    return guess
 
 
 def _pilots(arcs, temps, vdds, guess) -> dict:

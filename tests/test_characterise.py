@@ -389,7 +389,7 @@ def test_our_libraries_measure_their_edges_and_the_twins_keep_the_ramp(tmp_path,
         assert capacitances["twins_tt_025C_1v80"] == "swing"
     # the skewed libraries of near, and their pilots from the corner study's slow guess
     from etlow import corners
-    monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": f"slow guess of {supply}")
+    monkeypatch.setattr(characterise, "slow_guess", lambda supply, root=".": f"slow guess of {supply}")
     seen.clear()
     assert cli.main(["lib", "--supply", "near", "--corner", "skewed", "--out", str(tmp_path)]) == 0
     assert sorted(seen) == sorted(f"etlow_{process}_{temp}C_{vdd}" for process in ("sf", "fs")

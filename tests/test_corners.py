@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from etlow import characterise, corners, liberty, search, spice
+from etlow import characterise, corners, edges, liberty, search, spice
 from etlow.drive import RAMP, Drive
 
 SUBJECT = characterise.Subject("etlow_probe", ("A",), "Y", "(!A)", "", 1.0, 2e-14)
@@ -92,7 +92,7 @@ def simulator(monkeypatch):
 
     monkeypatch.setattr(characterise, "typical_library", lambda supply, root=".": "typical.lib")
     monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": "slow guess")
-    monkeypatch.setattr(liberty, "driver_waveforms", lambda path: {})
+    monkeypatch.setattr(edges, "library_drives", lambda path: {})
     monkeypatch.setattr(liberty, "timing_index", lambda path, cell: {"A": (SLEWS, LOADS)})
     monkeypatch.setattr(characterise, "pilot", pilot)
     monkeypatch.setattr(characterise, "arc_deck", arc_deck)
@@ -129,7 +129,7 @@ def test_factorial_pilots_at_both_supply_ends(simulator):
 def test_every_corner_takes_the_edge_of_the_typical_library(simulator, monkeypatch):
     drive = Drive("etlow_probe_A", (0.0, 0.2, 0.8, 1.0), (1e-10,), ((0.0, 1e-10, 2e-10, 9e-10),),
                   ((0.0, 1e-10, 2e-10, 5e-10),))
-    monkeypatch.setattr(liberty, "driver_waveforms", lambda path: {("etlow_probe", "A"): drive})
+    monkeypatch.setattr(edges, "library_drives", lambda path: {("etlow_probe", "A"): drive})
     found = corners.factorial(SUBJECT, "near")
     for corner, point in found.points[(ARC.key, "rise")].items():
         assert point.drive is drive
@@ -577,7 +577,7 @@ def test_slow_guess_takes_the_slower_library_and_rounds_up():
 
 
 def test_slow_guess_needs_both_slow_libraries(tmp_path):
-    with pytest.raises(corners.CornerError, match="missing"):
+    with pytest.raises(characterise.CharacterisationError, match="missing"):
         corners.slow_guess("near", root=tmp_path)
 
 
@@ -586,7 +586,7 @@ def test_slow_guess_needs_the_other_slow_library(monkeypatch, tmp_path, present,
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"etlow_ss_{present}_0v72.lib").write_text("")
     monkeypatch.setattr(liberty, "default_tables", lambda path: {})
-    with pytest.raises(corners.CornerError, match=f"etlow_ss_{absent}_0v72.lib is missing"):
+    with pytest.raises(characterise.CharacterisationError, match=f"etlow_ss_{absent}_0v72.lib is missing"):
         corners.slow_guess("near", root=tmp_path)
 
 
@@ -621,5 +621,5 @@ def test_slow_guess_from_the_slower_library(monkeypatch, tmp_path, cold_slower, 
 def test_slow_guess_of_an_arc_the_libraries_lack_fails(monkeypatch, tmp_path):
     guess = slow_libraries(monkeypatch, tmp_path, True)
     other = characterise.arcs_of(characterise.Subject("etlow_other", ("A",), "Y", "(!A)", "", 1.0, 2e-14))[0]
-    with pytest.raises(corners.CornerError, match="hold no"):
+    with pytest.raises(characterise.CharacterisationError, match="hold no"):
         guess(other, "rise", 1e-14)

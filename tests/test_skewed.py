@@ -81,7 +81,7 @@ def test_lib_refuses_a_library_outside_its_corner(tmp_path, capsys, only, messag
 # PILOTS
 
 def test_the_first_guess_is_the_slow_guess_at_sf_and_fs_alone(monkeypatch):
-    monkeypatch.setattr(corners, "slow_guess", lambda supply, root=".": f"slow guess of {supply}")
+    monkeypatch.setattr(characterise, "slow_guess", lambda supply, root=".": f"slow guess of {supply}")
     for condition in characterise.corner_conditions("skewed", NEAR):
         assert characterise.first_guess("near", condition) == "slow guess of near"
     for process in ("tt", "ss", "ff"):
