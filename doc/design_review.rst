@@ -30,7 +30,8 @@ The project is built in stages. Built so far:
   every driver kind (``etlow waveform``), and ``etlow stage``, which holds
   every driving arc and each receiving arc to the tables;
 - slow and fast libraries of each supply point at -40 and 125 C
-  (``--corner slow|fast``), twelve in all;
+  (``--corner slow|fast``), twelve in all, and the eight sf and fs
+  libraries of ``near`` (``--corner skewed``);
 - ``etlow paths``, which maps designs with Yosys, makes them legal with
   OpenROAD's ``repair_design``, writes SPEF, and holds OpenSTA's whole paths
   to ngspice runs of the same netlist, with the SDF written and read back;
@@ -300,7 +301,8 @@ Findings
        with the factorial worst and best of every arc and edge
        (``reports/corners.md``, ``tests/test_corners.py``), each shortfall
        stands under ``study:corners:``, and the README gives the 2.58 times
-       from that report. Not built: ``plan:skewed_corners``.
+       from that report. The skewed libraries of ``near`` are built under
+       DR36; ``mid`` and ``nom`` stand under ``plan:skewed_mid_nom``.
    * - DR22
      - Rebuilding the twins library took 1066 s of the 2546 s that CI ran on
        2 cores, and LVF and timed paths are still to come, so CI would pass
@@ -453,6 +455,100 @@ Findings
      - ``.ci/run`` and the ``[[rebuilt]]`` entry of ``signoff/etlow.toml``.
        The stage times of a CI run on 2 cores are in the closing note of the
        issue that made the change.
+   * - DR35
+     - Five of fourteen small designs written apart from the project could
+       not be timed at one or more corners. ``repair_design`` left its own
+       buffers at 21.3 to 31.7 fF against 20 fF, because our SPEF adds
+       1.72 fF of wire for every load pin and its estimate from placement
+       does not. A design whose output equals an input maps to an
+       ``assign``, which stopped the run, and one failing design stopped the
+       whole command (Design review of the etlow plan, case DR35).
+     - serious
+     - ``repair_design`` reads a copy of the library whose input
+       capacitances include each pin's wire, with the wire of each output in
+       its load and no parasitics of its own, in three passes, at a margin of
+       0, then 5, then 10 %. A cell whose input with its wire lies above the
+       ``max_capacitance`` of every other cell (``etlow_inv_4`` at ``nom``
+       and ``mid``) is left out of the mapping and the repair. An output
+       equal to another net gets a buffer (``insbuf``), one held at a
+       constant keeps its ``assign`` and is reported, and every design and
+       corner runs, failures named at the end with a non-zero exit.
+     - ``tests/cases/paths/fanout.v`` (one select into eight MUX2 selects and
+       sixteen AND gates), which the code before the repair left illegal at
+       ``tt_025C_1v80`` and ``tt_025C_1v20`` and which CI times at
+       ``tt_025C_1v20``; ``tests/cases/paths/passthrough.v``;
+       ``tests/cases/paths/failing.toml`` in
+       ``tests/test_paths.py::test_a_failing_design_between_two_good_ones_is_named_and_the_others_run``;
+       ``tests/test_legal.py::test_a_second_pass_splits_what_the_first_left_on_eight_select_inputs``
+       with one pass and with two.
+   * - DR36
+     - Below 1.8 V the ss libraries are not the slowest. ``etlow_nor3_1`` A
+       to a rising Y at -40 C and 0.72 V gives 78 ns at ss and 194 ns at sf,
+       and the corner study lists the ss libraries at ``near`` a median 50 %
+       short of the factorial worst (Design review of the etlow plan, case
+       DR36).
+     - serious
+     - sf and fs libraries at the slow and the fast voltage of ``near``, at
+       both temperatures, in the lock. Setup is signed off over the slow set
+       and hold over the fast set, each measured against the factorial from
+       the written libraries' own tables. A cell that one library of a set
+       leaves out makes that set unmeasured on the cell's arcs, which stand on
+       the list; ``etlow_fs_125C_0v72`` leaves out five cells. ``mid`` and
+       ``nom`` stand under ``plan:skewed_mid_nom``.
+     - ``signoff run signoff/etlow.toml`` over the eight skewed corners; the
+       sets in ``reports/corners.md`` and ``tests/test_corners.py`` (the pick
+       in both orders, a missing library, a library short of its corner, a
+       cell left out of one library, a missing or garbled summary), with the
+       planted fault ``set_pick_swapped``;
+       ``tests/test_skewed.py::test_a_skewed_arc_agrees_with_a_second_simulation_at_its_own_process``
+       and ``::test_the_second_simulation_tells_sf_from_fs``;
+       ``tests/test_near_sets.py`` on ``near_sets_mux.v`` and, as a listed
+       miss while five cells are left out, ``near_sets.v``; the paths at four skewed corners in
+       ``reports/paths.md`` and at ``sf_n40C_0v72`` in CI.
+   * - DR37
+     - Every library pilot started from a stop time that scales with the
+       supply only, and at sf, -40 C and 0.72 V the slowest points at the
+       smallest load need more than the 220 ns of three growths (Design
+       review of the etlow plan, case DR37).
+     - serious
+     - At sf and fs every pilot of a library, of its edge measurement and of
+       its Monte Carlo starts from the corner study's slow guess. The ss
+       libraries keep the guess from the supply, because the slow guess is
+       read from them.
+     - ``tests/test_skewed.py::test_a_pilot_past_the_growths_of_the_supply_guess_crosses_from_the_slow_guess``:
+       ``etlow_a21oi_1`` A2 rise at ``sf_n40C_0v72`` needs 335 ns at the
+       smallest load, crosses from the slow guess and does not cross from the
+       supply's own; the cold build of ``sf_n40C_0v72``.
+   * - DR39
+     - A cell left out of a library would be studied on a ramp without a
+       word, because the pilot took an input without a measured edge as a
+       ramp and the Monte Carlo and corner pilots read the edges of the
+       written cells only (Design review of the etlow plan, case DR39).
+     - serious
+     - The Monte Carlo and the corner study take each input's edge through
+       the committed edge rows, from the waveforms that the library holds for
+       every measured input, written or left out. A pilot with measured edges
+       that lacks an input's edge fails; only a library that declares no
+       measured edge, as the twins' does, takes the ramp.
+     - ``tests/test_edges.py::test_a_cell_left_out_of_a_library_keeps_its_measured_edges``,
+       ``::test_a_pilot_refuses_an_input_without_its_measured_edge`` and the
+       cases of missing rows and waveforms. Not built: the paths and the stage
+       check on a library with a cell left out, with ``plan:lvf``.
+   * - DR41
+     - Twenty-four skewed libraries were planned in one step, while an edge
+       run at cold sf or fs took 24 s against 0.7 s (Design review of the
+       etlow plan, case DR41).
+     - serious
+     - ``near`` first, after one cold sf library was timed alone; ``mid`` and
+       ``nom`` as their own step.
+     - The build of ``sf_n40C_0v72`` alone took 41,072 CPU s (11.4 CPU h,
+       2 h 16 min at six jobs), of which the edge measurement took 53 min of
+       wall time. Six of the other seven took 31,169 CPU s together, from
+       2,120 s (``fs_n40C_0v88``) to 14,209 s (``sf_n40C_0v88``).
+       ``fs_125C_0v72`` ran twice: a first run at two jobs stopped with its
+       session after 2 h 55 min of wall time without a CPU figure, and the
+       rerun, which took the first run's decks from the cache, took
+       1,388 CPU s. All are CPU times of the commands (``/usr/bin/time``).
 
 Keys refused on the pending list
 --------------------------------

@@ -255,6 +255,28 @@ def set_libraries(supply: str, root=".") -> dict:
     return found
 
 
+def left_out_cells(supply: str, root=".") -> dict:
+    """{corner name: cells that the library's summary lists as left out} of every library of a supply point's
+    sets. A missing or garbled summary fails."""
+    found = {}
+    for which in ("slow", "fast"):
+        for condition in set_conditions(supply, which):
+            path = Path(root) / "lib" / f"etlow_{condition.name}.csv"
+            try:
+                with open(path, newline="") as source:
+                    rows = list(csv.DictReader(source))
+            except OSError as error:
+                raise CornerError(f"{path}, the summary of a library of the {which} set of {supply}, cannot be "
+                                  f"read: {error.strerror}") from None
+            if not rows or {"cell", "written"} - set(rows[0]):
+                raise CornerError(f"{path} holds no row or lacks the fields cell and written")
+            garbled = [row["written"] for row in rows if row["written"] not in ("0", "1")]
+            if garbled:
+                raise CornerError(f"{path}: garbled written {garbled[0]!r}")
+            found[condition.name] = {row["cell"] for row in rows if row["written"] == "0"}
+    return found
+
+
 def library_delay(found: dict, library: str, arc: characterise.Arc, edge: str, slew: float, load: float,
                   states: int) -> float:
     """The delay of one arc's own side state in a written library, carried on linearly past its index as
@@ -275,6 +297,12 @@ class Bracket:
     library: str                 # the library of the set that comes closest
     library_value: float         # its table at the slew and load of the target
     values: dict = field(default_factory=dict)      # library -> table value there, every library of the set
+    missing: tuple = ()          # libraries of the set that leave the arc's cell out
+
+    @property
+    def measured(self) -> bool:
+        """A set is measured only with every one of its libraries."""
+        return not self.missing
 
     @property
     def shortfall_pct(self) -> float:
@@ -290,12 +318,15 @@ class Bracket:
 
     @property
     def met(self) -> bool:
-        return self.shortfall <= search.band(self.target_value)
+        return self.measured and self.shortfall <= search.band(self.target_value)
 
 
-def brackets(study: Study, libraries: dict) -> list[Bracket]:
+def brackets(study: Study, libraries: dict, left_out: dict | None = None) -> list[Bracket]:
     """Whether the slow set's slowest library reaches the factorial worst and the fast set's fastest its
-    best, each library's own tables looked up at the slew and load of that corner."""
+    best, each library's own tables looked up at the slew and load of that corner. A library whose summary
+    leaves the arc's cell out (left_out: {library: cells}) makes the arc's bracket unmeasured, never met;
+    the other libraries' values are still given."""
+    left_out = left_out or {}
     found = []
     states = {}
     for arc in study.arcs.values():
@@ -308,10 +339,14 @@ def brackets(study: Study, libraries: dict) -> list[Bracket]:
             target, value = pick(table)
             if not libraries.get(corner):
                 raise CornerError(f"the {corner} set of {study.supply} holds no library")
+            missing = tuple(name for name in libraries[corner] if arc.subject.name in left_out.get(name, ()))
             values = {name: library_delay(tables_found, name, arc, key[1], target[3], target[4], states[arc.pin])
-                      for name, tables_found in libraries[corner].items()}
+                      for name, tables_found in libraries[corner].items() if name not in missing}
+            if not values:
+                found.append(Bracket(key, corner, target, value, "", float("nan"), values, missing))
+                continue
             library = choose(values, key=values.__getitem__)
-            found.append(Bracket(key, corner, target, value, library, values[library], values))
+            found.append(Bracket(key, corner, target, value, library, values[library], values, missing))
     return found
 
 
@@ -506,25 +541,29 @@ def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict |
               "compared with the factorial value. A shortfall beyond the tie band is a finding and stands on the "
               "pending list under `study:corners:`. The factorial takes the typical library's input edge and "
               "each library its own, so part of a difference is the edge.", "",
-              "| Supply | Set | Libraries | Met | Short | Largest shortfall |", "|---|---|---|---|---|---|"]
-    shortfalls, extremes = [], []
+              "| Supply | Set | Libraries | Met | Short | Not measured | Largest shortfall |",
+              "|---|---|---|---|---|---|---|"]
+    shortfalls, unmeasured, extremes = [], [], []
     for supply in dict.fromkeys(study.supply for study in studies):
         for corner in ("slow", "fast"):
             found = [(study, bracket) for study in studies if study.supply == supply
                      for bracket in study_brackets[id(study)] if bracket.corner == corner]
-            short = [(study, bracket) for study, bracket in found if not bracket.met]
-            largest = max(found, key=lambda item: item[1].shortfall_pct)[1] if found else None
-            names = list(found[0][1].values) if found else []
+            measured = [(study, bracket) for study, bracket in found if bracket.measured]
+            short = [(study, bracket) for study, bracket in measured if not bracket.met]
+            largest = max(measured, key=lambda item: item[1].shortfall_pct)[1] if measured else None
+            names = list(dict.fromkeys(name for _, bracket in found for name in (*bracket.values, *bracket.missing)))
             lines.append(f"| `{supply}` | {corner} | {', '.join(f'`{name}`' for name in names)} | "
-                         f"{len(found) - len(short)} | {len(short)} | " +
+                         f"{len(measured) - len(short)} | {len(short)} | {len(found) - len(measured)} | " +
                          (f"{largest.shortfall_pct:+.2f} % (`{largest.key[0]}` {largest.key[1]})" if largest else "")
                          + " |")
             shortfalls += short
-            counts = {name: sum(bracket.library == name for _, bracket in found) for name in names}
-            extremes.append((supply, corner, counts, len(found)))
+            unmeasured += [(study, bracket) for study, bracket in found if not bracket.measured]
+            counts = {name: sum(bracket.library == name for _, bracket in measured) for name in names}
+            extremes.append((supply, corner, counts, len(measured)))
     lines.append("")
     lines += ["The library of each set that gives the set's slowest (slow set) or fastest (fast set) delay, "
-              "counted over arcs and edges:", "", "| Supply | Set | Library | Arcs and edges |", "|---|---|---|---|"]
+              "counted over the arcs and edges that the whole set measures:", "",
+              "| Supply | Set | Library | Arcs and edges |", "|---|---|---|---|"]
     for supply, corner, counts, total in extremes:
         for name, count in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
             lines.append(f"| `{supply}` | {corner} | `{name}` | {count} of {total} |")
@@ -537,6 +576,19 @@ def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict |
                          f"{corner_label(bracket.target)} | {_ns(bracket.target_value)} | "
                          f"`{bracket.library}` | {_ns(bracket.library_value)} | "
                          f"{bracket.shortfall_pct:.2f} % |")
+        lines.append("")
+    if unmeasured:
+        lines += ["Arcs and edges that a set does not measure, because one of its libraries leaves their cell out "
+                  "(each such cell stands on the pending list as `etlow:liberty:CELL/CORNER/present`). The closest "
+                  "of the other libraries is given, but a set is not judged without all of its libraries:", "",
+                  "| Arc | Edge | Supply | Set | Left out of | Factorial corner | ns | Closest other library | ns | "
+                  "Shortfall without it |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for study, bracket in unmeasured:
+            other = (f"`{bracket.library}` | {_ns(bracket.library_value)} | {bracket.shortfall_pct:.2f} %"
+                     if bracket.library else "none | | ")
+            lines.append(f"| `{bracket.key[0]}` | {bracket.key[1]} | `{study.supply}` | {bracket.corner} | "
+                         f"{', '.join(f'`{name}`' for name in bracket.missing)} | {corner_label(bracket.target)} | "
+                         f"{_ns(bracket.target_value)} | {other} |")
         lines.append("")
 
     # SWITCHING NEAR THRESHOLD
@@ -573,9 +625,15 @@ def report(studies: list[Study], outcomes: dict, command_line: str, skew: dict |
 
 def pending_row(study: Study, bracket: Bracket) -> str:
     worst = bracket.corner == "slow"
-    return (f"study:corners:{bracket.key[0]}/{bracket.key[1]}/{study.supply}/{bracket.corner}  The {bracket.corner} "
-            f"set falls {bracket.shortfall_pct:.2f} % short of the factorial {'worst' if worst else 'best'} "
-            f"{_ns(bracket.target_value)} ns at {corner_label(bracket.target)}: its "
+    key = f"study:corners:{bracket.key[0]}/{bracket.key[1]}/{study.supply}/{bracket.corner}"
+    target = (f"the factorial {'worst' if worst else 'best'} {_ns(bracket.target_value)} ns at "
+              f"{corner_label(bracket.target)}")
+    if not bracket.measured:
+        others = (f"; the {'slowest' if worst else 'fastest'} of its other libraries, {bracket.library}, gives "
+                  f"{_ns(bracket.library_value)} ns against {target}" if bracket.library else "")
+        return (f"{key}  The {bracket.corner} set is not measured on this arc, because {bracket.key[0].split('/')[0]} "
+                f"is left out of {', '.join(bracket.missing)}{others}.")
+    return (f"{key}  The {bracket.corner} set falls {bracket.shortfall_pct:.2f} % short of {target}: its "
             f"{'slowest' if worst else 'fastest'} library there, {bracket.library}, gives {_ns(bracket.library_value)} ns.")
 
 
@@ -597,7 +655,8 @@ def command(args) -> int:
                           f"{corner_label(study.failures(key)[0])}", file=sys.stderr)
     skew = skew_thresholds() if args.skew else None
     libraries = {supply: set_libraries(supply) for supply in args.supply}
-    study_brackets = {id(study): brackets(study, libraries[study.supply]) for study in studies}
+    left_out = {supply: left_out_cells(supply) for supply in args.supply}
+    study_brackets = {id(study): brackets(study, libraries[study.supply], left_out[study.supply]) for study in studies}
     command_line = " ".join([COMMAND] + sys.argv[2:]) if sys.argv[1:2] == ["corners"] else COMMAND
     report_path = Path(args.report)
     report_path.parent.mkdir(parents=True, exist_ok=True)

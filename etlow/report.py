@@ -57,20 +57,36 @@ def twin_distance(own_path: Path, twin_path: Path) -> dict:
     return {cell: 100 * float(np.median(found)) for cell, found in distances.items()}
 
 
-def temperature_split(cold_path: Path, hot_path: Path, corner: str) -> dict:
+def left_out(library: Path) -> set:
+    """Cells that the summary beside a library lists as left out of it."""
+    return {row["cell"] for row in read_summary(library.with_suffix(".csv")) if row["written"] != "1"}
+
+
+def temperature_split(cold_path: Path, hot_path: Path, corner: str, skipped: dict | None = None) -> dict:
     """Per default delay table, how many points of the shared index range are worse at the cold end.
 
     Worse is slower in the slow libraries and faster in the fast ones. The points are the cold library's
-    own grid points that lie inside the hot library's range.
+    own grid points that lie inside the hot library's range. skipped ({library path: cells left out}) names
+    cells that one library of the pair leaves out: their tables are given as None, not compared. Any other
+    table that one library lacks fails.
     """
     worse = np.greater if corner == "slow" else np.less
+    skipped = skipped or {}
     cold, hot = liberty.default_tables(cold_path), liberty.default_tables(hot_path)
     found = {}
+    for key in hot:
+        if key[3] in ("cell_rise", "cell_fall") and key not in cold:
+            if key[0] not in skipped.get(cold_path, ()):
+                raise ReportError(f"{cold_path} has no {key[3]} of {key[0]} from {key[1]} ({key[2]})")
+            found[key] = None
     for key, (xs, ys, values) in cold.items():
         if key[3] not in ("cell_rise", "cell_fall"):
             continue
         if key not in hot:
-            raise ReportError(f"{hot_path} has no {key[3]} of {key[0]} from {key[1]} ({key[2]})")
+            if key[0] not in skipped.get(hot_path, ()):
+                raise ReportError(f"{hot_path} has no {key[3]} of {key[0]} from {key[1]} ({key[2]})")
+            found[key] = None
+            continue
         hot_xs, hot_ys, hot_values = hot[key]
         count = total = 0
         for i, x in enumerate(xs):
@@ -112,8 +128,11 @@ def temperature_lines(root: Path, points: dict) -> list[str]:
             cold, hot = (root / "lib" / f"etlow_{condition.name}.lib" for condition in (cold_condition, hot_condition))
             if not cold.is_file() or not hot.is_file():
                 raise ReportError(f"{cold} or {hot} is missing; run etlow lib --supply {name} --corner {option}")
-            split = temperature_split(cold, hot, corner)
-            labels = {key: split_label(*counts) for key, counts in split.items()}
+            skipped = {path: left_out(path) for path in (cold, hot)}
+            split = temperature_split(cold, hot, corner, skipped)
+            labels = {key: split_label(*counts) for key, counts in split.items() if counts is not None}
+            absent = sorted({(key[0], path.stem) for key, counts in split.items() if counts is None
+                             for path in (cold, hot) if key[0] in skipped[path]})
             common = max(set(labels.values()), key=list(labels.values()).count)
             lines += [f"### `{name}`, {corner}: {cold.stem} against {hot.stem}", "",
                       "| Cell | Input | Sense | Table | " + ("Slower" if corner == "slow" else "Faster") + " at |",
@@ -125,7 +144,11 @@ def temperature_lines(root: Path, points: dict) -> list[str]:
                 senses.setdefault((cell, pin), set()).add(sense)
             others = [f"`{cell}` {pin}" + (f" {sense}" if len(senses[(cell, pin)]) > 1 else "") + f" {table_name} ({label})"
                       for (cell, pin, sense, table_name), label in labels.items() if label != common]
-            lines += ["", f"Most tables: {common}. Others: " + ("; ".join(others) if others else "none") + ".", ""]
+            lines += ["", f"Most tables: {common}. Others: " + ("; ".join(others) if others else "none") + "."]
+            if absent:
+                lines += ["", "Not compared, because the cell is left out of one library of the pair (each stands on "
+                          "the pending list): " + "; ".join(f"`{cell}` ({stem})" for cell, stem in absent) + "."]
+            lines.append("")
     return lines
 
 

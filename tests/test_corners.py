@@ -213,6 +213,7 @@ def test_the_command_returns_exactly_one_when_a_rerun_misses(monkeypatch, tmp_pa
     monkeypatch.setattr(corners, "factorial", lambda subject, supply, vdd_count, temps: study())
     monkeypatch.setattr(corners, "rerun_worst", rerun)
     monkeypatch.setattr(corners, "set_libraries", lambda supply: sets())
+    monkeypatch.setattr(corners, "left_out_cells", lambda supply: {})
     args = argparse.Namespace(cell=["etlow_inv_1"], method=["ofat"], supply=["near"], vdd=3, temps=[-40.0, 25.0, 125.0],
                               out=str(tmp_path), report=str(tmp_path / "corners.md"), compare=None, skew=False)
     assert corners.command(args) == code
@@ -369,6 +370,67 @@ def test_a_library_without_the_cell_fails_the_set():
     libraries["slow"]["sf_125C_0v72"] = {}
     with pytest.raises(corners.CornerError, match="sf_125C_0v72 holds no timing group of etlow_probe/A"):
         corners.brackets(study(), libraries)
+
+
+@pytest.mark.parametrize("kind, name", [("slow", "fs_125C_0v72"), ("fast", "sf_n40C_0v88")])
+def test_a_cell_left_out_of_one_library_leaves_its_arcs_unmeasured_and_listed(kind, name):
+    libraries = sets()
+    libraries[kind][name] = {}
+    found = study()
+    bracket = [b for b in corners.brackets(found, libraries, {name: {SUBJECT.name}}) if b.corner == kind][0]
+    # the other five libraries reach the factorial value, yet the set is not judged without the sixth
+    assert bracket.missing == (name,)
+    assert not bracket.measured and not bracket.met
+    assert len(bracket.values) == 5 and name not in bracket.values
+    assert bracket.library == ("ss_n40C_0v72" if kind == "slow" else "ff_125C_0v88")
+    row = corners.pending_row(found, bracket)
+    assert row.startswith(f"study:corners:etlow_probe/A/rise/near/{kind}  The {kind} set is not measured")
+    assert f"etlow_probe is left out of {name}" in row
+    text = corners.report([found], {id(found): corners.searches(found)}, "etlow corners --probe", None,
+                          {id(found): corners.brackets(found, libraries, {name: {SUBJECT.name}})})
+    assert f"| `near` | {kind} | " in text
+    row_line = [line for line in text.splitlines() if line.startswith(f"| `near` | {kind} | `")][0]
+    assert row_line.split(" | ")[3:6] == ["0", "0", str(len(found.tables))]
+    assert f"| `etlow_probe/A` | rise | `near` | {kind} | `{name}` |" in text
+
+
+def test_a_left_out_cell_of_another_library_does_not_touch_the_set():
+    bracket = [b for b in corners.brackets(study(), sets(), {"fs_125C_0v72": {"etlow_other_1"}})
+               if b.corner == "slow"][0]
+    assert bracket.measured and bracket.met and len(bracket.values) == 6
+
+
+def write_summaries(root, rows: dict):
+    (root / "lib").mkdir()
+    for which in ("slow", "fast"):
+        for condition in corners.set_conditions("near", which):
+            body = rows.get(condition.name, "etlow_inv_1,A,1")
+            (root / "lib" / f"etlow_{condition.name}.csv").write_text("cell,pin,written\n" + body + "\n")
+
+
+def test_left_out_cells_are_read_from_each_summary(tmp_path):
+    write_summaries(tmp_path, {"fs_125C_0v72": "etlow_inv_1,A,0\netlow_buf_1,A,1"})
+    found = corners.left_out_cells("near", root=tmp_path)
+    assert found["fs_125C_0v72"] == {"etlow_inv_1"}
+    assert found["sf_n40C_0v72"] == set()
+    assert len(found) == 12
+
+
+def test_a_missing_summary_fails_the_left_out_cells(tmp_path):
+    write_summaries(tmp_path, {})
+    (tmp_path / "lib" / "etlow_sf_125C_0v88.csv").unlink()
+    with pytest.raises(corners.CornerError, match="etlow_sf_125C_0v88.csv, the summary of a library of the fast set"):
+        corners.left_out_cells("near", root=tmp_path)
+
+
+@pytest.mark.parametrize("body, message", [("etlow_inv_1,A,yes", "garbled written 'yes'"),
+                                           ("", "holds no row")])
+def test_a_garbled_summary_fails_the_left_out_cells(tmp_path, body, message):
+    write_summaries(tmp_path, {"ss_n40C_0v72": body})
+    if not body:
+        (tmp_path / "lib" / "etlow_ss_n40C_0v72.csv").write_text("cell,pin,written\n")
+    with pytest.raises(corners.CornerError, match=message):
+        corners.left_out_cells("near", root=tmp_path)
 
 
 def test_an_empty_set_fails():

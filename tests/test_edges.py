@@ -1,6 +1,7 @@
 import argparse
 import glob
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -39,9 +40,14 @@ def write(path, found: list[dict]):
 
 def test_every_committed_edge_file_holds_the_rows_of_its_library():
     paths = sorted(glob.glob("lib/etlow_*.lib"))
-    assert len(paths) == 15
+    # one library for each locked corner
+    with open("signoff/etlow.limits.toml", "rb") as source:
+        locked = [corner["name"] for corner in tomllib.load(source)["corner"]]
+    assert sorted(Path(path).stem for path in paths) == sorted(f"etlow_{name}" for name in locked)
     for path in paths:
-        drives = liberty.driver_waveforms(path)
+        # every input's edge is measured, those of a cell left out of the library too
+        drives = edges.library_drives(path)
+        assert len(drives) == 14, path
         found = edges.read_rows(Path(path).with_suffix(".edges.csv"), drives)
         assert len(found) == 14 * 25 * 2, path
 

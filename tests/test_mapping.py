@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from etlow import mapping
+from etlow import mapping, pending
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -10,16 +10,28 @@ DESIGN = CASES / "cmp4.v"
 
 
 # WRITTEN LIBRARIES
+# a library that fails here stays a case, as a listed miss that must stand on the pending list under its key
+MISSES = {"etlow_fs_125C_0v72.lib": "test:mapping:fs_125C_0v72"}
+
+
 def test_written_libraries_map_cmp4():
     libraries = sorted((ROOT / "lib").glob("*.lib")) + sorted((ROOT / "lib" / "sample").glob("*.lib"))
     assert libraries, "lib/ and lib/sample/ hold no Liberty file"
+    rows = {row.key for row in pending.read(ROOT / "signoff" / "pending")[0]}
 
     failures = []
     for liberty in libraries:
+        miss = MISSES.get(liberty.name) if liberty.parent == ROOT / "lib" else None
         try:
             mapping.check(liberty, DESIGN)
         except mapping.MappingError as error:
-            failures.append(str(error))
+            if miss is None:
+                failures.append(str(error))
+            elif miss not in rows:
+                failures.append(f"{error}, and {miss} is not on signoff/pending")
+            continue
+        if miss is not None and miss in rows:
+            failures.append(f"{liberty.name} maps now, so {miss} must leave signoff/pending")
     assert not failures, "\n".join(failures)
 
 

@@ -78,6 +78,35 @@ def test_temperature_split_counts_only_the_shared_range(tmp_path):
     assert report.temperature_split(cold, hot, "slow")[("etlow_inv_1", "A", "negative_unate", "cell_rise")] == (4, 4)
 
 
+@pytest.mark.parametrize("left_side", ["hot", "cold"])
+def test_a_cell_left_out_of_one_library_of_the_pair_is_not_compared(tmp_path, left_side):
+    # each library of the pair leaves out the cell that the other holds
+    with_cell = edge_library(tmp_path / "with.lib", 1.2, 0.9)
+    without = edge_library(tmp_path / "without.lib", 1.0, 1.0, name="etlow_inv_4")
+    cold, hot = (with_cell, without) if left_side == "hot" else (without, with_cell)
+    skipped = {without: {"etlow_inv_1"}, with_cell: {"etlow_inv_4"}}
+    found = report.temperature_split(cold, hot, "slow", skipped)
+    assert set(found) == {(cell, "A", "negative_unate", table) for cell in ("etlow_inv_1", "etlow_inv_4")
+                          for table in ("cell_rise", "cell_fall")}
+    assert all(counts is None for counts in found.values())
+    # a cell that the summary does not list as left out still fails
+    with pytest.raises(report.ReportError, match="has no cell_rise of etlow_inv_1"):
+        report.temperature_split(cold, hot, "slow", {without: {"etlow_buf_1"}, with_cell: {"etlow_inv_4"}})
+
+
+def test_left_out_cells_are_read_from_the_summary(tmp_path):
+    library = tmp_path / "etlow_probe.lib"
+    library.with_suffix(".csv").write_text("cell,pin,error_pct,ratio,written\netlow_inv_1,A,-37.8,1.64,0\n"
+                                           "etlow_buf_1,A,-2.4,0.49,1\n")
+    assert report.left_out(library) == {"etlow_inv_1"}
+    library.with_suffix(".csv").write_text("cell,pin,error_pct,ratio,written\netlow_inv_1,A,x,1.64,0\n")
+    with pytest.raises(report.ReportError, match="garbled row"):
+        report.left_out(library)
+    library.with_suffix(".csv").unlink()
+    with pytest.raises(report.ReportError, match="is missing"):
+        report.left_out(library)
+
+
 def test_split_label_names_a_split_table():
     assert report.split_label(5, 5) == "-40 C"
     assert report.split_label(0, 5) == "125 C"
@@ -87,7 +116,8 @@ def test_split_label_names_a_split_table():
 def test_temperature_split_fails_without_the_other_cell_or_overlap(tmp_path):
     cold = edge_library(tmp_path / "cold.lib", 1.0, 1.0)
     other = edge_library(tmp_path / "other.lib", 1.0, 1.0, name="etlow_inv_4")
-    with pytest.raises(report.ReportError, match="etlow_inv_1"):
+    # either cell that the other library lacks fails the pair
+    with pytest.raises(report.ReportError, match=r"has no cell_rise of etlow_inv_[14]"):
         report.temperature_split(cold, other, "slow")
     apart = edge_library(tmp_path / "apart.lib", 1.0, 1.0, slews=(1e-9, 2e-9, 4e-9))
     with pytest.raises(report.ReportError, match="do not overlap"):

@@ -1,11 +1,12 @@
 import dataclasses
 import glob
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from etlow import chain, characterise, liberty, pending, waveform
+from etlow import chain, characterise, edges, liberty, pending, waveform
 from etlow.characterise import Condition
 from etlow.drive import RAMP, Drive, transition
 
@@ -300,14 +301,21 @@ def test_the_libraries_take_the_choice_of_the_report():
 
 def test_every_input_of_our_libraries_names_its_measured_edges():
     paths = sorted(glob.glob("lib/etlow_*.lib"))
-    assert len(paths) == 15
+    # one library for each locked corner
+    with open("signoff/etlow.limits.toml", "rb") as source:
+        locked = [corner["name"] for corner in tomllib.load(source)["corner"]]
+    assert sorted(Path(path).stem for path in paths) == sorted(f"etlow_{name}" for name in locked)
     for path in paths:
-        drives = liberty.driver_waveforms(path)
+        # a cell left out of the library keeps the waveforms of its measured edges under its own names
+        drives = edges.library_drives(path)
         inputs = {(cell, pin) for cell in characterise.LIBRARY_CELLS
                   for pin in characterise.own_subjects([cell])[0].inputs}
         assert set(drives) == inputs, path
+        written = liberty.driver_waveforms(path)
+        assert written and all(drives[key] == drive for key, drive in written.items()), path
         # refinement only adds points, so every input's slew index holds the base index
-        index = liberty.timing_index(path, "etlow_inv_1")["A"][0]
+        cell, pin = sorted(written)[0]
+        index = liberty.timing_index(path, cell)[pin][0]
         for drive in drives.values():
             base = drive.slews[::waveform.ROWS_BETWEEN + 1]
             assert drive.levels == waveform.LEVELS and set(base) <= set(index), path

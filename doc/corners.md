@@ -34,8 +34,8 @@ A setup sign-off runs over the slow set of a supply point and a hold sign-off ov
 | slow (setup) | ss, sf and fs at 0.72 V, each at -40 and 125 C |
 | fast (hold) | ff, sf and fs at 0.88 V, each at -40 and 125 C |
 
-At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`), so their sets hold the ss or ff pair alone. Every set is measured from the written libraries themselves. For each arc, side state and edge, each library of the set is looked up in the `when` group of that state at the slew and load of the factorial worst (slow set) or best (fast set), bilinearly and carried on linearly past its own slew index as OpenSTA does. The set's slowest or fastest library is compared with the factorial value, so a library that misses the corner that it stands for shows. A set whose library is missing, or lacks the cell, is not measured and the command fails. A shortfall beyond the tie band stands on the pending list under `study:corners:ARC/EDGE/SUPPLY/slow` or `.../fast` with its measured distance. The factorial drives every corner with the typical library's input edge while each library takes its own, so a small part of a difference is the edge.
+At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`), so their sets hold the ss or ff pair alone. Every set is measured from the written libraries themselves. For each arc, side state and edge, each library of the set is looked up in the `when` group of that state at the slew and load of the factorial worst (slow set) or best (fast set), bilinearly and carried on linearly past its own slew index as OpenSTA does. The set's slowest or fastest library is compared with the factorial value, so a library that misses the corner that it stands for shows. A set whose library is missing, or lacks a cell that its summary (`lib/etlow_CORNER.csv`) does not list as left out, is not measured and the command fails. A cell that the summary lists as left out (it stands on the pending list as `etlow:liberty:CELL/CORNER/present`) leaves the set unmeasured on that cell's arcs: they are never counted as met, the report lists them with the closest of the other libraries, and each stands on the pending list under its `study:corners:` key until the library holds the cell. A missing or garbled summary fails. A shortfall beyond the tie band stands on the pending list under `study:corners:ARC/EDGE/SUPPLY/slow` or `.../fast` with its measured distance. The factorial drives every corner with the typical library's input edge while each library takes its own, so a small part of a difference is the edge.
 
 ## CI
 
-CI runs the factorial and both searches for `etlow_nand2_1` at `near` and compares every figure with `reports/corners.csv` (same corners, counts and hits, delays within 1 % or 0.5 ps). The planted fault `worst_pick_swapped` exchanges the largest and the smallest pick, and `tests/test_search.py` and `tests/test_corners.py` must fail under it.
+CI runs the factorial and both searches for `etlow_nand2_1` at `near` and compares every figure with `reports/corners.csv` (same corners, counts and hits, delays within 1 % or 0.5 ps). The planted fault `worst_pick_swapped` exchanges the largest and the smallest pick, and `tests/test_search.py` and `tests/test_corners.py` must fail under it. The planted fault `set_pick_swapped` makes the slow set take its fastest library and the fast set its slowest, and `tests/test_corners.py` must fail under it.

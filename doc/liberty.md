@@ -36,7 +36,7 @@ No single temperature is slowest for every arc. Our cells use the standard-thres
 
 After the grid is filled, both edge midpoints and the centre of every grid cell are simulated. An interval is split where bilinear interpolation misses one of them by more than 2.5 % and 1 ps: an edge midpoint splits its own axis, and a centre that misses while its edges hold splits both. Up to sixteen points are added on each axis. The fast corners at 1.98 V needed more than ten on the slew axis of `etlow_nor3_1` input A, whose rising output slew bends sharply at the smallest slews and loads.
 
-Then fresh points at one and two thirds of every interval in both axes are compared with the written tables. A cell whose worst error exceeds 5 % and 2 ps on any table is left out of the library whole and printed as `etlow:liberty:CELL/CORNER/present` with its error. `lib/LIBRARY.csv` holds the worst error of every table, and `reports/cells.md` collects them.
+Then fresh points at one and two thirds of every interval in both axes are compared with the written tables. A cell whose worst error exceeds 5 % and 2 ps on any table is left out of the library whole and printed as `etlow:liberty:CELL/CORNER/present` with its error. `lib/LIBRARY.csv` holds the worst error of every table, and `reports/cells.md` collects them. At `fs_125C_0v72` five cells miss (`etlow_inv_1`, `etlow_inv_4`, `etlow_nand2_1`, `etlow_nor3_1` and `etlow_a21oi_1`, by 2.3 to 5.4 ps on a rise delay at input slews of 3.4 to 7.9 ns, each with its grid at the cap of 16 added points an axis), where the rise delay of a strong pull-up passes through zero as the input edge slows. That library holds `etlow_buf_1` and `etlow_mux2_1`, and the five stand on the pending list (`etlow lib --supply near --corner skewed --only fs_125C_0v72`, whose summary is `lib/etlow_fs_125C_0v72.csv`).
 
 ## Arcs
 
@@ -52,7 +52,7 @@ Each input gets one `timing` group for every state of the other inputs in which 
 | `rise_capacitance`, `fall_capacitance` | charge drawn from the input source within the input edge's own 20 to 80 % time, over 0.6 of the supply, at the middle slew and 0.5 fF, the largest over the side states |
 | `capacitance` | mean of the two |
 
-The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input.
+The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input. A point's window ends three times its delay and output slew after the input edge. At sf, -40 C and 0.72 V that is too short for the energy of a falling `etlow_nor3_1` output: the supplies keep taking charge for microseconds after it falls, and signoff's run of C at 86 ps and 0.5 fF gives 4.85 fJ against our 3.366 fJ, past its factor of 1.35 (`signoff run signoff/etlow.toml`, check arcs). The item stands on the pending list with a rerun of that point at longer windows, and CI fails on it until the window runs until the supply current settles.
 
 ## Verilog
 

@@ -12,7 +12,7 @@ The designs are in `tests/cases/paths/designs.toml`.
 | `weak` | hand-made, `weak.v` | `etlow_buf_1` into `etlow_inv_4` three times, then `etlow_inv_1` into the MUX2 select |
 | `adder4` | RTL, mapped by Yosys | a 4-bit ripple-carry adder |
 | `parity8` | RTL, mapped by Yosys | the parity of an 8-bit word |
-| `fanout` | RTL, mapped by Yosys | one select into eight MUX2 select inputs, the largest inputs of the library at `nom` and `mid` |
+| `fanout` | RTL, mapped by Yosys | one select into eight MUX2 select inputs, the largest inputs of the library at `nom` and `mid`, and into sixteen AND gates |
 | `passthrough` | RTL, mapped by Yosys | an output that passes an input straight through, one that repeats another output, and one held at 0 |
 
 The side inputs of the hand-made designs are ports, and the designs file gives the levels that sensitise each stage in the state it is meant to test. At 1.8 V the input of `etlow_inv_4` takes 24.0 fF, more than the 20 fF `max_capacitance` of every x1 cell, so only an x4 cell may drive it. The chain therefore starts with `etlow_inv_4`, driven by an `etlow_inv_4` driving cell. The `weak` design is not legal at `tt_025C_1v80` and `tt_025C_1v20`, where `etlow_buf_1` would drive 25.7 and 20.8 fF. The designs file says so, and `etlow paths` still checks it there and fails if the design has become legal. Weak drivers into the largest legal input at those supplies are the MUX2 select stages of the chain.

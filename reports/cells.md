@@ -1,4 +1,4 @@
-<!-- etlow report wrote this report from lib/ (commit 3b985dd) -->
+<!-- etlow report wrote this report from lib/ (commit 521860b, with uncommitted changes) -->
 # Cell accuracy
 
 Every table of every arc is compared with fresh ngspice runs at one and two thirds of every interval of its index in both axes, after refinement. The bound is 5 % or 2 ps, whichever is larger. The figure below is the worst of the four tables (delay and slew, rise and fall) of each input, over all its side states.
@@ -174,6 +174,158 @@ Every table of every arc is compared with fresh ngspice runs at one and two thir
 | `etlow_mux2_1` | A1 | 2 | 7 x 7 | 0_rise_delay | -0.96 % (0.84 ps) | 0.19 | yes |
 | `etlow_mux2_1` | S | 2 | 7 x 7 | 1_rise_delay | -0.83 % (0.865 ps) | 0.17 | yes |
 
+## etlow_fs_125C_0v72
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 23 x 23 | 0_rise_delay | -37.80 % (3.29 ps) | 1.64 | no |
+| `etlow_inv_4` | A | 1 | 23 x 23 | 0_rise_delay | -22.18 % (5.37 ps) | 2.68 | no |
+| `etlow_buf_1` | A | 1 | 11 x 7 | 0_fall_delay | -2.43 % (18.8 ps) | 0.49 | yes |
+| `etlow_nand2_1` | A | 1 | 23 x 23 | 0_rise_delay | -33.49 % (2.34 ps) | 1.17 | no |
+| `etlow_nand2_1` | B | 1 | 23 x 20 | 0_rise_delay | -6.88 % (1.99 ps) | 0.99 | no |
+| `etlow_nor3_1` | A | 1 | 23 x 23 | 0_rise_delay | -34.93 % (4.9 ps) | 2.45 | no |
+| `etlow_nor3_1` | B | 1 | 23 x 23 | 0_rise_delay | -29.34 % (2.43 ps) | 1.21 | no |
+| `etlow_nor3_1` | C | 1 | 23 x 20 | 0_rise_delay | -6.93 % (1.9 ps) | 0.95 | no |
+| `etlow_a21oi_1` | A1 | 1 | 23 x 23 | 0_rise_delay | -9.76 % (1.96 ps) | 0.98 | no |
+| `etlow_a21oi_1` | A2 | 1 | 23 x 20 | 0_rise_delay | -6.04 % (1.97 ps) | 0.98 | no |
+| `etlow_a21oi_1` | B1 | 3 | 23 x 23 | 1_rise_delay | -23.88 % (3.76 ps) | 1.88 | no |
+| `etlow_mux2_1` | A0 | 2 | 9 x 7 | 0_fall_delay | -2.18 % (34.5 ps) | 0.44 | yes |
+| `etlow_mux2_1` | A1 | 2 | 9 x 7 | 0_fall_delay | -2.03 % (32.1 ps) | 0.41 | yes |
+| `etlow_mux2_1` | S | 2 | 13 x 7 | 1_rise_slew | -1.33 % (6.66 ps) | 0.27 | yes |
+
+## etlow_fs_125C_0v88
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 20 x 18 | 0_rise_delay | -2.15 % (0.976 ps) | 0.43 | yes |
+| `etlow_inv_4` | A | 1 | 21 x 21 | 0_rise_delay | -2.05 % (1.55 ps) | 0.41 | yes |
+| `etlow_buf_1` | A | 1 | 8 x 7 | 0_fall_delay | -2.25 % (8.25 ps) | 0.45 | yes |
+| `etlow_nand2_1` | A | 1 | 16 x 14 | 0_rise_delay | -2.14 % (1.35 ps) | 0.43 | yes |
+| `etlow_nand2_1` | B | 1 | 11 x 9 | 0_rise_delay | -2.22 % (2.96 ps) | 0.44 | yes |
+| `etlow_nor3_1` | A | 1 | 21 x 17 | 0_rise_delay | -2.25 % (0.913 ps) | 0.45 | yes |
+| `etlow_nor3_1` | B | 1 | 14 x 12 | 0_rise_delay | -2.08 % (3.48 ps) | 0.41 | yes |
+| `etlow_nor3_1` | C | 1 | 11 x 8 | 0_rise_delay | -1.79 % (3.7 ps) | 0.36 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 12 x 11 | 0_rise_delay | -2.24 % (3.35 ps) | 0.45 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 11 x 8 | 0_rise_delay | -2.10 % (3.54 ps) | 0.42 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 19 x 22 | 0_rise_delay | -2.25 % (1.05 ps) | 0.45 | yes |
+| `etlow_mux2_1` | A0 | 2 | 8 x 7 | 0_fall_delay | -1.77 % (9.25 ps) | 0.35 | yes |
+| `etlow_mux2_1` | A1 | 2 | 8 x 7 | 0_fall_delay | -1.50 % (8.06 ps) | 0.30 | yes |
+| `etlow_mux2_1` | S | 2 | 8 x 7 | 1_rise_slew | +1.60 % (1.81 ps) | 0.32 | yes |
+
+## etlow_fs_n40C_0v72
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 7 x 7 | 0_fall_slew | -2.06 % (66 ps) | 0.41 | yes |
+| `etlow_inv_4` | A | 1 | 13 x 10 | 0_fall_slew | -2.23 % (42 ps) | 0.45 | yes |
+| `etlow_buf_1` | A | 1 | 7 x 7 | 0_rise_slew | +1.39 % (23.9 ps) | 0.28 | yes |
+| `etlow_nand2_1` | A | 1 | 7 x 7 | 0_rise_slew | +1.52 % (150 ps) | 0.30 | yes |
+| `etlow_nand2_1` | B | 1 | 7 x 7 | 0_rise_slew | +1.63 % (153 ps) | 0.33 | yes |
+| `etlow_nor3_1` | A | 1 | 9 x 8 | 0_rise_slew | +2.26 % (264 ps) | 0.45 | yes |
+| `etlow_nor3_1` | B | 1 | 7 x 7 | 0_rise_slew | -2.03 % (157 ps) | 0.41 | yes |
+| `etlow_nor3_1` | C | 1 | 7 x 7 | 0_rise_slew | +1.51 % (44.1 ps) | 0.30 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 7 x 7 | 0_rise_slew | +1.90 % (60.2 ps) | 0.38 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 7 x 7 | 0_rise_slew | +1.65 % (59 ps) | 0.33 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 7 x 7 | 1_rise_slew | +2.40 % (308 ps) | 0.48 | yes |
+| `etlow_mux2_1` | A0 | 2 | 7 x 7 | 0_rise_delay | -1.00 % (215 ps) | 0.20 | yes |
+| `etlow_mux2_1` | A1 | 2 | 7 x 7 | 0_rise_delay | -1.07 % (224 ps) | 0.21 | yes |
+| `etlow_mux2_1` | S | 2 | 8 x 7 | 0_rise_slew | +2.06 % (36.8 ps) | 0.41 | yes |
+
+## etlow_fs_n40C_0v88
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 7 x 7 | 0_fall_slew | -2.02 % (9.79 ps) | 0.40 | yes |
+| `etlow_inv_4` | A | 1 | 12 x 9 | 0_rise_slew | +2.19 % (1.18 ps) | 0.44 | yes |
+| `etlow_buf_1` | A | 1 | 7 x 7 | 0_rise_slew | +0.94 % (1.05 ps) | 0.19 | yes |
+| `etlow_nand2_1` | A | 1 | 7 x 7 | 0_fall_slew | -1.90 % (11.2 ps) | 0.38 | yes |
+| `etlow_nand2_1` | B | 1 | 7 x 7 | 0_fall_delay | -1.56 % (9.39 ps) | 0.31 | yes |
+| `etlow_nor3_1` | A | 1 | 7 x 7 | 0_rise_slew | +1.92 % (10.3 ps) | 0.38 | yes |
+| `etlow_nor3_1` | B | 1 | 7 x 7 | 0_rise_slew | -0.65 % (2.3 ps) | 0.13 | yes |
+| `etlow_nor3_1` | C | 1 | 7 x 7 | 0_fall_delay | -1.00 % (14.6 ps) | 0.20 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 7 x 7 | 0_fall_slew | -1.15 % (8.09 ps) | 0.23 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 7 x 7 | 0_fall_slew | -1.37 % (4.85 ps) | 0.27 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 7 x 7 | 0_fall_slew | -1.62 % (10.1 ps) | 0.32 | yes |
+| `etlow_mux2_1` | A0 | 2 | 7 x 7 | 0_fall_delay | -0.70 % (11.8 ps) | 0.14 | yes |
+| `etlow_mux2_1` | A1 | 2 | 7 x 7 | 0_fall_delay | -0.65 % (11.3 ps) | 0.13 | yes |
+| `etlow_mux2_1` | S | 2 | 7 x 7 | 0_rise_delay | -1.03 % (16.2 ps) | 0.21 | yes |
+
+## etlow_sf_125C_0v72
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 7 x 7 | 0_fall_slew | -2.01 % (6.48 ps) | 0.40 | yes |
+| `etlow_inv_4` | A | 1 | 12 x 8 | 0_fall_slew | -2.23 % (5.34 ps) | 0.45 | yes |
+| `etlow_buf_1` | A | 1 | 7 x 7 | 0_rise_delay | -0.84 % (5.9 ps) | 0.17 | yes |
+| `etlow_nand2_1` | A | 1 | 7 x 7 | 0_fall_slew | -1.31 % (6.11 ps) | 0.26 | yes |
+| `etlow_nand2_1` | B | 1 | 7 x 7 | 0_rise_delay | -0.86 % (9.7 ps) | 0.17 | yes |
+| `etlow_nor3_1` | A | 1 | 7 x 7 | 0_rise_slew | +1.80 % (4.75 ps) | 0.36 | yes |
+| `etlow_nor3_1` | B | 1 | 7 x 7 | 0_fall_slew | -1.05 % (8.46 ps) | 0.21 | yes |
+| `etlow_nor3_1` | C | 1 | 7 x 7 | 0_fall_slew | +0.75 % (5.45 ps) | 0.15 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 7 x 7 | 0_fall_slew | +1.14 % (4.32 ps) | 0.23 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 7 x 7 | 0_rise_delay | -0.75 % (10.1 ps) | 0.15 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 7 x 7 | 0_rise_delay | -1.70 % (11.6 ps) | 0.34 | yes |
+| `etlow_mux2_1` | A0 | 2 | 7 x 7 | 0_rise_delay | -0.59 % (8.42 ps) | 0.12 | yes |
+| `etlow_mux2_1` | A1 | 2 | 7 x 7 | 0_rise_delay | -0.68 % (9.18 ps) | 0.14 | yes |
+| `etlow_mux2_1` | S | 2 | 7 x 7 | 0_rise_slew | -0.83 % (1.46 ps) | 0.17 | yes |
+
+## etlow_sf_125C_0v88
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 7 x 7 | 0_rise_delay | -1.63 % (6.19 ps) | 0.33 | yes |
+| `etlow_inv_4` | A | 1 | 11 x 9 | 0_rise_delay | -2.16 % (12.3 ps) | 0.43 | yes |
+| `etlow_buf_1` | A | 1 | 7 x 7 | 0_fall_delay | -0.83 % (4.76 ps) | 0.17 | yes |
+| `etlow_nand2_1` | A | 1 | 7 x 7 | 0_fall_slew | -1.70 % (3.71 ps) | 0.34 | yes |
+| `etlow_nand2_1` | B | 1 | 7 x 7 | 0_rise_slew | +0.94 % (1.11 ps) | 0.19 | yes |
+| `etlow_nor3_1` | A | 1 | 7 x 7 | 0_rise_slew | +1.82 % (2.09 ps) | 0.36 | yes |
+| `etlow_nor3_1` | B | 1 | 7 x 7 | 0_rise_delay | -0.85 % (4.28 ps) | 0.17 | yes |
+| `etlow_nor3_1` | C | 1 | 7 x 7 | 0_rise_delay | -0.80 % (3.16 ps) | 0.16 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 7 x 7 | 0_fall_slew | +0.99 % (3.11 ps) | 0.20 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 7 x 7 | 0_rise_delay | -0.77 % (4.19 ps) | 0.15 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 7 x 7 | 0_rise_delay | -1.59 % (4.22 ps) | 0.32 | yes |
+| `etlow_mux2_1` | A0 | 2 | 7 x 7 | 0_fall_delay | -0.57 % (4.8 ps) | 0.11 | yes |
+| `etlow_mux2_1` | A1 | 2 | 7 x 7 | 0_rise_delay | -0.58 % (3.39 ps) | 0.12 | yes |
+| `etlow_mux2_1` | S | 2 | 7 x 7 | 0_rise_slew | -0.89 % (0.672 ps) | 0.18 | yes |
+
+## etlow_sf_n40C_0v72
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 23 x 14 | 0_fall_slew | +2.75 % (38.8 ps) | 0.55 | yes |
+| `etlow_inv_4` | A | 1 | 23 x 17 | 0_fall_slew | +2.51 % (992 ps) | 0.50 | yes |
+| `etlow_buf_1` | A | 1 | 9 x 7 | 0_rise_delay | -2.23 % (1.51e+03 ps) | 0.45 | yes |
+| `etlow_nand2_1` | A | 1 | 21 x 10 | 0_fall_slew | +2.64 % (42.5 ps) | 0.53 | yes |
+| `etlow_nand2_1` | B | 1 | 19 x 11 | 0_fall_slew | +2.19 % (33.9 ps) | 0.44 | yes |
+| `etlow_nor3_1` | A | 1 | 19 x 9 | 0_fall_slew | +2.10 % (84 ps) | 0.42 | yes |
+| `etlow_nor3_1` | B | 1 | 15 x 9 | 0_fall_delay | -2.03 % (259 ps) | 0.41 | yes |
+| `etlow_nor3_1` | C | 1 | 15 x 8 | 0_fall_delay | -2.05 % (300 ps) | 0.41 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 18 x 9 | 0_fall_delay | -2.47 % (262 ps) | 0.49 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 16 x 9 | 0_fall_slew | +2.29 % (33.1 ps) | 0.46 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 18 x 10 | 1_fall_slew | -2.20 % (401 ps) | 0.44 | yes |
+| `etlow_mux2_1` | A0 | 2 | 9 x 7 | 0_rise_delay | -2.11 % (3.65e+03 ps) | 0.42 | yes |
+| `etlow_mux2_1` | A1 | 2 | 9 x 7 | 0_rise_delay | -1.89 % (3.25e+03 ps) | 0.38 | yes |
+| `etlow_mux2_1` | S | 2 | 9 x 7 | 0_rise_delay | -2.15 % (3.29e+03 ps) | 0.43 | yes |
+
+## etlow_sf_n40C_0v88
+
+| Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
+|---|---|---|---|---|---|---|---|
+| `etlow_inv_1` | A | 1 | 19 x 12 | 0_fall_slew | +2.12 % (1.49 ps) | 0.42 | yes |
+| `etlow_inv_4` | A | 1 | 22 x 13 | 0_fall_slew | +2.26 % (1.59 ps) | 0.45 | yes |
+| `etlow_buf_1` | A | 1 | 9 x 7 | 0_rise_delay | -2.47 % (78 ps) | 0.49 | yes |
+| `etlow_nand2_1` | A | 1 | 19 x 10 | 0_fall_slew | +2.17 % (6.07 ps) | 0.43 | yes |
+| `etlow_nand2_1` | B | 1 | 19 x 9 | 0_fall_slew | -2.51 % (72.6 ps) | 0.50 | yes |
+| `etlow_nor3_1` | A | 1 | 16 x 9 | 0_fall_slew | +2.42 % (5.23 ps) | 0.48 | yes |
+| `etlow_nor3_1` | B | 1 | 13 x 7 | 0_fall_slew | -2.29 % (63.2 ps) | 0.46 | yes |
+| `etlow_nor3_1` | C | 1 | 13 x 7 | 0_fall_slew | -2.13 % (59.1 ps) | 0.43 | yes |
+| `etlow_a21oi_1` | A1 | 1 | 14 x 9 | 0_fall_slew | -2.60 % (80 ps) | 0.52 | yes |
+| `etlow_a21oi_1` | A2 | 1 | 14 x 8 | 0_fall_slew | -2.16 % (37.6 ps) | 0.43 | yes |
+| `etlow_a21oi_1` | B1 | 3 | 18 x 9 | 1_fall_slew | -2.77 % (87.4 ps) | 0.55 | yes |
+| `etlow_mux2_1` | A0 | 2 | 9 x 7 | 0_rise_delay | -1.47 % (58.3 ps) | 0.29 | yes |
+| `etlow_mux2_1` | A1 | 2 | 9 x 7 | 1_rise_delay | -1.91 % (67 ps) | 0.38 | yes |
+| `etlow_mux2_1` | S | 2 | 9 x 7 | 0_rise_delay | -2.22 % (73 ps) | 0.44 | yes |
+
 ## etlow_ss_125C_0v72
 
 | Cell | Input | States | Grid | Worst table | Error | Of its bound | Written |
@@ -302,9 +454,9 @@ Our cells use other devices and sizes than their sky130_fd_sc_hd twins, so this 
 | `etlow_a21oi_1` | `sky130_fd_sc_hd__a21oi_1` | 65.4 % |
 | `etlow_mux2_1` | `sky130_fd_sc_hd__mux2_1` | 44.0 % |
 
-## Temperature of the slow and fast libraries
+## Temperature of the slow, fast and skewed libraries
 
-No single temperature is slowest for every arc, so each slow and fast library is written at both ends of the range. The table gives, per default delay table, the temperature at which the arc is slower (slow libraries) or faster (fast libraries), over the grid points of the -40 C library that lie inside the index of the 125 C one, with the 125 C table interpolated bilinearly. Arcs whose worst temperature differs from that of most arcs of the same library pair are named below it.
+No single temperature is slowest for every arc, so each slow, fast and skewed library is written at both ends of the range. The table gives, per default delay table, the temperature at which the arc is slower (slow libraries, and sf and fs at the slow voltage) or faster (fast libraries, and sf and fs at the fast voltage), over the grid points of the -40 C library that lie inside the index of the 125 C one, with the 125 C table interpolated bilinearly. Arcs whose worst temperature differs from that of most arcs of the same library pair are named below it.
 
 ### `nom`, slow: etlow_ss_n40C_1v62 against etlow_ss_125C_1v62
 
@@ -527,4 +679,134 @@ Most tables: -40 C. Others: none.
 | `etlow_mux2_1` | S | negative_unate | cell_fall | 125 C |
 
 Most tables: 125 C. Others: `etlow_nor3_1` B cell_fall (-40 C at 28 of 35 points, else 125 C); `etlow_nor3_1` C cell_fall (-40 C); `etlow_a21oi_1` A1 cell_fall (-40 C at 26 of 48 points, else 125 C); `etlow_a21oi_1` A2 cell_fall (-40 C at 21 of 35 points, else 125 C).
+
+### `near`, slow: etlow_sf_n40C_0v72 against etlow_sf_125C_0v72
+
+| Cell | Input | Sense | Table | Slower at |
+|---|---|---|---|---|
+| `etlow_inv_1` | A | negative_unate | cell_rise | -40 C |
+| `etlow_inv_1` | A | negative_unate | cell_fall | -40 C |
+| `etlow_inv_4` | A | negative_unate | cell_rise | -40 C |
+| `etlow_inv_4` | A | negative_unate | cell_fall | -40 C |
+| `etlow_buf_1` | A | positive_unate | cell_rise | -40 C |
+| `etlow_buf_1` | A | positive_unate | cell_fall | -40 C |
+| `etlow_nand2_1` | A | negative_unate | cell_rise | -40 C |
+| `etlow_nand2_1` | A | negative_unate | cell_fall | -40 C |
+| `etlow_nand2_1` | B | negative_unate | cell_rise | -40 C |
+| `etlow_nand2_1` | B | negative_unate | cell_fall | -40 C |
+| `etlow_nor3_1` | A | negative_unate | cell_rise | -40 C |
+| `etlow_nor3_1` | A | negative_unate | cell_fall | -40 C |
+| `etlow_nor3_1` | B | negative_unate | cell_rise | -40 C |
+| `etlow_nor3_1` | B | negative_unate | cell_fall | -40 C at 28 of 36 points, else 125 C |
+| `etlow_nor3_1` | C | negative_unate | cell_rise | -40 C |
+| `etlow_nor3_1` | C | negative_unate | cell_fall | -40 C at 15 of 32 points, else 125 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_rise | -40 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_fall | -40 C at 41 of 45 points, else 125 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_rise | -40 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_fall | -40 C at 33 of 36 points, else 125 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_rise | -40 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | S | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | S | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | S | negative_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | S | negative_unate | cell_fall | -40 C |
+
+Most tables: -40 C. Others: `etlow_nor3_1` B cell_fall (-40 C at 28 of 36 points, else 125 C); `etlow_nor3_1` C cell_fall (-40 C at 15 of 32 points, else 125 C); `etlow_a21oi_1` A1 cell_fall (-40 C at 41 of 45 points, else 125 C); `etlow_a21oi_1` A2 cell_fall (-40 C at 33 of 36 points, else 125 C).
+
+### `near`, slow: etlow_fs_n40C_0v72 against etlow_fs_125C_0v72
+
+| Cell | Input | Sense | Table | Slower at |
+|---|---|---|---|---|
+| `etlow_buf_1` | A | positive_unate | cell_rise | -40 C |
+| `etlow_buf_1` | A | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | S | positive_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | S | positive_unate | cell_fall | -40 C |
+| `etlow_mux2_1` | S | negative_unate | cell_rise | -40 C |
+| `etlow_mux2_1` | S | negative_unate | cell_fall | -40 C |
+
+Most tables: -40 C. Others: none.
+
+Not compared, because the cell is left out of one library of the pair (each stands on the pending list): `etlow_a21oi_1` (etlow_fs_125C_0v72); `etlow_inv_1` (etlow_fs_125C_0v72); `etlow_inv_4` (etlow_fs_125C_0v72); `etlow_nand2_1` (etlow_fs_125C_0v72); `etlow_nor3_1` (etlow_fs_125C_0v72).
+
+### `near`, fast: etlow_sf_n40C_0v88 against etlow_sf_125C_0v88
+
+| Cell | Input | Sense | Table | Faster at |
+|---|---|---|---|---|
+| `etlow_inv_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_inv_1` | A | negative_unate | cell_fall | -40 C at 10 of 72 points, else 125 C |
+| `etlow_inv_4` | A | negative_unate | cell_rise | 125 C |
+| `etlow_inv_4` | A | negative_unate | cell_fall | -40 C at 11 of 78 points, else 125 C |
+| `etlow_buf_1` | A | positive_unate | cell_rise | 125 C |
+| `etlow_buf_1` | A | positive_unate | cell_fall | 125 C |
+| `etlow_nand2_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_nand2_1` | A | negative_unate | cell_fall | -40 C at 8 of 50 points, else 125 C |
+| `etlow_nand2_1` | B | negative_unate | cell_rise | 125 C |
+| `etlow_nand2_1` | B | negative_unate | cell_fall | -40 C at 7 of 45 points, else 125 C |
+| `etlow_nor3_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | A | negative_unate | cell_fall | -40 C at 17 of 36 points, else 125 C |
+| `etlow_nor3_1` | B | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | B | negative_unate | cell_fall | -40 C at 30 of 35 points, else 125 C |
+| `etlow_nor3_1` | C | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | C | negative_unate | cell_fall | -40 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_fall | -40 C at 36 of 45 points, else 125 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_fall | -40 C at 32 of 40 points, else 125 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_fall | -40 C at 11 of 45 points, else 125 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | S | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | S | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | S | negative_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | S | negative_unate | cell_fall | 125 C |
+
+Most tables: 125 C. Others: `etlow_inv_1` A cell_fall (-40 C at 10 of 72 points, else 125 C); `etlow_inv_4` A cell_fall (-40 C at 11 of 78 points, else 125 C); `etlow_nand2_1` A cell_fall (-40 C at 8 of 50 points, else 125 C); `etlow_nand2_1` B cell_fall (-40 C at 7 of 45 points, else 125 C); `etlow_nor3_1` A cell_fall (-40 C at 17 of 36 points, else 125 C); `etlow_nor3_1` B cell_fall (-40 C at 30 of 35 points, else 125 C); `etlow_nor3_1` C cell_fall (-40 C); `etlow_a21oi_1` A1 cell_fall (-40 C at 36 of 45 points, else 125 C); `etlow_a21oi_1` A2 cell_fall (-40 C at 32 of 40 points, else 125 C); `etlow_a21oi_1` B1 cell_fall (-40 C at 11 of 45 points, else 125 C).
+
+### `near`, fast: etlow_fs_n40C_0v88 against etlow_fs_125C_0v88
+
+| Cell | Input | Sense | Table | Faster at |
+|---|---|---|---|---|
+| `etlow_inv_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_inv_1` | A | negative_unate | cell_fall | 125 C |
+| `etlow_inv_4` | A | negative_unate | cell_rise | 125 C |
+| `etlow_inv_4` | A | negative_unate | cell_fall | 125 C |
+| `etlow_buf_1` | A | positive_unate | cell_rise | 125 C |
+| `etlow_buf_1` | A | positive_unate | cell_fall | 125 C |
+| `etlow_nand2_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_nand2_1` | A | negative_unate | cell_fall | 125 C |
+| `etlow_nand2_1` | B | negative_unate | cell_rise | 125 C |
+| `etlow_nand2_1` | B | negative_unate | cell_fall | 125 C |
+| `etlow_nor3_1` | A | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | A | negative_unate | cell_fall | 125 C |
+| `etlow_nor3_1` | B | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | B | negative_unate | cell_fall | -40 C at 10 of 42 points, else 125 C |
+| `etlow_nor3_1` | C | negative_unate | cell_rise | 125 C |
+| `etlow_nor3_1` | C | negative_unate | cell_fall | -40 C at 27 of 42 points, else 125 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | A1 | negative_unate | cell_fall | -40 C at 2 of 42 points, else 125 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | A2 | negative_unate | cell_fall | -40 C at 3 of 42 points, else 125 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_rise | 125 C |
+| `etlow_a21oi_1` | B1 | negative_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | A0 | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | A1 | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | S | positive_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | S | positive_unate | cell_fall | 125 C |
+| `etlow_mux2_1` | S | negative_unate | cell_rise | 125 C |
+| `etlow_mux2_1` | S | negative_unate | cell_fall | 125 C |
+
+Most tables: 125 C. Others: `etlow_nor3_1` B cell_fall (-40 C at 10 of 42 points, else 125 C); `etlow_nor3_1` C cell_fall (-40 C at 27 of 42 points, else 125 C); `etlow_a21oi_1` A1 cell_fall (-40 C at 2 of 42 points, else 125 C); `etlow_a21oi_1` A2 cell_fall (-40 C at 3 of 42 points, else 125 C).
 

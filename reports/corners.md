@@ -1,4 +1,4 @@
-<!-- etlow corners --supply nom mid near --skew --report reports/corners.md wrote this report (commit 356ed05, ngspice-45) -->
+<!-- etlow corners --supply nom mid near --skew wrote this report (commit 521860b, with uncommitted changes to etlow/, ngspice-45) -->
 # Worst-case corners
 
 Each arc and output edge is simulated at every combination of supply, temperature, process, input slew and load (the factorial grid). The supply takes its levels over ±10 % of the supply point, and slew and load the first, middle and last point of the arc's index in the typical library of that supply. OFAT and the adaptive search pick corners of the same grid, so each pick is scored by its factorial value. A pick hits when that value lies within 0.5 % or 0.2 ps, whichever is larger, of the factorial worst, and corners inside that band count as ties. The factorial worst of every arc and edge is also run alone in its own deck (column Alone) and again at half the step and reltol=1e-4, and both must agree with it within the same band.
@@ -228,163 +228,208 @@ Ties with the factorial worst at `near`:
 - `etlow_mux2_1/S/!A0&A1` rise: sf -40 C 0.72 V 54 ps 20 fF (259.6 ns); sf -40 C 0.72 V 344.7 ps 20 fF (259.7 ns)
 - `etlow_mux2_1/S/A0&!A1` rise: sf -40 C 0.72 V 344.7 ps 20 fF (454.6 ns); sf -40 C 0.72 V 2200 ps 20 fF (454.2 ns)
 
-## Slow and fast libraries against the factorial search
+## Sign-off sets against the factorial search
 
-For every arc and edge, the slower of the two slow library corners (ss, supply 10 % low, -40 and 125 C) is compared with the factorial worst, and the faster of the two fast ones (ff, supply 10 % high) with the factorial best, each at the slew and load of that corner. A shortfall beyond the tie band is a finding and stands on the pending list under `study:corners:`.
+A setup sign-off runs over the slow set of a supply point and a hold sign-off over its fast set. At `near` the slow set is ss, sf and fs with the supply 10 % low and the fast set ff, sf and fs with it 10 % high, each at -40 and 125 C. At `mid` and `nom` no sf or fs library is written yet, so their sets hold the ss or ff pair alone. For every arc and edge, each written library of a set is looked up in its own tables at the slew and load of the factorial worst (slow set) or best (fast set), carried on past its index as OpenSTA does. The set's slowest (or fastest) library is compared with the factorial value. A shortfall beyond the tie band is a finding and stands on the pending list under `study:corners:`. The factorial takes the typical library's input edge and each library its own, so part of a difference is the edge.
 
-| Supply | Library | Met | Short | Largest shortfall |
-|---|---|---|---|---|
-| `nom` | slow | 26 | 12 | +6.76 % (`etlow_nor3_1/B/!A&!C` rise) |
-| `nom` | fast | 21 | 17 | +315.48 % (`etlow_a21oi_1/A1/A2&!B1` rise) |
-| `mid` | slow | 5 | 33 | +36.65 % (`etlow_nor3_1/C/!A&!B` rise) |
-| `mid` | fast | 20 | 18 | +80.91 % (`etlow_nand2_1/A/B` rise) |
-| `near` | slow | 0 | 38 | +61.20 % (`etlow_nor3_1/A/!B&!C` rise) |
-| `near` | fast | 14 | 24 | +260.06 % (`etlow_a21oi_1/A1/A2&!B1` rise) |
+| Supply | Set | Libraries | Met | Short | Not measured | Largest shortfall |
+|---|---|---|---|---|---|---|
+| `nom` | slow | `ss_n40C_1v62`, `ss_125C_1v62` | 2 | 36 | 0 | +7.84 % (`etlow_nor3_1/B/!A&!C` rise) |
+| `nom` | fast | `ff_n40C_1v98`, `ff_125C_1v98` | 19 | 19 | 0 | +392.31 % (`etlow_a21oi_1/A1/A2&!B1` rise) |
+| `mid` | slow | `ss_n40C_1v08`, `ss_125C_1v08` | 10 | 28 | 0 | +39.24 % (`etlow_nor3_1/C/!A&!B` rise) |
+| `mid` | fast | `ff_n40C_1v32`, `ff_125C_1v32` | 16 | 22 | 0 | +82.46 % (`etlow_nand2_1/A/B` rise) |
+| `near` | slow | `ss_n40C_0v72`, `ss_125C_0v72`, `sf_n40C_0v72`, `sf_125C_0v72`, `fs_n40C_0v72`, `fs_125C_0v72` | 14 | 0 | 24 | +0.41 % (`etlow_mux2_1/S/!A0&A1` fall) |
+| `near` | fast | `ff_n40C_0v88`, `ff_125C_0v88`, `sf_n40C_0v88`, `sf_125C_0v88`, `fs_n40C_0v88`, `fs_125C_0v88` | 10 | 28 | 0 | +49.37 % (`etlow_a21oi_1/A1/A2&!B1` rise) |
 
-| Arc | Edge | Supply | Library | Factorial corner | ns | Closest library corner | ns | Shortfall |
+The library of each set that gives the set's slowest (slow set) or fastest (fast set) delay, counted over the arcs and edges that the whole set measures:
+
+| Supply | Set | Library | Arcs and edges |
+|---|---|---|---|
+| `nom` | slow | `ss_n40C_1v62` | 20 of 38 |
+| `nom` | slow | `ss_125C_1v62` | 18 of 38 |
+| `nom` | fast | `ff_n40C_1v98` | 25 of 38 |
+| `nom` | fast | `ff_125C_1v98` | 13 of 38 |
+| `mid` | slow | `ss_n40C_1v08` | 34 of 38 |
+| `mid` | slow | `ss_125C_1v08` | 4 of 38 |
+| `mid` | fast | `ff_125C_1v32` | 21 of 38 |
+| `mid` | fast | `ff_n40C_1v32` | 17 of 38 |
+| `near` | slow | `sf_n40C_0v72` | 14 of 14 |
+| `near` | slow | `fs_125C_0v72` | 0 of 14 |
+| `near` | slow | `fs_n40C_0v72` | 0 of 14 |
+| `near` | slow | `sf_125C_0v72` | 0 of 14 |
+| `near` | slow | `ss_125C_0v72` | 0 of 14 |
+| `near` | slow | `ss_n40C_0v72` | 0 of 14 |
+| `near` | fast | `ff_125C_0v88` | 15 of 38 |
+| `near` | fast | `fs_125C_0v88` | 12 of 38 |
+| `near` | fast | `sf_n40C_0v88` | 6 of 38 |
+| `near` | fast | `sf_125C_0v88` | 5 of 38 |
+| `near` | fast | `ff_n40C_0v88` | 0 of 38 |
+| `near` | fast | `fs_n40C_0v88` | 0 of 38 |
+
+| Arc | Edge | Supply | Set | Factorial corner | ns | Closest library | ns | Shortfall |
 |---|---|---|---|---|---|---|---|---|
-| `etlow_inv_1/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2144 | ss -40 C 1.62 V 250 ps 20 fF | 0.2112 | 1.52 % |
-| `etlow_inv_4/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 80 fF | 0.2184 | ss -40 C 1.62 V 250 ps 80 fF | 0.2152 | 1.49 % |
-| `etlow_nand2_1/A/B` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2392 | ss -40 C 1.62 V 250 ps 20 fF | 0.2364 | 1.17 % |
-| `etlow_nand2_1/B/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2664 | ss -40 C 1.62 V 250 ps 20 fF | 0.2623 | 1.54 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2033 | ss -40 C 1.62 V 250 ps 20 fF | 0.1962 | 3.49 % |
-| `etlow_nor3_1/B/!A&!C` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2521 | ss -40 C 1.62 V 250 ps 20 fF | 0.2351 | 6.76 % |
-| `etlow_nor3_1/C/!A&!B` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2643 | ss -40 C 1.62 V 250 ps 20 fF | 0.2474 | 6.38 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2662 | ss -40 C 1.62 V 250 ps 20 fF | 0.2511 | 5.67 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2837 | ss -40 C 1.62 V 250 ps 20 fF | 0.267 | 5.88 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2061 | ss -40 C 1.62 V 250 ps 20 fF | 0.2014 | 2.28 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2338 | ss -40 C 1.62 V 250 ps 20 fF | 0.2273 | 2.76 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2543 | ss -40 C 1.62 V 250 ps 20 fF | 0.2466 | 3.02 % |
-| `etlow_inv_1/A` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.01501 | ff 125 C 1.98 V 250 ps 0.5 fF | -0.007664 | 48.95 % |
-| `etlow_inv_1/A` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.008303 | ff -40 C 1.98 V 250 ps 0.5 fF | 0.01808 | 117.77 % |
-| `etlow_inv_4/A` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.01917 | ff 125 C 1.98 V 250 ps 0.5 fF | -0.01152 | 39.90 % |
-| `etlow_inv_4/A` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.003456 | ff -40 C 1.98 V 250 ps 0.5 fF | 0.01402 | 305.69 % |
-| `etlow_nand2_1/A/B` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.008055 | ff 125 C 1.98 V 250 ps 0.5 fF | 0.01519 | 88.57 % |
-| `etlow_nand2_1/A/B` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.006958 | ff -40 C 1.98 V 250 ps 0.5 fF | 0.01532 | 120.21 % |
-| `etlow_nand2_1/B/A` | rise | `nom` | fast | fs 125 C 1.98 V 3.8 ps 0.5 fF | 0.02005 | ff 125 C 1.98 V 3.8 ps 0.5 fF | 0.02041 | 1.82 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.03682 | ff 125 C 1.98 V 250 ps 0.5 fF | -0.03497 | 5.02 % |
-| `etlow_nor3_1/B/!A&!C` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.08974 | ff -40 C 1.98 V 3.8 ps 0.5 fF | 0.09331 | 3.98 % |
-| `etlow_nor3_1/C/!A&!B` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.1225 | ff -40 C 1.98 V 3.8 ps 0.5 fF | 0.1297 | 5.89 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.0007372 | ff 125 C 1.98 V 250 ps 0.5 fF | 0.003063 | 315.48 % |
-| `etlow_a21oi_1/A1/A2&!B1` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.04203 | ff -40 C 1.98 V 3.8 ps 0.5 fF | 0.04333 | 3.09 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.01721 | ff 125 C 1.98 V 250 ps 0.5 fF | 0.02034 | 18.20 % |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.0461 | ff -40 C 1.98 V 3.8 ps 0.5 fF | 0.04721 | 2.43 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.03047 | ff 125 C 1.98 V 250 ps 0.5 fF | -0.02786 | 8.56 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.02472 | ff 125 C 1.98 V 250 ps 0.5 fF | -0.02163 | 12.50 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.0007269 | ff 125 C 1.98 V 250 ps 0.5 fF | 0.002285 | 214.30 % |
-| `etlow_inv_1/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.001 | ss -40 C 1.08 V 410 ps 20 fF | 0.8511 | 14.98 % |
-| `etlow_inv_1/A` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.5742 | ss -40 C 1.08 V 410 ps 20 fF | 0.5502 | 4.17 % |
-| `etlow_inv_4/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 80 fF | 1.023 | ss -40 C 1.08 V 410 ps 80 fF | 0.8722 | 14.73 % |
-| `etlow_inv_4/A` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 80 fF | 0.5897 | ss -40 C 1.08 V 410 ps 80 fF | 0.5648 | 4.22 % |
-| `etlow_buf_1/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 0.9196 | ss -40 C 1.08 V 410 ps 20 fF | 0.8972 | 2.43 % |
-| `etlow_buf_1/A` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 0.9179 | ss -40 C 1.08 V 410 ps 20 fF | 0.8929 | 2.72 % |
-| `etlow_nand2_1/A/B` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.166 | ss -40 C 1.08 V 410 ps 20 fF | 0.9692 | 16.88 % |
-| `etlow_nand2_1/A/B` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.5821 | ss -40 C 1.08 V 410 ps 20 fF | 0.5544 | 4.76 % |
-| `etlow_nand2_1/B/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.317 | ss -40 C 1.08 V 410 ps 20 fF | 1.061 | 19.46 % |
-| `etlow_nand2_1/B/A` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.5896 | ss -40 C 1.08 V 410 ps 20 fF | 0.5579 | 5.39 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.681 | ss -40 C 1.08 V 410 ps 20 fF | 1.08 | 35.72 % |
-| `etlow_nor3_1/A/!B&!C` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.804 | ss -40 C 1.08 V 410 ps 20 fF | 0.7633 | 5.06 % |
-| `etlow_nor3_1/B/!A&!C` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.167 | ss -40 C 1.08 V 410 ps 20 fF | 1.379 | 36.36 % |
-| `etlow_nor3_1/B/!A&!C` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 1.069 | ss 125 C 1.08 V 410 ps 20 fF | 1.022 | 4.38 % |
-| `etlow_nor3_1/C/!A&!B` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.354 | ss -40 C 1.08 V 410 ps 20 fF | 1.491 | 36.65 % |
-| `etlow_nor3_1/C/!A&!B` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 1.327 | ss 125 C 1.08 V 410 ps 20 fF | 1.227 | 7.56 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.066 | ss -40 C 1.08 V 410 ps 20 fF | 1.384 | 33.04 % |
-| `etlow_a21oi_1/A1/A2&!B1` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 0.9035 | ss 125 C 1.08 V 410 ps 20 fF | 0.8624 | 4.55 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.245 | ss -40 C 1.08 V 410 ps 20 fF | 1.47 | 34.54 % |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 0.913 | ss 125 C 1.08 V 410 ps 20 fF | 0.8693 | 4.79 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.24 | ss -40 C 1.08 V 410 ps 20 fF | 0.9238 | 25.52 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.749 | ss -40 C 1.08 V 410 ps 20 fF | 0.7101 | 5.20 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.717 | ss -40 C 1.08 V 410 ps 20 fF | 1.165 | 32.14 % |
-| `etlow_a21oi_1/B1/!A1&A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.7516 | ss -40 C 1.08 V 410 ps 20 fF | 0.7116 | 5.32 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.914 | ss -40 C 1.08 V 410 ps 20 fF | 1.264 | 33.97 % |
-| `etlow_a21oi_1/B1/A1&!A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.7519 | ss -40 C 1.08 V 410 ps 20 fF | 0.712 | 5.30 % |
-| `etlow_mux2_1/A0/!A1&!S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.538 | ss -40 C 1.08 V 410 ps 20 fF | 1.334 | 13.26 % |
-| `etlow_mux2_1/A0/A1&!S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.538 | ss -40 C 1.08 V 410 ps 20 fF | 1.334 | 13.26 % |
-| `etlow_mux2_1/A1/!A0&S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.557 | ss -40 C 1.08 V 410 ps 20 fF | 1.354 | 13.03 % |
-| `etlow_mux2_1/A1/A0&S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.557 | ss -40 C 1.08 V 410 ps 20 fF | 1.354 | 13.03 % |
-| `etlow_mux2_1/S/!A0&A1` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.289 | ss -40 C 1.08 V 410 ps 20 fF | 1.134 | 12.05 % |
-| `etlow_mux2_1/S/A0&!A1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.723 | ss -40 C 1.08 V 410 ps 20 fF | 1.511 | 12.33 % |
-| `etlow_mux2_1/S/A0&!A1` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.336 | ss -40 C 1.08 V 410 ps 20 fF | 1.27 | 4.93 % |
-| `etlow_inv_1/A` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02104 | ff 125 C 1.32 V 410 ps 0.5 fF | -0.006624 | 68.51 % |
-| `etlow_inv_4/A` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02697 | ff 125 C 1.32 V 410 ps 0.5 fF | -0.01233 | 54.28 % |
-| `etlow_nand2_1/A/B` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.01621 | ff 125 C 1.32 V 410 ps 0.5 fF | 0.02933 | 80.91 % |
-| `etlow_nand2_1/B/A` | rise | `mid` | fast | fs 125 C 1.32 V 8.6 ps 0.5 fF | 0.03212 | ff 125 C 1.32 V 8.6 ps 0.5 fF | 0.03321 | 3.37 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.04264 | ff 125 C 1.32 V 410 ps 0.5 fF | -0.03659 | 14.20 % |
-| `etlow_nor3_1/A/!B&!C` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.05514 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.05601 | 1.58 % |
-| `etlow_nor3_1/B/!A&!C` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.1042 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.1292 | 24.07 % |
-| `etlow_nor3_1/C/!A&!B` | fall | `mid` | fast | sf -40 C 1.08 V 8.6 ps 0.5 fF | 0.1144 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.1683 | 47.09 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.02828 | ff 125 C 1.32 V 410 ps 0.5 fF | 0.03246 | 14.79 % |
-| `etlow_a21oi_1/A1/A2&!B1` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.0597 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.07205 | 20.69 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `mid` | fast | fs 125 C 1.32 V 8.6 ps 0.5 fF | 0.04381 | ff 125 C 1.32 V 8.6 ps 0.5 fF | 0.0442 | 0.89 % |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.06652 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.07882 | 18.48 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.0337 | ff 125 C 1.32 V 410 ps 0.5 fF | -0.02706 | 19.71 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.03788 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.03831 | 1.14 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02707 | ff 125 C 1.32 V 410 ps 0.5 fF | -0.02002 | 26.04 % |
-| `etlow_a21oi_1/B1/!A1&A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.038 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.03862 | 1.64 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.01745 | ff 125 C 1.32 V 410 ps 0.5 fF | 0.02259 | 29.43 % |
-| `etlow_a21oi_1/B1/A1&!A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.0387 | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.03915 | 1.15 % |
-| `etlow_inv_1/A` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 258.1 | ss -40 C 0.72 V 54 ps 20 fF | 123.5 | 52.17 % |
-| `etlow_inv_1/A` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 15.11 | ss -40 C 0.72 V 2200 ps 20 fF | 9.725 | 35.66 % |
-| `etlow_inv_4/A` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 80 fF | 258.2 | ss -40 C 0.72 V 2200 ps 80 fF | 125.3 | 51.46 % |
-| `etlow_inv_4/A` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 80 fF | 15.46 | ss -40 C 0.72 V 2200 ps 80 fF | 10.06 | 34.91 % |
-| `etlow_buf_1/A` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 260.1 | ss -40 C 0.72 V 2200 ps 20 fF | 129.9 | 50.07 % |
-| `etlow_buf_1/A` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 135.8 | ss -40 C 0.72 V 54 ps 20 fF | 84.79 | 37.54 % |
-| `etlow_nand2_1/A/B` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 316.9 | ss -40 C 0.72 V 54 ps 20 fF | 141 | 55.50 % |
-| `etlow_nand2_1/A/B` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 17.31 | ss -40 C 0.72 V 2200 ps 20 fF | 10.92 | 36.93 % |
-| `etlow_nand2_1/B/A` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 362.8 | ss -40 C 0.72 V 54 ps 20 fF | 155.6 | 57.11 % |
-| `etlow_nand2_1/B/A` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 18.29 | ss -40 C 0.72 V 2200 ps 20 fF | 11.59 | 36.64 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 485.2 | ss -40 C 0.72 V 54 ps 20 fF | 188.3 | 61.20 % |
-| `etlow_nor3_1/A/!B&!C` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 28.24 | ss -40 C 0.72 V 2200 ps 20 fF | 16.41 | 41.88 % |
-| `etlow_nor3_1/B/!A&!C` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 566.8 | ss -40 C 0.72 V 54 ps 20 fF | 223.5 | 60.58 % |
-| `etlow_nor3_1/B/!A&!C` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 33.67 | ss -40 C 0.72 V 2200 ps 20 fF | 17.34 | 48.50 % |
-| `etlow_nor3_1/C/!A&!B` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 584.4 | ss -40 C 0.72 V 2200 ps 20 fF | 234.6 | 59.86 % |
-| `etlow_nor3_1/C/!A&!B` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 37.68 | ss -40 C 0.72 V 2200 ps 20 fF | 17.53 | 53.48 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `near` | slow | sf -40 C 0.72 V 344.7 ps 20 fF | 630.8 | ss -40 C 0.72 V 344.7 ps 20 fF | 252.4 | 59.99 % |
-| `etlow_a21oi_1/A1/A2&!B1` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 31.17 | ss -40 C 0.72 V 2200 ps 20 fF | 16.91 | 45.76 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 684 | ss -40 C 0.72 V 54 ps 20 fF | 268.2 | 60.80 % |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 32.2 | ss -40 C 0.72 V 2200 ps 20 fF | 17.61 | 45.31 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 348.2 | ss -40 C 0.72 V 54 ps 20 fF | 145 | 58.35 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 25.53 | ss -40 C 0.72 V 2200 ps 20 fF | 15.07 | 40.99 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 563.9 | ss -40 C 0.72 V 54 ps 20 fF | 224.6 | 60.17 % |
-| `etlow_a21oi_1/B1/!A1&A2` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 25.58 | ss -40 C 0.72 V 2200 ps 20 fF | 15.07 | 41.09 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 620.9 | ss -40 C 0.72 V 54 ps 20 fF | 241.3 | 61.13 % |
-| `etlow_a21oi_1/B1/A1&!A2` | fall | `near` | slow | fs -40 C 0.72 V 2200 ps 20 fF | 25.58 | ss -40 C 0.72 V 2200 ps 20 fF | 15.07 | 41.08 % |
-| `etlow_mux2_1/A0/!A1&!S` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 265.1 | ss -40 C 0.72 V 2200 ps 20 fF | 149.7 | 43.51 % |
-| `etlow_mux2_1/A0/!A1&!S` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 315.4 | ss -40 C 0.72 V 54 ps 20 fF | 183.4 | 41.86 % |
-| `etlow_mux2_1/A0/A1&!S` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 265.1 | ss -40 C 0.72 V 2200 ps 20 fF | 149.8 | 43.48 % |
-| `etlow_mux2_1/A0/A1&!S` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 315.4 | ss -40 C 0.72 V 54 ps 20 fF | 183.4 | 41.86 % |
-| `etlow_mux2_1/A1/!A0&S` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 261.2 | ss -40 C 0.72 V 2200 ps 20 fF | 135 | 48.33 % |
-| `etlow_mux2_1/A1/!A0&S` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 318.4 | ss -40 C 0.72 V 54 ps 20 fF | 184.6 | 42.02 % |
-| `etlow_mux2_1/A1/A0&S` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 261.2 | ss -40 C 0.72 V 2200 ps 20 fF | 135 | 48.33 % |
-| `etlow_mux2_1/A1/A0&S` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 318.4 | ss -40 C 0.72 V 54 ps 20 fF | 184.6 | 42.02 % |
-| `etlow_mux2_1/S/!A0&A1` | rise | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 260.5 | ss -40 C 0.72 V 2200 ps 20 fF | 132.5 | 49.14 % |
-| `etlow_mux2_1/S/!A0&A1` | fall | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 297.6 | ss -40 C 0.72 V 54 ps 20 fF | 154.8 | 47.99 % |
-| `etlow_mux2_1/S/A0&!A1` | rise | `near` | slow | sf -40 C 0.72 V 54 ps 20 fF | 455.1 | ss -40 C 0.72 V 54 ps 20 fF | 248.9 | 45.31 % |
-| `etlow_mux2_1/S/A0&!A1` | fall | `near` | slow | sf -40 C 0.72 V 2200 ps 20 fF | 287.4 | ss -40 C 0.72 V 2200 ps 20 fF | 170.3 | 40.76 % |
-| `etlow_inv_1/A` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.2942 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.1717 | 41.65 % |
-| `etlow_inv_1/A` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.08614 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.08669 | 0.65 % |
-| `etlow_inv_4/A` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.3292 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.2025 | 38.47 % |
-| `etlow_inv_4/A` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.08472 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.08554 | 0.97 % |
-| `etlow_nand2_1/A/B` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.1186 | ff 125 C 0.88 V 2200 ps 0.5 fF | 0.00423 | 103.57 % |
-| `etlow_nand2_1/A/B` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.112 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1127 | 0.62 % |
-| `etlow_nand2_1/B/A` | rise | `near` | fast | fs 125 C 0.88 V 54 ps 0.5 fF | 0.07408 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.08006 | 8.07 % |
-| `etlow_nand2_1/B/A` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.1485 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1534 | 3.26 % |
-| `etlow_nor3_1/A/!B&!C` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.4472 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.3566 | 20.26 % |
-| `etlow_nor3_1/A/!B&!C` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.2164 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2178 | 0.61 % |
-| `etlow_nor3_1/B/!A&!C` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.09775 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.03358 | 65.64 % |
-| `etlow_nor3_1/B/!A&!C` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.2055 | ff -40 C 0.88 V 54 ps 0.5 fF | 0.3567 | 73.54 % |
-| `etlow_nor3_1/C/!A&!B` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | 0.1177 | ff 125 C 0.88 V 2200 ps 0.5 fF | 0.1925 | 63.51 % |
-| `etlow_nor3_1/C/!A&!B` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.1733 | ff -40 C 0.88 V 54 ps 0.5 fF | 0.3825 | 120.66 % |
-| `etlow_a21oi_1/A1/A2&!B1` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.0323 | ff 125 C 0.88 V 2200 ps 0.5 fF | 0.0517 | 260.06 % |
-| `etlow_a21oi_1/A1/A2&!B1` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.162 | ff -40 C 0.88 V 54 ps 0.5 fF | 0.2651 | 63.62 % |
-| `etlow_a21oi_1/A2/A1&!B1` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | 0.09124 | ff 125 C 0.88 V 2200 ps 0.5 fF | 0.1971 | 116.06 % |
-| `etlow_a21oi_1/A2/A1&!B1` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.1941 | ff -40 C 0.88 V 54 ps 0.5 fF | 0.2931 | 51.03 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.3637 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.278 | 23.57 % |
-| `etlow_a21oi_1/B1/!A1&!A2` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.1516 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1537 | 1.39 % |
-| `etlow_a21oi_1/B1/!A1&A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.3493 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.2623 | 24.93 % |
-| `etlow_a21oi_1/B1/!A1&A2` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.153 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1559 | 1.92 % |
-| `etlow_a21oi_1/B1/A1&!A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.1783 | ff 125 C 0.88 V 2200 ps 0.5 fF | -0.08711 | 51.14 % |
-| `etlow_a21oi_1/B1/A1&!A2` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.1571 | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1596 | 1.61 % |
+| `etlow_inv_1/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2144 | `ss_n40C_1v62` | 0.2081 | 2.94 % |
+| `etlow_inv_1/A` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2233 | `ss_125C_1v62` | 0.2207 | 1.19 % |
+| `etlow_inv_4/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 80 fF | 0.2184 | `ss_n40C_1v62` | 0.2147 | 1.70 % |
+| `etlow_inv_4/A` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 80 fF | 0.2266 | `ss_125C_1v62` | 0.225 | 0.70 % |
+| `etlow_buf_1/A` | fall | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.2431 | `ss_n40C_1v62` | 0.2415 | 0.68 % |
+| `etlow_nand2_1/A/B` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2392 | `ss_n40C_1v62` | 0.2325 | 2.79 % |
+| `etlow_nand2_1/A/B` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2121 | `ss_125C_1v62` | 0.2091 | 1.40 % |
+| `etlow_nand2_1/B/A` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2664 | `ss_n40C_1v62` | 0.2565 | 3.71 % |
+| `etlow_nand2_1/B/A` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2052 | `ss_125C_1v62` | 0.2033 | 0.95 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2033 | `ss_n40C_1v62` | 0.1943 | 4.39 % |
+| `etlow_nor3_1/A/!B&!C` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.333 | `ss_125C_1v62` | 0.3306 | 0.73 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2521 | `ss_n40C_1v62` | 0.2323 | 7.84 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.4702 | `ss_125C_1v62` | 0.4669 | 0.71 % |
+| `etlow_nor3_1/C/!A&!B` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2643 | `ss_n40C_1v62` | 0.2466 | 6.70 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.5816 | `ss_125C_1v62` | 0.5778 | 0.64 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2662 | `ss_n40C_1v62` | 0.2473 | 7.09 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3604 | `ss_125C_1v62` | 0.3566 | 1.06 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2837 | `ss_n40C_1v62` | 0.2629 | 7.30 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3462 | `ss_125C_1v62` | 0.3438 | 0.68 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2061 | `ss_n40C_1v62` | 0.1992 | 3.35 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3047 | `ss_125C_1v62` | 0.3017 | 1.01 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2338 | `ss_n40C_1v62` | 0.2249 | 3.82 % |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3067 | `ss_125C_1v62` | 0.3036 | 1.01 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `nom` | slow | sf -40 C 1.62 V 250 ps 20 fF | 0.2543 | `ss_n40C_1v62` | 0.2438 | 4.12 % |
+| `etlow_a21oi_1/B1/A1&!A2` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3094 | `ss_125C_1v62` | 0.3063 | 1.00 % |
+| `etlow_mux2_1/A0/!A1&!S` | rise | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2889 | `ss_125C_1v62` | 0.2858 | 1.05 % |
+| `etlow_mux2_1/A0/!A1&!S` | fall | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.3039 | `ss_n40C_1v62` | 0.3014 | 0.84 % |
+| `etlow_mux2_1/A0/A1&!S` | rise | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2893 | `ss_125C_1v62` | 0.2863 | 1.05 % |
+| `etlow_mux2_1/A0/A1&!S` | fall | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.3039 | `ss_n40C_1v62` | 0.3014 | 0.84 % |
+| `etlow_mux2_1/A1/!A0&S` | rise | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2848 | `ss_125C_1v62` | 0.2816 | 1.13 % |
+| `etlow_mux2_1/A1/!A0&S` | fall | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.3073 | `ss_n40C_1v62` | 0.3049 | 0.76 % |
+| `etlow_mux2_1/A1/A0&S` | rise | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2852 | `ss_125C_1v62` | 0.282 | 1.13 % |
+| `etlow_mux2_1/A1/A0&S` | fall | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.3073 | `ss_n40C_1v62` | 0.3049 | 0.76 % |
+| `etlow_mux2_1/S/!A0&A1` | rise | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.2325 | `ss_125C_1v62` | 0.2306 | 0.80 % |
+| `etlow_mux2_1/S/A0&!A1` | rise | `nom` | slow | ss -40 C 1.62 V 250 ps 20 fF | 0.3298 | `ss_n40C_1v62` | 0.3274 | 0.71 % |
+| `etlow_mux2_1/S/A0&!A1` | fall | `nom` | slow | ss 125 C 1.62 V 250 ps 20 fF | 0.3618 | `ss_125C_1v62` | 0.3589 | 0.79 % |
+| `etlow_inv_1/A` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.01501 | `ff_125C_1v98` | -0.006762 | 54.96 % |
+| `etlow_inv_1/A` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.008303 | `ff_n40C_1v98` | 0.0189 | 127.64 % |
+| `etlow_inv_4/A` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.01917 | `ff_125C_1v98` | -0.009879 | 48.45 % |
+| `etlow_inv_4/A` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.003456 | `ff_n40C_1v98` | 0.01408 | 307.30 % |
+| `etlow_nand2_1/A/B` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.008055 | `ff_125C_1v98` | 0.01511 | 87.63 % |
+| `etlow_nand2_1/A/B` | fall | `nom` | fast | sf -40 C 1.98 V 250 ps 0.5 fF | 0.006958 | `ff_n40C_1v98` | 0.01655 | 137.81 % |
+| `etlow_nand2_1/B/A` | rise | `nom` | fast | fs 125 C 1.98 V 3.8 ps 0.5 fF | 0.02005 | `ff_125C_1v98` | 0.02055 | 2.47 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.03682 | `ff_125C_1v98` | -0.03197 | 13.18 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `nom` | fast | ff 125 C 1.98 V 250 ps 0.5 fF | -0.005656 | `ff_125C_1v98` | -0.002613 | 53.81 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.08974 | `ff_n40C_1v98` | 0.09321 | 3.87 % |
+| `etlow_nor3_1/C/!A&!B` | rise | `nom` | fast | ff 125 C 1.98 V 250 ps 0.5 fF | 0.007963 | `ff_125C_1v98` | 0.01012 | 27.05 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.1225 | `ff_n40C_1v98` | 0.1297 | 5.88 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.0007372 | `ff_125C_1v98` | 0.003629 | 392.31 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.04203 | `ff_n40C_1v98` | 0.04321 | 2.81 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.01721 | `ff_125C_1v98` | 0.0207 | 20.29 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `nom` | fast | sf -40 C 1.98 V 3.8 ps 0.5 fF | 0.0461 | `ff_n40C_1v98` | 0.04722 | 2.43 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.03047 | `ff_125C_1v98` | -0.02578 | 15.38 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | -0.02472 | `ff_125C_1v98` | -0.01979 | 19.95 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `nom` | fast | fs 125 C 1.98 V 250 ps 0.5 fF | 0.0007269 | `ff_125C_1v98` | 0.003551 | 388.56 % |
+| `etlow_inv_1/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.001 | `ss_n40C_1v08` | 0.793 | 20.79 % |
+| `etlow_inv_4/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 80 fF | 1.023 | `ss_n40C_1v08` | 0.8639 | 15.53 % |
+| `etlow_buf_1/A` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 0.9179 | `ss_n40C_1v08` | 0.8312 | 9.44 % |
+| `etlow_nand2_1/A/B` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.166 | `ss_n40C_1v08` | 0.9166 | 21.40 % |
+| `etlow_nand2_1/B/A` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.317 | `ss_n40C_1v08` | 0.999 | 24.14 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.681 | `ss_n40C_1v08` | 1.041 | 38.05 % |
+| `etlow_nor3_1/A/!B&!C` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.804 | `ss_n40C_1v08` | 0.7981 | 0.74 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.167 | `ss_n40C_1v08` | 1.318 | 39.19 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 1.069 | `ss_125C_1v08` | 1.013 | 5.20 % |
+| `etlow_nor3_1/C/!A&!B` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.354 | `ss_n40C_1v08` | 1.43 | 39.24 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 1.327 | `ss_125C_1v08` | 1.217 | 8.29 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.066 | `ss_n40C_1v08` | 1.316 | 36.30 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 0.9035 | `ss_125C_1v08` | 0.8515 | 5.75 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 2.245 | `ss_n40C_1v08` | 1.4 | 37.64 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `mid` | slow | fs 125 C 1.08 V 410 ps 20 fF | 0.913 | `ss_125C_1v08` | 0.8602 | 5.78 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.24 | `ss_n40C_1v08` | 0.8736 | 29.57 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.749 | `ss_n40C_1v08` | 0.7372 | 1.58 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.717 | `ss_n40C_1v08` | 1.12 | 34.81 % |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.7516 | `ss_n40C_1v08` | 0.7386 | 1.74 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.914 | `ss_n40C_1v08` | 1.218 | 36.36 % |
+| `etlow_a21oi_1/B1/A1&!A2` | fall | `mid` | slow | fs -40 C 1.08 V 410 ps 20 fF | 0.7519 | `ss_n40C_1v08` | 0.7389 | 1.72 % |
+| `etlow_mux2_1/A0/!A1&!S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.538 | `ss_n40C_1v08` | 1.279 | 16.84 % |
+| `etlow_mux2_1/A0/A1&!S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.538 | `ss_n40C_1v08` | 1.279 | 16.84 % |
+| `etlow_mux2_1/A1/!A0&S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.557 | `ss_n40C_1v08` | 1.3 | 16.50 % |
+| `etlow_mux2_1/A1/A0&S` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.557 | `ss_n40C_1v08` | 1.3 | 16.50 % |
+| `etlow_mux2_1/S/!A0&A1` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.289 | `ss_n40C_1v08` | 1.089 | 15.54 % |
+| `etlow_mux2_1/S/A0&!A1` | rise | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.723 | `ss_n40C_1v08` | 1.455 | 15.56 % |
+| `etlow_mux2_1/S/A0&!A1` | fall | `mid` | slow | sf -40 C 1.08 V 410 ps 20 fF | 1.336 | `ss_n40C_1v08` | 1.317 | 1.44 % |
+| `etlow_inv_1/A` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02104 | `ff_125C_1v32` | -0.005409 | 74.29 % |
+| `etlow_inv_1/A` | fall | `mid` | fast | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.02 | `ff_n40C_1v32` | 0.02022 | 1.08 % |
+| `etlow_inv_4/A` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02697 | `ff_125C_1v32` | -0.01241 | 53.98 % |
+| `etlow_buf_1/A` | fall | `mid` | fast | ff 125 C 1.32 V 8.6 ps 0.5 fF | 0.05768 | `ff_125C_1v32` | 0.05807 | 0.67 % |
+| `etlow_nand2_1/A/B` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.01621 | `ff_125C_1v32` | 0.02958 | 82.46 % |
+| `etlow_nand2_1/A/B` | fall | `mid` | fast | ff -40 C 1.32 V 8.6 ps 0.5 fF | 0.02577 | `ff_n40C_1v32` | 0.02608 | 1.19 % |
+| `etlow_nand2_1/B/A` | rise | `mid` | fast | fs 125 C 1.32 V 8.6 ps 0.5 fF | 0.03212 | `ff_125C_1v32` | 0.03361 | 4.62 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.04264 | `ff_125C_1v32` | -0.0306 | 28.25 % |
+| `etlow_nor3_1/A/!B&!C` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.05514 | `ff_n40C_1v32` | 0.05575 | 1.11 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `mid` | fast | ff 125 C 1.32 V 410 ps 0.5 fF | 0.02376 | `ff_125C_1v32` | 0.02816 | 18.54 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.1042 | `ff_n40C_1v32` | 0.1291 | 23.89 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `mid` | fast | sf -40 C 1.08 V 8.6 ps 0.5 fF | 0.1144 | `ff_n40C_1v32` | 0.1687 | 47.41 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.02828 | `ff_125C_1v32` | 0.03406 | 20.45 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.0597 | `ff_n40C_1v32` | 0.07253 | 21.48 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `mid` | fast | fs 125 C 1.32 V 8.6 ps 0.5 fF | 0.04381 | `ff_125C_1v32` | 0.04468 | 1.99 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.06652 | `ff_n40C_1v32` | 0.07893 | 18.65 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.0337 | `ff_125C_1v32` | -0.02383 | 29.29 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.03788 | `ff_n40C_1v32` | 0.03826 | 0.99 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | -0.02707 | `ff_125C_1v32` | -0.01699 | 37.24 % |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.038 | `ff_n40C_1v32` | 0.03852 | 1.37 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `mid` | fast | fs 125 C 1.32 V 410 ps 0.5 fF | 0.01745 | `ff_125C_1v32` | 0.02474 | 41.75 % |
+| `etlow_a21oi_1/B1/A1&!A2` | fall | `mid` | fast | sf -40 C 1.32 V 8.6 ps 0.5 fF | 0.0387 | `ff_n40C_1v32` | 0.03904 | 0.88 % |
+| `etlow_inv_1/A` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.2942 | `fs_125C_0v88` | -0.283 | 3.82 % |
+| `etlow_buf_1/A` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.1588 | `ff_125C_0v88` | 0.1643 | 3.51 % |
+| `etlow_nand2_1/A/B` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.1186 | `fs_125C_0v88` | -0.1154 | 2.69 % |
+| `etlow_nand2_1/B/A` | rise | `near` | fast | fs 125 C 0.88 V 54 ps 0.5 fF | 0.07408 | `fs_125C_0v88` | 0.07748 | 4.59 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.4472 | `fs_125C_0v88` | -0.4138 | 7.48 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.09775 | `fs_125C_0v88` | -0.06504 | 33.46 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.2055 | `sf_n40C_0v88` | 0.2101 | 2.24 % |
+| `etlow_nor3_1/C/!A&!B` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | 0.1177 | `fs_125C_0v88` | 0.138 | 17.24 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.1733 | `sf_n40C_0v88` | 0.1819 | 4.94 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.0323 | `fs_125C_0v88` | -0.01636 | 49.37 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.162 | `sf_n40C_0v88` | 0.1646 | 1.60 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | 0.09124 | `fs_125C_0v88` | 0.1045 | 14.59 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `near` | fast | sf -40 C 0.88 V 54 ps 0.5 fF | 0.1941 | `sf_n40C_0v88` | 0.1961 | 1.07 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.3637 | `fs_125C_0v88` | -0.3409 | 6.29 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.1516 | `sf_125C_0v88` | 0.1526 | 0.69 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.3493 | `fs_125C_0v88` | -0.3266 | 6.51 % |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | `near` | fast | sf 125 C 0.88 V 54 ps 0.5 fF | 0.153 | `sf_125C_0v88` | 0.1541 | 0.72 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `near` | fast | fs 125 C 0.88 V 2200 ps 0.5 fF | -0.1783 | `fs_125C_0v88` | -0.1612 | 9.57 % |
+| `etlow_mux2_1/A0/!A1&!S` | rise | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.3528 | `ff_125C_0v88` | 0.3549 | 0.61 % |
+| `etlow_mux2_1/A0/!A1&!S` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2648 | `ff_125C_0v88` | 0.2694 | 1.71 % |
+| `etlow_mux2_1/A0/A1&!S` | rise | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.3549 | `ff_125C_0v88` | 0.3571 | 0.61 % |
+| `etlow_mux2_1/A0/A1&!S` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2663 | `ff_125C_0v88` | 0.2709 | 1.71 % |
+| `etlow_mux2_1/A1/!A0&S` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2844 | `ff_125C_0v88` | 0.2885 | 1.44 % |
+| `etlow_mux2_1/A1/A0&S` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2861 | `ff_125C_0v88` | 0.2902 | 1.43 % |
+| `etlow_mux2_1/S/!A0&A1` | rise | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2791 | `ff_125C_0v88` | 0.2823 | 1.15 % |
+| `etlow_mux2_1/S/!A0&A1` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.2133 | `ff_125C_0v88` | 0.2181 | 2.26 % |
+| `etlow_mux2_1/S/A0&!A1` | rise | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.3074 | `ff_125C_0v88` | 0.3123 | 1.61 % |
+| `etlow_mux2_1/S/A0&!A1` | fall | `near` | fast | ff 125 C 0.88 V 54 ps 0.5 fF | 0.4607 | `ff_125C_0v88` | 0.466 | 1.16 % |
+
+Arcs and edges that a set does not measure, because one of its libraries leaves their cell out (each such cell stands on the pending list as `etlow:liberty:CELL/CORNER/present`). The closest of the other libraries is given, but a set is not judged without all of its libraries:
+
+| Arc | Edge | Supply | Set | Left out of | Factorial corner | ns | Closest other library | ns | Shortfall without it |
+|---|---|---|---|---|---|---|---|---|---|
+| `etlow_inv_1/A` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 258.1 | `sf_n40C_0v72` | 258 | 0.05 % |
+| `etlow_inv_1/A` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 15.11 | `fs_n40C_0v72` | 15.88 | -5.09 % |
+| `etlow_inv_4/A` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 2200 ps 80 fF | 258.2 | `sf_n40C_0v72` | 257.1 | 0.43 % |
+| `etlow_inv_4/A` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 80 fF | 15.46 | `fs_n40C_0v72` | 16.27 | -5.25 % |
+| `etlow_nand2_1/A/B` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 316.9 | `sf_n40C_0v72` | 317 | -0.03 % |
+| `etlow_nand2_1/A/B` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 17.31 | `fs_n40C_0v72` | 17.78 | -2.74 % |
+| `etlow_nand2_1/B/A` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 362.8 | `sf_n40C_0v72` | 362.3 | 0.16 % |
+| `etlow_nand2_1/B/A` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 18.29 | `fs_n40C_0v72` | 18.9 | -3.32 % |
+| `etlow_nor3_1/A/!B&!C` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 485.2 | `sf_n40C_0v72` | 485.2 | 0.02 % |
+| `etlow_nor3_1/A/!B&!C` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 28.24 | `fs_n40C_0v72` | 28.65 | -1.43 % |
+| `etlow_nor3_1/B/!A&!C` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 566.8 | `sf_n40C_0v72` | 566.8 | 0.00 % |
+| `etlow_nor3_1/B/!A&!C` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 33.67 | `fs_n40C_0v72` | 33.7 | -0.07 % |
+| `etlow_nor3_1/C/!A&!B` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 2200 ps 20 fF | 584.4 | `sf_n40C_0v72` | 583.2 | 0.21 % |
+| `etlow_nor3_1/C/!A&!B` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 37.68 | `fs_n40C_0v72` | 37.72 | -0.08 % |
+| `etlow_a21oi_1/A1/A2&!B1` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 344.7 ps 20 fF | 630.8 | `sf_n40C_0v72` | 629.5 | 0.20 % |
+| `etlow_a21oi_1/A1/A2&!B1` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 31.17 | `fs_n40C_0v72` | 31.45 | -0.87 % |
+| `etlow_a21oi_1/A2/A1&!B1` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 684 | `sf_n40C_0v72` | 682.9 | 0.17 % |
+| `etlow_a21oi_1/A2/A1&!B1` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 32.2 | `fs_n40C_0v72` | 32.47 | -0.85 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 348.2 | `sf_n40C_0v72` | 348.1 | 0.02 % |
+| `etlow_a21oi_1/B1/!A1&!A2` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 25.53 | `fs_n40C_0v72` | 25.98 | -1.76 % |
+| `etlow_a21oi_1/B1/!A1&A2` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 563.9 | `sf_n40C_0v72` | 563.8 | 0.02 % |
+| `etlow_a21oi_1/B1/!A1&A2` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 25.58 | `fs_n40C_0v72` | 26.02 | -1.75 % |
+| `etlow_a21oi_1/B1/A1&!A2` | rise | `near` | slow | `fs_125C_0v72` | sf -40 C 0.72 V 54 ps 20 fF | 620.9 | `sf_n40C_0v72` | 620.8 | 0.01 % |
+| `etlow_a21oi_1/B1/A1&!A2` | fall | `near` | slow | `fs_125C_0v72` | fs -40 C 0.72 V 2200 ps 20 fF | 25.58 | `fs_n40C_0v72` | 26.03 | -1.75 % |
 
 ## Switching at `near`
 
