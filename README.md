@@ -63,7 +63,7 @@ At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`), a
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at twenty-three corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. CI takes `SIGNOFF OPEN` only while every open item is a cell left out of a library (`etlow:liberty:CELL/CORNER/present`), and then prints that the cell is not signed off at that corner. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, times the chain through every arc kind and the mapped 8-bit parity tree at `near`, `ss_n40C_0v72` and `sf_n40C_0v72`, and the mapped select of eight multiplexers and sixteen AND gates at `tt_025C_1v20`, against ngspice with SPEF and the SDF read back, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twenty slow, fast and skewed libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at twenty-three corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. CI takes `SIGNOFF OPEN` only while every open item is a cell left out of a library (`etlow:liberty:CELL/CORNER/present`), and then prints that the cell is not signed off at that corner. Today `signoff/etlow.toml` is not signed off: signoff's own run of `etlow_nor3_1` at `sf_n40C_0v72` finds its rise plus fall energy from C 1.44 times ours, past its factor of 1.35, because the window of a falling output ends before the supplies stop taking charge there (`etlow:arcs:etlow_nor3_1/sf_n40C_0v72/energy/Y` on the pending list), and CI fails on that item. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, times the chain through every arc kind and the mapped 8-bit parity tree at `near`, `ss_n40C_0v72` and `sf_n40C_0v72`, and the mapped select of eight multiplexers and sixteen AND gates at `tt_025C_1v20`, against ngspice with SPEF and the SDF read back, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twenty slow, fast and skewed libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 

@@ -57,10 +57,10 @@ A compared path past our goal stands on the pending list as `goal:CORNER:DESIGN/
 
 ## Results
 
-`reports/paths.md` and `reports/paths.csv` were written by `etlow paths --library` on the six libraries named there, and the report's first line names the commit. All 92 compared paths lie within the gate. The worst is +5.49 % (`adder4`, `sum[1]` falling, at `tt_025C_1v80`), the only one past our goal, and every other corner stays within -3.03 to +4.86 %. Single stages reach ±10 to 17 % on mapped designs, with errors of both signs that cancel along a path.
+`reports/paths.md` and `reports/paths.csv` were written by `etlow paths --library` on the ten libraries named there (the six of before and `sf_n40C_0v72`, `sf_125C_0v72`, `fs_n40C_0v72` and `fs_n40C_0v88`), and the report's first line names the commit. All 696 compared paths lie within the gate, from -5.68 to +9.93 %. The worst is +9.93 % (`fanout`, `z[0]` and `z[10]` falling, at `tt_025C_1v80`, whose worst stage is the buffer `max_cap46` that `repair_design` put in, +16.8 % in delay), and 25 paths are past our goal, 22 of them on `fanout`. At the skewed corners the paths lie within -5.68 to +4.84 % (`sf_n40C_0v72`), -2.25 to +3.06 % (`sf_125C_0v72`), -4.91 to +4.36 % (`fs_n40C_0v72`) and -4.55 to +3.00 % (`fs_n40C_0v88`). Of the 94 paths of the earlier report, four moved by more than 0.1 %: `parity8` `odd` at `tt_025C_1v80` (10 stages, now 9) and at `ss_125C_0v72` (8, now 9), in both edges, because the repair now reads our wires (and at `tt_025C_1v80` the mapping leaves `etlow_inv_4` out), so the legal netlist differs. Single stages reach ±10 to 17 % on mapped designs, with errors of both signs that cancel along a path.
 
 The largest stage errors are on the chain, at the stage after an A21OI B1 in its fastest state (`aoi_b01/B1`: +23.8 % at `tt_025C_0v80`, +50.1 % at `ss_n40C_0v72`). The cause lies in OpenSTA, not in a table. With both A inputs of `aoi_b00` held low by case analysis, OpenSTA takes its delay from the `when "!A1&!A2"` group (1074.3 ps at `tt_025C_0v80`, the table's own value), but its output slew of 928.2 ps from the slowest state, where that group's table gives 650.8 ps and ngspice 665.8 ps. The next stage's delay is then computed from a slew 40 % long. The slew stayed at 928.2 ps in two probes on copies of the library: with the default group of B1 removed, and with `when` on every group of the A21OI and OpenSTA's `sta_cond_default_arcs_enabled` set to 0, where `report_disabled_edges` listed the default group and the groups of the other two states as disabled. OpenSTA 3.1.0 therefore takes an output's slew over every side-state group of the input, whatever case analysis sets, so the gate compares like with like in delay and not in slew. That stage adds 36 ns to a chain of 2.13 us at `ss_n40C_0v72`, so the chain stays within +4.9 % at every corner.
 
 ## `max_capacitance`
 
-`max_capacitance` is 20 fF per unit of drive, which is where each load index ends, and the timed paths leave it as it is: with `repair_design` at these limits every compared path at the six corners of `reports/paths.md` lies within the gate. LVF is run next on the load indexes that this fixes.
+`max_capacitance` is 20 fF per unit of drive, which is where each load index ends, and the timed paths leave it as it is: with `repair_design` at these limits every compared path at the ten corners of `reports/paths.md` lies within the gate. LVF is run next on the load indexes that this fixes.
