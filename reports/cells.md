@@ -1,4 +1,4 @@
-<!-- etlow report wrote this report from lib/ (commit 521860b, with uncommitted changes) -->
+<!-- etlow report wrote this report from lib/ (commit de6345b) -->
 # Cell accuracy
 
 Every table of every arc is compared with fresh ngspice runs at one and two thirds of every interval of its index in both axes, after refinement. The bound is 5 % or 2 ps, whichever is larger. The figure below is the worst of the four tables (delay and slew, rise and fall) of each input, over all its side states.
