@@ -52,7 +52,7 @@ Each input gets one `timing` group for every state of the other inputs in which 
 | `rise_capacitance`, `fall_capacitance` | charge drawn from the input source within the input edge's own 20 to 80 % time, over 0.6 of the supply, at the middle slew and 0.5 fF, the largest over the side states |
 | `capacitance` | mean of the two |
 
-The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input. A point's window ends three times its delay and output slew after the input edge. At sf, -40 C and 0.72 V that is too short for the energy of a falling `etlow_nor3_1` output: the supplies keep taking charge for microseconds after it falls, and signoff's run of C at 86 ps and 0.5 fF gives 4.85 fJ against our 3.366 fJ, past its factor of 1.35 (`signoff run signoff/etlow.toml`, check arcs). The item stands on the pending list with a rerun of that point at longer windows, and CI fails on it until the window runs until the supply current settles.
+The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input. A point's window ends three times its delay and output slew after the input edge. At sf, -40 C and 0.72 V that is too short for the energy of a falling `etlow_nor3_1` output: the supplies keep taking charge for microseconds after it falls, and signoff's run of C at 86 ps and 0.5 fF gives 4.85 fJ against our 3.366 fJ, past its factor of 1.35 (`signoff run signoff/etlow.toml`, check arcs). The item stands on the pending list with a rerun of that point at longer windows, and CI fails on it until the window runs until the supply current settles. The same window is short on the inputs that leave internal stack nodes to settle in every library, by +1.5 to +3.4 % at 1.62 to 1.98 V and up to +24.9 % at the cold corners of `near`, against a window sixteen times longer (`library:energy_window` on the pending list).
 
 ## Verilog
 

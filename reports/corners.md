@@ -1,4 +1,4 @@
-<!-- etlow corners --supply nom mid near --skew wrote this report (commit 521860b, with uncommitted changes to etlow/, ngspice-45) -->
+<!-- etlow corners --supply nom mid near --skew wrote this report (commit e05bde3, ngspice-45) -->
 # Worst-case corners
 
 Each arc and output edge is simulated at every combination of supply, temperature, process, input slew and load (the factorial grid). The supply takes its levels over ±10 % of the supply point, and slew and load the first, middle and last point of the arc's index in the typical library of that supply. OFAT and the adaptive search pick corners of the same grid, so each pick is scored by its factorial value. A pick hits when that value lies within 0.5 % or 0.2 ps, whichever is larger, of the factorial worst, and corners inside that band count as ties. The factorial worst of every arc and edge is also run alone in its own deck (column Alone) and again at half the step and reltol=1e-4, and both must agree with it within the same band.
