@@ -196,6 +196,8 @@ def parser() -> argparse.ArgumentParser:
     paths.add_argument("--temp", type=float, choices=[-40, 125], help="one temperature of the slow or fast corner")
     paths.add_argument("--design", nargs="+", help="designs of the designs file (default: every one)")
     paths.add_argument("--designs", default="tests/cases/paths/designs.toml")
+    paths.add_argument("--output", nargs="+", help="outputs of each design to time (default: every one); the "
+                       "design is still mapped, made legal and checked whole")
     paths.add_argument("--lib", default="lib", help="the folder of the libraries")
     paths.add_argument("--library", nargs="+", help="libraries of our cells, lib/etlow_CORNER.lib, instead of --supply")
     paths.add_argument("--rows", help="the row of every path (default: paths.csv in --out)")

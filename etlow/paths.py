@@ -677,7 +677,18 @@ def choose(candidates: list[Timed], netlist, functions, edge: str, prefer: dict)
     return None, None, None, passed
 
 
-def run_design(design: Design, library: Path, condition: Condition, work: Path) -> list[Compared]:
+def timed_outputs(outputs: list, held: dict, chosen=None) -> list:
+    """The outputs to time, in the netlist's order: every one, or those chosen. A chosen name that is no output
+    of the design fails, and one held at a constant is reported as such and not timed."""
+    if not chosen:
+        return list(outputs)
+    unknown = sorted(set(chosen) - set(outputs) - set(held))
+    if unknown:
+        raise PathError(f"{unknown[0]} is no output of the design (its outputs: {', '.join(list(outputs) + list(held))})")
+    return [port for port in outputs if port in chosen]
+
+
+def run_design(design: Design, library: Path, condition: Condition, work: Path, chosen=None) -> list[Compared]:
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     library = Path(library).resolve()
@@ -722,7 +733,8 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
         run_sta([read, f"read_spef {tcl_word(spef)}", "report_parasitic_annotation -report_unannotated > "
                  + tcl_word(work / "annotation.txt")] + constrain
                 + [f"etlow_violators {tcl_word(work / 'violators.txt')}",
-                   f"etlow_candidates {tcl_word(work)} {CANDIDATES} {tcl_list(netlist.outputs)}"], work,
+                   f"etlow_candidates {tcl_word(work)} {CANDIDATES} {tcl_list(timed_outputs(netlist.outputs, held, chosen))}"],
+                work,
                 design.name, "candidates")
         check_annotation((work / "annotation.txt").read_text(), design.name)
         violators = legal.violators((work / "violators.txt").read_text())
@@ -741,7 +753,7 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path) 
     results = [Compared(library.stem, design.name, port, "", f"held at {level} by an assign, not timed", margin=margin)
                for port, level in held.items()]
     calls = []
-    for endpoint in netlist.outputs:
+    for endpoint in timed_outputs(netlist.outputs, held, chosen):
         for edge in ("rise", "fall"):
             candidates = read_report(work / f"candidates.{endpoint}.{edge}")
             timed, stages, chosen, passed = choose(candidates, netlist, functions, edge, design.prefer)
@@ -935,11 +947,13 @@ def goal_rows(results: list[Compared], where: str = "reports/paths.md") -> list[
     return lines
 
 
-def goal_misses(results: list[Compared], keys: set) -> list[str]:
+def goal_misses(results: list[Compared], keys: set, chosen=None) -> list[str]:
     """Goal misses that the pending list lacks, and goal rows of the libraries and designs run here under
-    which nothing misses now."""
+    which nothing misses now. Where only the chosen outputs were timed, a row is judged only at the endpoints
+    that were run, or over the whole design where it failed before any was timed."""
     missing = {line.split()[0] for line in goal_rows(results)}
-    run = {f"goal:{result.library.removeprefix('etlow_')}:{result.design}/" for result in results}
+    run = {f"goal:{result.library.removeprefix('etlow_')}:{result.design}/"
+           + (f"{result.endpoint}/{result.edge}" if chosen and result.endpoint else "") for result in results}
     found = [f"{key} misses the goal and is not on the pending list" for key in sorted(missing - keys)]
     found += [f"{key} stands on the pending list, but nothing misses under it now" for key in sorted(keys - missing)
               if key.startswith(tuple(run))]
@@ -1079,7 +1093,8 @@ def command(args) -> int:
         for name in chosen:
             # one design that fails must not hide the others, so it is named and the run goes on
             try:
-                found = run_design(known[name], library, condition, Path(args.out) / condition.name / name)
+                found = run_design(known[name], library, condition, Path(args.out) / condition.name / name,
+                                   getattr(args, "output", None))
             except (PathError, legal.LegalError, sensitise.SensitiseError, spice.SpiceError, liberty.LibertyError,
                     characterise.CharacterisationError) as error:
                 failed.append(f"{name} at {condition.name} failed: {error}")
@@ -1117,7 +1132,7 @@ def command(args) -> int:
             listed, _ = pending.read(args.pending)
         except pending.PendingError as error:
             raise PathError(str(error)) from None
-        misses += goal_misses(results, {row.key for row in listed})
+        misses += goal_misses(results, {row.key for row in listed}, getattr(args, "output", None))
     for miss in misses:
         print(f"etlow paths: {miss}", file=sys.stderr)
     worst = worst_result(results)

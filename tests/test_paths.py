@@ -407,6 +407,33 @@ def test_goal_row_missing_or_stale_fails():
                                        "goal:tt_025C_0v80:other/q/rise"}) == []
 
 
+def test_goal_rows_of_outputs_not_timed_are_left_alone_only_when_outputs_are_chosen():
+    results = [compared(6.0, endpoint="p"), compared(1.0, endpoint="q")]
+    other = "goal:tt_025C_0v80:d/r/rise"
+    # with every output timed, a row of the design that no path holds now is stale
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise", other}) == [
+        f"{other} stands on the pending list, but nothing misses under it now"]
+    # with outputs chosen, it is judged only where its endpoint was run
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise", other}, ["p", "q"]) == []
+    assert paths.goal_misses(results, {"goal:tt_025C_0v80:d/p/rise", "goal:tt_025C_0v80:d/q/rise"}, ["p", "q"]) == [
+        "goal:tt_025C_0v80:d/q/rise stands on the pending list, but nothing misses under it now"]
+    assert paths.goal_misses(results, set(), ["p", "q"]) == [
+        "goal:tt_025C_0v80:d/p/rise misses the goal and is not on the pending list"]
+    # a design that failed before any output was timed is judged whole
+    failed = [paths.Compared("etlow_tt_025C_0v80", "d", "", "", "failed: probe")]
+    assert paths.goal_misses(failed, {other}, ["r"]) == [f"{other} stands on the pending list, but nothing misses under it now"]
+
+
+def test_the_chosen_outputs_keep_the_netlist_order_and_an_unknown_one_fails():
+    outputs = ["z[0]", "y[0]", "z[10]"]
+    assert paths.timed_outputs(outputs, {}) == outputs
+    assert paths.timed_outputs(outputs, {}, ["z[10]", "z[0]"]) == ["z[0]", "z[10]"]
+    # an output held at a constant is a known name, reported as held and not timed
+    assert paths.timed_outputs(outputs, {"k": 0}, ["k", "y[0]"]) == ["y[0]"]
+    with pytest.raises(paths.PathError, match=r"z\[1\] is no output of the design"):
+        paths.timed_outputs(outputs, {}, ["z[1]"])
+
+
 def test_goal_rows_are_no_accuracy_rows():
     from etlow import pending
     rows, _ = pending.parse(paths.goal_rows([compared(6.0)])[0] + "\n")

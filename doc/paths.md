@@ -28,7 +28,7 @@ The side inputs of the hand-made designs are ports, and the designs file gives t
 7. OpenSTA writes SDF. A fresh OpenSTA reads it back with no warning, `report_annotated_delay` must show every cell and net arc annotated, and the annotated path delay must equal the Liberty path delay within the SDF's rounding of 1 fs per delay. Every `COND` of the SDF must be an `sdf_cond` of the library.
 8. ngspice runs the whole netlist, with the launching input switched and every other input held.
 
-Every OpenSTA run fails on a line holding a warning or an error. `etlow paths` runs every design and corner that it is given. A design that fails at a corner (not legal after the repair, a tool error) is named with its reason in the report and at the end of the output, the others are timed, and the command then exits non-zero.
+`--output PORT ...` times only those outputs of each design. The design is still mapped, made legal and checked whole, and `--pending` then judges goal rows only at the endpoints that were run. CI times three of the 24 outputs of `fanout` at `tt_025C_1v20` this way, because its 48 paths took 1200 s of CI's 60 minutes on 2 cores (clean-clone run of e05bde3). Every OpenSTA run fails on a line holding a warning or an error. `etlow paths` runs every design and corner that it is given. A design that fails at a corner (not legal after the repair, a tool error) is named with its reason in the report and at the end of the output, the others are timed, and the command then exits non-zero.
 
 ## Boundary and wires
 
