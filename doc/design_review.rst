@@ -475,8 +475,10 @@ Findings
        corner runs, failures named at the end with a non-zero exit.
      - ``tests/cases/paths/fanout.v`` (one select into eight MUX2 selects and
        sixteen AND gates), which the code before the repair left illegal at
-       ``tt_025C_1v80`` and ``tt_025C_1v20`` and which CI times at
-       ``tt_025C_1v20``; ``tests/cases/paths/passthrough.v``;
+       ``tt_025C_1v80`` and ``tt_025C_1v20``, which CI makes legal whole at
+       ``tt_025C_1v20`` and times at three of its outputs (``--output``), and
+       whose 48 paths at all ten corners are in ``reports/paths.md``;
+       ``tests/cases/paths/passthrough.v``;
        ``tests/cases/paths/failing.toml`` in
        ``tests/test_paths.py::test_a_failing_design_between_two_good_ones_is_named_and_the_others_run``;
        ``tests/test_legal.py::test_a_second_pass_splits_what_the_first_left_on_eight_select_inputs``
