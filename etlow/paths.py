@@ -688,7 +688,7 @@ def timed_outputs(outputs: list, held: dict, chosen=None) -> list:
     return [port for port in outputs if port in chosen]
 
 
-def run_design(design: Design, library: Path, condition: Condition, work: Path, chosen=None) -> list[Compared]:
+def run_design(design: Design, library: Path, condition: Condition, work: Path, only=None) -> list[Compared]:
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     library = Path(library).resolve()
@@ -720,6 +720,7 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path, 
         # an output held at a constant has no path and no net of its own
         netlist = sensitise.Netlist(netlist.top, netlist.inputs, [port for port in netlist.outputs if port not in held],
                                     netlist.instances)
+        timed_ports = timed_outputs(netlist.outputs, held, only)
         found = nets(netlist, functions)
         spef = work / f"{design.module}.spef"
         text = spef_text(found, design.module, escaped_names(netlist_file.read_text()))
@@ -733,8 +734,7 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path, 
         run_sta([read, f"read_spef {tcl_word(spef)}", "report_parasitic_annotation -report_unannotated > "
                  + tcl_word(work / "annotation.txt")] + constrain
                 + [f"etlow_violators {tcl_word(work / 'violators.txt')}",
-                   f"etlow_candidates {tcl_word(work)} {CANDIDATES} {tcl_list(timed_outputs(netlist.outputs, held, chosen))}"],
-                work,
+                   f"etlow_candidates {tcl_word(work)} {CANDIDATES} {tcl_list(timed_ports)}"], work,
                 design.name, "candidates")
         check_annotation((work / "annotation.txt").read_text(), design.name)
         violators = legal.violators((work / "violators.txt").read_text())
@@ -753,7 +753,7 @@ def run_design(design: Design, library: Path, condition: Condition, work: Path, 
     results = [Compared(library.stem, design.name, port, "", f"held at {level} by an assign, not timed", margin=margin)
                for port, level in held.items()]
     calls = []
-    for endpoint in timed_outputs(netlist.outputs, held, chosen):
+    for endpoint in timed_ports:
         for edge in ("rise", "fall"):
             candidates = read_report(work / f"candidates.{endpoint}.{edge}")
             timed, stages, chosen, passed = choose(candidates, netlist, functions, edge, design.prefer)
