@@ -1,8 +1,9 @@
 import itertools
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -191,6 +192,8 @@ class Point:
     resolve: float = 0.0     # s, the fastest output edge expected here; the step stays well below it
     vdd: float = 0.0         # V, a supply of this point alone; 0 keeps the deck's
     drive: Drive = RAMP      # shape of the input edge
+    base: float = 0.0        # s, the point's own stop time where the run goes on to its cell's energy window, and
+                             # only the charge from base to stop is measured; 0: none
 
     def __str__(self) -> str:
         supply = f", supply {self.vdd:.4g} V" if self.vdd else ""
@@ -241,8 +244,10 @@ def _steps(points: list[Point], deck_vdd: float, step_scale: float,
         in_edge = arc.input_edge(point.edge)
         start, _ = edge_window(point.drive, point.slew)
         source = f"vin_{arc.pin.lower()}"
-        # a slow input edge sets a long stop time, while the restored output can still switch sharply
-        step = min(point.stop / 400, point.resolve / 25 if point.resolve else point.stop) * step_scale
+        # a slow input edge sets a long stop time, while the restored output can still switch sharply; a run that
+        # goes on past the point's own window measures only the settling tail, which has no sharp edge
+        resolve = point.resolve if point.resolve and not point.base else point.stop
+        step = min(point.stop / 400, resolve / 25) * step_scale
         lines += [
             f"alter @{source}[pwl] = [ {edge_pwl(point.drive, point.slew, in_edge, vdd, start)} ]",
             f"alter cload = {spice.spice_number(point.load)}",
@@ -264,7 +269,7 @@ def _steps(points: list[Point], deck_vdd: float, step_scale: float,
                 f"meas tran m{j}_slew trig v({out}) val={first_level:.6g} {point.edge}=1 "
                 f"targ v({out}) val={second_level:.6g} {point.edge}=1",
             ]
-            window = f"from={spice.spice_number(start)} to={spice.spice_number(point.stop)}"
+            window = f"from={spice.spice_number(point.base or start)} to={spice.spice_number(point.stop)}"
             lines += [f"meas tran m{j}_qpwr integ i(vvpwr) {window}", f"meas tran m{j}_qpb integ i(vvpb) {window}"]
             measures += [f"m{j}_delay", f"m{j}_slew", f"m{j}_qpwr", f"m{j}_qpb"]
         lines.append("destroy all")
@@ -286,15 +291,17 @@ def cell_values(subject: Subject, condition: Condition, options: str = spice.OPT
     }
 
 
-def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = False) -> spice.Deck:
-    """One deck for points of one arc; fine=True halves the maximum step and sets reltol=1e-4."""
+def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = False,
+             options: str | None = None) -> spice.Deck:
+    """One deck for points of one arc; fine=True halves the maximum step and sets reltol=1e-4, and options
+    replaces the simulator options of a deck that is not fine."""
     arc = points[0].arc
     subject = arc.subject
     vdd = condition.vdd
     steps, measures = _steps(points, vdd, 0.5 if fine else 1.0)
     inputs = [f"vin_{arc.pin.lower()} {arc.pin} 0 pwl(0 0 1 0)"]
     inputs += [f"vside_{pin.lower()} {pin} 0 {vdd if level else 0}" for pin, level in arc.side]
-    values = cell_values(subject, condition, spice.FINE_OPTIONS if fine else spice.OPTIONS)
+    values = cell_values(subject, condition, spice.FINE_OPTIONS if fine else options or spice.OPTIONS)
     values.update(what=f"{arc.pin} to {subject.output}, {len(points)} points", inputs="\n".join(inputs),
                   steps="\n".join(steps))
     name = f"{subject.name}/{arc.pin}/{condition.name}/{tag}"
@@ -302,9 +309,9 @@ def arc_deck(points: list[Point], condition: Condition, tag: str, fine: bool = F
     return spice.Deck(name, text, kit.corner_section(condition.process)[1], tuple(measures))
 
 
-def run_points(points: list[Point], condition: Condition, fine: bool = False) -> list[dict]:
+def run_points(points: list[Point], condition: Condition, fine: bool = False, final: list | None = None) -> list[dict]:
     return spice.measure_points(points, lambda chunk, tag: arc_deck(chunk, condition, tag, fine),
-                                per_deck=PER_DECK, group=lambda point: point.arc.key)
+                                per_deck=PER_DECK, group=lambda point: point.arc.key, final=final)
 
 
 # STOP TIME
@@ -418,6 +425,7 @@ class PinResult:
     grid: tables.Grid
     tables: dict             # "k_edge_figure" -> array, k the state's place in arcs
     worst: dict              # gated figure name -> tables.Worst at unseen points
+    energy: "EnergyWindows | None" = None
 
     @property
     def passed(self) -> bool:
@@ -434,6 +442,8 @@ def gated(name: str) -> bool:
 
 def internal_energy(point: "Point", figures: dict, vdd: float, leakage: dict) -> float:
     """Energy from the supplies less leakage over the window, and less the load's C V^2 when it charges."""
+    if point.base:
+        raise CharacterisationError(f"{point}: a run past the point's own window measures only its tail")
     supplied = -vdd * (figures["qpwr"] + figures["qpb"])
     in_edge = point.arc.input_edge(point.edge)
     before = leakage[point.arc.vector(0 if in_edge == "rise" else 1)]
@@ -445,19 +455,116 @@ def internal_energy(point: "Point", figures: dict, vdd: float, leakage: dict) ->
     return energy
 
 
+def tail_energy(point: "Point", figures: dict, vdd: float, leakage: dict) -> float:
+    """Energy from the supplies after the point's own window (point.base to point.stop), less the leakage of
+    the state after the edge: what the supplies still deliver while internal nodes settle."""
+    if not point.base or point.stop <= point.base:
+        raise CharacterisationError(f"{point}: a tail needs a run that goes on past the point's own window")
+    in_edge = point.arc.input_edge(point.edge)
+    after = leakage[point.arc.vector(1 if in_edge == "rise" else 0)]
+    return -vdd * (figures["qpwr"] + figures["qpb"]) - after * (point.stop - point.base)
+
+
+# ENERGY WINDOW
+
+@dataclass
+class EnergyWindows:
+    """The tails that the energy tables of one input took on: each point's energy runs until the stop time of
+    the slowest arc and edge of its cell at the same input slew and load."""
+    tails: dict = field(default_factory=dict)        # (state, edge) -> points of its table that took a tail
+    change: dict = field(default_factory=dict)       # (state, edge) -> largest tail, J
+    share: dict = field(default_factory=dict)        # (state, edge) -> largest tail over |rise| + |fall| there
+
+
+def cell_window(cell_arcs: list[Arc], guide: "Pilot", arc: Arc, slew: float, load: float) -> float:
+    """The end of a point's energy window: the latest stop time, after the start of its input edge, of any
+    arc and output edge of its cell at the same input slew and load. Internal stack nodes settle through the
+    devices that make the cell's slowest edge, so a point whose own edge is fast stops before they have."""
+    latest = max(guide.stop(other, edge, slew, load) - edge_window(guide.drive_of(other), slew)[0]
+                 for other in cell_arcs for edge in ("rise", "fall"))
+    return edge_window(guide.drive_of(arc), slew)[0] + latest
+
+
+def energy_deck(points: list["Point"], condition: Condition, tag: str) -> spice.Deck:
+    """An arc deck whose runs go on past the points' own windows, with the leakage deck's gmin, so that the
+    transient's settled current is the leakage that the tail takes off."""
+    return arc_deck(points, condition, tag, options=f"{spice.OPTIONS} gmin={spice.spice_number(LEAKAGE_GMIN)}")
+
+
+def run_energy_points(points: list["Point"], condition: Condition) -> list[dict]:
+    return spice.measure_points(points, lambda chunk, tag: energy_deck(chunk, condition, tag),
+                                per_deck=PER_DECK, group=lambda point: point.arc.key)
+
+
+def windowed_energy(arcs: list[Arc], cell_arcs: list[Arc], condition: Condition, guide: "Pilot", xs: list,
+                    ys: list, tables: dict, leakage: dict) -> tuple[dict, EnergyWindows]:
+    """The energy tables of one input ("k_edge_energy" on xs by ys, each over its point's own window) with
+    the tail of every point whose own window ends before its cell's window (cell_window) added.
+
+    tables may hold "k_edge_stop", the stop time at which each point was last run, where the run was grown
+    past the stop time that the pilot gives; without it every point is taken to have run to that."""
+    edges = ("rise", "fall")
+    jobs, points = [], []
+    for k, arc in enumerate(arcs):
+        for edge in edges:
+            stops = tables.get(f"{k}_{edge}_stop")
+            for i, slew in enumerate(xs):
+                for j, load in enumerate(ys):
+                    point = guide.point(arc, slew, load, edge)
+                    # the recorded stop is rounded to the table's digits; a grown run stopped four times later
+                    grown = stops is not None and float(stops[i][j]) > point.stop * (1 + 1e-4)
+                    own = float(stops[i][j]) if grown else point.stop
+                    end = cell_window(cell_arcs, guide, arc, slew, load)
+                    if end > own * (1 + 1e-9):
+                        jobs.append((k, edge, i, j))
+                        points.append(replace(point, stop=end, base=own))
+    result = {name: np.array(table, dtype=float) for name, table in tables.items() if name.endswith("_energy")}
+    tails = {}
+    for (k, edge, i, j), point, figures in zip(jobs, points, run_energy_points(points, condition)):
+        tails[(k, edge, i, j)] = tail_energy(point, figures, condition.vdd, leakage)
+        name = f"{k}_{edge}_energy"
+        result[name][i][j] = tables_round(float(tables[name][i][j]) + tails[(k, edge, i, j)])
+    record = EnergyWindows()
+    for k in range(len(arcs)):
+        total = np.abs(result[f"{k}_rise_energy"]) + np.abs(result[f"{k}_fall_energy"])
+        for edge in edges:
+            own = [(tail, total[i][j]) for (kk, ee, i, j), tail in tails.items() if (kk, ee) == (k, edge)]
+            record.tails[(k, edge)] = len(own)
+            record.change[(k, edge)] = max((abs(tail) for tail, _ in own), default=0.0)
+            record.share[(k, edge)] = max((abs(tail) / whole for tail, whole in own if whole > 0), default=0.0)
+    return result, record
+
+
+def energy_line(condition: Condition, key: str, arcs: list[Arc], windows: EnergyWindows) -> str:
+    """One report line: how many points of each energy table of an input ran on to their cell's window, and
+    the largest tail that they took on."""
+    parts = [f"{arcs[k].when or arcs[k].pin} {edge} {count} points, up to {windows.change[(k, edge)] * 1e15:.3g} fJ "
+             f"({windows.share[(k, edge)] * 100:.1f} %)"
+             for (k, edge), count in sorted(windows.tails.items()) if count]
+    return f"{condition.name} {key} energy tails: {'; '.join(parts) or 'none, its own windows are its cell window'}"
+
+
+def tables_round(value: float) -> float:
+    return tables.round_sig(value, tables.VALUE_DIGITS)
+
+
 def _measure_fn(arcs: list[Arc], condition: Condition, guide: Pilot, leakage: dict):
     def measure(pairs):
         points = [guide.point(arc, slew, load, edge) for slew, load in pairs for arc in arcs for edge in ("rise", "fall")]
-        results = iter(run_points(points, condition))
+        final = []
+        results = iter(run_points(points, condition, final=final))
+        run = iter(final)
         merged = []
         for pair_points in (points[i:i + 2 * len(arcs)] for i in range(0, len(points), 2 * len(arcs))):
             values = {}
             for point in pair_points:
-                figures = next(results)
+                figures, point = next(results), next(run)
                 state = arcs.index(point.arc)
                 values[f"{state}_{point.edge}_delay"] = figures["delay"]
                 values[f"{state}_{point.edge}_slew"] = figures["slew"]
                 values[f"{state}_{point.edge}_energy"] = internal_energy(point, figures, condition.vdd, leakage)
+                # the stop time at which the point was last run, past which its energy takes a tail
+                values[f"{state}_{point.edge}_stop"] = point.stop
             merged.append(values)
         return merged
     return measure
@@ -486,7 +593,10 @@ def characterise_pin(arcs: list[Arc], condition: Condition, guide: Pilot, slews:
     misses = convergence_check(arcs, condition, guide, grid)
     if misses:
         raise spice.SpiceError(f"{condition.name}: not converged at {misses[0]}")
-    return PinResult(arcs, grid, grid.tables(), worst)
+    found = grid.tables()
+    energy, windows = windowed_energy(arcs, arcs_of(arcs[0].subject), condition, guide, grid.xs, grid.ys, found,
+                                      leakage)
+    return PinResult(arcs, grid, found | energy, worst, windows)
 
 
 def pin_capacitances(arcs: list[Arc], condition: Condition, guide: Pilot, slew: float) -> dict:
@@ -684,6 +794,8 @@ def report_lines(result: LibraryResult, condition: Condition) -> list[str]:
                      f"{len(grid.xs)}x{len(grid.ys)} ({len(grid.splits)} splits), worst unseen {worst.name} "
                      f"{worst.error_pct:+.2f}% ({abs(worst.table - worst.simulated) * 1e12:.3g} ps, "
                      f"{worst.ratio:.2f} of its bound)")
+        if pin_result.energy is not None:
+            lines.append(energy_line(condition, pin_result.key, pin_result.arcs, pin_result.energy))
     for cell, reason in result.left_out.items():
         lines.append(f"left out: etlow:liberty:{cell}/{condition.name}/present  {reason}")
     if result.edges is not None:

@@ -82,6 +82,11 @@ def _lib(args) -> int:
     return lib.command(args)
 
 
+def _power(args) -> int:
+    from . import power
+    return power.command(args)
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="etlow", description="Near-threshold characterisation of sky130 cells")
     sub = top.add_subparsers(dest="command", required=True)
@@ -205,6 +210,13 @@ def parser() -> argparse.ArgumentParser:
     paths.add_argument("--report", help="a Markdown report of every path")
     paths.add_argument("--pending", help="the pending list, which must name every path past our goal of 5 %%")
     paths.set_defaults(run=_paths)
+
+    power = sub.add_parser("power", help="the energy tables of written libraries with each point's tail up to its "
+                           "cell's energy window added")
+    power.add_argument("library", nargs="+", help="libraries written by etlow lib (etlow_CORNER.lib or twins_CORNER.lib)")
+    power.add_argument("--out", help="folder for the rewritten libraries (default: each in place)")
+    power.add_argument("--report", help="a Markdown report of the tails of every library")
+    power.set_defaults(run=_power)
 
     report = sub.add_parser("report", help="reports/cells.md from the libraries in lib/")
     report.add_argument("--root", default=".")

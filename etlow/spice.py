@@ -261,13 +261,14 @@ def _chunks(todo: list[int], points: list, per_deck: int, group) -> list[list[in
 
 
 def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda point: None,
-                   keep_failures: bool = False) -> list[dict]:
+                   keep_failures: bool = False, final: list | None = None) -> list[dict]:
     """Measures every point; a point whose output has not crossed is rerun with four times the stop time.
 
     make_deck(points, tag) returns a Deck whose measures are named m{j}_{what} for the j-th point.
     Each point is a dataclass with a field 'stop'. After STOP_TRIES growths a point fails, which raises
     an error, or with keep_failures leaves None in its place for the caller to list.
-    A deck holds points of one group only.
+    A deck holds points of one group only. A list given as final receives every point as it was last run,
+    with its grown stop time.
     """
     points = list(points)
     results: list = [None] * len(points)
@@ -284,9 +285,9 @@ def measure_points(points: list, make_deck, per_deck: int = 24, group=lambda poi
                     failed.append((index, result.deck.name))
                 else:
                     results[index] = {name[len(prefix):]: result.values[name] for name in names}
-        if not failed:
-            return results
-        if attempt == STOP_TRIES and keep_failures:
+        if not failed or (attempt == STOP_TRIES and keep_failures):
+            if final is not None:
+                final[:] = points
             return results
         if attempt == STOP_TRIES:
             index, name = failed[0]

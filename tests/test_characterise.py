@@ -412,7 +412,7 @@ def test_run_points_writes_the_coarse_deck_unless_asked_for_the_fine_one(monkeyp
     from etlow import spice
     written = []
 
-    def measure_points(points, make_deck, per_deck=24, group=None, keep_failures=False):
+    def measure_points(points, make_deck, per_deck=24, group=None, keep_failures=False, final=None):
         written.append(make_deck(points, "probe").text)
         return [{} for _ in points]
 

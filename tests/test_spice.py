@@ -175,6 +175,13 @@ def test_stop_time_grows_until_the_output_crosses(build):
     assert values[0]["delay"] == pytest.approx(1e-9, rel=0.02, abs=0)
 
 
+def test_the_final_points_carry_their_grown_stop_times(build):
+    # 0.2 ns grows twice to 3.2 ns for the 1 ns delay, while 3 ns crosses at once
+    final = []
+    spice.measure_points([Step("1.443p", 0.2e-9), Step("1.443p", 3e-9)], step_deck, per_deck=1, final=final)
+    assert [point.stop for point in final] == pytest.approx([3.2e-9, 3e-9], abs=1e-15)
+
+
 def test_stop_time_growth_is_limited_by_count(build):
     # 100 ns of delay: 0.2 ns grows three times to 12.8 ns, and the point fails
     with pytest.raises(spice.SpiceError, match="did not cross after 3 growths"):

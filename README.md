@@ -33,6 +33,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow replay --cell etlow_a21oi_1 --supply near --variation both [--blocks SEED ...]` | `reports/replay.md`: the reference's own draws read back from ngspice and run through the samplers' decks, the lean of its seed block, and the sigmas of other seed blocks |
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
 | `etlow paths --supply NAME [--corner typical\|slow\|fast\|skewed] [--temp -40\|125] [--design NAME ...] [--output PORT ...] [--report FILE] [--pending signoff/pending]` | whole timed paths of the designs in `tests/cases/paths/designs.toml`, mapped by Yosys, made legal by OpenROAD's `repair_design` on our own wires, timed by OpenSTA with SPEF and against ngspice, with the SDF written and read back; `build/paths/paths.csv` and `stages.csv`. A path more than 10 % from ngspice fails, and a path past our goal of 5 % is printed as a pending row, which `--pending` requires on the list. Every design and corner runs, and one that fails is named with its reason at the end, after which the command exits non-zero. `--library LIB ...` takes library files instead of a supply. `--output PORT ...` times those outputs of each design only, after the whole design is made legal and checked, and `--pending` then judges the rows of those endpoints only |
+| `etlow power LIB ... [--out DIR] [--report reports/energy.md]` | the energy tables of libraries written before the cell's energy window, given the tails that `etlow lib` now adds (`doc/liberty.md`, section Power and capacitance); each library in place unless `--out` is given, and refused if its first line says that its tails were added already |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner slow|fast` runs (each writes the -40 C and the 125 C library), `etlow lib --supply near --corner skewed` (after the slow libraries of `near`, whose tables give its pilots their first stop time), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, `etlow paths --library` on the three typical libraries, `ss_n40C_0v72`, `ss_125C_0v72`, `ff_n40C_0v88`, `sf_n40C_0v72`, `sf_125C_0v72`, `fs_n40C_0v72` and `fs_n40C_0v88` with `--rows reports/paths.csv --report reports/paths.md`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.
@@ -63,7 +64,7 @@ At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`), a
 
 ## Sign-off
 
-The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at twenty-three corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. CI takes `SIGNOFF OPEN` only while every open item is a cell left out of a library (`etlow:liberty:CELL/CORNER/present`), and then prints that the cell is not signed off at that corner. Today `signoff/etlow.toml` is not signed off: signoff's own run of `etlow_nor3_1` at `sf_n40C_0v72` finds its rise plus fall energy from C 1.44 times ours, past its factor of 1.35, because the window of a falling output ends before the supplies stop taking charge there (`etlow:arcs:etlow_nor3_1/sf_n40C_0v72/energy/Y` on the pending list), and CI fails on that item. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, times the chain through every arc kind and the mapped 8-bit parity tree at `near`, `ss_n40C_0v72` and `sf_n40C_0v72`, and three outputs (`y[0]`, `z[0]`, `z[10]`) of the mapped select of eight multiplexers and sixteen AND gates at `tt_025C_1v20`, against ngspice with SPEF and the SDF read back, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twenty slow, fast and skewed libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
+The libraries are judged by `signoff`, a sign-off tool that the project needs on the machine. `signoff run signoff/etlow.toml` judges our cells at twenty-three corners and `signoff run signoff/twins.toml` the kit's cells against the kit's own tables. The specification's part of each configuration (kind, kit, corners and limits) is locked in `signoff/etlow.limits.toml` and `signoff/twins.limits.toml`, which each configuration includes and which are never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. CI takes `SIGNOFF OPEN` only while every open item is a cell left out of a library (`etlow:liberty:CELL/CORNER/present`), and then prints that the cell is not signed off at that corner. What is not met or not built yet stands in `signoff/pending`, which CI prints. `.ci/run` installs, tests, runs the corner search, the Monte Carlo, the Pelgrom check and the bootstrap of one fixed cell each against their committed reports, regenerates a fixed sample of cells at `near` (`etlow_inv_1`, `etlow_buf_1`, `etlow_nand2_1`, `etlow_a21oi_1` and `etlow_mux2_1`, the fewest that Yosys's `abc` maps with and that hold every kind of side state) into `build/lib/sample` with its input edges measured afresh and holds its edge rows to the committed ones, runs the stage check over every driver kind on the committed `near` library against the committed rows of `reports/stage.csv`, times the chain through every arc kind and the mapped 8-bit parity tree at `near`, `ss_n40C_0v72` and `sf_n40C_0v72`, and three outputs (`y[0]`, `z[0]`, `z[10]`) of the mapped select of eight multiplexers and sixteen AND gates at `tt_025C_1v20`, against ngspice with SPEF and the SDF read back, runs both sign-off configurations and prints the pending list. The whole `near` library with the stage check, the other typical libraries, the twenty slow, fast and skewed libraries and the twins library take longer than CI allows on 2 cores, so they are regenerated outside CI. Sign-off reruns their arcs on every landing, and a test holds each committed library to the unseen-point summary written with it.
 
 ## Documents
 
@@ -73,5 +74,6 @@ The libraries are judged by `signoff`, a sign-off tool that the project needs on
 - `doc/statistics.md`: the kit's statistical switches and how the Monte Carlo sets them
 - `doc/paths.md`: the timed paths, their wires, driving cells and sensitisation, and the SPEF and SDF checks
 - `reports/vth.md`, `reports/sizing.md`, `reports/cells.md`: thresholds and supply points, on-current balance, accuracy of every library and the worst temperature of every arc
+- `reports/energy.md`: the tails that the energy tables of every library took on, from the run of `etlow power` that added them
 - `reports/waveform.md`: the choice of input edge and pin capacitance on stages of every driver kind, and `reports/stage.csv`, the stage check of the chosen libraries
 - `doc/design_review.rst`: the faults found in the plan and what covers each
