@@ -467,6 +467,8 @@ def tail_energy(point: "Point", figures: dict, vdd: float, leakage: dict) -> flo
 
 # ENERGY WINDOW
 
+ENERGY_WINDOW_NOTE = "energy to each cell's window"   # in the first line of every library whose energy runs so
+
 @dataclass
 class EnergyWindows:
     """The tails that the energy tables of one input took on: each point's energy runs until the stop time of
@@ -712,8 +714,9 @@ def characterise_library(subjects: list[Subject], condition: Condition, library:
             continue
         views.append(_view(subject, own, written, slews, static[subject.name]))
     header = liberty.read_header()
+    # the first line says that the energy runs to each cell's window, so that etlow power refuses the library
     liberty.write(path, library, condition.name, 1.0, condition.vdd, condition.temp,
-                  slews, views, generator, header, guide.drives)
+                  slews, views, f"{generator}; {ENERGY_WINDOW_NOTE}", header, guide.drives)
     return LibraryResult(library, path, [view.name for view in views], left_out, results, edges)
 
 

@@ -18,7 +18,7 @@ import numpy as np
 from . import characterise, edges, liberty
 from .characterise import CharacterisationError
 
-STAMP = "; internal power by etlow power"
+STAMP = f"; {characterise.ENERGY_WINDOW_NOTE} by etlow power"
 EDGES = ("rise", "fall")
 
 
@@ -119,8 +119,9 @@ def values_lines(values: np.ndarray) -> list[str]:
 def rewrite(path: Path, out: Path) -> list[str]:
     """Adds the tails to the energy tables of every written cell of a library and writes it to out; returns
     the report lines."""
-    if STAMP in path.read_text().split("\n", 1)[0]:
-        raise CharacterisationError(f"{path}: its tails were added already, and a second run would add them twice")
+    if characterise.ENERGY_WINDOW_NOTE in path.read_text().split("\n", 1)[0]:
+        raise CharacterisationError(f"{path}: its first line says that its energy runs to each cell's window "
+                                    "already, and a second run would add the tails twice")
     prefix, condition, subjects, drives, first = library_subjects(path)
     groups = power_groups(path)
     written = {cell for cell, _, _ in groups}
@@ -159,8 +160,7 @@ def rewrite(path: Path, out: Path) -> list[str]:
     first_line, rest = text.split("\n", 1)
     if not (first_line.startswith("/* Written by ") and first_line.endswith(". */")):
         raise CharacterisationError(f"{path}: its first line does not name the command that wrote it")
-    if STAMP not in first_line:
-        first_line = first_line[:-len(". */")] + STAMP + ". */"
+    first_line = first_line[:-len(". */")] + STAMP + ". */"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(first_line + "\n" + rest)
     return lines

@@ -206,6 +206,16 @@ def test_power_refuses_a_library_whose_tails_were_added(tmp_path):
         power.rewrite(path, tmp_path / "out.lib")
 
 
+def test_power_refuses_a_library_that_etlow_lib_wrote_with_its_tails(tmp_path):
+    # a library that etlow lib writes now runs its energy to each cell's window already
+    path = tmp_path / "etlow_tt_025C_0v80.lib"
+    power_library(path)
+    text = path.read_text().split("\n", 1)
+    path.write_text(text[0][:-len(". */")] + f"; {characterise.ENERGY_WINDOW_NOTE}. */\n" + text[1])
+    with pytest.raises(CharacterisationError, match="twice"):
+        power.rewrite(path, tmp_path / "out.lib")
+
+
 def test_power_refuses_two_libraries_of_one_name(tmp_path):
     import types
     for folder in ("a", "b"):

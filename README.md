@@ -33,7 +33,7 @@ This writes `lib/etlow_tt_025C_0v80.lib`, its summary of unseen-point errors, `l
 | `etlow replay --cell etlow_a21oi_1 --supply near --variation both [--blocks SEED ...]` | `reports/replay.md`: the reference's own draws read back from ngspice and run through the samplers' decks, the lean of its seed block, and the sigmas of other seed blocks |
 | `etlow boot [--input build/mc] [--runs GLOB]` | `reports/boot.md` and `reports/boot.csv`: BCa intervals on sigma, skewness and the Cornish-Fisher 3-sigma quantile of every reference arc, and the tail flag |
 | `etlow paths --supply NAME [--corner typical\|slow\|fast\|skewed] [--temp -40\|125] [--design NAME ...] [--output PORT ...] [--report FILE] [--pending signoff/pending]` | whole timed paths of the designs in `tests/cases/paths/designs.toml`, mapped by Yosys, made legal by OpenROAD's `repair_design` on our own wires, timed by OpenSTA with SPEF and against ngspice, with the SDF written and read back; `build/paths/paths.csv` and `stages.csv`. A path more than 10 % from ngspice fails, and a path past our goal of 5 % is printed as a pending row, which `--pending` requires on the list. Every design and corner runs, and one that fails is named with its reason at the end, after which the command exits non-zero. `--library LIB ...` takes library files instead of a supply. `--output PORT ...` times those outputs of each design only, after the whole design is made legal and checked, and `--pending` then judges the rows of those endpoints only |
-| `etlow power LIB ... [--out DIR] [--report reports/energy.md]` | the energy tables of libraries written before the cell's energy window, given the tails that `etlow lib` now adds (`doc/liberty.md`, section Power and capacitance); each library in place unless `--out` is given, and refused if its first line says that its tails were added already |
+| `etlow power LIB ... [--out DIR] [--report reports/energy.md]` | the energy tables of libraries written before the cell's energy window, given the tails that `etlow lib` now adds (`doc/liberty.md`, section Power and capacitance); each library in place unless `--out` is given. A library whose first line says `energy to each cell's window` (every one that `etlow lib` writes now, and every one that `etlow power` rewrote) is refused, because its tails would be added twice |
 | `etlow report` | `reports/cells.md`, from the libraries in `lib/`: unseen-point errors, distance from the twins and the worst temperature of every arc |
 
 A fresh build runs `etlow vth`, `etlow cells build`, the three `etlow lib --supply` runs, their six `--corner slow|fast` runs (each writes the -40 C and the 125 C library), `etlow lib --supply near --corner skewed` (after the slow libraries of `near`, whose tables give its pilots their first stop time), the CI sample `etlow lib --supply near --cells etlow_inv_1 etlow_buf_1 etlow_nand2_1 etlow_a21oi_1 etlow_mux2_1 --out lib/sample` and `etlow lib --twins`, then `etlow cells build` again so that the Verilog delays come from the new `near` library, `etlow report`, `etlow paths --library` on the three typical libraries, `ss_n40C_0v72`, `ss_125C_0v72`, `ff_n40C_0v88`, `sf_n40C_0v72`, `sf_125C_0v72`, `fs_n40C_0v72` and `fs_n40C_0v88` with `--rows reports/paths.csv --report reports/paths.md`, and `etlow stage` on the three typical libraries, `ss_n40C_0v72` and `ff_n40C_0v88` into `reports/stage.csv`. The choice of edge and capacitance is remade by building each candidate's libraries at those five corners with `etlow lib --setup` into a folder and running `etlow waveform` on it. The study then runs `etlow corners --supply nom mid near --skew`, `etlow mc` at `near` in the mismatch and both modes, the mismatch references at `nom` and `mid` and a 1000-sample reference of `etlow_nor3_1` at `near`, `etlow replay` and `etlow boot`; each report names the command that wrote it.
