@@ -54,7 +54,7 @@ Each input gets one `timing` group for every state of the other inputs in which 
 
 The charge over the whole swing counts the receiver's Miller charge after its output has switched, which a driver in circuit has mostly passed by then. With the chosen edge and that definition, the median chained delay error of the driver kind farthest from zero was +3.28 to +8.39 % at the five libraries of the choice, and with the window it is -3.93 to +2.59 % (`reports/waveform.md`). The charge within the window is 0.76 to 1.04 of it at the five libraries of the choice, within the factor of 1.35 to which signoff holds the charge over the swing. The twins keep the charge over the swing. `tests/test_handcheck.py` holds `etlow_inv_1` at `near` to a second calculation within 10 %: the supply energy of a rising output into ten times `max_capacitance` against C·V², leakage against a run at `gmin` = 1e-16 S, and the charge over the swing against the charge of a step through a resistor, which agree for rise and fall to within a few tenths of a percent. `tests/test_characterise.py` holds both charge definitions to a linear 5 fF capacitor added on the input. A point's own window ends three times its delay and output slew after the input edge. Where that edge is fast, the internal nodes of a stack are still settling then, through the devices that make the cell's slowest edge: at sf, -40 C and 0.72 V the supplies of `etlow_nor3_1` go on taking charge, mostly through VPB, for microseconds after a fast falling output, and signoff's run of C at 86 ps and 0.5 fF gave 4.85 fJ of rise plus fall energy against 3.366 fJ over the own windows. Every point's energy therefore runs on to the cell's energy window: the latest stop time, counted from the start of the input edge, of any arc and output edge of the cell at the same input slew and load. A second run of the point goes on to that time, with the leakage deck's `gmin`, and the charge that the supplies deliver after the point's own window, less the leakage of the state after the edge, is added to the energy of the point's own run (`characterise.windowed_energy`). The tail run integrates only after the own window, so its coarser step at the input edge does not enter the energy. `etlow lib` adds the tails as it writes a library. `etlow power LIB` adds them to a library written before, reading its index and input edges from the library. It takes every point to have run to the pilot's stop time, because a written library does not record a run that was grown. Both write `energy to each cell's window` into the library's first line, and `etlow power` refuses a library that says so, whose tails would otherwise be added twice.
 
-The twenty-three libraries of our cells and the twins had their tails added by one run of `etlow power` on all of them, which wrote `reports/energy.md`, and the CI sample was written afresh by `etlow lib`. The largest tail of a library, as a share of the rise plus fall energy at its point, is 28.6 % at `sf_n40C_0v72` (the falling output of `etlow_nor3_1` C, 1.67 fJ), 21.4 % at `sf_n40C_0v88` and 15.8 % at `ss_n40C_0v72`, the same input, and at most 4.3 % in the other libraries. The pair that signoff ran at `sf_n40C_0v72` is now 5.039 fJ against its 4.85 fJ. As a second run, `etlow lib --supply near --corner skewed --only fs_n40C_0v88` wrote that library afresh, tails included, from the same decks: its energy tables equal those that `etlow power` gave it in every entry but three, which differ by one in the sixth digit, and every other line is the same. A stack node that falls below the threshold of the devices in front of it then discharges at a rate that falls with time, for milliseconds at -40 C: a probe of that point of `etlow_nor3_1` C took another 1.1 fJ between the cell's window and 942 µs. That part is not counted, because it flows as slowly as leakage.
+The twenty-three libraries of our cells and the twins had their tails added by one run of `etlow power` on all of them, which wrote `reports/energy.md`, and the CI sample was written afresh by `etlow lib`. The largest tail of a library, as a share of the rise plus fall energy at its point, is 28.6 % at `sf_n40C_0v72` (the falling output of `etlow_nor3_1` C, 1.67 fJ), 21.4 % at `sf_n40C_0v88` and 15.8 % at `ss_n40C_0v72`, the same input, and at most 4.3 % in the other libraries. The pair that signoff ran at `sf_n40C_0v72` is now 5.039 fJ against its 4.85 fJ. As a second run, `etlow lib --supply near --corner skewed` wrote the eight skewed libraries afresh, tails included, from the same decks: their energy tables equal those that `etlow power` gave them but in 16 rows of values over the eight, where an entry differs by one in its sixth digit, and every other line but the first is the same. So at those eight no grown run made the two differ. The fifteen others were not rebuilt that way, because their decks are not in this machine's cache, and a grown run there would take its tail twice over the part past the pilot's stop time (`library:power_grown_points`). A stack node that falls below the threshold of the devices in front of it then discharges at a rate that falls with time, for milliseconds at -40 C: a probe of that point of `etlow_nor3_1` C took another 1.1 fJ between the cell's window and 942 µs. That part is not counted, because it flows as slowly as leakage.
 
 ## Verilog
 
