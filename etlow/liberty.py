@@ -122,6 +122,12 @@ class Timing:
     tables: list
     when: str = ""
     sdf_cond: str = ""
+    sigmas: list = field(default_factory=list)    # LVF: Tables named in SIGMA_TABLES, values in s
+
+
+# LVF sigma tables of a timing group, each written with sigma_type : early_and_late
+SIGMA_TABLES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
+SIGMA_TYPE = "early_and_late"
 
 
 @dataclass
@@ -154,7 +160,7 @@ class CellView:
 
 
 def template_name(table: Table) -> str:
-    kind = "energy" if table.name.endswith("_power") else "delay"
+    kind = "energy" if table.name.endswith("_power") else "lvf" if table.name.startswith("ocv_sigma") else "delay"
     return f"{kind}_template_{len(table.slews)}x{len(table.loads)}"
 
 
@@ -189,7 +195,7 @@ def write(path, library: str, corner: str, process: float, vdd: float, temp: flo
     # TEMPLATES
     shapes = sorted({template_name(table): (len(table.slews), len(table.loads))
                      for cell in cells for pin in cell.pins for group in pin.timings + pin.powers
-                     for table in group.tables}.items())
+                     for table in group.tables + getattr(group, "sigmas", [])}.items())
     for name, (rows, columns) in shapes:
         energy = name.startswith("energy")
         lines += [
@@ -301,6 +307,10 @@ def _timing(timing: Timing) -> list[str]:
     if timing.when:
         lines += [f'                when : "{timing.when}";', f'                sdf_cond : "{timing.sdf_cond}";']
     lines += _tables(timing.tables, TIME_SCALE)
+    wrong = [table.name for table in timing.sigmas if table.name not in SIGMA_TABLES]
+    if wrong:
+        raise LibertyError(f"{wrong[0]} is not an LVF table of a timing group ({', '.join(SIGMA_TABLES)})")
+    lines += _tables(timing.sigmas, TIME_SCALE, sigma_type=SIGMA_TYPE)
     lines.append("            }")
     return lines
 
@@ -314,10 +324,12 @@ def _power(power: InternalPower) -> list[str]:
     return lines
 
 
-def _tables(tables: list, scale: float) -> list[str]:
+def _tables(tables: list, scale: float, sigma_type: str = "") -> list[str]:
     lines = []
     for table in tables:
         lines.append(f'                {table.name} ("{template_name(table)}") {{')
+        if sigma_type:
+            lines.append(f"                    sigma_type : {sigma_type};")
         lines.append(f'                    index_1 ("{row(table.slews, TIME_SCALE)}");')
         lines.append(f'                    index_2 ("{row(table.loads, CAP_SCALE)}");')
         body = [f'                        "{row(values, scale)}"' for values in table.values]
@@ -422,6 +434,36 @@ def timing_tables(path: Path) -> dict:
         if key in found:
             raise LibertyError(f"{path}: {name} has two {key[3]} timing groups from {related} with when '{when}'")
         found[key] = tables
+    return found
+
+
+def sigma_tables(path: Path) -> dict:
+    """Every LVF sigma table of every timing group, in seconds and farads, by (cell, related pin, when, sense,
+    table name). A sigma table whose sigma_type is not early_and_late, a table of another name that begins
+    ocv_sigma, or a table whose values do not fill its index fails."""
+    found = {}
+    for name, related, timing in _timing_groups(path):
+        when = str(timing.get("when") or "").strip('"')
+        sense = str(timing["timing_sense"])
+        for group in timing.groups:
+            table_name = group.group_name
+            if not table_name.startswith("ocv_sigma"):
+                continue
+            where = f"{path}: {name} {related} '{when}' {table_name}"
+            if table_name not in SIGMA_TABLES:
+                raise LibertyError(f"{where} is not an LVF table that etlow writes ({', '.join(SIGMA_TABLES)})")
+            kind = str(group.get("sigma_type") or "").strip('"')
+            if kind != SIGMA_TYPE:
+                raise LibertyError(f"{where} has sigma_type '{kind}', not {SIGMA_TYPE}")
+            slews = [_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel()]
+            loads = [_descale(value, CAP_SCALE) for value in np.array(group.get_array("index_2")).ravel()]
+            values = np.asarray(group.get_array("values"), dtype=float) / TIME_SCALE
+            if values.shape != (len(slews), len(loads)):
+                raise LibertyError(f"{where} holds {values.shape} values on a {len(slews)} by {len(loads)} index")
+            key = (name, related, when, sense, table_name)
+            if key in found:
+                raise LibertyError(f"{where} is written twice")
+            found[key] = (slews, loads, values)
     return found
 
 

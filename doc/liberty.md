@@ -56,6 +56,12 @@ The charge over the whole swing counts the receiver's Miller charge after its ou
 
 The twenty-three libraries of our cells and the twins had their tails added by one run of `etlow power` on all of them, which wrote `reports/energy.md`, and the CI sample was written afresh by `etlow lib`. The largest tail of a library, as a share of the rise plus fall energy at its point, is 28.6 % at `sf_n40C_0v72` (the falling output of `etlow_nor3_1` C, 1.67 fJ), 21.4 % at `sf_n40C_0v88` and 15.8 % at `ss_n40C_0v72`, the same input, and at most 4.3 % in the other libraries. The pair that signoff ran at `sf_n40C_0v72` is now 5.039 fJ against its 4.85 fJ. As a second run, `etlow lib --supply near --corner skewed` wrote the eight skewed libraries afresh, tails included, from the same decks: their energy tables equal those that `etlow power` gave them but in 16 rows of values over the eight, where an entry differs by one in its sixth digit, and every other line but the first is the same. So at those eight no grown run made the two differ. The fifteen others were not rebuilt that way, because their decks are not in this machine's cache, and a grown run there would take its tail twice over the part past the pilot's stop time (`library:power_grown_points`). A stack node that falls below the threshold of the devices in front of it then discharges at a rate that falls with time, for milliseconds at -40 C: a probe of that point of `etlow_nor3_1` C took another 1.1 fJ between the cell's window and 942 µs. That part is not counted, because it flows as slowly as leakage.
 
+## LVF
+
+No library holds LVF sigma tables yet (`plan:lvf` on the pending list): `etlow lib` does not run its own Monte Carlo. What is built is the part that writes and reads them. `liberty.write` writes a timing group's `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition`, each with `sigma_type : early_and_late` on its own `lu_table_template` (`lvf_template_RxC`), and refuses a sigma table of another name. `liberty.sigma_tables` reads them back, and it refuses a sigma table of another name, another `sigma_type`, or values that do not fill the index. `tests/test_lvf.py` writes a sigma for every cell, arc, side state, table kind and index point, each different from all the others, and reads each one back in its place (case DR17).
+
+OpenSTA reads a misspelt LVF group or an unknown `sigma_type` without a warning. `lvf.readback` therefore times one arc of a library, on a one-stage design with a lumped load, at one point of the index. `sta_pocv_mode normal` is set before the library is read. The delay sigma of each output edge must come back from `report_checks -fields variation`, and the early and late sigmas of both tables from `report_dcalc`, each within one unit of the sixth digit that OpenSTA prints (case DR20). With a copy of the test library whose `ocv_sigma_cell_rise` is misspelt, or has `sigma_type : bogus`, OpenSTA 3.1.0 gives a sigma of 0 in `report_checks` and none in `report_dcalc`, and the read-back lists three misses. With the other inputs held by `set_case_analysis`, OpenSTA takes the sigma of the group whose `when` that state meets, not that of the default group.
+
 ## Verilog
 
 Every functional model carries a `specify` path for each input, taken from the `near` library (see `doc/cells.md`).
