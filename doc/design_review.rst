@@ -263,7 +263,11 @@ Findings
      - A round-trip test writes distinct known values per cell, arc, side
        state, edge and index and reads them back exactly, and every LVF entry
        is compared with the committed sampler sigmas.
-     - Not built: ``plan:lvf``.
+     - Built in part: ``tests/test_lvf.py::test_every_sigma_reads_back_in_its_place``
+       writes a sigma for every cell, arc, side state, table kind and index
+       point of a test library, all different, and reads each one back in its
+       place. No library carries LVF yet, so the comparison with committed
+       sampler sigmas is not built (``plan:lvf``).
    * - DR18
      - The both-mode reference at ``near`` has a lucky seed block. Its sigma of
        ``etlow_a21oi_1`` A1 rise is 219.1 ps, where four other blocks of 200
@@ -303,6 +307,28 @@ Findings
        stands under ``study:corners:``, and the README gives the 2.58 times
        from that report. The skewed libraries of ``near`` are built under
        DR36; ``mid`` and ``nom`` stand under ``plan:skewed_mid_nom``.
+   * - DR20
+     - OpenSTA reads an LVF table with a misspelt group name or
+       ``sigma_type : bogus`` without a warning, and signoff's liberty check
+       passes it. In timing the misspelt group is dropped and the bad
+       ``sigma_type`` gives a sigma of zero.
+     - serious
+     - The project reads its own LVF back through OpenSTA, with
+       ``sta_pocv_mode normal`` set before any library is read, and a copy
+       with a misspelt group must fail.
+     - Built for a test library, not yet for a written one (``plan:lvf``):
+       ``lvf.readback`` and ``tests/test_lvf.py``. The sigma of each output
+       edge comes back from ``report_checks -fields variation`` and both
+       sigmas of both edges from ``report_dcalc``, and a copy with a misspelt
+       ``ocv_sigma_cell_rise`` and one with ``sigma_type : bogus`` each give
+       three misses (OpenSTA 3.1.0 reports 0 and no sigma).
+   * - DR21
+     - In OpenSTA's POCV modes an arc annotated from SDF carries no sigma, and
+       with SPEF a wire arc carries its driver's sigma again.
+     - moderate
+     - A path quantile that uses LVF is timed from Liberty with lumped loads.
+     - Not built: ``plan:lvf``. The read-back of DR20 uses lumped loads and
+       no SDF or SPEF.
    * - DR22
      - Rebuilding the twins library took 1066 s of the 2546 s that CI ran on
        2 cores, and LVF and timed paths are still to come, so CI would pass
