@@ -1,5 +1,4 @@
 import itertools
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 import tomllib
@@ -506,6 +505,8 @@ def windowed_energy(arcs: list[Arc], cell_arcs: list[Arc], condition: Condition,
     tables may hold "k_edge_stop", the stop time at which each point was last run, where the run was grown
     past the stop time that the pilot gives; without it every point is taken to have run to that."""
     edges = ("rise", "fall")
+    # the states of one input share its edge, so the window of a point depends on its slew and load alone
+    ends = [[cell_window(cell_arcs, guide, arcs[0], slew, load) for load in ys] for slew in xs]
     jobs, points = [], []
     for k, arc in enumerate(arcs):
         for edge in edges:
@@ -516,7 +517,7 @@ def windowed_energy(arcs: list[Arc], cell_arcs: list[Arc], condition: Condition,
                     # the recorded stop is rounded to the table's digits; a grown run stopped four times later
                     grown = stops is not None and float(stops[i][j]) > point.stop * (1 + 1e-4)
                     own = float(stops[i][j]) if grown else point.stop
-                    end = cell_window(cell_arcs, guide, arc, slew, load)
+                    end = ends[i][j]
                     if end > own * (1 + 1e-9):
                         jobs.append((k, edge, i, j))
                         points.append(replace(point, stop=end, base=own))

@@ -418,6 +418,16 @@ def default_tables(path: Path) -> dict:
     return found
 
 
+def table_arrays(group, scale: float, where: str) -> tuple[list, list, np.ndarray]:
+    """(slews in s, loads in F, values over scale) of one table group; values that do not fill the index fail."""
+    slews = [_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel()]
+    loads = [_descale(value, CAP_SCALE) for value in np.array(group.get_array("index_2")).ravel()]
+    values = np.asarray(group.get_array("values"), dtype=float) / scale
+    if values.shape != (len(slews), len(loads)):
+        raise LibertyError(f"{where} holds {values.shape} values on a {len(slews)} by {len(loads)} index")
+    return slews, loads, values
+
+
 def timing_tables(path: Path) -> dict:
     """Every timing group's tables in seconds and farads, by (cell, related pin, when, sense); when is ""
     in a group without it."""
@@ -426,10 +436,9 @@ def timing_tables(path: Path) -> dict:
         when = str(timing.get("when") or "").strip('"')
         tables = {}
         for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            group = timing.get_groups(table_name)[0]
-            slews = np.array([_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel()])
-            loads = np.array([_descale(value, CAP_SCALE) for value in np.array(group.get_array("index_2")).ravel()])
-            tables[table_name] = (slews, loads, np.asarray(group.get_array("values"), dtype=float) / TIME_SCALE)
+            slews, loads, values = table_arrays(timing.get_groups(table_name)[0], TIME_SCALE,
+                                                f"{path}: {name} {related} '{when}' {table_name}")
+            tables[table_name] = (np.array(slews), np.array(loads), values)
         key = (name, related, when, str(timing["timing_sense"]))
         if key in found:
             raise LibertyError(f"{path}: {name} has two {key[3]} timing groups from {related} with when '{when}'")
@@ -455,15 +464,10 @@ def sigma_tables(path: Path) -> dict:
             kind = str(group.get("sigma_type") or "").strip('"')
             if kind != SIGMA_TYPE:
                 raise LibertyError(f"{where} has sigma_type '{kind}', not {SIGMA_TYPE}")
-            slews = [_descale(value, TIME_SCALE) for value in np.array(group.get_array("index_1")).ravel()]
-            loads = [_descale(value, CAP_SCALE) for value in np.array(group.get_array("index_2")).ravel()]
-            values = np.asarray(group.get_array("values"), dtype=float) / TIME_SCALE
-            if values.shape != (len(slews), len(loads)):
-                raise LibertyError(f"{where} holds {values.shape} values on a {len(slews)} by {len(loads)} index")
             key = (name, related, when, sense, table_name)
             if key in found:
                 raise LibertyError(f"{where} is written twice")
-            found[key] = (slews, loads, values)
+            found[key] = table_arrays(group, TIME_SCALE, where)
     return found
 
 

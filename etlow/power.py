@@ -52,16 +52,8 @@ def power_groups(path: Path) -> dict:
                     table = group.get_groups(f"{edge}_power")
                     if len(table) != 1:
                         raise CharacterisationError(f"{path}: {name} {related} '{when}' has {len(table)} {edge}_power tables")
-                    table = table[0]
-                    slews = [liberty._descale(value, liberty.TIME_SCALE)
-                             for value in np.array(table.get_array("index_1"), dtype=float).ravel()]
-                    loads = [liberty._descale(value, liberty.CAP_SCALE)
-                             for value in np.array(table.get_array("index_2"), dtype=float).ravel()]
-                    values = np.asarray(table.get_array("values"), dtype=float) / liberty.ENERGY_SCALE
-                    if values.shape != (len(slews), len(loads)):
-                        raise CharacterisationError(f"{path}: {name} {related} '{when}' {edge}_power is "
-                                                    f"{values.shape}, not {len(slews)} by {len(loads)}")
-                    tables[edge] = (slews, loads, values)
+                    tables[edge] = liberty.table_arrays(table[0], liberty.ENERGY_SCALE,
+                                                        f"{path}: {name} {related} '{when}' {edge}_power")
                 key = (name, related, when)
                 if key in found:
                     raise CharacterisationError(f"{path}: {name} has two internal_power groups from {related} "
