@@ -5,16 +5,14 @@ warning: it drops the one and times the other with a sigma of zero. So the writt
 back through OpenSTA itself, at one point of their index, on a one-stage design with a lumped load: the delay
 sigma of each output edge from report_checks -fields variation, and both sigmas of each edge from
 report_dcalc. sta_pocv_mode is set to normal before any library is read, because switching it after timing
-ends OpenSTA with a segmentation fault.
+ends OpenSTA with a segmentation fault. OpenSTA runs as the timed paths run it (paths.run_sta), so a warning
+or an error fails the read-back.
 """
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from . import liberty
+from . import liberty, paths
 
-STA_TIMEOUT = 120          # s, for a one-stage design
 DIGITS = 6
 # a reported sigma agrees with the written one within a unit of the last digit that OpenSTA prints
 TOLERANCE_NS = 1.5 * 10 ** -DIGITS
@@ -26,22 +24,23 @@ class LvfError(Exception):
     pass
 
 
-def script(library: Path, cell: str, pin: str, output: str, side: dict, slew: float, load: float) -> str:
-    """A Tcl script of one instance of cell between ports, pin driven with slew (s), the other inputs held at
-    the levels of side ({pin: 0 or 1}) and the output loaded with load (F), which prints the delay sigma of the
-    path to each output edge and OpenSTA's delay calculation."""
+def verilog(cell: str, pin: str, output: str, side: dict) -> str:
+    """One instance of cell between ports of the same names, its output on the port y."""
     inputs = [pin, *side]
-    ports = ", ".join([*inputs, "y"])
     connections = ", ".join([f".{name}({name})" for name in inputs] + [f".{output}(y)"])
     declarations = "\n".join(f"  input {name};" for name in inputs)
-    verilog = f"module top ({ports});\n{declarations}\n  output y;\n  {cell} u1 ({connections});\nendmodule\n"
-    return "\n".join([
+    return (f"module top ({', '.join([*inputs, 'y'])});\n{declarations}\n  output y;\n"
+            f"  {cell} u1 ({connections});\nendmodule\n")
+
+
+def script(library: Path, netlist: Path, pin: str, output: str, side: dict, slew: float, load: float) -> list[str]:
+    """Tcl lines that read the one-stage netlist, drive pin with slew (s), hold the other inputs at the levels
+    of side ({pin: 0 or 1}) and load the output with load (F), and print the delay sigma of the path to each
+    output edge and OpenSTA's delay calculation."""
+    return [
         "set sta_pocv_mode normal",
         f"read_liberty {{{library}}}",
-        "set verilog [open top.v w]",
-        f"puts $verilog {{{verilog}}}",
-        "close $verilog",
-        "read_verilog top.v",
+        f"read_verilog {{{netlist}}}",
         "link_design top",
         "create_clock -name clk -period 1000000",
         "set_input_delay 0 -clock clk [all_inputs]",
@@ -56,8 +55,7 @@ def script(library: Path, cell: str, pin: str, output: str, side: dict, slew: fl
         "puts \"== dcalc\"",
         f"report_dcalc -from [get_pins u1/{pin}] -to [get_pins u1/{output}] -digits {DIGITS}",
         "puts \"== end\"",
-        "exit",
-    ]) + "\n"
+    ]
 
 
 def parse(text: str) -> dict:
@@ -96,20 +94,16 @@ def readback(library: Path, cell: str, pin: str, output: str, side: dict, slew: 
     missing = [name for name in liberty.SIGMA_TABLES if name not in expected]
     if missing:
         raise LvfError(f"no written sigma of {missing[0]} to read back")
-    sta = shutil.which("sta")
-    if sta is None:
-        raise LvfError("OpenSTA (sta) is not on PATH")
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    (work / "readback.tcl").write_text(script(Path(library).resolve(), cell, pin, output, side, slew, load))
+    netlist = work / "top.v"
+    netlist.write_text(verilog(cell, pin, output, side))
     try:
-        run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "readback.tcl"], cwd=work, capture_output=True,
-                             text=True, timeout=STA_TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LvfError(f"OpenSTA did not finish the read-back of {cell} within {STA_TIMEOUT} s") from None
-    (work / "readback.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise LvfError(f"OpenSTA exited with {run.returncode} on the read-back of {cell} (log in {work})")
-    reported = parse(run.stdout)
+        output_text = paths.run_sta(script(Path(library).resolve(), netlist, pin, output, side, slew, load), work,
+                                    f"the read-back of {cell}", "readback")
+    except paths.PathError as error:
+        raise LvfError(str(error)) from None
+    reported = parse(output_text)
     misses = []
     for (source, edge, name), value in sorted(reported.items()):
         written = expected[name] * liberty.TIME_SCALE

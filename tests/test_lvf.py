@@ -26,12 +26,12 @@ def library(path, sigma_groups=None):
     """probe_inv (one arc) and probe_nand (B with two side states and a default group), every sigma distinct."""
     inv = liberty.CellView("probe_inv", 1.0, [
         liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 4e-11),
-        liberty.Pin("Y", "output", function="(!A)", max_capacitance=4e-15,
+        liberty.Pin("Y", "output", function="(!A)", max_capacitance=4e-15, max_transition=4e-11,
                     timings=[timing("A", "negative_unate", 0.0)])])
     nand = liberty.CellView("probe_nand", 1.0, [
         liberty.Pin("A", "input", 1e-15, 1e-15, 1e-15, 4e-11),
         liberty.Pin("B", "input", 1e-15, 1e-15, 1e-15, 4e-11),
-        liberty.Pin("Y", "output", function="(!(A&B))", max_capacitance=4e-15,
+        liberty.Pin("Y", "output", function="(!(A&B))", max_capacitance=4e-15, max_transition=4e-11,
                     timings=[timing("A", "negative_unate", 5e-10, "B", "B == 1'b1"),
                              timing("B", "negative_unate", 6e-10, "A", "A == 1'b1"),
                              timing("B", "negative_unate", 7e-10)])])

@@ -60,7 +60,7 @@ The twenty-three libraries of our cells and the twins had their tails added by o
 
 No library holds LVF sigma tables yet (`plan:lvf` on the pending list): `etlow lib` does not run its own Monte Carlo. What is built is the part that writes and reads them. `liberty.write` writes a timing group's `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition`, each with `sigma_type : early_and_late` on its own `lu_table_template` (`lvf_template_RxC`), and refuses a sigma table of another name. `liberty.sigma_tables` reads them back, and it refuses a sigma table of another name, another `sigma_type`, or values that do not fill the index. `tests/test_lvf.py` writes a sigma for every cell, arc, side state, table kind and index point, each different from all the others, and reads each one back in its place (case DR17).
 
-OpenSTA reads a misspelt LVF group or an unknown `sigma_type` without a warning. `lvf.readback` therefore times one arc of a library, on a one-stage design with a lumped load, at one point of the index. `sta_pocv_mode normal` is set before the library is read. The delay sigma of each output edge must come back from `report_checks -fields variation`, and the early and late sigmas of both tables from `report_dcalc`, each within one unit of the sixth digit that OpenSTA prints (case DR20). With a copy of the test library whose `ocv_sigma_cell_rise` is misspelt, or has `sigma_type : bogus`, OpenSTA 3.1.0 gives a sigma of 0 in `report_checks` and none in `report_dcalc`, and the read-back lists three misses. With the other inputs held by `set_case_analysis`, OpenSTA takes the sigma of the group whose `when` that state meets, not that of the default group.
+OpenSTA reads a misspelt LVF group or an unknown `sigma_type` without a warning. `lvf.readback` therefore times one arc of a library, on a one-stage design with a lumped load, at one point of the index. `sta_pocv_mode normal` is set before the library is read. The delay sigma of each output edge must come back from `report_checks -fields variation`, and the early and late sigmas of both tables from `report_dcalc`, each within one unit of the sixth digit that OpenSTA prints (case DR20). OpenSTA runs there as it does for the timed paths (`paths.run_sta`), so any warning or error fails the read-back. With a copy of the test library whose `ocv_sigma_cell_rise` is misspelt, or has `sigma_type : bogus`, OpenSTA 3.1.0 gives a sigma of 0 in `report_checks` and none in `report_dcalc`, and the read-back lists three misses; neither copy draws a warning. With the other inputs held by `set_case_analysis`, OpenSTA takes the sigma of the group whose `when` that state meets, not that of the default group.
 
 ## Verilog
 
