@@ -577,6 +577,13 @@ Findings
        session after 2 h 55 min of wall time without a CPU figure, and the
        rerun, which took the first run's decks from the cache, took
        1,388 CPU s. All are CPU times of the commands (``/usr/bin/time``).
+   * - Docs
+     - The documents told of setup alone at ``mid`` and ``nom``, and said
+       that every library maps a design, though ABC refuses
+       ``etlow_fs_125C_0v72``.
+     - moderate
+     - Both are stated, with figures from ``reports/corners.md``.
+     - ``plan:skewed_mid_nom``; ``test:mapping:fs_125C_0v72``.
 
 Keys refused on the pending list
 --------------------------------

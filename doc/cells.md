@@ -57,7 +57,7 @@ A transistor is one instance with `m` and `mult` both set to its finger count. `
 |  | X10 | nfet | X | m | VGND | 2 × 0.50/0.30 |
 |  | X11 | pfet | X | m | VPWR | 3 × 1.00/0.15 |
 
-`etlow_buf_1` is not one of the six cells of the study. It is two `etlow_inv_1` stages, and it is in the libraries because Yosys's ABC refuses a Liberty file with fewer than three cell functions ("Library with only 2 cell classes cannot be used") and stops on a library without a buffer. With it, every library written maps a design.
+`etlow_buf_1` is not one of the six cells of the study. It is two `etlow_inv_1` stages, and it is in the libraries because Yosys's ABC refuses a Liberty file with fewer than three cell functions ("Library with only 2 cell classes cannot be used") and stops on a library without a buffer. With it, every library written maps a design except `etlow_fs_125C_0v72`, which holds only `etlow_buf_1` and `etlow_mux2_1` while its other five cells are left out, and which ABC refuses (`test:mapping:fs_125C_0v72` on `signoff/pending`).
 
 The MUX2 inverts A0 and A1 (a0b, a1b), passes one of them through a transmission gate onto m (the A0 side for S = 0, the A1 side for S = 1, with sb the internal complement of S), and the output inverter gives X. No cell input reaches a channel terminal; `Cell` refuses one.
 
