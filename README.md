@@ -60,7 +60,7 @@ On `tests/cases/sta/near_sets_mux.v` (four stages of `etlow_buf_1` and `etlow_mu
 
 `reports/corners.md` (`etlow corners --supply nom mid near --skew`) measures both sets from these libraries. The slow set of `near` reaches the factorial worst on all 14 arcs and edges that it measures, each time through `sf_n40C_0v72`, and does not measure the 24 of the five cells left out of `fs_125C_0v72`. The fast set falls short of the factorial best on 28 of 38, by 0.6 to 4.9 % on 20 of them and by 6.3 to 49.4 % on the other 8, whose best lies at fs, 125 C, a 2.2 ns input edge and 0.5 fF, where the delay is between -0.45 and +0.12 ns and the largest distance is 33 ps; its fastest library is `ff_125C_0v88` on 15, `fs_125C_0v88` on 12 and `sf_n40C_0v88` and `sf_125C_0v88` on the rest. Each shortfall and each arc not measured stands on `signoff/pending`.
 
-At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`). There the ss libraries fall up to 39.24 % (`mid`) and 7.84 % (`nom`) short of the factorial worst, so a setup sign-off with them alone is optimistic by that much. The ff libraries fall short of the factorial best on 22 of 38 arcs and edges at `mid` and on 19 of 38 at `nom`, by up to 82.46 % (`mid`, `etlow_nand2_1` A rise) and 392.31 % (`nom`, `etlow_a21oi_1` A1 rise, a best delay of 0.74 ps), so a hold sign-off with them alone is optimistic too. The best of most of those lies at sf and -40 C on a falling output and at fs and 125 C on a rising one. All these figures are from `reports/corners.md`, with each library's written tables looked up at the factorial corner.
+At `mid` and `nom` no sf or fs library is written yet (`plan:skewed_mid_nom`). There the ss libraries fall up to 39.24 % (`mid`) and 7.84 % (`nom`) short of the factorial worst, so a setup sign-off with them alone is optimistic by that much. The ff libraries fall short of the factorial best on 22 of 38 arcs and edges at `mid` and on 19 of 38 at `nom`, by up to 82.46 % (`mid`, `etlow_nand2_1` A rise) and 392.31 % (`nom`, `etlow_a21oi_1` A1 rise, a best delay of 0.74 ps), so a hold sign-off with them alone is optimistic too. For most of them the factorial best lies at sf and -40 C on a falling output and at fs and 125 C on a rising one. All these figures are from `reports/corners.md`, with each library's written tables looked up at the factorial corner.
 
 ## Sign-off
 

@@ -25,7 +25,7 @@ A deck holds one cell, one input and one side state, and steps through its point
 | fast (`--corner fast`) | ff | 10 % above | -40 C and 125 C, one library each |
 | skewed (`--corner skewed`, `near` only) | sf and fs | 10 % below and 10 % above | -40 C and 125 C, one library each |
 
-No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Below 1.8 V the kit's sf and fs sections are slower than ss on one edge each, so at `near` setup is signed off over ss, sf and fs at 0.72 V and hold over ff, sf and fs at 0.88 V, both temperatures each (`doc/corners.md`). At `mid` and `nom`, until their skewed libraries exist, setup is signed off at both slow libraries and hold at both fast ones. Both fall short there: the slow libraries up to 39.24 % (`mid`) and 7.84 % (`nom`) of the factorial worst, and the fast ones up to 82.46 % (`mid`) and 392.31 % (`nom`) of the factorial best (`reports/corners.md`). A setup or hold sign-off at those supply points is therefore optimistic. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search. `etlow corners` checks them against all 405 combinations of its factorial search, and `reports/corners.md` gives the shortfall of every arc.
+No single temperature is slowest for every arc. Our cells use the standard-threshold PMOS, and at ss and 1.62 V the falling output of `etlow_inv_1` is slower at 125 C while its rising output is slower at -40 C. A library at one temperature would therefore be optimistic on one edge, so `--corner slow` and `--corner fast` each write two libraries, named as the kit names its own (`ss_n40C_1v62`, `ss_125C_1v62` and so on). Below 1.8 V the kit's sf and fs sections are slower than ss on one edge each, so at `near` setup is signed off over ss, sf and fs at 0.72 V and hold over ff, sf and fs at 0.88 V, both temperatures each (`doc/corners.md`). At `mid` and `nom`, until their skewed libraries exist, setup is signed off at both slow libraries and hold at both fast ones. Both fall short there: the slow libraries up to 39.24 % (`mid`) and 7.84 % (`nom`) short of the factorial worst, and the fast ones up to 82.46 % (`mid`) and 392.31 % (`nom`) short of the factorial best (`reports/corners.md`). A setup or hold sign-off at those supply points is therefore optimistic. `etlow report` lists, per supply, the arcs whose worst temperature differs from that of the others. Process and supply are taken at the ends of their ranges without a search. `etlow corners` checks them against all 405 combinations of its factorial search, and `reports/corners.md` gives the shortfall of every arc.
 
 ## Index
 
